@@ -1,0 +1,39 @@
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+export KLAYOUT_PATH := $(KIT)/klayout
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
+SCHEMATICS := $(basename $(notdir $(wildcard schematic/*.sch)))
+CONFIGS := primitives log_lowpass
+
+.PHONY: all devices layout netlist test check signoff lock clean
+
+all: layout netlist
+
+devices:
+	tclsh layout/devices.tcl
+	klayout -zz -r layout/devices.py
+
+layout: devices
+	@mkdir -p build
+	$(MAGIC) layout/build.tcl </dev/null >build/magic.log 2>&1 || { tail -20 build/magic.log; exit 1; }
+	@tail -1 build/magic.log
+
+netlist:
+	@for cell in $(SCHEMATICS); do schematic/netlist.sh $$cell build/netlist || exit 1; done
+	@echo "netlist: $(words $(SCHEMATICS)) schematics"
+
+check:
+	tclsh tests/all.tcl
+
+signoff:
+	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
+
+test: check signoff
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,218 @@
+# Rows of npn13G2 units with M2 straps to M3 tracks in the channels between rows
+#
+# Odd rows are mirrored about the x axis, so two rows share each channel: collector
+# and emitter channels alternate with base channels. Each column has four strap
+# lanes, and a strap entering a channel from below never shares a lane with one
+# entering from above, so straps of facing rows cannot touch whatever the track order.
+
+namespace eval tl {
+    variable lanes {-900 -610 -400 -110 110 400 610 900}
+    variable track_pitch 700
+    variable track_width 300
+    variable row_gap 500
+}
+
+proc tl::lane {index} {
+    variable lanes
+    return [lrange $lanes [expr {2 * $index}] [expr {2 * $index + 1}]]
+}
+
+# Lane of each terminal, by the side of the channel it enters from
+proc tl::terminal_lane {terminal side} {
+    set table {C,below 0 E,below 2 B,below 1 C,above 1 E,above 3 B,above 2}
+    return [tl::lane [dict get $table $terminal,$side]]
+}
+
+# rows: list of rows, each a list of unit names or "dummy"; nets: unit name -> {C net B net E net}
+proc tl::hbt_rows {nx rows nets} {
+    variable npn
+    variable track_pitch
+    variable track_width
+    variable row_gap
+
+    set variant [tl::npn_variant $nx]
+    set pitch [tl::npn_pitch $nx]
+    set centre [expr {[tl::npn_span $nx] / 2}]
+    set columns [llength [lindex $rows 0]]
+    foreach row $rows {
+        if {[llength $row] != $columns} {
+            tl::fail "every row must hold $columns units"
+        }
+        foreach name $row {
+            if {$name ne "dummy" && ![dict exists $nets $name]} {
+                tl::fail "unit '$name' has no nets"
+            }
+        }
+    }
+    if {$nx == 1} {
+        set collector [expr {([dict get $npn collector_low_1] + [dict get $npn collector_high_1]) / 2}]
+    } else {
+        set collector [expr {([dict get $npn collector_low_n] + [dict get $npn collector_high_n]) / 2}]
+    }
+    set base_contact {-1290 -1000}
+
+    # Straps: {channel net terminal side column row}
+    set straps {}
+    set count [llength $rows]
+    for {set r 0} {$r < $count} {incr r} {
+        set flip [expr {$r % 2}]
+        set column 0
+        foreach name [lindex $rows $r] {
+            if {$name ne "dummy"} {
+                foreach terminal {C E B} {
+                    set net [dict get $nets $name $terminal]
+                    if {($terminal eq "B") == !$flip} {
+                        set channel $r
+                        set side above
+                    } else {
+                        set channel [expr {$r + 1}]
+                        set side below
+                    }
+                    lappend straps [list $channel $net $terminal $side $column $r]
+                }
+            }
+            incr column
+        }
+    }
+
+    # Tracks per channel, in name order
+    set tracks {}
+    for {set c 0} {$c <= $count} {incr c} {
+        set names {}
+        foreach strap $straps {
+            if {[lindex $strap 0] == $c} {
+                lappend names [lindex $strap 1]
+            }
+        }
+        dict set tracks $c [lsort -unique $names]
+    }
+
+    # Vertical stack: channel, row, channel, ...
+    set y 0
+    set track_y {}
+    set row_y {}
+    for {set c 0} {$c <= $count} {incr c} {
+        set index 0
+        foreach net [dict get $tracks $c] {
+            dict set track_y $c,$net [expr {$y + $index * $track_pitch}]
+            incr index
+        }
+        if {$index} {
+            set y [expr {$y + ($index - 1) * $track_pitch + $track_width + $row_gap}]
+        }
+        if {$c < $count} {
+            if {$c % 2} {
+                set origin [expr {$y + [dict get $npn implant_high]}]
+                set y [expr {$origin - [dict get $npn implant_low] + $row_gap}]
+            } else {
+                set origin [expr {$y - [dict get $npn implant_low]}]
+                set y [expr {$origin + [dict get $npn implant_high] + $row_gap}]
+            }
+            lappend row_y $origin
+        }
+    }
+
+    # Devices and unit centres
+    set plan [dict create devices {} shapes {} labels {} units {} ties {}]
+    set ring_middle [expr {([dict get $npn ring_low] + [dict get $npn ring_high]) / 2}]
+    for {set r 0} {$r < $count} {incr r} {
+        set flip [expr {$r % 2}]
+        set sense [expr {$flip ? -1 : 1}]
+        set oy [lindex $row_y $r]
+        set column 0
+        foreach name [lindex $rows $r] {
+            set ox [expr {$column * $pitch}]
+            set box [tl::local box $ox $oy $flip -[dict get $npn implant_x] [dict get $npn implant_low] \
+                         [expr {[dict get $npn implant_x] + 2 * $centre}] [dict get $npn implant_high]]
+            dict lappend plan devices [dict create variant $variant x $ox y $oy flip $flip \
+                                           box [lrange $box 1 4] parameters [list Nx $nx le 0.9u we 0.07u]]
+            if {$name eq "dummy"} {
+                # The tie crosses the first emitter's metal, which joins all emitters through the device's own M2
+                dict lappend plan ties [list [expr {$ox - 150}] [expr {$ox + 150}]]
+            } else {
+                dict lappend plan units [list $name [expr {$ox + $centre}] [expr {$oy + $sense * $ring_middle}]]
+            }
+            incr column
+        }
+    }
+
+    # Risers for nets in more than one channel, right of the last column
+    set right [expr {($columns - 1) * $pitch + 2 * $centre + [dict get $npn ring_x]}]
+    set reach {}
+    dict for {key ty} $track_y {
+        lassign [split $key ,] c net
+        dict lappend reach $net $ty
+    }
+    set riser_x {}
+    set index 0
+    foreach net [lsort [dict keys $reach]] {
+        if {[llength [dict get $reach $net]] > 1} {
+            set x1 [expr {$right + 600 + $index * 500}]
+            dict set riser_x $net [list $x1 [expr {$x1 + 290}]]
+            set levels [lsort -integer [dict get $reach $net]]
+            dict lappend plan shapes [tl::rect m2 $x1 [lindex $levels 0] [expr {$x1 + 290}] [expr {[lindex $levels end] + $track_width}]]
+            foreach ty $levels {
+                dict lappend plan shapes [tl::rect via2 $x1 $ty [expr {$x1 + 290}] [expr {$ty + $track_width}]]
+            }
+            incr index
+        }
+    }
+
+    # Straps, contacts and track extents
+    set extent {}
+    foreach strap $straps {
+        lassign $strap c net terminal side column r
+        set flip [expr {$r % 2}]
+        set sense [expr {$flip ? -1 : 1}]
+        set ox [expr {$column * $pitch}]
+        set oy [lindex $row_y $r]
+        lassign [tl::terminal_lane $terminal $side] l1 l2
+        set x1 [expr {$ox + $centre + $l1}]
+        set x2 [expr {$ox + $centre + $l2}]
+        set ty [dict get $track_y $c,$net]
+        switch $terminal {
+            C {
+                set start [expr {$oy + $sense * ($collector - 145)}]
+                dict lappend plan shapes [tl::rect via1 $x1 $start $x2 [expr {$oy + $sense * ($collector + 145)}]]
+            }
+            B {
+                set start [expr {$oy + $sense * [lindex $base_contact 1]}]
+                dict lappend plan shapes [tl::rect via1 $x1 [expr {$oy + $sense * [lindex $base_contact 0]}] $x2 $start]
+            }
+            E {
+                set start $oy
+            }
+        }
+        set end [expr {$ty > $start ? $ty + $track_width : $ty}]
+        dict lappend plan shapes [tl::rect m2 $x1 $start $x2 $end]
+        dict lappend plan shapes [tl::rect via2 $x1 $ty $x2 [expr {$ty + $track_width}]]
+        dict lappend extent $c,$net $x1 $x2
+    }
+    dict for {key xs} $extent {
+        lassign [split $key ,] c net
+        set ty [dict get $track_y $key]
+        set xs [lsort -integer $xs]
+        set x2 [lindex $xs end]
+        if {[dict exists $riser_x $net]} {
+            set x2 [lindex [dict get $riser_x $net] 1]
+        }
+        dict lappend plan shapes [tl::rect m3 [lindex $xs 0] $ty $x2 [expr {$ty + $track_width}]]
+    }
+
+    # One port label for each net, on its lowest track
+    foreach net [lsort [dict keys $reach]] {
+        set best {}
+        dict for {key xs} $extent {
+            lassign [split $key ,] c name
+            if {$name eq $net} {
+                set ty [dict get $track_y $key]
+                if {$best eq "" || $ty < [lindex $best 1]} {
+                    set best [list [lindex [lsort -integer $xs] 0] $ty]
+                }
+            }
+        }
+        lassign $best x ty
+        dict lappend plan labels [list $net m3 $x $ty [expr {$x + 290}] [expr {$ty + $track_width}]]
+    }
+    return $plan
+}

@@ -1,0 +1,45 @@
+# Closed p+ substrate ring (Activ, pSD, Cont, Metal1) around a plan, with its dummies tied to it
+
+proc tl::guard {plan args} {
+    set options [dict merge {-net VSS -margin 1000 -width 700 -box {}} $args]
+    set width [dict get $options -width]
+    if {![string is integer -strict $width] || $width < 700} {
+        tl::fail "ring width must be at least 700 nm, got '$width'"
+    }
+    lassign [tl::bbox $plan] left bottom right top
+    set box [dict get $options -box]
+    if {$box eq ""} {
+        set margin [dict get $options -margin]
+        set box [list [expr {$left - $margin}] [expr {$bottom - $margin}] [expr {$right + $margin}] [expr {$top + $margin}]]
+    }
+    lassign $box x1 y1 x2 y2
+    if {$x1 > $left - 500 || $y1 > $bottom - 500 || $x2 < $right + 500 || $y2 < $top + 500} {
+        tl::fail "ring box {$box} is smaller than its contents {$left $bottom $right $top} with 500 nm clearance"
+    }
+
+    set shapes {}
+    foreach {layer inset band} {psd 0 700 psc 200 300 m1 150 400} {
+        set a [expr {$x1 - $width + $inset}]
+        set b [expr {$y1 - $width + $inset}]
+        set c [expr {$x2 + $width - $inset}]
+        set d [expr {$y2 + $width - $inset}]
+        lappend shapes [tl::rect $layer $a $b $c [expr {$b + $band}]]
+        lappend shapes [tl::rect $layer $a [expr {$d - $band}] $c $d]
+        lappend shapes [tl::rect $layer $a $b [expr {$a + $band}] $d]
+        lappend shapes [tl::rect $layer [expr {$c - $band}] $b $c $d]
+    }
+
+    # Dummy ties run straight to the ring's metal
+    set low [expr {$y1 - $width + 150}]
+    set high [expr {$y2 + $width - 150}]
+    if {[dict exists $plan ties]} {
+        foreach tie [dict get $plan ties] {
+            lappend shapes [tl::rect m1 [lindex $tie 0] $low [lindex $tie 1] $high]
+        }
+    }
+
+    set net [dict get $options -net]
+    set ring [dict create shapes $shapes labels [list [list $net m1 [expr {$x1 - $width + 150}] $low [expr {$x1 - $width + 550}] [expr {$low + 400}]]]]
+    dict set ring box [list [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]]
+    return [tl::merge $plan $ring]
+}

@@ -1,0 +1,40 @@
+# Cross-coupled npn13G2 pair: each base on the other's collector, emitters joined
+
+proc tl::pair {args} {
+    set options [dict merge {-nx 1 -units {2 2} -nets {CP CN E}} $args]
+    set nx [dict get $options -nx]
+    tl::npn_variant $nx
+    set units [dict get $options -units]
+    if {[llength $units] != 2} {
+        tl::fail "units gives the counts of sides P and N, got '$units'"
+    }
+    lassign $units up un
+    foreach count $units {
+        if {![string is integer -strict $count] || $count < 1 || $count > 32} {
+            tl::fail "each side needs 1 to 32 units, got '$count'"
+        }
+    }
+    if {$up % 2 && $un % 2} {
+        tl::fail "units $up and $un are both odd, so the sides cannot share a centroid"
+    }
+    lassign [dict get $options -nets] cp cn emitter
+    set nets [dict create P [dict create C $cp B $cn E $emitter] N [dict create C $cn B $cp E $emitter]]
+
+    # Alternate the sides over one half, then mirror it about the odd side's middle unit
+    set half {}
+    set p [expr {$up / 2}]
+    set n [expr {$un / 2}]
+    while {$p || $n} {
+        if {$p} {
+            lappend half P
+            incr p -1
+        }
+        if {$n} {
+            lappend half N
+            incr n -1
+        }
+    }
+    set middle [expr {$up % 2 ? "P" : ($un % 2 ? "N" : "")}]
+    set row [list dummy {*}$half {*}$middle {*}[lreverse $half] dummy]
+    return [tl::hbt_rows $nx [list $row] $nets]
+}

@@ -1,0 +1,169 @@
+# Translinear layout library: shared state, device outlines and the Magic writer
+# Coordinates are integer nanometres. A plan is a dict with keys devices, shapes,
+# labels and units, which the primitives build in plain Tcl and tl::draw paints.
+
+namespace eval tl {
+    variable mode list
+    variable devices {}
+    variable placed {}
+
+    # npn13G2 outline, read off the kit's PCell (Nx = 1, le = 0.9u, we = 0.07u)
+    variable npn {
+        emitter_step 1850
+        ring_x 3150 ring_low -3130 ring_high 3580 ring_width 500
+        implant_x 3350 implant_low -3330 implant_high 3780
+        collector_low_1 1010 collector_high_1 1250
+        collector_low_n 1020 collector_high_n 1460
+        base_low -1260 base_high -1020
+        emitter_low -785 emitter_high 770 emitter_x 925
+    }
+}
+
+proc tl::fail {message} {
+    return -code error -errorcode {TL PARAMETER} $message
+}
+
+proc tl::integer {name value low high} {
+    if {![string is integer -strict $value] || $value < $low || $value > $high} {
+        tl::fail "$name must be an integer from $low to $high, got '$value'"
+    }
+    return $value
+}
+
+# Device variants
+
+proc tl::npn_variant {nx} {
+    tl::integer Nx $nx 1 10
+    return npn13G2_nx$nx
+}
+
+proc tl::npn_span {nx} {
+    variable npn
+    return [expr {[dict get $npn emitter_step] * ($nx - 1)}]
+}
+
+# Width of one device between the outer edges of its substrate ring
+proc tl::npn_width {nx} {
+    variable npn
+    return [expr {2 * [dict get $npn ring_x] + [tl::npn_span $nx]}]
+}
+
+proc tl::npn_pitch {nx} {
+    variable npn
+    return [expr {[tl::npn_width $nx] - [dict get $npn ring_width]}]
+}
+
+proc tl::record {variant parameters} {
+    variable devices
+    if {![dict exists $devices $variant]} {
+        dict set devices $variant $parameters
+    }
+}
+
+# Geometry helpers
+
+proc tl::rect {layer x1 y1 x2 y2} {
+    return [list $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+# A box given in device coordinates, placed at (x, y), mirrored about the x axis when flip is 1
+proc tl::local {layer x y flip x1 y1 x2 y2} {
+    set sense [expr {$flip ? -1 : 1}]
+    return [tl::rect $layer [expr {$x + $x1}] [expr {$y + $sense * $y1}] [expr {$x + $x2}] [expr {$y + $sense * $y2}]]
+}
+
+proc tl::bbox {plan} {
+    set boxes {}
+    foreach shape [dict get $plan shapes] {
+        lappend boxes [lrange $shape 1 4]
+    }
+    foreach device [dict get $plan devices] {
+        lappend boxes [dict get $device box]
+    }
+    if {![llength $boxes]} {
+        tl::fail "the plan holds nothing"
+    }
+    lassign [lindex $boxes 0] left bottom right top
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        set left [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right [expr {max($right, $x2)}]
+        set top [expr {max($top, $y2)}]
+    }
+    return [list $left $bottom $right $top]
+}
+
+# Unit centroids: {device {x y}} for every device name that owns units
+proc tl::centroids {plan} {
+    set sums {}
+    foreach unit [dict get $plan units] {
+        lassign $unit name x y
+        dict lappend sums $name [list $x $y]
+    }
+    set result {}
+    dict for {name points} $sums {
+        set sx 0.0
+        set sy 0.0
+        foreach point $points {
+            set sx [expr {$sx + [lindex $point 0]}]
+            set sy [expr {$sy + [lindex $point 1]}]
+        }
+        dict set result $name [list [expr {$sx / [llength $points]}] [expr {$sy / [llength $points]}]]
+    }
+    return $result
+}
+
+# Magic writer
+
+proc tl::um {nm} {
+    return [format %.3fum [expr {$nm / 1000.0}]]
+}
+
+proc tl::draw {plan} {
+    variable mode
+    variable placed
+    foreach device [dict get $plan devices] {
+        tl::record [dict get $device variant] [dict get $device parameters]
+    }
+    if {$mode ne "draw"} {
+        return
+    }
+
+    foreach device [dict get $plan devices] {
+        set x [dict get $device x]
+        set y [dict get $device y]
+        box [tl::um $x] [tl::um $y] [tl::um $x] [tl::um $y]
+        if {[dict get $device flip]} {
+            getcell [dict get $device variant] child 0 0 v
+        } else {
+            getcell [dict get $device variant] child 0 0
+        }
+        lappend placed [dict get $device variant]
+    }
+
+    foreach shape [dict get $plan shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        box [tl::um $x1] [tl::um $y1] [tl::um $x2] [tl::um $y2]
+        paint $layer
+    }
+
+    foreach label [dict get $plan labels] {
+        lassign $label text layer x1 y1 x2 y2
+        box [tl::um $x1] [tl::um $y1] [tl::um $x2] [tl::um $y2]
+        label $text c $layer
+        port make
+    }
+}
+
+proc tl::merge {args} {
+    set result [dict create devices {} shapes {} labels {} units {}]
+    foreach plan $args {
+        foreach key {devices shapes labels units} {
+            if {[dict exists $plan $key]} {
+                dict lappend result $key {*}[dict get $plan $key]
+            }
+        }
+    }
+    return $result
+}

@@ -1,0 +1,48 @@
+# Translinear layout library for IHP SG13G2
+
+A compact library of matched layout parts for bipolar translinear circuits on IHP SG13G2, written as
+Magic Tcl procedures with parameters, and the blocks built from it. The first block is the balanced
+log-domain low-pass section of the thesis "Log-Domain Filter Design" (sections 5.1 and 5.2); the next
+release cascades such sections into its seventh-order equiripple filter.
+
+## Primitives
+
+| procedure | draws | parameters |
+|---|---|---|
+| `tl::quad` | four npn13G2 devices A to D in a common-centroid grid, dummy units at the row ends | `-nx` (1 to 10), `-units` per device (even), `-rows`, `-nets` |
+| `tl::pair` | cross-coupled npn13G2 pair, each base on the other's collector, emitters joined, interdigitated with dummies | `-nx`, `-units {P N}` (the emitter-area ratio), `-nets {CP CN E}` |
+| `tl::guard` | closed p+ substrate ring (Activ, pSD, Cont, Metal1) around a plan, tied to its net, with the dummies strapped to it | `-net`, `-margin`, `-width`, `-box` |
+
+Every unit is a separate PCell instance, because the kit's mismatch model draws one 10% area spread
+for each npn13G2 instance whatever its Nx. A procedure returns a plan (devices, shapes, labels and
+unit centres, in nanometres) in plain Tcl, so the same code lists the devices in `tclsh` and draws
+them in Magic.
+
+## Build
+
+| step | command | writes |
+|---|---|---|
+| device list | `tclsh layout/devices.tcl` | `build/devices/list.txt` |
+| devices | `klayout -zz -r layout/devices.py` (kit PCells, library SG13_dev) | `build/devices/VARIANT.gds` |
+| layout | Magic with the kit's magicrc, `layout/build.tcl` | `build/gds/CELL.gds` |
+| schematics | `schematic/netlist.sh CELL build/netlist` (xschem) | `build/netlist/CELL.spice` |
+
+    make          # every layout and netlist, from source
+    make test     # the own tests, then signoff run on signoff/primitives.toml and signoff/log_lowpass.toml
+
+Both need `PDK_ROOT` (default `/opt/pdk`) with the ihp-sg13g2 kit, and Magic, KLayout, xschem and
+ngspice on the path. `make lock` refreshes the locked copies of the specification from the shared lock.
+
+## Sign-off
+
+The project needs the machine's `signoff` command (`signoff help`). It runs the kit's KLayout DRC deck,
+LVS through Magic and netgen, parasitic extraction and the benches in `bench/` on the extracted
+netlists at the corners of the locked limits files. Only a run whose last line is `SIGNOFF PASS` is
+signed off. Items not met yet stand in `signoff/pending`, which CI prints.
+
+| configuration | cells | state |
+|---|---|---|
+| `signoff/primitives.toml` | `quad_nx1_u2`, `quad_nx2_u4`, `pair_1to1_nx2_u2`, `pair_2to1_nx1` | SIGNOFF PASS |
+| `signoff/log_lowpass.toml` | `log_lowpass` (declared, no schematic or layout yet) | SIGNOFF OPEN |
+
+`signoff/*.limits.toml` are copies of the locked specification and are never edited here.

@@ -167,3 +167,41 @@ proc tl::merge {args} {
     }
     return $result
 }
+
+# Distance of each device's unit centroid from the centre of all units
+proc tl::centroid_offsets {plan} {
+    set units [dict get $plan units]
+    if {![llength $units]} {
+        tl::fail "the plan has no units"
+    }
+    set sx 0.0
+    set sy 0.0
+    foreach unit $units {
+        set sx [expr {$sx + [lindex $unit 1]}]
+        set sy [expr {$sy + [lindex $unit 2]}]
+    }
+    set cx [expr {$sx / [llength $units]}]
+    set cy [expr {$sy / [llength $units]}]
+    set result {}
+    dict for {name point} [tl::centroids $plan] {
+        lassign $point x y
+        dict set result $name [expr {hypot($x - $cx, $y - $cy)}]
+    }
+    return $result
+}
+
+# Fails naming the device whose centroid lies furthest off the centre, beyond tolerance nm
+proc tl::check_centroid {plan {tolerance 1}} {
+    set worst {}
+    set distance -1
+    dict for {name offset} [tl::centroid_offsets $plan] {
+        if {$offset > $distance} {
+            set worst $name
+            set distance $offset
+        }
+    }
+    if {$distance > $tolerance} {
+        tl::fail [format "device %s has its centroid %.0f nm off the array centre" $worst $distance]
+    }
+    return ok
+}

@@ -1,0 +1,98 @@
+# Parameter limits, placement and centroids of the primitives, in listing mode
+
+source [file join $harness::root layout library.tcl]
+set tl::mode list
+
+proc ok {script} {
+    uplevel 1 $script
+    return ok
+}
+
+# Swaps the places of the first unit of device a and the first of device b
+proc swapped {plan a b} {
+    set units [dict get $plan units]
+    set i [lsearch -index 0 $units $a]
+    set j [lsearch -index 0 $units $b]
+    set first [lindex $units $i]
+    set second [lindex $units $j]
+    lset units $i [lreplace $first 0 0 $b]
+    lset units $j [lreplace $second 0 0 $a]
+    dict set plan units $units
+    return $plan
+}
+
+# quad limits
+check_error quad.nx.below {tl::quad -nx 0} "Nx must be an integer from 1 to 10, got '0'"
+check quad.nx.1 {ok {tl::quad -nx 1}} ok
+check quad.nx.10 {ok {tl::quad -nx 10}} ok
+check_error quad.nx.above {tl::quad -nx 11} "Nx must be an integer from 1 to 10, got '11'"
+check_error quad.nx.garbled {tl::quad -nx two} "Nx must be an integer*got 'two'"
+check_error quad.units.odd {tl::quad -units 3} "units must be an even count*got '3'"
+check_error quad.units.below {tl::quad -units 0} "units must be an even count*got '0'"
+check quad.units.2 {ok {tl::quad -units 2}} ok
+check quad.units.6 {ok {tl::quad -units 6 -rows 3}} ok
+check_error quad.rows.nodivide {tl::quad -units 6 -rows 2} "rows must divide units/2 = 3, got '2'"
+check_error quad.rows.zero {tl::quad -units 4 -rows 0} "rows must divide*got '0'"
+check_error quad.nets.unknown {tl::quad -nets {E {C x}}} "quad devices are A B C D, got 'E'"
+
+# pair limits
+check_error pair.nx.below {tl::pair -nx 0} "Nx must be an integer from 1 to 10, got '0'"
+check_error pair.nx.above {tl::pair -nx 11} "Nx must be*got '11'"
+check pair.nx.10 {ok {tl::pair -nx 10}} ok
+check_error pair.units.bothodd {tl::pair -units {1 1}} "units 1 and 1 are both odd*"
+check pair.units.2to1 {ok {tl::pair -units {2 1}}} ok
+check pair.units.1to2 {ok {tl::pair -units {1 2}}} ok
+check_error pair.units.zero {tl::pair -units {0 2}} "each side needs 1 to 32 units, got '0'"
+check_error pair.units.above {tl::pair -units {34 2}} "each side needs 1 to 32 units, got '34'"
+check pair.units.32 {ok {tl::pair -units {32 2}}} ok
+check_error pair.units.three {tl::pair -units {2 2 2}} "units gives the counts of sides P and N*"
+
+# guard limits
+set quad [tl::quad]
+lassign [tl::bbox $quad] left bottom right top
+check_error guard.width.below {tl::guard $quad -width 699} "ring width must be at least 700 nm, got '699'"
+check guard.width.700 {ok {tl::guard $quad -width 700}} ok
+check guard.box.inside {ok {tl::guard $quad -box [list [expr {$left - 500}] [expr {$bottom - 500}] [expr {$right + 500}] [expr {$top + 500}]]}} ok
+check_error guard.box.left {tl::guard $quad -box [list [expr {$left - 499}] [expr {$bottom - 500}] [expr {$right + 500}] [expr {$top + 500}]]} "ring box * is smaller than its contents*"
+check_error guard.box.top {tl::guard $quad -box [list [expr {$left - 500}] [expr {$bottom - 500}] [expr {$right + 500}] [expr {$top + 499}]]} "ring box * is smaller than its contents*"
+check_error guard.empty {tl::guard [dict create devices {} shapes {} labels {} units {}]} "the plan holds nothing"
+
+# Unit counts and dummies
+proc count {plan name} {
+    return [llength [lsearch -all -index 0 [dict get $plan units] $name]]
+}
+set quad4 [tl::quad -nx 2 -units 4]
+check quad.units.counted {list [count $quad4 A] [count $quad4 B] [count $quad4 C] [count $quad4 D]} {4 4 4 4}
+check quad.devices.with.dummies {llength [dict get $quad4 devices]} 20
+set pair21 [tl::pair -nx 1 -units {2 1}]
+check pair.units.counted {list [count $pair21 P] [count $pair21 N]} {2 1}
+check pair.ties {llength [dict get $pair21 ties]} 2
+
+# Common centroid, two sizes each, and swapped units
+check centroid.quad.u2 {tl::check_centroid [tl::quad -nx 1 -units 2]} ok
+check centroid.quad.u4 {tl::check_centroid $quad4} ok
+check centroid.quad.u8 {tl::check_centroid [tl::quad -nx 3 -units 8 -rows 2]} ok
+check centroid.pair.2to2 {tl::check_centroid [tl::pair -nx 2 -units {2 2}]} ok
+check centroid.pair.2to1 {tl::check_centroid $pair21} ok
+check centroid.pair.4to3 {tl::check_centroid [tl::pair -units {4 3}]} ok
+check_error centroid.quad.swapped.ab {tl::check_centroid [swapped $quad4 A B]} "device * has its centroid * nm off the array centre"
+check_error centroid.quad.swapped.dc {tl::check_centroid [swapped $quad4 D C]} "device * has its centroid * nm off the array centre"
+check_error centroid.pair.swapped {tl::check_centroid [swapped [tl::pair -units {2 2}] P N]} "device * has its centroid*"
+
+# The worst device is named, whichever order the offsets come in
+# Centre at x = 80 nm: X is 80 off, Y 220 and Z 140
+set spread {{Y 300 0} {X 0 0} {Z -60 0}}
+check_error centroid.worst.first {tl::check_centroid [dict create units $spread]} "device Y has its centroid 220 nm off*"
+check_error centroid.worst.last {tl::check_centroid [dict create units [lreverse $spread]]} "device Y has its centroid 220 nm off*"
+check_error centroid.empty {tl::check_centroid [dict create units {}]} "the plan has no units"
+
+# Bounding box in both orders
+check bbox.order.a {tl::bbox [dict create devices {} shapes {{m1 0 0 10 10} {m1 -5 3 2 40}}]} {-5 0 10 40}
+check bbox.order.b {tl::bbox [dict create devices {} shapes {{m1 -5 3 2 40} {m1 0 0 10 10}}]} {-5 0 10 40}
+
+# Device listing
+set tl::devices {}
+tl::draw [tl::quad -nx 3]
+tl::draw [tl::pair -nx 1]
+check listing.variants {lsort [dict keys $tl::devices]} {npn13G2_nx1 npn13G2_nx3}
+check listing.line {tl::device_line npn13G2_nx3} {npn13G2_nx3 npn13G2 Nx=3 le=0.9u we=0.07u}

@@ -43,8 +43,15 @@ check_error pair.units.bothodd {tl::pair -units {1 1}} "units 1 and 1 are both o
 check pair.units.2to1 {ok {tl::pair -units {2 1}}} ok
 check pair.units.1to2 {ok {tl::pair -units {1 2}}} ok
 check_error pair.units.zero {tl::pair -units {0 2}} "each side needs 1 to 32 units, got '0'"
-check_error pair.units.above {tl::pair -units {34 2}} "each side needs 1 to 32 units, got '34'"
+check_error pair.units.above {tl::pair -units {33 2}} "each side needs 1 to 32 units, got '33'"
 check pair.units.32 {ok {tl::pair -units {32 2}}} ok
+check pair.nx.sides {ok {tl::pair -nx {2 1}}} ok
+check_error pair.nx.side.above {tl::pair -nx {2 11}} "Nx must be*got '11'"
+check_error pair.nx.three {tl::pair -nx {1 2 3}} "nx gives one Nx or those of sides P and N, got '1 2 3'"
+check_error pair.nets.two {tl::pair -nets {CP CN}} "nets names the collector of P*got 'CP CN'"
+check_error quad.nets.garbled {tl::quad -nets {A}} "nets must map devices to terminals, got 'A'"
+check_error quad.nets.terminal {tl::quad -nets {A {C x S y}}} "device A maps terminals C, B and E to nets*"
+check quad.nets.given {lsort [lmap label [dict get [tl::quad -nets {A {E tail}}] labels] {lindex $label 0}]} {BA BB BC BD CA CB CC CD EB EC ED tail}
 check_error pair.units.three {tl::pair -units {2 2 2}} "units gives the counts of sides P and N*"
 
 # guard limits
@@ -75,6 +82,7 @@ check centroid.quad.u8 {tl::check_centroid [tl::quad -nx 3 -units 8 -rows 2]} ok
 check centroid.pair.2to2 {tl::check_centroid [tl::pair -nx 2 -units {2 2}]} ok
 check centroid.pair.2to1 {tl::check_centroid $pair21} ok
 check centroid.pair.4to3 {tl::check_centroid [tl::pair -units {4 3}]} ok
+check centroid.pair.nx2to1 {tl::check_centroid [tl::pair -nx {2 1} -units {2 2}]} ok
 check_error centroid.quad.swapped.ab {tl::check_centroid [swapped $quad4 A B]} "device * has its centroid * nm off the array centre"
 check_error centroid.quad.swapped.dc {tl::check_centroid [swapped $quad4 D C]} "device * has its centroid * nm off the array centre"
 check_error centroid.pair.swapped {tl::check_centroid [swapped [tl::pair -units {2 2}] P N]} "device * has its centroid*"

@@ -23,31 +23,65 @@ proc tl::terminal_lane {terminal side} {
     return [tl::lane [dict get $table $terminal,$side]]
 }
 
-# rows: list of rows, each a list of unit names or "dummy"; nets: unit name -> {C net B net E net}
-proc tl::hbt_rows {nx rows nets} {
+# rows: list of rows, each a list of unit names or "dummy"; nets: unit name -> {C net B net E net};
+# sizes: unit name -> Nx. A column holds one Nx, and a dummy takes the Nx of its inner neighbour.
+proc tl::hbt_rows {rows nets sizes} {
     variable npn
     variable track_pitch
     variable track_width
     variable row_gap
 
-    set variant [tl::npn_variant $nx]
-    set pitch [tl::npn_pitch $nx]
-    set centre [expr {[tl::npn_span $nx] / 2}]
     set columns [llength [lindex $rows 0]]
     foreach row $rows {
         if {[llength $row] != $columns} {
             tl::fail "every row must hold $columns units"
         }
         foreach name $row {
-            if {$name ne "dummy" && ![dict exists $nets $name]} {
-                tl::fail "unit '$name' has no nets"
+            if {$name ne "dummy" && (![dict exists $nets $name] || ![dict exists $sizes $name])} {
+                tl::fail "unit '$name' has no nets or no Nx"
             }
         }
     }
-    if {$nx == 1} {
-        set collector [expr {([dict get $npn collector_low_1] + [dict get $npn collector_high_1]) / 2}]
-    } else {
-        set collector [expr {([dict get $npn collector_low_n] + [dict get $npn collector_high_n]) / 2}]
+
+    # Column sizes and places; neighbouring substrate rings overlap
+    set column_nx {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set found {}
+        foreach row $rows {
+            set name [lindex $row $column]
+            if {$name ne "dummy"} {
+                lappend found [dict get $sizes $name]
+            }
+        }
+        set found [lsort -unique $found]
+        if {[llength $found] > 1} {
+            tl::fail "column $column mixes Nx [join $found { and }]"
+        }
+        lappend column_nx [lindex $found 0]
+    }
+    set inner [lsearch -all -inline -not -exact $column_nx {}]
+    if {![llength $inner]} {
+        tl::fail "the rows hold only dummies"
+    }
+    for {set column 0} {$column < $columns} {incr column} {
+        if {[lindex $column_nx $column] eq ""} {
+            lset column_nx $column [lindex $inner [expr {$column < $columns / 2 ? 0 : "end"}]]
+        }
+    }
+    set column_x {}
+    set column_centre {}
+    set column_collector {}
+    set x 0
+    foreach nx $column_nx {
+        tl::npn_variant $nx
+        lappend column_x $x
+        lappend column_centre [expr {[tl::npn_span $nx] / 2}]
+        if {$nx == 1} {
+            lappend column_collector [expr {([dict get $npn collector_low_1] + [dict get $npn collector_high_1]) / 2}]
+        } else {
+            lappend column_collector [expr {([dict get $npn collector_low_n] + [dict get $npn collector_high_n]) / 2}]
+        }
+        set x [expr {$x + [tl::npn_pitch $nx]}]
     }
     set base_contact {-1290 -1000}
 
@@ -121,10 +155,12 @@ proc tl::hbt_rows {nx rows nets} {
         set oy [lindex $row_y $r]
         set column 0
         foreach name [lindex $rows $r] {
-            set ox [expr {$column * $pitch}]
+            set ox [lindex $column_x $column]
+            set nx [lindex $column_nx $column]
+            set centre [lindex $column_centre $column]
             set box [tl::local box $ox $oy $flip -[dict get $npn implant_x] [dict get $npn implant_low] \
                          [expr {[dict get $npn implant_x] + 2 * $centre}] [dict get $npn implant_high]]
-            dict lappend plan devices [dict create variant $variant x $ox y $oy flip $flip \
+            dict lappend plan devices [dict create variant [tl::npn_variant $nx] x $ox y $oy flip $flip \
                                            box [lrange $box 1 4] parameters [list Nx $nx le 0.9u we 0.07u]]
             if {$name eq "dummy"} {
                 # The tie crosses the first emitter's metal, which joins all emitters through the device's own M2
@@ -137,7 +173,7 @@ proc tl::hbt_rows {nx rows nets} {
     }
 
     # Risers for nets in more than one channel, right of the last column
-    set right [expr {($columns - 1) * $pitch + 2 * $centre + [dict get $npn ring_x]}]
+    set right [expr {[lindex $column_x end] + 2 * [lindex $column_centre end] + [dict get $npn ring_x]}]
     set reach {}
     dict for {key ty} $track_y {
         lassign [split $key ,] c net
@@ -164,7 +200,9 @@ proc tl::hbt_rows {nx rows nets} {
         lassign $strap c net terminal side column r
         set flip [expr {$r % 2}]
         set sense [expr {$flip ? -1 : 1}]
-        set ox [expr {$column * $pitch}]
+        set ox [lindex $column_x $column]
+        set centre [lindex $column_centre $column]
+        set collector [lindex $column_collector $column]
         set oy [lindex $row_y $r]
         lassign [tl::terminal_lane $terminal $side] l1 l2
         set x1 [expr {$ox + $centre + $l1}]

@@ -3,7 +3,15 @@
 proc tl::pair {args} {
     set options [dict merge {-nx 1 -units {2 2} -nets {CP CN E}} $args]
     set nx [dict get $options -nx]
-    tl::npn_variant $nx
+    if {[llength $nx] == 1} {
+        set nx [list $nx $nx]
+    }
+    if {[llength $nx] != 2} {
+        tl::fail "nx gives one Nx or those of sides P and N, got '$nx'"
+    }
+    foreach size $nx {
+        tl::npn_variant $size
+    }
     set units [dict get $options -units]
     if {[llength $units] != 2} {
         tl::fail "units gives the counts of sides P and N, got '$units'"
@@ -16,6 +24,9 @@ proc tl::pair {args} {
     }
     if {$up % 2 && $un % 2} {
         tl::fail "units $up and $un are both odd, so the sides cannot share a centroid"
+    }
+    if {[llength [dict get $options -nets]] != 3} {
+        tl::fail "nets names the collector of P, the collector of N and the emitters, got '[dict get $options -nets]'"
     }
     lassign [dict get $options -nets] cp cn emitter
     set nets [dict create P [dict create C $cp B $cn E $emitter] N [dict create C $cn B $cp E $emitter]]
@@ -36,5 +47,5 @@ proc tl::pair {args} {
     }
     set middle [expr {$up % 2 ? "P" : ($un % 2 ? "N" : "")}]
     set row [list dummy {*}$half {*}$middle {*}[lreverse $half] dummy]
-    return [tl::hbt_rows $nx [list $row] $nets]
+    return [tl::hbt_rows [list $row] $nets [dict create P [lindex $nx 0] N [lindex $nx 1]]]
 }

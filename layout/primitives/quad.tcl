@@ -20,9 +20,16 @@ proc tl::quad {args} {
     foreach name {A B C D} {
         dict set nets $name [dict create C C$name B B$name E E$name]
     }
-    dict for {name terminals} [dict get $options -nets] {
+    set given [dict get $options -nets]
+    if {[catch {dict size $given}]} {
+        tl::fail "nets must map devices to terminals, got '$given'"
+    }
+    dict for {name terminals} $given {
         if {![dict exists $nets $name]} {
             tl::fail "quad devices are A B C D, got '$name'"
+        }
+        if {[catch {dict keys $terminals} keys] || [llength [lsearch -all -inline -not -regexp $keys {^[CBE]$}]]} {
+            tl::fail "device $name maps terminals C, B and E to nets, got '$terminals'"
         }
         dict set nets $name [dict merge [dict get $nets $name] $terminals]
     }
@@ -39,5 +46,5 @@ proc tl::quad {args} {
         lappend row dummy
         lappend layout $row
     }
-    return [tl::hbt_rows $nx $layout $nets]
+    return [tl::hbt_rows $layout $nets [dict create A $nx B $nx C $nx D $nx]]
 }

@@ -6,8 +6,9 @@ import pya
 
 RANGES = {
     "npn13G2": {"Nx": (1, 10, int), "le": (0.9e-6, 0.9e-6, "length"), "we": (0.07e-6, 0.07e-6, "length")},
-    "cmim": {"w": (1.14e-6, 75e-6, "length"), "l": (1.14e-6, 75e-6, "length")},
+    "cmim": {"w": (1.14e-6, 1e-3, "length"), "l": (1.14e-6, 1e-3, "length")},
 }
+CMIM_MAX_AREA = 8e-12 / 1.5e-3  # the PCell's Cmax over Cspec, in m2
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -43,6 +44,8 @@ def read_list(path):
             missing = set(RANGES[pcell]) - set(values)
             if missing:
                 raise ValueError(f"{path}:{number}: {pcell} lacks {', '.join(sorted(missing))}")
+            if pcell == "cmim" and length(values["w"]) * length(values["l"]) > CMIM_MAX_AREA * (1 + 1e-9):
+                raise ValueError(f"{path}:{number}: cmim {values['w']} by {values['l']} is above the PCell's 8 pF")
             entries.append((name, pcell, values))
     if not entries:
         raise ValueError(f"{path} lists no device")

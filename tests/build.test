@@ -45,6 +45,10 @@ check devices.unknown {lrange [devices $folder {{nokit_device nokit Nx=1}}] 0 0}
 check devices.garbled {lindex [devices $folder {{npn13G2_nx1 npn13G2 Nx=one le=0.9u we=0.07u}}] 0} 1
 check devices.missing.parameter {lindex [devices $folder {{npn13G2_nx1 npn13G2 Nx=1}}] 0} 1
 check devices.empty {lindex [devices $folder {}] 0} 1
+check devices.cmim.min {devices $folder {{cmim_w1p14_l1p14 cmim w=1.14u l=1.14u}}} {0 {devices: 1 written} 1}
+check devices.cmim.below {lindex [devices $folder {{cmim_w1p13 cmim w=1.13u l=2u}}] 0} 1
+check devices.cmim.largest {lindex [devices $folder {{cmim_large cmim w=73u l=73u}}] 0} 0
+check devices.cmim.above {lindex [devices $folder {{cmim_large cmim w=73.1u l=73.1u}}] 0} 1
 
 # Magic build on missing, garbled and good device GDS
 set folder [workspace magic]

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan of the library and the log-domain section was reviewed before design work by reviewers
-who saw only the requirements and the plan. Each finding below was shown with a failing case. The
-plan was corrected for every one of them and no limit was eased. The last column names the test or
+Before any design work, the plan of the library and the log-domain section was broken on purpose:
+concrete cases were worked through it with only the requirements and the plan at hand. Each
+finding below came with a failing case, the plan was corrected for every one of them, and no limit
+was eased. The last column names the test or
 signoff run that covers the finding, or the part that will bring it; such a part stands in
 ``signoff/pending`` until it exists.
 

@@ -27,8 +27,8 @@ proc tl::cell {name body} {
 
 proc tl::device_line {variant} {
     variable devices
-    set parameters [dict get $devices $variant]
-    set words [list $variant [lindex [split $variant _] 0]]
+    lassign [dict get $devices $variant] pcell parameters
+    set words [list $variant $pcell]
     dict for {key value} $parameters {
         lappend words $key=$value
     }

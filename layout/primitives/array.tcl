@@ -83,6 +83,8 @@ proc tl::hbt_rows {rows nets sizes} {
         }
         set x [expr {$x + [tl::npn_pitch $nx]}]
     }
+
+    # Base and collector vias keep 215 nm from the emitter's Metal2, just over its 210 nm spacing
     set base_contact {-1290 -1000}
 
     # Straps: {channel net terminal side column row}
@@ -160,7 +162,7 @@ proc tl::hbt_rows {rows nets sizes} {
             set centre [lindex $column_centre $column]
             set box [tl::local box $ox $oy $flip -[dict get $npn implant_x] [dict get $npn implant_low] \
                          [expr {[dict get $npn implant_x] + 2 * $centre}] [dict get $npn implant_high]]
-            dict lappend plan devices [dict create variant [tl::npn_variant $nx] x $ox y $oy flip $flip \
+            dict lappend plan devices [dict create variant [tl::npn_variant $nx] pcell npn13G2 x $ox y $oy flip $flip \
                                            box [lrange $box 1 4] parameters [list Nx $nx le 0.9u we 0.07u]]
             if {$name eq "dummy"} {
                 # The tie crosses the first emitter's metal, which joins all emitters through the device's own M2

@@ -1,6 +1,5 @@
 # Translinear layout library: shared state, device outlines and the Magic writer
-# Coordinates are integer nanometres. A plan is a dict with keys devices, shapes,
-# labels and units, which the primitives build in plain Tcl and tl::draw paints.
+# Plans are dicts in integer nanometres, built in plain Tcl so that tclsh can list their devices.
 
 namespace eval tl {
     variable mode list
@@ -53,10 +52,10 @@ proc tl::npn_pitch {nx} {
     return [expr {[tl::npn_width $nx] - [dict get $npn ring_width]}]
 }
 
-proc tl::record {variant parameters} {
+proc tl::record {variant pcell parameters} {
     variable devices
     if {![dict exists $devices $variant]} {
-        dict set devices $variant $parameters
+        dict set devices $variant [list $pcell $parameters]
     }
 }
 
@@ -124,7 +123,7 @@ proc tl::draw {plan} {
     variable mode
     variable placed
     foreach device [dict get $plan devices] {
-        tl::record [dict get $device variant] [dict get $device parameters]
+        tl::record [dict get $device variant] [dict get $device pcell] [dict get $device parameters]
     }
     if {$mode ne "draw"} {
         return

@@ -62,6 +62,10 @@ check guard.width.700 {ok {tl::guard $quad -width 700}} ok
 check guard.box.inside {ok {tl::guard $quad -box [list [expr {$left - 500}] [expr {$bottom - 500}] [expr {$right + 500}] [expr {$top + 500}]]}} ok
 check_error guard.box.left {tl::guard $quad -box [list [expr {$left - 499}] [expr {$bottom - 500}] [expr {$right + 500}] [expr {$top + 500}]]} "ring box * is smaller than its contents*"
 check_error guard.box.top {tl::guard $quad -box [list [expr {$left - 500}] [expr {$bottom - 500}] [expr {$right + 500}] [expr {$top + 499}]]} "ring box * is smaller than its contents*"
+check_error guard.box.garbled {tl::guard $quad -box {0 0 ten 10}} "ring box must be four integers in nm, got '0 0 ten 10'"
+check_error guard.option.unknown {tl::guard $quad -nets VSS} "unknown option -nets*"
+check_error quad.option.unknown {tl::quad -unit 2} "unknown option -unit; the options are -nx, -units, -rows, -nets"
+check_error pair.option.odd {tl::pair -nx} "options come in pairs, got '-nx'"
 check_error guard.empty {tl::guard [dict create devices {} shapes {} labels {} units {}]} "the plan holds nothing"
 
 # Unit counts and dummies

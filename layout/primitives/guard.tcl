@@ -1,7 +1,7 @@
 # Closed p+ substrate ring (Activ, pSD, Cont, Metal1) around a plan, with its dummies tied to it
 
 proc tl::guard {plan args} {
-    set options [dict merge {-net VSS -margin 1000 -width 700 -box {}} $args]
+    set options [tl::options {-net VSS -margin 1000 -width 700 -box {}} $args]
     set width [dict get $options -width]
     if {![string is integer -strict $width] || $width < 700} {
         tl::fail "ring width must be at least 700 nm, got '$width'"
@@ -11,6 +11,9 @@ proc tl::guard {plan args} {
     if {$box eq ""} {
         set margin [dict get $options -margin]
         set box [list [expr {$left - $margin}] [expr {$bottom - $margin}] [expr {$right + $margin}] [expr {$top + $margin}]]
+    }
+    if {[llength $box] != 4 || [llength [lsearch -all -inline -not -regexp $box {^-?[0-9]+$}]]} {
+        tl::fail "ring box must be four integers in nm, got '$box'"
     }
     lassign $box x1 y1 x2 y2
     if {$x1 > $left - 500 || $y1 > $bottom - 500 || $x2 < $right + 500 || $y2 < $top + 500} {
@@ -40,6 +43,5 @@ proc tl::guard {plan args} {
 
     set net [dict get $options -net]
     set ring [dict create shapes $shapes labels [list [list $net m1 [expr {$x1 - $width + 150}] $low [expr {$x1 - $width + 550}] [expr {$low + 400}]]]]
-    dict set ring box [list [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]]
     return [tl::merge $plan $ring]
 }

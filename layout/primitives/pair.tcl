@@ -1,7 +1,7 @@
 # Cross-coupled npn13G2 pair: each base on the other's collector, emitters joined
 
 proc tl::pair {args} {
-    set options [dict merge {-nx 1 -units {2 2} -nets {CP CN E}} $args]
+    set options [tl::options {-nx 1 -units {2 2} -nets {CP CN E}} $args]
     set nx [dict get $options -nx]
     if {[llength $nx] == 1} {
         set nx [list $nx $nx]

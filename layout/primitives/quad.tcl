@@ -1,7 +1,7 @@
 # Common-centroid quad of npn13G2 devices A to D for translinear loops
 
 proc tl::quad {args} {
-    set options [dict merge {-nx 1 -units 2 -rows {} -nets {}} $args]
+    set options [tl::options {-nx 1 -units 2 -rows {} -nets {}} $args]
     set nx [dict get $options -nx]
     tl::npn_variant $nx
     set units [dict get $options -units]

@@ -22,6 +22,19 @@ proc tl::fail {message} {
     return -code error -errorcode {TL PARAMETER} $message
 }
 
+# Option list over defaults; a misspelt option is an error, never ignored
+proc tl::options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        tl::fail "options come in pairs, got '$arguments'"
+    }
+    foreach key [dict keys $arguments] {
+        if {![dict exists $defaults $key]} {
+            tl::fail "unknown option $key; the options are [join [dict keys $defaults] {, }]"
+        }
+    }
+    return [dict merge $defaults $arguments]
+}
+
 proc tl::integer {name value low high} {
     if {![string is integer -strict $value] || $value < $low || $value > $high} {
         tl::fail "$name must be an integer from $low to $high, got '$value'"

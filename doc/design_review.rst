@@ -47,7 +47,8 @@ signoff run that covers the finding, or the part that will bring it; such a part
      - The primitives' LVS and extracted netlists keep one device per instance (``quad_nx2_u4``
        extracts 16 devices of Nx = 2 besides its four dummies), and the stretch rows ``*_mismatch`` of
        ``signoff/primitives.toml`` show the spread (``quad_nx1_u2``, two instances per device:
-       spread up to 30% over 20 seeds). Row ``q_mismatch`` comes with the section (pending).
+       spread up to 30% over 20 seeds in ``signoff run signoff/primitives.toml`` at commit
+       ``c98ed1c``). Row ``q_mismatch`` comes with the section (pending).
    * - R4
      - The E+ base node lags about 2 degrees per cell at fc. With C2/C1 = 21/17, probes gave Q from
        1.22 to 1.34 at tt, against 1.221.

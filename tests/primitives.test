@@ -62,6 +62,9 @@ check guard.width.700 {ok {tl::guard $quad -width 700}} ok
 check guard.box.inside {ok {tl::guard $quad -box [list [expr {$left - 500}] [expr {$bottom - 500}] [expr {$right + 500}] [expr {$top + 500}]]}} ok
 check_error guard.box.left {tl::guard $quad -box [list [expr {$left - 499}] [expr {$bottom - 500}] [expr {$right + 500}] [expr {$top + 500}]]} "ring box * is smaller than its contents*"
 check_error guard.box.top {tl::guard $quad -box [list [expr {$left - 500}] [expr {$bottom - 500}] [expr {$right + 500}] [expr {$top + 499}]]} "ring box * is smaller than its contents*"
+check guard.margin.500 {ok {tl::guard $quad -margin 500}} ok
+check_error guard.margin.below {tl::guard $quad -margin 499} "margin must be an integer from 500 to 100000, got '499'"
+check_error guard.margin.above {tl::guard $quad -margin 100001} "margin must be an integer from 500 to 100000, got '100001'"
 check_error guard.box.garbled {tl::guard $quad -box {0 0 ten 10}} "ring box must be four integers in nm, got '0 0 ten 10'"
 check_error guard.option.unknown {tl::guard $quad -nets VSS} "unknown option -nets*"
 check_error quad.option.unknown {tl::quad -unit 2} "unknown option -unit; the options are -nx, -units, -rows, -nets"

@@ -9,7 +9,7 @@ proc tl::guard {plan args} {
     lassign [tl::bbox $plan] left bottom right top
     set box [dict get $options -box]
     if {$box eq ""} {
-        set margin [dict get $options -margin]
+        set margin [tl::integer margin [dict get $options -margin] 500 100000]
         set box [list [expr {$left - $margin}] [expr {$bottom - $margin}] [expr {$right + $margin}] [expr {$top + $margin}]]
     }
     if {[llength $box] != 4 || [llength [lsearch -all -inline -not -regexp $box {^-?[0-9]+$}]]} {

@@ -186,14 +186,8 @@ proc tl::centroid_offsets {plan} {
     if {![llength $units]} {
         tl::fail "the plan has no units"
     }
-    set sx 0.0
-    set sy 0.0
-    foreach unit $units {
-        set sx [expr {$sx + [lindex $unit 1]}]
-        set sy [expr {$sy + [lindex $unit 2]}]
-    }
-    set cx [expr {$sx / [llength $units]}]
-    set cy [expr {$sy / [llength $units]}]
+    set all [lmap unit $units {lreplace $unit 0 0 all}]
+    lassign [dict get [tl::centroids [dict create units $all]] all] cx cy
     set result {}
     dict for {name point} [tl::centroids $plan] {
         lassign $point x y

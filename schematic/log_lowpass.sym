@@ -20,10 +20,10 @@ L 7 0 80 0 100 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout sim_pinnumber=1}
 B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout sim_pinnumber=2}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=ITUNE dir=inout sim_pinnumber=3}
-B 5 -102.5 -2.5 -97.5 2.5 {name=INP dir=in sim_pinnumber=4}
-B 5 -102.5 37.5 -97.5 42.5 {name=INN dir=in sim_pinnumber=5}
-B 5 97.5 -22.5 102.5 -17.5 {name=OUTP dir=out sim_pinnumber=6}
-B 5 97.5 17.5 102.5 22.5 {name=OUTN dir=out sim_pinnumber=7}
+B 5 -102.5 -2.5 -97.5 2.5 {name=INP dir=inout sim_pinnumber=4}
+B 5 -102.5 37.5 -97.5 42.5 {name=INN dir=inout sim_pinnumber=5}
+B 5 97.5 -22.5 102.5 -17.5 {name=OUTP dir=inout sim_pinnumber=6}
+B 5 97.5 17.5 102.5 22.5 {name=OUTN dir=inout sim_pinnumber=7}
 T {@symname} -45 -10 0 0 0.25 0.25 {}
 T {@name} -75 -75 0 0 0.2 0.2 {}
 T {VDD} 5 -75 0 0 0.15 0.15 {}

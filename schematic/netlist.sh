@@ -23,9 +23,10 @@ outdir=$(cd "$2" && pwd)
 netlist="$outdir/$cell.spice"
 rm -f "$netlist"
 
-# Netlist top level as subcircuit
-if ! xschem -n -s -q -x --rcfile "$rcfile" --tcl 'set top_is_subckt 1' \
-        -o "$outdir" -N "$cell.spice" "$schematic"; then
+# Netlist top level as subcircuit; run from the schematic folder so that
+# the section's own symbols are found beside it
+if ! (cd "$schematic_dir" && xschem -n -s -q -x --rcfile "$rcfile" --tcl 'set top_is_subckt 1' \
+        -o "$outdir" -N "$cell.spice" "$schematic"); then
     echo "$0: xschem failed on $schematic" >&2
     exit 1
 fi

@@ -1,0 +1,17 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=IN sim_pinnumber=1}
+C {iopin.sym} -400 -280 0 0 {name=p2 lab=VSS sim_pinnumber=2}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QD[7:0]
+model=npn13G2
+spiceprefix=X
+Nx=4
+}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=IN}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}

@@ -30,8 +30,15 @@ them in Magic.
     make          # every layout and netlist, from source
     make test     # the own tests, then signoff run on signoff/primitives.toml and signoff/log_lowpass.toml
 
-Both need `PDK_ROOT` (default `/opt/pdk`) with the ihp-sg13g2 kit, and Magic, KLayout, xschem and
-ngspice on the path. `make lock` refreshes the locked copies of the specification from the shared lock.
+Both need `PDK_ROOT` (default `/opt/pdk`) with the ihp-sg13g2 kit, and Magic, KLayout, xschem,
+ngspice and Python 3 with numpy on the path. `make lock` refreshes the locked copies of the
+specification from the shared lock.
+
+## Study
+
+`python3 study/prototype.py` recomputes the seventh-order 0.05 degree equiripple-phase prototype and
+its sections, and `--compare FILE` holds them against a table such as thesis table 5.1
+(`tests/fixtures/thesis_table_5_1.csv`). The results are in `study/prototype.md`.
 
 ## Sign-off
 

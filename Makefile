@@ -5,11 +5,12 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 export KLAYOUT_PATH := $(KIT)/klayout
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(basename $(notdir $(wildcard schematic/*.sch)))
+BENCHES := $(basename $(notdir $(wildcard bench/*.sch)))
 CONFIGS := primitives log_lowpass
 
-.PHONY: all devices layout netlist test check signoff lock clean
+.PHONY: all devices layout netlist benches test check signoff lock clean
 
-all: layout netlist
+all: layout netlist benches
 
 devices:
 	tclsh layout/devices.tcl
@@ -23,6 +24,10 @@ layout: devices
 netlist:
 	@for cell in $(SCHEMATICS); do schematic/netlist.sh $$cell build/netlist || exit 1; done
 	@echo "netlist: $(words $(SCHEMATICS)) schematics"
+
+benches:
+	@for bench in $(BENCHES); do schematic/netlist.sh --bench $$bench build/bench || exit 1; done
+	@echo "benches: $(words $(BENCHES)) testbenches"
 
 check:
 	tclsh tests/all.tcl

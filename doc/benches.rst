@@ -1,0 +1,104 @@
+Section testbenches
+===================
+
+Every figure of the log-domain section comes from one of six xschem testbenches in ``bench/``. Each
+places the ``log_lowpass`` symbol, feeds VDD from ``{vdd}`` and holds OUTP and OUTN at 1.0 V through
+zero-volt sources (``VOP``, ``VON``) that measure the collector currents. The differential output is
+the current into OUTP minus the current into OUTN, and the differential input is the current into INP
+minus the current into INN. The ngspice control block sits in a code symbol on the sheet.
+
+``make benches`` netlists them with ``schematic/netlist.sh --bench`` to ``build/bench/NAME.spice``,
+which are the sign-off decks of ``signoff/log_lowpass.toml``. A deck carries the section as xschem
+expanded it from its schematic. signoff drops that copy and simulates its own netlist of the cell, and
+the script refuses a deck whose cell came out empty because the schematic was missing.
+
+Tuning current
+--------------
+
+The tuning reference is a B source that draws 10 uA x (T + 273.15)/300.15 out of ITUNE, with T read
+from ``temper``, so it follows the corner temperature without any parameter from the corner. It
+gives 9.100 uA at 0 C, 10.000 uA at 27 C and 11.932 uA at 85 C. The parameter ``tune`` scales it
+(0.2 and 1.25 at the ends of the tuning range). The section's bias I_B equals this current, so the
+decks read I_B from the current in ``VIT`` and size every stimulus from it.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - analysis
+     - figures
+   * - op
+     - operating point, inputs at zero
+     - ``offset_pct`` (magnitude of the differential output over I_B), ``i_b_ua``, ``iout_p_ua``,
+       ``iout_n_ua``, ``inp_v``, ``inn_v``
+   * - kick
+     - transient to 1.1 us, a 10 ns pulse of +0.025 I_B into INP and -0.025 I_B into INN at 10 ns
+     - ``residual_pct``, ``peak_pct``
+   * - ac
+     - AC from 100 kHz to 1 GHz, 200 points a decade, 1 A differential
+     - ``fc_mhz``, ``q``, ``dc_gain_db``, ``f3db_mhz``
+   * - tune
+     - the ac analysis at 0.2 and 1.25 times the nominal tuning current
+     - ``fc_low_mhz``, ``fc_high_mhz``, ``ratio``, ``q_low``, ``q_high``
+   * - thd
+     - AC for fc, then a transient at fc/3 with 0.5 I_B peak on each input in antiphase
+     - ``thd_dbc``, and ``thd_fft_dbc`` from ``bench/thd_fft.py``
+   * - supply
+     - operating point at 1.25 times the nominal tuning current
+     - ``idd_ma``, ``i_b_ua``
+
+fc is where the differential output lags the input by 90 degrees, and q is the gain there over the
+gain at 100 kHz. An inverted section has the right magnitude, so the ac and tune benches also check
+the phase at 100 kHz and print an error line instead of figures when it lies beyond 90 degrees.
+
+The kick bench takes the output at 9 ns as its baseline. ``peak_pct`` is the largest deviation from
+it up to 1 us after the pulse, as a share of I_B. ``residual_pct`` is the largest deviation between
+1.022 us and 1.1 us as a share of that peak. We take the largest value over a window rather than the
+value at 1.022 us, so a growing or ringing output cannot pass by crossing the baseline at that
+instant. A healthy section stays far below 1%, while a latched or unstable one shows 100% or more.
+The deck reports an error when the peak stays under 0.1% of I_B, since a dead output would settle
+perfectly.
+
+The thd bench lets the section settle for 400 ns and then saves exactly eight periods (one time
+step more at the start). ngspice's ``fourier`` takes the last period and harmonics 2 to 9. The same
+waveform goes to ``thd_wave.txt`` in the run folder, with the fundamental in its last column, and
+``bench/thd_fft.py`` resamples exactly the eight periods onto 2048 points and sums the same
+harmonics from an FFT. signoff runs it as the bench's ``post`` script. At 17 MHz the transient ends
+at 1.81 us, so fc must stay above about 15 MHz to keep the simulated time under 2 us.
+
+Every control block sets ``num_threads=1``, because ngspice runs two threads by default.
+
+Tests
+-----
+
+``tests/benches.test`` runs every bench with ideal stand-ins from ``tests/cases/`` in place of the
+section. They are built from B sources, resistors and capacitors with the section's ports, and their
+figures follow from a hand calculation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stand-in
+     - circuit
+     - expected
+   * - ``ideal_lowpass``
+     - g = 40 S/A x I_TUNE, C1 = 2.8 pF, C2 = 3.5 pF, 1 uA offset on OUTP, cubic output term of
+       355 /V^2, supply current of 20 I_TUNE
+     - fc 20.34 MHz, q 1.118, f3db 27.03 MHz, dc gain 0 dB, ratio 6.25, offset 10%, 0.2625 mA,
+       THD -40.2 dBc from both estimates
+   * - ``ideal_ringing``
+     - C1 = 0.16 pF, C2 = 64 pF (Q = 20), linear
+     - kick peak and residual (about 4.3%) from a direct integration of the same two integrators
+   * - ``ideal_inverted``
+     - outputs swapped
+     - ac, tune and thd print no figures
+   * - ``ideal_unstable``
+     - damping of the second integrator reversed to -0.05 g
+     - ac prints no fc, kick reports more than 50%
+
+The tests also run each bench with no cell and two benches with a truncated or garbled deck, and all
+of these must print no figure. The last test runs the thd deck on ``build/netlist/log_lowpass.spice``
+with the kit models at tt and requires the two THD estimates to agree within 3 dB.

@@ -1,0 +1,12 @@
+* ideal_lowpass at Q = 20, linear and without offset
+.subckt log_lowpass VDD VSS ITUNE INP INN OUTP OUTN
+RTUNE VDD ITUNE 1k
+RINP INP VSS 1k
+RINN INN VSS 1k
+B1 VSS X1 I = 40*v(VDD,ITUNE)/1k*(v(INP,INN) - v(X2))
+C1 X1 VSS 0.16p
+B2 VSS X2 I = 40*v(VDD,ITUNE)/1k*(v(X1) - v(X2))
+C2 X2 VSS 64p
+BOUTP OUTP VSS I = v(VDD,ITUNE)/1k + 0.5m*v(X2)
+BOUTN OUTN VSS I = v(VDD,ITUNE)/1k - 0.5m*v(X2)
+.ends

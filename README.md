@@ -26,6 +26,7 @@ them in Magic.
 | devices | `klayout -zz -r layout/devices.py` (kit PCells, library SG13_dev) | `build/devices/VARIANT.gds` |
 | layout | Magic with the kit's magicrc, `layout/build.tcl` | `build/gds/CELL.gds` |
 | schematics | `schematic/netlist.sh CELL build/netlist` (xschem) | `build/netlist/CELL.spice` |
+| testbenches | `schematic/netlist.sh --bench NAME build/bench` (xschem, `bench/NAME.sch`) | `build/bench/NAME.spice`, see `doc/benches.rst` |
 
     make          # every layout and netlist, from source
     make test     # the own tests, then signoff run on signoff/primitives.toml and signoff/log_lowpass.toml

@@ -34,6 +34,8 @@ def main():
     if fundamental <= 0:
         sys.exit("thd_fft: no fundamental")
     harmonics = numpy.sqrt(sum(spectrum[PERIODS * k] ** 2 for k in HARMONICS))
+    if harmonics <= 0:
+        sys.exit("thd_fft: no harmonic at all, so no THD in dB")
     print(f"thd_fft_dbc = {20 * numpy.log10(harmonics / fundamental):.4f}")
 
 

@@ -176,10 +176,22 @@ proc fft_thd {bench standin} {
 }
 check thd.fft {expr {abs([fft_thd thd ideal_lowpass] - $thd) < 0.3}} 1
 
+# Differential input of the kick bench in volts across the stand-in's 1 kOhm
+proc kick_drive {time} {
+    set top [expr {1e3 * 0.05 * $::i_b}]
+    if {$time < 10e-9 || $time > 22e-9} {
+        return 0.0
+    } elseif {$time < 11e-9} {
+        return [expr {$top * ($time - 10e-9) / 1e-9}]
+    } elseif {$time < 21e-9} {
+        return $top
+    }
+    expr {$top * (22e-9 - $time) / 1e-9}
+}
+
 # Kick response of an ideal section by direct integration: peak and residual in percent
 proc kick_reference {c1 c2} {
     set rate [expr {40 * $::i_b}]
-    set drive [expr {1e3 * 0.05 * $::i_b}]
     set step 0.02e-9
     set x1 0.0
     set x2 0.0
@@ -187,35 +199,24 @@ proc kick_reference {c1 c2} {
     set left 0.0
     for {set n 0} {$n < 55000} {incr n} {
         set time [expr {$n * $step}]
-        foreach half {0 1} {
-            set now [expr {$time + $half * $step / 2}]
-            if {$now < 10e-9 || $now > 22e-9} {
-                set u($half) 0.0
-            } elseif {$now < 11e-9} {
-                set u($half) [expr {$drive * ($now - 10e-9) / 1e-9}]
-            } elseif {$now < 21e-9} {
-                set u($half) $drive
-            } else {
-                set u($half) [expr {$drive * (22e-9 - $now) / 1e-9}]
-            }
-        }
-        set next [expr {$time + $step}]
-        set u(2) [expr {$next < 10e-9 || $next > 22e-9 ? 0.0 : ($next < 11e-9 ? $drive * ($next - 10e-9) / 1e-9 : ($next < 21e-9 ? $drive : $drive * (22e-9 - $next) / 1e-9))}]
+        set u0 [kick_drive $time]
+        set u1 [kick_drive [expr {$time + $step / 2}]]
+        set u2 [kick_drive [expr {$time + $step}]]
 
         # classical Runge-Kutta
-        set a1 [expr {$rate / $c1 * ($u(0) - $x2)}]
+        set a1 [expr {$rate / $c1 * ($u0 - $x2)}]
         set b1 [expr {$rate / $c2 * ($x1 - $x2)}]
-        set a2 [expr {$rate / $c1 * ($u(1) - ($x2 + $b1 * $step / 2))}]
+        set a2 [expr {$rate / $c1 * ($u1 - ($x2 + $b1 * $step / 2))}]
         set b2 [expr {$rate / $c2 * (($x1 + $a1 * $step / 2) - ($x2 + $b1 * $step / 2))}]
-        set a3 [expr {$rate / $c1 * ($u(1) - ($x2 + $b2 * $step / 2))}]
+        set a3 [expr {$rate / $c1 * ($u1 - ($x2 + $b2 * $step / 2))}]
         set b3 [expr {$rate / $c2 * (($x1 + $a2 * $step / 2) - ($x2 + $b2 * $step / 2))}]
-        set a4 [expr {$rate / $c1 * ($u(2) - ($x2 + $b3 * $step))}]
+        set a4 [expr {$rate / $c1 * ($u2 - ($x2 + $b3 * $step))}]
         set b4 [expr {$rate / $c2 * (($x1 + $a3 * $step) - ($x2 + $b3 * $step))}]
         set x1 [expr {$x1 + $step / 6 * ($a1 + 2 * $a2 + 2 * $a3 + $a4)}]
         set x2 [expr {$x2 + $step / 6 * ($b1 + 2 * $b2 + 2 * $b3 + $b4)}]
 
         set deviation [expr {abs(1e-3 * $x2)}]
-        if {$next <= 1.022e-6} {
+        if {$time + $step <= 1.022e-6} {
             set peak [expr {max($peak, $deviation)}]
         } else {
             set left [expr {max($left, $deviation)}]

@@ -7,7 +7,7 @@ E {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=OUT sim_pinnumber=1}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=X sim_pinnumber=2}
 C {iopin.sym} -400 -260 0 0 {name=p3 lab=VSS sim_pinnumber=3}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QO[7:0]
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QO[15:0]
 model=npn13G2
 spiceprefix=X
 Nx=4

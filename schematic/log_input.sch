@@ -6,7 +6,7 @@ S {}
 E {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=IN sim_pinnumber=1}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=VSS sim_pinnumber=2}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QD[7:0]
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QD[15:0]
 model=npn13G2
 spiceprefix=X
 Nx=4

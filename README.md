@@ -33,6 +33,18 @@ them in Magic.
 Both need `PDK_ROOT` (default `/opt/pdk`) with the ihp-sg13g2 kit, and Magic, KLayout, xschem and
 ngspice on the path. `make lock` refreshes the locked copies of the specification from the shared lock.
 
+## Study
+
+| script | writes | content |
+|---|---|---|
+| `study/headroom.py` | `study/headroom.md` | drain voltage, headroom and share of ITUNE of every PMOS source, junction currents, Q_L sink errors, at slow_cold (top of the tuning range, signal peaks) and at tt and fast_hot |
+| `study/excess_phase.py` | `study/excess_phase.md` | excess phase and delay of the E+ cells, X1 and X2 node capacitance, the C2/C1 that the first-order Q formula asks for |
+| `study/handcalc.py` | (prints) | fc and Q at tt by formula against the ac simulation, to 10% |
+
+Each script runs ngspice on `build/netlist/log_lowpass.spice` (run folders under `build/study/`), or
+reads saved values with `--measured`. It exits 1 on a miss and 2 when it cannot run. Known misses of
+the drawn section are listed in `tests/misses`.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command (`signoff help`). It runs the kit's KLayout DRC deck,

@@ -41,6 +41,18 @@ specification from the shared lock.
 its sections, and `--compare FILE` holds them against a table such as thesis table 5.1
 (`tests/fixtures/thesis_table_5_1.csv`). The results are in `study/prototype.md`.
 
+## Study
+
+| script | writes | content |
+|---|---|---|
+| `study/headroom.py` | `study/headroom.md` | drain voltage, headroom and share of ITUNE of every PMOS source, junction currents, Q_L sink errors, at slow_cold (top of the tuning range, signal peaks) and at tt and fast_hot |
+| `study/excess_phase.py` | `study/excess_phase.md` | excess phase and delay of the E+ cells, X1 and X2 node capacitance, the C2/C1 that the first-order Q formula asks for |
+| `study/handcalc.py` | (prints) | fc and Q at tt by formula against the ac simulation, to 10% |
+
+Each script runs ngspice on `build/netlist/log_lowpass.spice` (run folders under `build/study/`), or
+reads saved values with `--measured`. It exits 1 on a miss and 2 when it cannot run. Known misses of
+the drawn section are listed in `tests/misses`.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command (`signoff help`). It runs the kit's KLayout DRC deck,

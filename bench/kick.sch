@@ -59,6 +59,13 @@ meas tran peak max deviation from=10n to=1.022u
 meas tran left max deviation from=1.022u to=1.1u
 let reference = i(vit)
 meas tran i_b find reference at=9n
+
+* A section latched at its operating point barely moves, so an output beyond
+* full scale before the pulse counts as left over in whole.
+if abs(before) > i_b
+  echo latched: the output stands beyond full scale before the pulse
+  let left = abs(before)
+end
 if peak < 1e-3*i_b
   echo Error: the output did not respond to the pulse
 else

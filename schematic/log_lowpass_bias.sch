@@ -13,12 +13,10 @@ C {iopin.sym} -400 -200 0 0 {name=p6 lab=BX1P sim_pinnumber=6}
 C {iopin.sym} -400 -180 0 0 {name=p7 lab=BX1N sim_pinnumber=7}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=BX2P sim_pinnumber=8}
 C {iopin.sym} -400 -140 0 0 {name=p9 lab=BX2N sim_pinnumber=9}
-C {iopin.sym} -400 -120 0 0 {name=p10 lab=INP sim_pinnumber=10}
-C {iopin.sym} -400 -100 0 0 {name=p11 lab=INN sim_pinnumber=11}
-C {iopin.sym} -400 -80 0 0 {name=p12 lab=X1P sim_pinnumber=12}
-C {iopin.sym} -400 -60 0 0 {name=p13 lab=X1N sim_pinnumber=13}
-C {iopin.sym} -400 -40 0 0 {name=p14 lab=X2P sim_pinnumber=14}
-C {iopin.sym} -400 -20 0 0 {name=p15 lab=X2N sim_pinnumber=15}
+C {iopin.sym} -400 -120 0 0 {name=p10 lab=X1P sim_pinnumber=10}
+C {iopin.sym} -400 -100 0 0 {name=p11 lab=X1N sim_pinnumber=11}
+C {iopin.sym} -400 -80 0 0 {name=p12 lab=X2P sim_pinnumber=12}
+C {iopin.sym} -400 -60 0 0 {name=p13 lab=X2N sim_pinnumber=13}
 T {PMOS mirror} -20 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
@@ -38,9 +36,9 @@ w=160u
 l=2u
 ng=8
 m=1
-name=MPINP
+name=MPBINP
 }
-C {lab_pin.sym} 170 -70 0 1 {name=l5 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 170 -70 0 1 {name=l5 sig_type=std_logic lab=BINP}
 C {lab_pin.sym} 130 -100 0 0 {name=l6 sig_type=std_logic lab=ITUNE}
 C {lab_pin.sym} 170 -130 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 170 -100 0 1 {name=l8 sig_type=std_logic lab=VDD}
@@ -50,9 +48,9 @@ w=160u
 l=2u
 ng=8
 m=1
-name=MPINN
+name=MPBINN
 }
-C {lab_pin.sym} 320 -70 0 1 {name=l9 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 320 -70 0 1 {name=l9 sig_type=std_logic lab=BINN}
 C {lab_pin.sym} 280 -100 0 0 {name=l10 sig_type=std_logic lab=ITUNE}
 C {lab_pin.sym} 320 -130 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 -100 0 1 {name=l12 sig_type=std_logic lab=VDD}
@@ -62,9 +60,9 @@ w=160u
 l=2u
 ng=8
 m=1
-name=MPBINP
+name=MPBX1P
 }
-C {lab_pin.sym} 470 -70 0 1 {name=l13 sig_type=std_logic lab=BINP}
+C {lab_pin.sym} 470 -70 0 1 {name=l13 sig_type=std_logic lab=BX1P}
 C {lab_pin.sym} 430 -100 0 0 {name=l14 sig_type=std_logic lab=ITUNE}
 C {lab_pin.sym} 470 -130 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 470 -100 0 1 {name=l16 sig_type=std_logic lab=VDD}
@@ -74,9 +72,9 @@ w=160u
 l=2u
 ng=8
 m=1
-name=MPBINN
+name=MPBX1N
 }
-C {lab_pin.sym} 620 -70 0 1 {name=l17 sig_type=std_logic lab=BINN}
+C {lab_pin.sym} 620 -70 0 1 {name=l17 sig_type=std_logic lab=BX1N}
 C {lab_pin.sym} 580 -100 0 0 {name=l18 sig_type=std_logic lab=ITUNE}
 C {lab_pin.sym} 620 -130 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -100 0 1 {name=l20 sig_type=std_logic lab=VDD}
@@ -86,9 +84,9 @@ w=160u
 l=2u
 ng=8
 m=1
-name=MPBX1P
+name=MPBX2P
 }
-C {lab_pin.sym} 770 -70 0 1 {name=l21 sig_type=std_logic lab=BX1P}
+C {lab_pin.sym} 770 -70 0 1 {name=l21 sig_type=std_logic lab=BX2P}
 C {lab_pin.sym} 730 -100 0 0 {name=l22 sig_type=std_logic lab=ITUNE}
 C {lab_pin.sym} 770 -130 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 770 -100 0 1 {name=l24 sig_type=std_logic lab=VDD}
@@ -98,9 +96,9 @@ w=160u
 l=2u
 ng=8
 m=1
-name=MPBX1N
+name=MPBX2N
 }
-C {lab_pin.sym} 920 -70 0 1 {name=l25 sig_type=std_logic lab=BX1N}
+C {lab_pin.sym} 920 -70 0 1 {name=l25 sig_type=std_logic lab=BX2N}
 C {lab_pin.sym} 880 -100 0 0 {name=l26 sig_type=std_logic lab=ITUNE}
 C {lab_pin.sym} 920 -130 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -100 0 1 {name=l28 sig_type=std_logic lab=VDD}
@@ -110,46 +108,22 @@ w=160u
 l=2u
 ng=8
 m=1
-name=MPBX2P
+name=MPBR
 }
-C {lab_pin.sym} 1070 -70 0 1 {name=l29 sig_type=std_logic lab=BX2P}
+C {lab_pin.sym} 1070 -70 0 1 {name=l29 sig_type=std_logic lab=BR}
 C {lab_pin.sym} 1030 -100 0 0 {name=l30 sig_type=std_logic lab=ITUNE}
 C {lab_pin.sym} 1070 -130 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1070 -100 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -100 0 0 {model=sg13_hv_pmos
-spiceprefix=X
-w=160u
-l=2u
-ng=8
-m=1
-name=MPBX2N
-}
-C {lab_pin.sym} 1220 -70 0 1 {name=l33 sig_type=std_logic lab=BX2N}
-C {lab_pin.sym} 1180 -100 0 0 {name=l34 sig_type=std_logic lab=ITUNE}
-C {lab_pin.sym} 1220 -130 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 -100 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1350 -100 0 0 {model=sg13_hv_pmos
-spiceprefix=X
-w=160u
-l=2u
-ng=8
-m=1
-name=MPBR
-}
-C {lab_pin.sym} 1370 -70 0 1 {name=l37 sig_type=std_logic lab=BR}
-C {lab_pin.sym} 1330 -100 0 0 {name=l38 sig_type=std_logic lab=ITUNE}
-C {lab_pin.sym} 1370 -130 0 1 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1370 -100 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {replica} -20 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=QLR[15:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {lab_pin.sym} 20 70 0 1 {name=l41 sig_type=std_logic lab=BR}
-C {lab_pin.sym} -20 100 0 0 {name=l42 sig_type=std_logic lab=BR}
-C {lab_pin.sym} 20 130 0 1 {name=l43 sig_type=std_logic lab=UR}
-C {lab_pin.sym} 20 100 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 70 0 1 {name=l33 sig_type=std_logic lab=BR}
+C {lab_pin.sym} -20 100 0 0 {name=l34 sig_type=std_logic lab=BR}
+C {lab_pin.sym} 20 130 0 1 {name=l35 sig_type=std_logic lab=UR}
+C {lab_pin.sym} 20 100 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {sink mirror} -20 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {model=sg13_hv_nmos
 spiceprefix=X
@@ -159,35 +133,11 @@ ng=2
 m=1
 name=MNR
 }
-C {lab_pin.sym} 20 270 0 1 {name=l45 sig_type=std_logic lab=UR}
-C {lab_pin.sym} -20 300 0 0 {name=l46 sig_type=std_logic lab=UR}
-C {lab_pin.sym} 20 330 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 300 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 270 0 1 {name=l37 sig_type=std_logic lab=UR}
+C {lab_pin.sym} -20 300 0 0 {name=l38 sig_type=std_logic lab=UR}
+C {lab_pin.sym} 20 330 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 300 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 300 0 0 {model=sg13_hv_nmos
-spiceprefix=X
-w=120u
-l=4u
-ng=2
-m=1
-name=MKINP
-}
-C {lab_pin.sym} 170 270 0 1 {name=l49 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 130 300 0 0 {name=l50 sig_type=std_logic lab=UR}
-C {lab_pin.sym} 170 330 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 170 300 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {model=sg13_hv_nmos
-spiceprefix=X
-w=120u
-l=4u
-ng=2
-m=1
-name=MKINN
-}
-C {lab_pin.sym} 320 270 0 1 {name=l53 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 280 300 0 0 {name=l54 sig_type=std_logic lab=UR}
-C {lab_pin.sym} 320 330 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 300 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 300 0 0 {model=sg13_hv_nmos
 spiceprefix=X
 w=120u
 l=4u
@@ -195,11 +145,11 @@ ng=2
 m=1
 name=MKX1P
 }
-C {lab_pin.sym} 470 270 0 1 {name=l57 sig_type=std_logic lab=X1P}
-C {lab_pin.sym} 430 300 0 0 {name=l58 sig_type=std_logic lab=UR}
-C {lab_pin.sym} 470 330 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 470 300 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {model=sg13_hv_nmos
+C {lab_pin.sym} 170 270 0 1 {name=l41 sig_type=std_logic lab=X1P}
+C {lab_pin.sym} 130 300 0 0 {name=l42 sig_type=std_logic lab=UR}
+C {lab_pin.sym} 170 330 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 170 300 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {model=sg13_hv_nmos
 spiceprefix=X
 w=120u
 l=4u
@@ -207,11 +157,11 @@ ng=2
 m=1
 name=MKX1N
 }
-C {lab_pin.sym} 620 270 0 1 {name=l61 sig_type=std_logic lab=X1N}
-C {lab_pin.sym} 580 300 0 0 {name=l62 sig_type=std_logic lab=UR}
-C {lab_pin.sym} 620 330 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 300 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 300 0 0 {model=sg13_hv_nmos
+C {lab_pin.sym} 320 270 0 1 {name=l45 sig_type=std_logic lab=X1N}
+C {lab_pin.sym} 280 300 0 0 {name=l46 sig_type=std_logic lab=UR}
+C {lab_pin.sym} 320 330 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 300 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 300 0 0 {model=sg13_hv_nmos
 spiceprefix=X
 w=120u
 l=4u
@@ -219,11 +169,11 @@ ng=2
 m=1
 name=MKX2P
 }
-C {lab_pin.sym} 770 270 0 1 {name=l65 sig_type=std_logic lab=X2P}
-C {lab_pin.sym} 730 300 0 0 {name=l66 sig_type=std_logic lab=UR}
-C {lab_pin.sym} 770 330 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 770 300 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {model=sg13_hv_nmos
+C {lab_pin.sym} 470 270 0 1 {name=l49 sig_type=std_logic lab=X2P}
+C {lab_pin.sym} 430 300 0 0 {name=l50 sig_type=std_logic lab=UR}
+C {lab_pin.sym} 470 330 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 470 300 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {model=sg13_hv_nmos
 spiceprefix=X
 w=120u
 l=4u
@@ -231,7 +181,7 @@ ng=2
 m=1
 name=MKX2N
 }
-C {lab_pin.sym} 920 270 0 1 {name=l69 sig_type=std_logic lab=X2N}
-C {lab_pin.sym} 880 300 0 0 {name=l70 sig_type=std_logic lab=UR}
-C {lab_pin.sym} 920 330 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 300 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 270 0 1 {name=l53 sig_type=std_logic lab=X2N}
+C {lab_pin.sym} 580 300 0 0 {name=l54 sig_type=std_logic lab=UR}
+C {lab_pin.sym} 620 330 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 300 0 1 {name=l56 sig_type=std_logic lab=VSS}

@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+"""Area of the section from the kit's PCell outlines, against instances per translinear junction."""
+import argparse
+import math
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+RUNS = ROOT / "build" / "study" / "area"
+LIMITS = ROOT / "signoff" / "log_lowpass.limits.toml"
+TABLE = ROOT / "study" / "area.md"
+
+DEVICES = (
+    ("npn13G2_nx1", "npn13G2 Nx=1 le=0.9u we=0.07u"),
+    ("npn13G2_nx2", "npn13G2 Nx=2 le=0.9u we=0.07u"),
+    ("npn13G2_nx4", "npn13G2 Nx=4 le=0.9u we=0.07u"),
+    ("cmim_8x8", "cmim w=8u l=8u"),
+    ("hv_pmos_160_2_ng8", "pmosHV w=160u l=2u ng=8"),
+    ("hv_nmos_120_4_ng2", "nmosHV w=120u l=4u ng=2"),
+)
+
+# Signed-off test cells of the layout library, as hbt blocks: cell, variant, units, per row
+CALIBRATION = (
+    ("quad_nx1_u2", "npn13G2_nx1", 8, 8),
+    ("quad_nx2_u4", "npn13G2_nx2", 16, 8),
+    ("pair_1to1_nx2_u2", "npn13G2_nx2", 4, 4),
+)
+
+# npn13G2 rows as layout/primitives/tl.tcl and array.tcl draw them, in um.
+# The column pitch is the outline less the implant overhang (0.2 each side) and one
+# shared substrate ring width (0.5), which gives 5.8 + 1.85 (Nx - 1).
+NPN_OVERHANG = 0.9
+ROW_GAP = 0.5
+TRACKS = 4
+CHANNEL = (TRACKS - 1) * 0.7 + 0.3 + ROW_GAP
+RISERS = 0.6 + 0.5 * TRACKS
+RING = 1.0 + 0.7
+MIM_PITCH = 10.0
+ROUTING = 0.10
+
+
+class StudyError(Exception):
+    pass
+
+
+def area_limit(path=LIMITS):
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle)["spec"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise StudyError(f"{path}: {error}") from None
+    for row in rows:
+        if row.get("name") == "area":
+            return float(row["max"])
+    raise StudyError(f"{path} has no area row")
+
+
+def number(text, source):
+    try:
+        value = float(text)
+    except ValueError:
+        raise StudyError(f"{source}: '{text}' is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise StudyError(f"{source}: '{text}' must be a positive size")
+    return value
+
+
+def read_outlines(path):
+    outlines = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise StudyError(f"{path}: {error.strerror}") from None
+    for index, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        where = f"{path}:{index}"
+        if len(words) != 3:
+            raise StudyError(f"{where}: expected 'variant width height', got '{line.strip()}'")
+        if words[0] in outlines:
+            raise StudyError(f"{where}: {words[0]} is given twice")
+        outlines[words[0]] = (number(words[1], where), number(words[2], where))
+    if not outlines:
+        raise StudyError(f"{path} holds no outline")
+    return outlines
+
+
+def read_blocks(path):
+    blocks = []
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise StudyError(f"{path}: {error.strerror}") from None
+    for index, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        where = f"{path}:{index}"
+        if len(words) != 5 or words[1] not in ("hbt", "mos", "mim"):
+            raise StudyError(f"{where}: expected 'name hbt|mos|mim variant count per_row', got '{line.strip()}'")
+        name, kind, variant = words[:3]
+        try:
+            count, per_row = int(words[3]), int(words[4])
+        except ValueError:
+            raise StudyError(f"{where}: count and per_row must be integers") from None
+        if count < 1 or per_row < 1:
+            raise StudyError(f"{where}: count and per_row must be at least 1")
+        blocks.append((name, kind, variant, count, per_row))
+    if not blocks:
+        raise StudyError(f"{path} holds no block")
+    return blocks
+
+
+def place(kind, count, per_row, width, height):
+    """Placed width and height of one block, with its dummies, channels and ring."""
+    if kind == "mim":
+        if max(width, height) > MIM_PITCH:
+            raise StudyError(f"a {width} x {height} um MIM unit does not fit the {MIM_PITCH} um pitch")
+        columns = math.ceil(math.sqrt(count))
+        rows = math.ceil(count / columns)
+        return (columns + 2) * MIM_PITCH, (rows + 2) * MIM_PITCH
+
+    rows = math.ceil(count / per_row)
+    columns = min(per_row, count) + 2
+    if kind == "hbt":
+        pitch = width - NPN_OVERHANG
+        placed_width = columns * pitch + NPN_OVERHANG + RISERS
+        placed_height = rows * (height + ROW_GAP) + (rows + 1) * CHANNEL
+    else:
+        placed_width = columns * width
+        placed_height = rows * height + (rows + 1) * CHANNEL
+    return placed_width + 2 * RING, placed_height + 2 * RING
+
+
+def total(blocks, outlines):
+    rows = []
+    for name, kind, variant, count, per_row in blocks:
+        if variant not in outlines:
+            raise StudyError(f"block {name}: no outline for {variant}")
+        width, height = outlines[variant]
+        placed_width, placed_height = place(kind, count, per_row, width, height)
+        rows.append({"name": name, "kind": kind, "variant": variant, "count": count, "per_row": per_row,
+                     "devices": count * width * height, "width": placed_width, "height": placed_height,
+                     "placed": placed_width * placed_height})
+    placed = sum(row["placed"] for row in rows)
+    return rows, placed, placed * (1 + ROUTING)
+
+
+def section(count):
+    """Blocks of the section with count instances in every Q-setting junction."""
+    return [
+        ("log_input", "hbt", "npn13G2_nx4", 2 * 8, 8),
+        ("level_shift", "hbt", "npn13G2_nx1", 7 * count, 16),
+        ("eplus_1", "hbt", "npn13G2_nx1", 4 * count, 16),
+        ("eplus_2", "hbt", "npn13G2_nx1", 4 * count, 16),
+        ("pair_1", "hbt", "npn13G2_nx4", 2 * 16, 8),
+        ("pair_2", "hbt", "npn13G2_nx4", 2 * 16, 8),
+        ("antilog", "hbt", "npn13G2_nx4", 2 * 8, 8),
+        ("capacitors", "mim", "cmim_8x8", 2 * (21 + 15), 1),
+        ("sources", "mos", "hv_pmos_160_2_ng8", 10, 5),
+        ("sinks", "mos", "hv_nmos_120_4_ng2", 7, 7),
+    ]
+
+
+def make_outlines():
+    RUNS.mkdir(parents=True, exist_ok=True)
+    source = RUNS / "devices.txt"
+    target = RUNS / "outlines.txt"
+    lines = [f"{name} {pcell}\n" for name, pcell in DEVICES]
+    for cell, _, _, _ in CALIBRATION:
+        path = ROOT / "build" / "gds" / f"{cell}.gds"
+        if not path.is_file():
+            raise StudyError(f"{path} is missing, run make first")
+        lines.append(f"{cell} gds path={path}\n")
+    source.write_text("".join(lines))
+    target.unlink(missing_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=str(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"))
+    command = ["klayout", "-zz", "-r", str(ROOT / "study" / "outlines.py"), "-rd", f"source={source}", "-rd", f"target={target}"]
+    try:
+        result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
+    except FileNotFoundError:
+        raise StudyError("klayout is not on the path") from None
+    except subprocess.TimeoutExpired:
+        raise StudyError("klayout gave no outlines within 300 s") from None
+    if result.returncode:
+        raise StudyError(f"klayout failed: {(result.stdout + result.stderr).strip()}")
+    outlines = read_outlines(target)
+    missing = [name for name, _ in DEVICES if name not in outlines]
+    missing += [cell for cell, _, _, _ in CALIBRATION if cell not in outlines]
+    if missing:
+        raise StudyError(f"{target} lacks {', '.join(missing)}")
+    return outlines
+
+
+def check_pitch(outlines):
+    """The npn13G2 pitch from the outlines must match the one the layout library uses."""
+    for nx in (1, 2, 4):
+        pitch = outlines[f"npn13G2_nx{nx}"][0] - NPN_OVERHANG
+        expected = 5.8 + 1.85 * (nx - 1)
+        if abs(pitch - expected) > 0.0005:
+            raise StudyError(f"npn13G2 Nx={nx}: the outline gives a pitch of {pitch:.3f} um, the layout library {expected:.3f} um")
+
+
+def verdict(value, limit):
+    return "within" if value <= limit else "over"
+
+
+def document(outlines, limit, results):
+    by_count = {count: result for count, result in results}
+    rows, placed, whole = by_count[16]
+    devices = sum(row["devices"] for row in rows)
+    groups = {}
+    for row in rows:
+        if row["kind"] == "hbt":
+            group = f"the Nx = {row['variant'].rsplit('nx', 1)[1]} npn13G2 arrays"
+        else:
+            group = {"mim": "the MIM array", "mos": "the MOS sources and sinks"}[row["kind"]]
+        groups[group] = groups.get(group, 0) + row["placed"]
+    largest = sorted(groups.items(), key=lambda item: -item[1])
+
+    lines = [
+        "# Area of the section from PCell outlines",
+        "",
+        "The results below are generated by `python3 study/area.py run`, which writes this file.",
+        "",
+        "The section holds npn13G2 arrays for the log input (QD), the level shifts and the replica (Q_L, QLR), "
+        "the E+ transistors of both integrators, the connection pairs and the antilog output (QO), one MIM "
+        "array for C1 and C2 of both sides, the sg13_hv PMOS sources and the sg13_hv NMOS sinks. "
+        "We estimate its area from the bounding boxes of the kit's SG13_dev PCells, made by KLayout "
+        "(`study/outlines.py`), and the placement rules below. "
+        "Here k is the instance count of every Q-setting junction (Q_L, QLR and each Q_E, all Nx = 1), "
+        "as in the mismatch study, and k = 16 is the drawn design.",
+        "",
+        "## Result",
+        "",
+        "| k | devices (um2) | placed with routing (um2) | limit (um2) | result |",
+        "|---|---|---|---|---|",
+    ]
+    for count, (count_rows, _, count_whole) in results:
+        count_devices = sum(row["devices"] for row in count_rows)
+        lines.append(f"| {count} | {count_devices:.0f} | {count_whole:.0f} | {limit:.0f} | {verdict(count_whole, limit)} |")
+    lines += [
+        "",
+        "Devices is the count times the outline area, without dummies, channels or rings. "
+        "Placed is the sum of the block bounding boxes with all of them, plus the routing allowance. "
+        "The limit is the area row of the locked limits.",
+        "",
+        f"At the drawn k = 16 the device outlines alone add up to {devices:.0f} um2, which is "
+        f"{devices / limit:.0%} of the limit before any dummy, channel, ring or wire. "
+        f"Placed with the rules below, the section needs {whole:.0f} um2 ({whole / limit:.2f} times the limit). "
+        "The placed blocks split into "
+        + ", ".join(f"{value:.0f} um2 for {name}" for name, value in largest[:-1])
+        + f" and {largest[-1][1]:.0f} um2 for {largest[-1][0]}. "
+        f"Going to k = 8 saves {whole - by_count[8][2]:.0f} um2 and going to k = 24 adds "
+        f"{by_count[24][2] - whole:.0f} um2.",
+        "",
+        "## Outlines",
+        "",
+        "| variant | PCell and parameters | width (um) | height (um) | area (um2) |",
+        "|---|---|---|---|---|",
+    ]
+    for name, pcell in DEVICES:
+        width, height = outlines[name]
+        lines.append(f"| {name} | {pcell} | {width:.3f} | {height:.3f} | {width * height:.1f} |")
+    lines += [
+        "",
+        "## Placement rules",
+        "",
+        f"npn13G2 units are placed in rows as the layout library draws them. The column pitch is the outline "
+        f"width less {NPN_OVERHANG} um because neighbours share one substrate ring, which gives 5.80 um at Nx = 1 "
+        f"and 11.35 um at Nx = 4. The script stops if the outlines disagree with the library's pitch. "
+        f"Every row has one dummy at each end. A row is the outline height plus a {ROW_GAP} um gap, and every row "
+        f"has a routing channel of {TRACKS} Metal3 tracks ({CHANNEL:.1f} um with its gap), with one more channel "
+        f"per block. Risers for nets in more than one channel take {RISERS:.1f} um at the right of the block. "
+        f"The MOS arrays use the same channels and one dummy at each row end, with the devices abutted at their "
+        f"outlines. Every HBT and MOS block has a guard ring of {RING:.1f} um per side (1.0 um margin and "
+        f"0.7 um ring). The MIM units sit on a {MIM_PITCH:.0f} um pitch in a near-square grid inside a ring of "
+        f"dummy units. Routing between blocks is taken as {ROUTING:.0%} of the placed blocks, and the blocks are "
+        "taken to pack without other gaps.",
+        "",
+        "The same rules applied to the library's signed-off test cells (built by `make`) give the following, "
+        "against the bounding box of each cell's GDS. The quads carry 12 nets in their channels and come out "
+        "taller than the rule.",
+        "",
+        "| cell | units | rule (um) | GDS (um) | rule over GDS |",
+        "|---|---|---|---|---|",
+    ]
+    for cell, variant, units, per_row in CALIBRATION:
+        width, height = place("hbt", units, per_row, *outlines[variant])
+        drawn_width, drawn_height = outlines[cell]
+        lines.append(f"| {cell} | {units} x {variant} | {width:.1f} x {height:.1f} | "
+                     f"{drawn_width:.1f} x {drawn_height:.1f} | {width * height / (drawn_width * drawn_height):.2f} |")
+    lines.append("")
+
+    for count, (count_rows, count_placed, count_whole) in results:
+        lines += [
+            f"## Blocks at k = {count}" + (" (drawn)" if count == 16 else ""),
+            "",
+            "| block | variant | count | per row | devices (um2) | placed (um) | placed (um2) |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for row in count_rows:
+            per_row = "-" if row["kind"] == "mim" else row["per_row"]
+            lines.append(f"| {row['name']} | {row['variant']} | {row['count']} | {per_row} | {row['devices']:.0f} | "
+                         f"{row['width']:.1f} x {row['height']:.1f} | {row['placed']:.0f} |")
+        count_devices = sum(row["devices"] for row in count_rows)
+        lines += [f"| sum | | | | {count_devices:.0f} | | {count_placed:.0f} |",
+                  f"| with routing | | | | | | {count_whole:.0f} |", ""]
+    return "\n".join(lines[:-1]) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    commands = parser.add_subparsers(dest="command")
+    commands.add_parser("run", help="make the outlines with KLayout and write study/area.md")
+    sum_parser = commands.add_parser("sum", help="area of a block file over an outline file")
+    sum_parser.add_argument("blocks")
+    sum_parser.add_argument("outlines")
+    arguments = parser.parse_args()
+
+    try:
+        limit = area_limit()
+        if arguments.command == "sum":
+            rows, placed, whole = total(read_blocks(arguments.blocks), read_outlines(arguments.outlines))
+            for row in rows:
+                print(f"{row['name']} {row['width']:.3f} x {row['height']:.3f} = {row['placed']:.3f}")
+            print(f"placed_um2 = {placed:.3f}")
+            print(f"area_um2 = {whole:.3f} {verdict(whole, limit)} {limit:.0f}")
+        elif arguments.command == "run":
+            outlines = make_outlines()
+            check_pitch(outlines)
+            results = [(count, total(section(count), outlines)) for count in (16, 8, 24)]
+            TABLE.write_text(document(outlines, limit, results))
+            print(f"area: table in {TABLE.relative_to(ROOT)}")
+        else:
+            parser.error("give run or sum")
+    except StudyError as error:
+        print(f"area: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -41,6 +41,11 @@ specification from the shared lock.
 its sections, and `--compare FILE` holds them against a table such as thesis table 5.1
 (`tests/fixtures/thesis_table_5_1.csv`). The results are in `study/prototype.md`.
 
+`python3 study/mismatch.py run` runs the section's ac bench on 20 mismatch seeds for several instance
+counts per translinear junction and writes `study/mismatch.md`. `python3 study/area.py run` estimates the
+section's area from the kit's PCell outlines (made by KLayout) and writes `study/area.md`. Both need `make`
+first. The tests check their statistics and sums on fixed inputs in `tests/cases/` and do not rerun them.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command (`signoff help`). It runs the kit's KLayout DRC deck,

@@ -5,13 +5,13 @@ import math
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+import limits
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 RUNS = ROOT / "build" / "study" / "area"
-LIMITS = ROOT / "signoff" / "log_lowpass.limits.toml"
 TABLE = ROOT / "study" / "area.md"
 
 DEVICES = (
@@ -47,16 +47,11 @@ class StudyError(Exception):
     pass
 
 
-def area_limit(path=LIMITS):
+def area_limit():
     try:
-        with open(path, "rb") as handle:
-            rows = tomllib.load(handle)["spec"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise StudyError(f"{path}: {error}") from None
-    for row in rows:
-        if row.get("name") == "area":
-            return float(row["max"])
-    raise StudyError(f"{path} has no area row")
+        return float(limits.row("area")["max"])
+    except (ValueError, KeyError) as error:
+        raise StudyError(f"area row: {error}") from None
 
 
 def number(text, source):
@@ -69,19 +64,23 @@ def number(text, source):
     return value
 
 
-def read_outlines(path):
-    outlines = {}
+def records(path):
+    """(place, words, line) for every line of a text file that is not blank or a comment."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise StudyError(f"{path}: {error.strerror}") from None
     for index, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        where = f"{path}:{index}"
+        if words and not words[0].startswith("#"):
+            yield f"{path}:{index}", words, line.strip()
+
+
+def read_outlines(path):
+    outlines = {}
+    for where, words, line in records(path):
         if len(words) != 3:
-            raise StudyError(f"{where}: expected 'variant width height', got '{line.strip()}'")
+            raise StudyError(f"{where}: expected 'variant width height', got '{line}'")
         if words[0] in outlines:
             raise StudyError(f"{where}: {words[0]} is given twice")
         outlines[words[0]] = (number(words[1], where), number(words[2], where))
@@ -92,17 +91,9 @@ def read_outlines(path):
 
 def read_blocks(path):
     blocks = []
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise StudyError(f"{path}: {error.strerror}") from None
-    for index, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        where = f"{path}:{index}"
+    for where, words, line in records(path):
         if len(words) != 5 or words[1] not in ("hbt", "mos", "mim"):
-            raise StudyError(f"{where}: expected 'name hbt|mos|mim variant count per_row', got '{line.strip()}'")
+            raise StudyError(f"{where}: expected 'name hbt|mos|mim variant count per_row', got '{line}'")
         name, kind, variant = words[:3]
         try:
             count, per_row = int(words[3]), int(words[4])

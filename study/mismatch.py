@@ -9,8 +9,9 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+import limits
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -18,7 +19,6 @@ KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 NETLIST = ROOT / "build" / "netlist" / "log_lowpass.spice"
 BENCH = ROOT / "build" / "bench" / "ac.spice"
 RUNS = ROOT / "build" / "study" / "mismatch"
-LIMITS = ROOT / "signoff" / "log_lowpass.limits.toml"
 TABLE = ROOT / "study" / "mismatch.md"
 REPORT = ROOT / "build" / "signoff" / "log_lowpass" / "report.json"
 
@@ -52,16 +52,12 @@ class StudyError(Exception):
     pass
 
 
-def q_limits(path=LIMITS):
+def q_limits():
     try:
-        with open(path, "rb") as handle:
-            rows = tomllib.load(handle)["spec"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise StudyError(f"{path}: {error}") from None
-    for row in rows:
-        if row.get("name") == "q_mismatch":
-            return float(row["min"]), float(row["max"])
-    raise StudyError(f"{path} has no q_mismatch row")
+        entry = limits.row("q_mismatch")
+        return float(entry["min"]), float(entry["max"])
+    except (ValueError, KeyError) as error:
+        raise StudyError(f"q_mismatch row: {error}") from None
 
 
 # Netlist rewriting

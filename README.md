@@ -48,6 +48,8 @@ its sections, and `--compare FILE` holds them against a table such as thesis tab
 | `study/headroom.py` | `study/headroom.md` | drain voltage, headroom and share of ITUNE of every PMOS source, junction currents, Q_L sink errors, at slow_cold (top of the tuning range, signal peaks) and at tt and fast_hot |
 | `study/excess_phase.py` | `study/excess_phase.md` | excess phase and delay of the E+ cells, X1 and X2 node capacitance, the C2/C1 that the first-order Q formula asks for |
 | `study/handcalc.py` | (prints) | fc and Q at tt by formula against the ac simulation, to 10% |
+| `study/mismatch.py run` | `study/mismatch.md` | Q, fc and DC gain on 20 mismatch seeds against instances per translinear junction |
+| `study/area.py run` | `study/area.md` | area of the section from the kit's PCell outlines (made by KLayout) |
 
 Each script runs ngspice on `build/netlist/log_lowpass.spice` (run folders under `build/study/`), or
 reads saved values with `--measured`. It exits 1 on a miss and 2 when it cannot run. Known misses of

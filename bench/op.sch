@@ -54,5 +54,22 @@ print iout_p_ua
 print iout_n_ua
 print inp_v
 print inn_v
+
+* headroom: E+ base nodes, replica and capacitor nodes
+let vdd_v = v(vdd)
+print vdd_v
+let binp_v = v(xdut.binp)
+let binn_v = v(xdut.binn)
+let bx1p_v = v(xdut.bx1p)
+let bx1n_v = v(xdut.bx1n)
+let bx2p_v = v(xdut.bx2p)
+let bx2n_v = v(xdut.bx2n)
+let br_v = v(xdut.xbias.br)
+let ur_v = v(xdut.xbias.ur)
+let x1p_v = v(xdut.x1p)
+let x1n_v = v(xdut.x1n)
+let x2p_v = v(xdut.x2p)
+let x2n_v = v(xdut.x2n)
+print binp_v binn_v bx1p_v bx1n_v bx2p_v bx2n_v br_v ur_v x1p_v x1n_v x2p_v x2n_v
 .endc
 "}

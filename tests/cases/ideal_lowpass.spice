@@ -20,4 +20,22 @@ BOUTN OUTN VSS I = v(VDD,ITUNE)/1k - 0.5m*(v(X2) + 355*v(X2)*v(X2)*v(X2))
 
 * supply current
 BSUPPLY VDD VSS I = 20*v(VDD,ITUNE)/1k
+
+* inner nodes that the op bench prints, held at the section's levels
+VBINP BINP VSS 1.3
+VBINN BINN VSS 1.3
+VBX1P BX1P VSS 1.3
+VBX1N BX1N VSS 1.3
+VBX2P BX2P VSS 1.3
+VBX2N BX2N VSS 1.3
+VX1P X1P VSS 0.65
+VX1N X1N VSS 0.65
+VX2P X2P VSS 0.65
+VX2N X2N VSS 0.65
+XBIAS VSS bias_levels
+.ends
+
+.subckt bias_levels VSS
+VBR BR VSS 1.3
+VUR UR VSS 0.65
 .ends

@@ -41,8 +41,6 @@ specification from the shared lock.
 its sections, and `--compare FILE` holds them against a table such as thesis table 5.1
 (`tests/fixtures/thesis_table_5_1.csv`). The results are in `study/prototype.md`.
 
-## Study
-
 | script | writes | content |
 |---|---|---|
 | `study/headroom.py` | `study/headroom.md` | drain voltage, headroom and share of ITUNE of every PMOS source, junction currents, Q_L sink errors, at slow_cold (top of the tuning range, signal peaks) and at tt and fast_hot |
@@ -64,7 +62,7 @@ signed off. Items not met yet stand in `signoff/pending`, which CI prints.
 
 | configuration | cells | state |
 |---|---|---|
-| `signoff/primitives.toml` | `quad_nx1_u2`, `quad_nx2_u4`, `pair_1to1_nx2_u2`, `pair_2to1_nx1` | SIGNOFF PASS |
-| `signoff/log_lowpass.toml` | `log_lowpass` (declared, no schematic or layout yet) | SIGNOFF OPEN |
+| `signoff/primitives.toml` | `quad_nx1_u2`, `quad_nx2_u4`, `pair_1to1_nx2_u2`, `pair_2to1_nx1`, `pair_nx2_nx1_u2` | SIGNOFF PASS |
+| `signoff/log_lowpass.toml` | `log_lowpass` (schematic only, no layout yet; every row is run on the schematic) | SIGNOFF OPEN |
 
 `signoff/*.limits.toml` are copies of the locked specification and are never edited here.

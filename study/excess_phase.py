@@ -7,12 +7,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import limits
 import section_bench as bench
 
 Q_TARGET = 1.11
-Q_LOW = 0.999
-Q_HIGH = 1.221
-MIM_UNITS = (21, 15)
 TAG = "excess"
 HELD = ["INP", "INN", "X1P", "X1N", "X2P", "X2N"]
 PORTS = ["X1P", "X1N", "X2P", "X2N"]
@@ -35,6 +33,26 @@ CELLS = [
 
 NEEDED = ["ib", "temperature", "fc", "q", "c_x1", "cmim_x1", "c_x2", "cmim_x2", "c_in"]
 NEEDED += [f"{kind}_{key}" for key, _, _ in CELLS for kind in ("ie", "gain", "phase")]
+
+
+def q_row():
+    try:
+        entry = limits.row("q")
+        return float(entry["min"]), float(entry["max"])
+    except (ValueError, KeyError) as error:
+        raise bench.StudyError(f"q row: {error}") from None
+
+
+def mim_units(netlist):
+    """cap_cmim units on X1P and X2P as drawn."""
+    devices = bench.flatten(bench.read_netlist(netlist))
+    units = {}
+    for _, nodes, model, _ in devices:
+        if model == "cap_cmim":
+            units[nodes[0].upper()] = units.get(nodes[0].upper(), 0) + 1
+    if not units.get("X1P") or not units.get("X2P"):
+        raise bench.StudyError(f"{netlist} has no cap_cmim on X1P or X2P")
+    return units["X1P"], units["X2P"]
 
 
 def ac_deck(corner, netlist):
@@ -126,6 +144,7 @@ def hand(ib, temperature, c1, c2, tau1, tau2):
 
 
 def evaluate(case, values):
+    low, high = q_row()
     for name in NEEDED:
         if name not in values:
             raise bench.StudyError(f"{case}: no value {name}")
@@ -155,9 +174,9 @@ def evaluate(case, values):
     result["input_lag"] = input_lag
     result["fc_shifted"] = fc_hand * (1 - math.radians(input_lag) / (2 * values["q"]))
     result["misses"] = []
-    if not Q_LOW <= q_hand <= Q_HIGH:
+    if not low <= q_hand <= high:
         result["misses"].append(f"{case}: the formula gives Q = {q_hand:.3f} with the drawn capacitors, "
-                                f"outside {Q_LOW} to {Q_HIGH}")
+                                f"outside {low:g} to {high:g}")
     return result
 
 
@@ -169,35 +188,40 @@ def summary_line(result):
             f"C2/C1 required {result['required']:.3f}, drawn {result['drawn']:.3f}")
 
 
-def document(results, netlist):
+def document(results, netlist, units, recovered=()):
+    low, high = q_row()
     out = ["# Excess phase of the E+ cells\n"]
     out.append(
-        "This file is written by `python3 study/excess_phase.py` and must not be edited by hand. "
-        f"Every figure comes from ngspice runs of `{netlist}` (probed and flattened copies, run "
-        "folders under `build/study/excess_phase/`) at nominal tuning with the corner header of "
-        "the sign-off tool.\n")
+        "An E+ cell copies the voltage of its read node U, one V_BE up, onto the base of its E+ transistor "
+        "through the level-shift diode Q_L. The base node is loaded by the drain of the 160/2 PMOS source, "
+        "the collector-substrate junctions of Q_L and the base-collector junctions of every E+ transistor on "
+        "it, and Q_L drives it with 1/g_m (about 2.6 kOhm at 10 uA). That pole delays the emitter current "
+        "behind the ideal exponential. BX2P and BX2N carry two E+ groups each (the loop cell into "
+        "integrator 1 and the damping cell of integrator 2), and the other base nodes carry one.\n")
     out.append(
-        "An E+ cell copies the voltage of its read node U, one V_BE up, onto the base of its "
-        "E+ transistor through the level-shift diode Q_L. The base node is loaded by the drain of "
-        "the 160/2 PMOS source, the collector-substrate junctions of Q_L and the base-collector "
-        "junctions of every E+ transistor on it, and Q_L drives it with 1/g_m (about 2.6 kOhm at "
-        "10 uA). That pole delays the emitter current behind the ideal exponential. BX2P and BX2N "
-        "carry two E+ groups each (the loop cell into integrator 1 and the damping cell of "
-        "integrator 2), BINP to BX1N carry one.\n")
+        "The E+ transistors do not all carry I_B. The areas of QD and the connection pair set the DC "
+        "levels of U and X, so at rest the input E+ groups carry about a third of I_B and the loop groups "
+        "from X2 more than I_B (I_E column below). We attribute most of the lag to the diffusion "
+        "capacitance of the E+ transistors on the base node, which follows their current, so the input "
+        "cell lags least and the cell on BX2P most.\n")
     out.append(
-        "We measure the delay with the section as drawn. The six U and X nodes are held at their "
-        "operating point by voltage sources, an AC voltage is put on one read node (both sides "
-        "in antiphase for X1, X2 and the input, X2P alone for the damping cell, whose emitter "
-        "sits on X2N), and the emitter current of one E+ group is read through a zero-volt probe "
-        "at the simulated fc. The ideal cell gives I_E/(n_F V_T) in phase with U, so the phase "
-        "of the probe current is the excess phase and tau is that lag over omega. The gain "
-        "column is the 100 kHz transconductance over I_E/(n_F V_T).\n")
+        "We measure the delay on the section as drawn. The six U and X nodes are held at their operating "
+        "point by voltage sources, an AC voltage is put on one read node (both sides in antiphase, or X2P "
+        "alone for the damping cell, whose emitter sits on X2N), and the emitter current of one E+ group is "
+        "read through a zero-volt probe at the simulated fc. The ideal cell gives I_E/(n_F V_T) in phase "
+        "with U, so the phase of the probe current is the excess phase and tau is that lag over omega. The "
+        "gain column is the 100 kHz transconductance over I_E/(n_F V_T). The node capacitance is the "
+        "imaginary part of the admittance of X1P (X2P) under the antiphase drive over omega at fc. It holds "
+        "the MIM array, read through the probe on its top plate, and the parasitic rest (sink drain, pair, "
+        "E+ emitters, Q_L and its base node, and at X2 the antilog transistors).\n")
     out.append(
-        "The node capacitance is the imaginary part of the admittance of X1P (X2P) under the "
-        "antiphase drive, over omega at fc. It contains the MIM array, read separately through "
-        "the probe on its top plate, and everything else on the node: the Q_L sink drain, the "
-        "pair, the E+ emitters, Q_L and the base node it drives, and at X2 the antilog "
-        "transistors. The Miller part of the pair is counted as in differential operation.\n")
+        f"This file is written by `python3 study/excess_phase.py` from ngspice runs of `{netlist}` (probed "
+        "and flattened copies, run folders under `build/study/excess_phase/`) at nominal tuning with the "
+        "corner header of the sign-off tool."
+        + (f" In {len(recovered)} of them ({', '.join(recovered)}) the HBT model reported a NaN in its "
+           "temperature limiting function and ngspice met a singular matrix, then reached the operating "
+           "point by gmin stepping and went on to print every figure." if recovered else "")
+        + "\n")
 
     out.append("## Cells\n")
     out.append("| corner | fc (MHz) | cell | I_E (uA) | gain | lag at fc (deg) | tau (ns) |")
@@ -220,17 +244,17 @@ def document(results, netlist):
                    f"{1e12 * result['c2']:.3f} | {1e12 * values['c_in']:.3f} |")
     out.append("")
 
+    drawn = f"{units[1]}/{units[0]} units of MIM" if units else "the MIM units"
     out.append("## Capacitor ratio\n")
     out.append(
-        f"With tau_1 the delay of the cell that reads X1 and tau_2 that of the cells that read X2, "
-        f"1/Q = sqrt(C1/C2) - omega_0 (tau_1 + tau_2) asks for C2/C1 = 1/(1/Q + omega_0 (tau_1 + "
-        f"tau_2))^2 for Q = {Q_TARGET}. We take omega_0 from fc = I_B/(2 pi n_F V_T sqrt(C1 C2)) "
-        "with the total capacitances, which keeps sqrt(C1 C2) as drawn. The drawn ratio is "
-        f"{MIM_UNITS[1]}/{MIM_UNITS[0]} units of MIM plus the parasitic capacitance. A corner "
-        f"whose formula Q with the drawn capacitors falls outside the Q row ({Q_LOW} to {Q_HIGH}) "
-        "is a miss.\n")
+        "With tau_1 the delay of the cell that reads X1 and tau_2 that of the cells that read X2, "
+        "1/Q = sqrt(C1/C2) - omega_0 (tau_1 + tau_2) asks for C2/C1 = 1/(1/Q + omega_0 (tau_1 + tau_2))^2 "
+        f"for Q = {Q_TARGET}. We take omega_0 from fc = I_B/(2 pi n_F V_T sqrt(C1 C2)) with the total "
+        f"capacitances, which keeps sqrt(C1 C2) as drawn. The drawn ratio is {drawn} plus the parasitic "
+        f"capacitance. A corner whose formula Q with the drawn capacitors falls outside the q row "
+        f"({low:g} to {high:g}) is a miss.\n")
     out.append("| corner | fc simulated (MHz) | fc formula (MHz) | Q simulated | Q formula | omega_0 (tau_1 + tau_2) "
-               "| C2/C1 required | C2/C1 drawn, total | C2/C1 drawn, MIM | check |")
+               "| C2/C1 asked | C2/C1 drawn, total | C2/C1 drawn, MIM | check |")
     out.append("|---|---|---|---|---|---|---|---|---|---|")
     for result in results:
         omega = 2 * math.pi * result["fc_hand"]
@@ -240,14 +264,12 @@ def document(results, netlist):
                    f"{result['drawn']:.3f} | {result['mim']:.3f} | {'miss' if result['misses'] else 'ok'} |")
     out.append("")
     gaps = [100 * (r["fc_hand"] / r["values"]["fc"] - 1) for r in results]
-    low, high = min(gaps), max(gaps)
     out.append("## Input-side lag\n")
     out.append(
-        f"The formula's fc is {low:+.1f} to {high:+.1f}% off the simulated one. Most of the gap "
-        "is on the input side, which the formula leaves out. The input node (C at INP against "
-        "n_F V_T/I_B of the input diode) and the input E+ cell lag by the angle in the input lag "
-        "column at fc, and the -90 degree point of the ac bench moves down by that angle over 2 Q "
-        "(in radians), which gives the shifted column.\n")
+        f"The formula's fc is {min(gaps):+.1f} to {max(gaps):+.1f}% off the simulated one. Most of the gap is on "
+        "the input side, which the formula leaves out. The input node (C at INP against n_F V_T/I_B of the "
+        "input diode) and the input E+ cell lag by the input lag below at fc, and the -90 degree point of "
+        "the ac bench moves down by that angle over 2 Q (in radians), which gives the shifted column.\n")
     out.append("| corner | input lag (deg) | fc formula, shifted (MHz) |")
     out.append("|---|---|---|")
     for result in results:
@@ -273,9 +295,10 @@ def main():
                 results.append(evaluate(Path(path).stem, bench.read_values(path, TAG)))
             output = arguments.output
             source = "the measured files"
+            units = None
         else:
             netlist = Path(arguments.netlist)
-            bench.read_netlist(netlist)
+            units = mim_units(netlist)
             for corner in arguments.corners:
                 folder = Path(arguments.runs) / "excess_phase" / corner
                 values = measure(corner, netlist, folder)
@@ -296,7 +319,10 @@ def main():
     for miss in misses:
         print(f"MISS {miss}")
     if output:
-        Path(output).write_text(document(results, source) + "\n")
+        runs = Path(arguments.runs) / "excess_phase"
+        recovered = [str(path.relative_to(runs).with_suffix("")) for path in bench.RECOVERED
+                     if runs in path.parents]
+        Path(output).write_text(document(results, source, units, recovered) + "\n")
     print(f"excess_phase: {len(misses)} miss{'es' if len(misses) > 1 else ''}" if misses else "excess_phase: no misses")
     return 1 if misses else 0
 

@@ -2,6 +2,7 @@
 """Headroom of the section's PMOS sources and tracking of its Q_L sinks."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -14,47 +15,15 @@ import section_bench as bench
 SHARE_LIMIT = 95.0
 SINK_LIMIT = 1.0
 
-# PMOS source branches: drain net, junction it feeds, its label
-BRANCHES = [
-    ("INP", "qd_inp", "QD input diode"),
-    ("INN", "qd_inn", "QD input diode"),
-    ("BINP", "ql_binp", "Q_L"),
-    ("BINN", "ql_binn", "Q_L"),
-    ("BX1P", "ql_bx1p", "Q_L"),
-    ("BX1N", "ql_bx1n", "Q_L"),
-    ("BX2P", "ql_bx2p", "Q_L"),
-    ("BX2N", "ql_bx2n", "Q_L"),
-    ("BR", "ql_bias_br", "Q_L replica"),
-]
-
-# Q_L sinks: node, the Q_L that enters it
-SINKS = [
-    ("INP", "ql_binp"),
-    ("INN", "ql_binn"),
-    ("X1P", "ql_bx1p"),
-    ("X1N", "ql_bx1n"),
-    ("X2P", "ql_bx2p"),
-    ("X2N", "ql_bx2n"),
-]
-
-JUNCTIONS = [
-    ("qd_inp", "QD at INP"),
-    ("qd_inn", "QD at INN"),
-    ("qe_binp_x1p", "QEAP of integrator 1 (BINP to X1P)"),
-    ("qe_bx2n_x1p", "QEFP of integrator 1 (BX2N to X1P)"),
-    ("qe_binn_x1n", "QEAN of integrator 1 (BINN to X1N)"),
-    ("qe_bx2p_x1n", "QEFN of integrator 1 (BX2P to X1N)"),
-    ("qe_bx1p_x2p", "QEAP of integrator 2 (BX1P to X2P)"),
-    ("qe_bx2n_x2p", "QEFP of integrator 2 (BX2N to X2P)"),
-    ("qe_bx1n_x2n", "QEAN of integrator 2 (BX1N to X2N)"),
-    ("qe_bx2p_x2n", "QEFN of integrator 2 (BX2P to X2N)"),
-    ("pair_x1p", "QPA of integrator 1 (collector X1P)"),
-    ("pair_x1n", "QPB of integrator 1 (collector X1N)"),
-    ("pair_x2p", "QPA of integrator 2 (collector X2P)"),
-    ("pair_x2n", "QPB of integrator 2 (collector X2N)"),
-    ("qo_x2p", "QO at X2P"),
-    ("qo_x2n", "QO at X2N"),
-]
+# Groups the drawn section must have. The deck takes every source, sink and junction group it
+# finds in the netlist, and a measured block every one it holds, so these are only the minimum.
+SOURCES = ["BINP", "BINN", "BX1P", "BX1N", "BX2P", "BX2N", "BR"]
+SINKS = ["X1P", "X1N", "X2P", "X2N"]
+JUNCTIONS = ["qd_inp", "qd_inn",
+             "qe_binp_x1p", "qe_bx2n_x1p", "qe_binn_x1n", "qe_bx2p_x1n",
+             "qe_bx1p_x2p", "qe_bx2n_x2p", "qe_bx1n_x2n", "qe_bx2p_x2n",
+             "pair_x1p", "pair_x1n", "pair_x2p", "pair_x2n", "qo_x2p", "qo_x2n"]
+JUNCTION_KINDS = ("qd_", "qe_", "pair_", "qo_")
 
 # corner, tuning setting, signal peak sign
 CASES = [
@@ -70,7 +39,6 @@ CASES = [
 ]
 
 PEAK = 0.5
-PORTS = ["BINP", "BINN", "BX1P", "BX1N", "BX2P", "BX2N", "bias_BR"]
 TAG = "headroom"
 
 
@@ -80,29 +48,90 @@ def case_name(corner, scale, sign):
     return f"{corner}_{setting}_{drive}"
 
 
-def deck(corner, scale, sign, netlist):
-    subckt, groups, counts = bench.section(netlist, PORTS)
-    needed = [f"src_{b.lower()}" for b, _, _ in BRANCHES[:-1]] + ["src_bias_br"]
-    needed += [f"snk_{n.lower()}" for n, _ in SINKS] + [key for key, _ in JUNCTIONS]
-    needed += [key for _, key, _ in BRANCHES]
-    missing = [key for key in needed if key not in groups]
+def local(node):
+    """Net name as drawn, without the instance path that flattening puts in front."""
+    return node.rsplit("_", 1)[-1].upper()
+
+
+def structure(devices, groups):
+    """Source, sink and junction groups of the flat section, with the level shift entering each sink node."""
+    sources = {}
+    for _, nodes, model, _ in devices:
+        key = bench.group_key(nodes, model)[0]
+        if not key.startswith("src_") or nodes[0] in sources.values():
+            continue
+        node = key[4:]
+        if local(node) in sources:
+            raise bench.StudyError(f"two sources on nets named {local(node)}")
+        if f"ql_{node}" not in groups and f"qd_{node}" not in groups:
+            raise bench.StudyError(f"source {local(node)} feeds no diode-connected npn13G2")
+        sources[local(node)] = nodes[0]
+
+    sinks = {}
+    for key in groups:
+        if key.startswith("snk_"):
+            node = key[4:]
+            shifts = {bench.group_key(nodes, model)[0] for _, nodes, model, _ in devices
+                      if model == "npn13G2" and nodes[0] == nodes[1] and nodes[2].lower() == node}
+            if len(shifts) != 1:
+                raise bench.StudyError(f"sink at {local(node)} has {len(shifts)} level shifts entering its node")
+            sinks[local(node)] = (node, shifts.pop())
+
+    missing = [f"src_{net.lower()}" for net in SOURCES if net not in sources]
+    missing += [f"snk_{net.lower()}" for net in SINKS if net not in sinks]
+    missing += [key for key in JUNCTIONS if key not in groups]
     if missing:
         raise bench.StudyError(f"netlist lacks device groups {', '.join(missing)}")
+    return sources, sinks
 
+
+def deck(corner, scale, sign, netlist):
+    devices = bench.flatten(bench.read_netlist(netlist))
+    sources, sinks = structure(devices, bench.probed(devices)[1])
+    ports = list(sources.values())
+    subckt, groups, counts = bench.section(netlist, ports)
     peak = PEAK * bench.itune(corner, scale) * sign
     lines = [f"* headroom {case_name(corner, scale, sign)}", bench.header(corner), subckt,
-             bench.testbench(corner, scale, PORTS),
+             bench.testbench(corner, scale, ports),
              f"IINP 0 INP {peak:.6e}", f"IINN INN 0 {peak:.6e}", ".control", "op"]
     expressions = [("vdd", "v(vdd)"), ("itune", f"{bench.itune(corner, scale):.6e}")]
-    for net, _, _ in BRANCHES:
-        node = "bias_br" if net == "BR" else net.lower()
-        expressions.append((f"v_{net.lower()}", f"v({node})"))
-        expressions.append((f"src_{net.lower()}", f"i(v.xdut.vsrc_{node})"))
-    for key in sorted(k for k in groups if k.startswith(("ql_", "qd_", "qe_", "pair_", "qo_", "snk_"))):
+    for net, node in sources.items():
+        expressions.append((f"v_{net.lower()}", f"v({node.lower()})"))
+        expressions.append((f"src_{net.lower()}", f"i(v.xdut.vsrc_{node.lower()})"))
+    for net, (node, shift) in sinks.items():
+        expressions.append((f"shift_{net.lower()}", f"i(v.xdut.v{shift})"))
+    for key in sorted(k for k in groups if k.startswith(("ql_", "ref_", "snk_") + JUNCTION_KINDS)):
         expressions.append((key, f"i(v.xdut.v{key})"))
     for key in sorted(counts):
         expressions.append((f"emitters_{key}", str(counts[key])))
     return "\n".join(lines) + "\n" + bench.printout(TAG, expressions) + ".endc\n.end\n"
+
+
+def present(values, prefix, expected):
+    """Expected names first, then every other name with the prefix that the block holds."""
+    found = sorted(name[len(prefix):].upper() for name in values if name.startswith(prefix))
+    return expected + [name for name in found if name not in expected]
+
+
+def fed(values, net, case):
+    """The diode-connected group on a source's drain, named after that net with or without a path."""
+    pattern = re.compile(rf"(ql|qd)_(\w+_)?{re.escape(net.lower())}$")
+    keys = [name for name in values if pattern.match(name)]
+    if len(keys) != 1:
+        raise bench.StudyError(f"{case}: {len(keys)} junction groups on source {net}, expected one")
+    kind, path = keys[0].split("_", 1)[0], keys[0][:-len(net)].split("_", 1)[1].rstrip("_")
+    label = {"ql": "Q_L", "qd": "QD"}[kind] + (f" in {path}" if path else "")
+    return keys[0], label
+
+
+def junction_label(key):
+    kind, _, rest = key.partition("_")
+    nets = rest.upper().split("_")
+    if kind == "qe":
+        return f"Q_E, {nets[0]} to {nets[-1]}"
+    if kind == "pair":
+        return f"pair, collector {nets[-1]}"
+    return f"{kind.upper()} at {nets[-1]}"
 
 
 def value(values, name, case):
@@ -119,28 +148,30 @@ def evaluate(case, values):
         raise bench.StudyError(f"{case}: itune must be positive")
 
     sources = []
-    for net, junction, label in BRANCHES:
+    for net in present(values, "src_", SOURCES):
         drain = value(values, f"v_{net.lower()}", case)
+        share = 100 * value(values, f"src_{net.lower()}", case) / reference
+        junction, label = fed(values, net, case)
         current = value(values, junction, case)
         count = value(values, f"emitters_{junction}", case)
-        share = 100 * value(values, f"src_{net.lower()}", case) / reference
         sources.append(dict(net=net, label=label, drain=drain, headroom=1000 * (vdd - drain),
                             current=current, per_emitter=current / count, share=share,
                             miss=share < SHARE_LIMIT))
 
     sinks = []
-    for node, junction in SINKS:
-        current = value(values, junction, case)
+    for node in present(values, "snk_", SINKS):
         sink = value(values, f"snk_{node.lower()}", case)
+        current = value(values, f"shift_{node.lower()}", case)
         error = 100 * (sink - current) / current
         sinks.append(dict(node=node, junction=current, sink=sink, error=error,
                           miss=abs(error) > SINK_LIMIT))
 
     junctions = []
-    for key, label in JUNCTIONS:
+    found = sorted(name for name in values if name.startswith(JUNCTION_KINDS))
+    for key in JUNCTIONS + [name for name in found if name not in JUNCTIONS]:
         current = value(values, key, case)
         count = value(values, f"emitters_{key}", case)
-        junctions.append(dict(key=key, label=label, emitters=count, current=current,
+        junctions.append(dict(key=key, label=junction_label(key), emitters=count, current=current,
                               per_emitter=current / count))
 
     misses = [f"{case}: source {row['net']} delivers {row['share']:.2f}% of ITUNE (limit {SHARE_LIMIT:g}%)"
@@ -165,36 +196,33 @@ def summary_line(result):
             f"largest sink error {sink['node']} {sink['error']:+.2f}%")
 
 
-def check(row):
-    return "miss" if row["miss"] else "ok"
-
-
 def document(results, netlist):
-    out = []
-    out.append("# Headroom of the section's sources and sinks\n")
+    by_case = {result["case"]: result for result in results}
+    hard = [result for result in results if result["case"].startswith("slow_cold_top")]
+    out = ["# Headroom of the section's sources and sinks\n"]
     out.append(
-        "This file is written by `python3 study/headroom.py` and must not be edited by hand. "
-        f"Every figure comes from ngspice operating points of `{netlist}` (probed and flattened "
-        "copies, run folders under `build/study/headroom/`), with the corner header of the "
-        "sign-off tool.\n")
+        "Every read node of the section (X1P to X2N, and INP and INN at the input) carries a level-shift "
+        "diode Q_L whose base node (BX1P to BX2N, BINP and BINN) sits at about two V_BE and is fed by an "
+        "sg13_hv PMOS source of the ITUNE mirror. The Q_L current of an X node leaves it again through an "
+        "NMOS sink whose gate comes from the replica diode at UR, fed through the replica Q_L at BR. At the "
+        "input there is no sink, because the Q_L current of the input level shift is the bias of the "
+        "input diode QD. The PMOS source on a base node has only VDD minus two V_BE for its drain, so the "
+        "slow, cold corner at 1.50 V and the top of the tuning range (1.25 times the nominal PTAT current) "
+        "is the hard case. The signal peak is the THD drive's peak at that setting, +0.5 I_B into INP and "
+        "-0.5 I_B into INN (plus) or the opposite (minus), held at DC.\n")
     out.append(
-        "Every read node of the section (INP, INN, X1P to X2N) carries a level-shift diode Q_L "
-        "whose base node (BINP to BX2N) sits at about two V_BE and is fed by an sg13_hv PMOS "
-        "source of the ITUNE mirror. The same source feeds the input diodes QD at INP and INN and "
-        "the replica diode at BR, whose NMOS diode at UR sets the gate of every Q_L sink. "
-        "The PMOS source on a base node has only VDD minus two V_BE for its drain, so the "
-        "slow, cold corner at 1.50 V and the top of the tuning range (1.25 times the nominal "
-        "PTAT current) is the hard case. The signal peak is the THD drive's peak scaled to that "
-        "setting: +0.5 I_B into INP and -0.5 I_B into INN (plus), or the opposite (minus), held "
-        "at DC.\n")
+        f"A source must deliver at least {SHARE_LIMIT:g}% of the ITUNE reference, because a shortfall lowers "
+        "the gain of every E+ cell it feeds and the fc row keeps only about 4% at slow_cold (17.72 MHz "
+        "against 17 MHz in Excess phase of the E+ cells). A sink must "
+        f"return its Q_L current to within {SINK_LIMIT:g}%, because a sink error e moves 1/Q by about -2.9 e "
+        "(Architecture, The section, Equations). The share is the drain current over the ITUNE current of "
+        "the testbench, and the sink error is the sink current minus the emitter current of the Q_L that "
+        "enters the node, over the latter.\n")
     out.append(
-        f"A source must deliver at least {SHARE_LIMIT:g}% of the ITUNE reference, because a shortfall "
-        "lowers the gain of every E+ cell it feeds and the fc row keeps only about 5% at slow_cold "
-        "(17.86 MHz against 17 MHz in the ac run of `python3 study/excess_phase.py`). A sink must "
-        f"return its Q_L current to within {SINK_LIMIT:g}%, because a sink error e moves 1/Q by about "
-        "-2.9 e (Architecture, The section, Equations). The share is the drain "
-        "current over the ITUNE current of the testbench. The sink error is the sink current "
-        "minus the Q_L emitter current, over the Q_L emitter current.\n")
+        f"This file is written by `python3 study/headroom.py`. Every figure comes from ngspice operating "
+        f"points of `{netlist}` (probed and flattened copies, run folders under `build/study/headroom/`) "
+        "with the corner header of the sign-off tool. The sources, sinks and junctions are taken from the "
+        "netlist.\n")
 
     out.append("## Summary\n")
     out.append("| case | least share | least headroom | largest sink error | misses |")
@@ -213,28 +241,40 @@ def document(results, netlist):
     else:
         out.append("No case misses a limit.\n")
 
+    if hard:
+        out.append("## Sources at slow_cold, top of the tuning range\n")
+        out.append(f"VDD {hard[0]['vdd']:.3f} V, ITUNE {1e6 * hard[0]['reference']:.3f} uA. Headroom is VDD "
+                   "minus the drain voltage.\n")
+        drives = [result["case"].rsplit("_", 1)[1] for result in hard]
+        out.append("| source | feeds | " + " | ".join(f"headroom {d} (mV)" for d in drives) + " | "
+                   + " | ".join(f"share {d} (%)" for d in drives) + " |")
+        out.append("|---|---|" + "---|" * (2 * len(hard)))
+        for position, row in enumerate(hard[0]["sources"]):
+            rows = [result["sources"][position] for result in hard]
+            out.append(f"| {row['net']} | {row['label']} | "
+                       + " | ".join(f"{r['headroom']:.1f}" for r in rows) + " | "
+                       + " | ".join(f"{r['share']:.2f}" for r in rows) + " |")
+        out.append("")
+
+    nodes = [row["node"] for row in results[0]["sinks"]]
+    out.append("## Sink errors\n")
+    out.append("| case | " + " | ".join(f"{node} (%)" for node in nodes) + " |")
+    out.append("|---|" + "---|" * len(nodes))
     for result in results:
-        out.append(f"## {result['case']}\n")
-        out.append(f"VDD {result['vdd']:.3f} V, ITUNE {1e6 * result['reference']:.3f} uA.\n")
-        out.append("| source | feeds | V(drain) (V) | headroom (mV) | junction current (uA) "
-                   "| per emitter (uA) | share of ITUNE (%) | check |")
-        out.append("|---|---|---|---|---|---|---|---|")
-        for row in result["sources"]:
-            out.append(f"| {row['net']} | {row['label']} | {row['drain']:.4f} | {row['headroom']:.1f} | "
-                       f"{1e6 * row['current']:.3f} | {1e6 * row['per_emitter']:.3f} | "
-                       f"{row['share']:.2f} | {check(row)} |")
-        out.append("")
-        out.append("| sink at | Q_L current (uA) | sink current (uA) | error (%) | check |")
-        out.append("|---|---|---|---|---|")
-        for row in result["sinks"]:
-            out.append(f"| {row['node']} | {1e6 * row['junction']:.3f} | {1e6 * row['sink']:.3f} | "
-                       f"{row['error']:+.2f} | {check(row)} |")
-        out.append("")
-        out.append("| junction | emitters | current (uA) | per emitter (uA) |")
-        out.append("|---|---|---|---|")
-        for row in result["junctions"]:
-            out.append(f"| {row['label']} | {row['emitters']:g} | {1e6 * row['current']:.3f} | "
-                       f"{1e6 * row['per_emitter']:.3f} |")
+        out.append(f"| {result['case']} | " + " | ".join(f"{row['error']:+.2f}" for row in result["sinks"]) + " |")
+    out.append("")
+
+    shown = [case for case in ("slow_cold_top_rest", "slow_cold_top_plus", "tt_nominal_rest", "fast_hot_nominal_rest")
+             if case in by_case]
+    if shown:
+        out.append("## Junction currents\n")
+        out.append("Current per emitter in uA. The plus case shows the spread at the signal peak.\n")
+        out.append("| junction | emitters | " + " | ".join(shown) + " |")
+        out.append("|---|---|" + "---|" * len(shown))
+        for position, row in enumerate(by_case[shown[0]]["junctions"]):
+            out.append(f"| {row['label']} | {row['emitters']:g} | "
+                       + " | ".join(f"{1e6 * by_case[case]['junctions'][position]['per_emitter']:.3f}"
+                                    for case in shown) + " |")
         out.append("")
     return "\n".join(out)
 

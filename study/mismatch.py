@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Q of the section under the kit's mismatch model, against instances per translinear junction."""
+"""Q and THD of the section under the kit's mismatch model, against instances per translinear junction."""
 import argparse
 import concurrent.futures
 import json
@@ -12,19 +12,27 @@ import sys
 from pathlib import Path
 
 import limits
+import section_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 NETLIST = ROOT / "build" / "netlist" / "log_lowpass.spice"
 BENCH = ROOT / "build" / "bench" / "ac.spice"
+THD_BENCH = ROOT / "build" / "bench" / "thd.spice"
+OP_BENCH = ROOT / "build" / "bench" / "op.spice"
 RUNS = ROOT / "build" / "study" / "mismatch"
+RESULTS = RUNS / "results.json"
 TABLE = ROOT / "study" / "mismatch.md"
 REPORT = ROOT / "build" / "signoff" / "log_lowpass" / "report.json"
 
 SEEDS = range(1, 21)
-FIGURES = ("fc_mhz", "q", "dc_gain_db")
-TIMEOUT = 120
+FIGURES = {
+    "ac": ("fc_mhz", "q", "dc_gain_db"),
+    "thd": ("thd_dbc",),
+    "op": ("iout_p_ua",),
+}
+TIMEOUT = {"ac": 120, "thd": 400, "op": 120}
 NAN_WARNING = "The temperature limiting function received NaN"
 
 # Corner libraries at tt, by device family
@@ -37,14 +45,22 @@ LIBRARIES = (
 )
 EVERY_FAMILY = ("mos", "res", "cap", "hbt")
 
-# The Q-setting junctions: every level shift, the replica and every E+ transistor
-JUNCTIONS = (
+# Q-setting arrays the drawn section must have. Any other level shift or E+ array found joins them.
+EXPECTED = (
     ("eplus_shift", "QL"),
     ("log_lowpass_bias", "QLR"),
     ("integrator", "QEAP"),
     ("integrator", "QEFP"),
     ("integrator", "QEAN"),
     ("integrator", "QEFN"),
+)
+
+# State level before the outputs were widened: (cell, array, count, Nx)
+EARLIER_STATE = (
+    ("log_input", "QD", 8, 4),
+    ("antilog", "QO", 8, 4),
+    ("integrator", "QPA", 16, 4),
+    ("integrator", "QPB", 16, 4),
 )
 
 
@@ -83,8 +99,39 @@ def block(lines, cell):
         raise StudyError(f"the netlist has no subcircuit {cell}") from None
 
 
-def resize(text, cell, array, count):
-    """Rewrites the instance array X<array>[n-1:0] of a subcircuit with count instances."""
+ARRAY_LINE = re.compile(r"X(\w+)\[(\d+)\]\s+(.+)$")
+
+
+def arrays(text):
+    """Instance arrays of every subcircuit: (cell, array) to the words after the index, in order."""
+    lines = text.split("\n")
+    found = {}
+    for cell, (first, last) in blocks(lines).items():
+        for index in range(first + 1, last):
+            match = ARRAY_LINE.match(lines[index].strip())
+            if match:
+                found.setdefault((cell, match.group(1)), []).append(match.group(3).split())
+    return found
+
+
+def q_arrays(text):
+    """Every npn13G2 array that is a level shift (diode into a node other than VSS) or an E+ transistor."""
+    found = []
+    for (cell, array), members in arrays(text).items():
+        words = members[0]
+        if "npn13G2" not in words or len(words) < 4:
+            continue
+        collector, base, emitter = words[:3]
+        if (collector == base and emitter != "VSS") or collector == "VDD":
+            found.append((cell, array))
+    missing = [f"{cell}/X{array}" for cell, array in EXPECTED if (cell, array) not in found]
+    if missing:
+        raise StudyError(f"the netlist lacks the Q-setting arrays {', '.join(missing)}")
+    return found
+
+
+def resize(text, cell, array, count, nx=None):
+    """Rewrites the instance array X<array>[n-1:0] of a subcircuit with count instances, and Nx if given."""
     if count < 1:
         raise StudyError(f"{cell}/{array}: count must be at least 1, got {count}")
     lines = text.split("\n")
@@ -106,6 +153,10 @@ def resize(text, cell, array, count):
         raise StudyError(f"{cell}/X{array}: the instances are not on consecutive lines")
 
     rest = members[0][2]
+    if nx is not None:
+        rest, changed = re.subn(r"\bNx=\d+", f"Nx={nx}", rest)
+        if changed != 1:
+            raise StudyError(f"{cell}/X{array}: no single Nx parameter to change")
     new = [f"X{array}[{number}] {rest}" for number in reversed(range(count))]
     return "\n".join(lines[:positions[0]] + new + lines[positions[-1] + 1:])
 
@@ -135,7 +186,7 @@ def retarget(text, cell, instance, name):
 
 
 def uniform(text, count):
-    for cell, array in JUNCTIONS:
+    for cell, array in q_arrays(text):
         text = resize(text, cell, array, count)
     return text
 
@@ -151,19 +202,39 @@ def damping(text, count):
     return text
 
 
+def earlier_state(text):
+    for cell, array, count, nx in EARLIER_STATE:
+        text = resize(text, cell, array, count, nx)
+    return text
+
+
+def sizes(text):
+    """Count and Nx of every npn13G2 array, and the cap_cmim units on every capacitor node of the section."""
+    npn = {}
+    units = {}
+    for (cell, array), members in arrays(text).items():
+        words = members[0]
+        if "npn13G2" in words:
+            nx = next((word.split("=", 1)[1] for word in words if word.startswith("Nx=")), "1")
+            npn[array] = (len(members), nx)
+        elif "cap_cmim" in words and cell == "log_lowpass":
+            units[words[0]] = units.get(words[0], 0) + len(members)
+    return npn, units
+
+
 # Decks and runs
 
-def testbench(text):
-    """The ac bench deck without its copy of the section: title, bench lines and the tail after the last .ends."""
+def testbench(text, path=BENCH):
+    """A bench deck without its copy of the section: title, bench lines and the tail after the last .ends."""
     lines = text.split("\n")
     starts = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
     if not starts or not ends or not lines[0].strip():
-        raise StudyError(f"{BENCH} is not a deck with a title line and subcircuits")
+        raise StudyError(f"{path} is not a deck with a title line and subcircuits")
     bench = [line for line in lines[1:starts[0]] if line.strip()]
     tail = [line for line in lines[ends[-1] + 1:] if line.strip()]
     if not any("log_lowpass" in line for line in bench) or tail[-1:] != [".end"]:
-        raise StudyError(f"{BENCH} has no log_lowpass instance or no .end")
+        raise StudyError(f"{path} has no log_lowpass instance or no .end")
     return lines[0], bench, tail
 
 
@@ -190,29 +261,29 @@ def prepare(folder, netlist):
     (folder / ".spiceinit").write_text(source.read_text() + "\nset num_threads=1\n")
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, kind="ac"):
     path = folder / f"{name}.spice"
     path.write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT)
+                                capture_output=True, text=True, timeout=TIMEOUT[kind])
     except FileNotFoundError:
         raise StudyError("ngspice is not on the path") from None
     except subprocess.TimeoutExpired:
-        raise StudyError(f"{path}: no result within {TIMEOUT} s") from None
+        raise StudyError(f"{path}: no result within {TIMEOUT[kind]} s") from None
     output = folder / f"{name}.out"
     output.write_text(result.stdout + result.stderr)
     if result.returncode:
         raise StudyError(f"{path}: ngspice exited with {result.returncode}")
-    return parse(output.read_text(), output)
+    return parse(output.read_text(), output, kind)
 
 
 # Output and statistics
 
-def parse(text, source):
+def parse(text, source, kind="ac"):
     figures = {}
-    for name in FIGURES:
+    for name in FIGURES[kind]:
         found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
         if len(found) != 1:
             raise StudyError(f"{source}: {name} printed {len(found)} times, expected once")
@@ -226,12 +297,12 @@ def parse(text, source):
     return figures
 
 
-def read_output(path):
+def read_output(path, kind="ac"):
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise StudyError(f"{path}: {error.strerror}") from None
-    return parse(text, path)
+    return parse(text, path, kind)
 
 
 def summarize(values, low=None, high=None):
@@ -260,6 +331,19 @@ def summary_lines(samples, low, high):
     ]
 
 
+def thd_summary(values, limit):
+    """Worst (highest) THD and the count of samples above the limit; a sample at the limit passes."""
+    values = list(values)
+    if not values:
+        raise StudyError("no samples")
+    return {"worst": max(values), "above": sum(1 for value in values if value > limit), "count": len(values)}
+
+
+def thd_line(samples, limit):
+    thd = thd_summary((sample["thd_dbc"] for sample in samples), limit)
+    return f"thd_dbc worst={thd['worst']:.2f} above={thd['above']} of {thd['count']} (limit {limit:g})"
+
+
 # Study
 
 def signoff_q():
@@ -274,21 +358,63 @@ def signoff_q():
     return None
 
 
+def drawn_count(text):
+    counts = {len(arrays(text)[key]) for key in q_arrays(text)}
+    if len(counts) != 1:
+        raise StudyError(f"the Q-setting arrays differ in instance count ({sorted(counts)})")
+    return counts.pop()
+
+
 def variants(text):
-    rows = [(f"k{count}", f"{count}", "every", uniform(text, count)) for count in (4, 8, 16, 24)]
-    rows.append(("damping32", "32 (damping, X2 shift), 16 (rest)", "every", damping(text, 32)))
-    rows.append(("k16_hbt", "16", "hbt", uniform(text, 16)))
-    rows.append(("k16_mos", "16", "mos", uniform(text, 16)))
+    drawn = drawn_count(text)
+    rows = [(f"k{count}", f"{count}", "every", uniform(text, count))
+            for count in sorted({4, 8, drawn, 24})]
+    rows.append((f"damping{2 * drawn}", f"{2 * drawn} (damping, X2 shift), {drawn} (rest)", "every",
+                 damping(text, 2 * drawn)))
+    rows.append((f"k{drawn}_hbt", f"{drawn}", "hbt", uniform(text, drawn)))
+    rows.append((f"k{drawn}_mos", f"{drawn}", "mos", uniform(text, drawn)))
     return rows
+
+
+def thd_variants(text):
+    return [("drawn", "drawn sizes", text), ("earlier", "earlier state level", earlier_state(text))]
+
+
+def thd_limit():
+    try:
+        return float(limits.row("thd_mismatch")["max"])
+    except (ValueError, KeyError) as error:
+        raise StudyError(f"thd_mismatch row: {error}") from None
+
+
+def run_all(work, jobs):
+    """Runs (key, folder, name, deck, kind) items, longest first, and returns their figures by key."""
+    results = {}
+    order = sorted(work, key=lambda item: item[4] != "thd")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(simulate, folder, name, text, kind): key
+                   for key, folder, name, text, kind in order}
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                results[futures[future]] = future.result()
+        except StudyError:
+            for future in futures:
+                future.cancel()
+            raise
+    return results
 
 
 def study(jobs):
     low, high = q_limits()
-    for path in (NETLIST, BENCH):
+    limit = thd_limit()
+    for path in (NETLIST, BENCH, THD_BENCH, OP_BENCH):
         if not path.is_file():
             raise StudyError(f"{path} is missing, run make first")
-    bench = testbench(BENCH.read_text())
-    rows = variants(NETLIST.read_text())
+    benches = {kind: testbench(path.read_text(), path)
+               for kind, path in (("ac", BENCH), ("thd", THD_BENCH), ("op", OP_BENCH))}
+    text = NETLIST.read_text()
+    rows = variants(text)
+    thd_rows = thd_variants(text)
     if RUNS.exists():
         shutil.rmtree(RUNS)
 
@@ -298,153 +424,156 @@ def study(jobs):
         prepare(folder, netlist)
         families = EVERY_FAMILY if mode == "every" else (mode,)
         for seed in (0, *SEEDS):
-            work.append((name, folder, seed, deck(seed, families, bench)))
+            work.append(((name, seed), folder, f"s{seed}", deck(seed, families, benches["ac"]), "ac"))
 
-    results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(simulate, folder, f"s{seed}", text): (name, seed)
-                   for name, folder, seed, text in work}
-        try:
-            for future in concurrent.futures.as_completed(futures):
-                results[futures[future]] = future.result()
-        except StudyError:
-            for future in futures:
-                future.cancel()
-            raise
+    # The thd bench writes its waveform under a fixed name, so every THD run gets a folder of its own
+    for name, _, netlist in thd_rows:
+        folder = RUNS / f"thd_{name}" / "op"
+        prepare(folder, netlist)
+        work.append(((f"thd_{name}", 0), folder, "s0", deck(0, EVERY_FAMILY, benches["op"]), "op"))
+        for seed in SEEDS:
+            folder = RUNS / f"thd_{name}" / f"s{seed}"
+            prepare(folder, netlist)
+            work.append(((f"thd_{name}", seed), folder, f"s{seed}", deck(seed, EVERY_FAMILY, benches["thd"]), "thd"))
 
-    table = [(name, counts, mode, results[name, 0], [results[name, seed] for seed in SEEDS])
+    results = run_all(work, jobs)
+    table = [dict(name=name, counts=counts, mode=mode, nominal=results[name, 0],
+                  samples=[results[name, seed] for seed in SEEDS])
              for name, counts, mode, _ in rows]
-    warned = sum(1 for path in RUNS.glob("*/*.out") if NAN_WARNING in path.read_text())
-    return low, high, table, len(work), warned, signoff_q()
+    thd_table = [dict(name=name, label=label, state_ua=results[f"thd_{name}", 0]["iout_p_ua"],
+                      samples=[results[f"thd_{name}", seed]["thd_dbc"] for seed in SEEDS])
+                 for name, label, _ in thd_rows]
+    warned = sum(1 for path in RUNS.glob("**/*.out") if NAN_WARNING in path.read_text())
+    npn, units = sizes(text)
+    stored = dict(low=low, high=high, thd_limit=limit, q=table, thd=thd_table, runs=len(work), warned=warned,
+                  signoff=signoff_q(), drawn=drawn_count(text), npn=npn, units=units,
+                  earlier=[list(entry) for entry in EARLIER_STATE])
+    RESULTS.write_text(json.dumps(stored, indent=1) + "\n")
+    return stored
 
 
 FAMILY = {"every": "all", "hbt": "HBT only", "mos": "MOS only"}
 
 
-def document(low, high, table, runs, warned, signoff, command):
+def arrays_text(npn, names):
+    return ", ".join(f"{name} {npn[name][0]} x Nx={npn[name][1]}" for name in names if name in npn)
+
+
+def document(stored, command):
+    low, high, limit = stored["low"], stored["high"], stored["thd_limit"]
+    table, drawn_k, npn, units = stored["q"], stored["drawn"], stored["npn"], stored["units"]
+
     def q_of(samples):
         return summarize([sample["q"] for sample in samples], low, high)
 
-    every = [row for row in table if row[2] == "every"]
-    drawn = next(row for row in table if row[0] == "k16")
-    widened = next(row for row in table if row[0] == "damping32")
-    hbt = next(row for row in table if row[0] == "k16_hbt")
-    mos = next(row for row in table if row[0] == "k16_mos")
-    q_drawn = q_of(drawn[4])
-    values = [sample["q"] for sample in drawn[4]]
+    every = [row for row in table if row["mode"] == "every" and row["name"].startswith("k")]
+    drawn = next(row for row in table if row["name"] == f"k{drawn_k}")
+    widened = next(row for row in table if row["name"].startswith("damping"))
+    hbt = next(row for row in table if row["mode"] == "hbt")
+    mos = next(row for row in table if row["mode"] == "mos")
+    q_drawn = q_of(drawn["samples"])
+    values = [sample["q"] for sample in drawn["samples"]]
     lowest = list(SEEDS)[values.index(min(values))]
     highest = list(SEEDS)[values.index(max(values))]
+    c1, c2 = units.get("X1P", 0), units.get("X2P", 0)
 
     lines = [
-        "# Q under mismatch against instances per junction",
-        "",
-        f"The results below are generated by `{command}`, which writes this file.",
+        "# Q and THD under mismatch",
         "",
         "Q of the section is set by the E+ gains. Each gain is the PMOS source current times the area of "
         "its E+ transistor over the area of the level shift Q_L that drives it, and Q^2 = g1b g2a / g2b^2. "
-        "The X2 level shift drives both g1b and g2b and so partly cancels. In ln Q the damping E+ transistors "
-        "of integrator 2 (g2b) enter with weight 1, and the feedback E+ transistors of integrator 1, the input "
-        "E+ transistors of integrator 2 and the X1 and X2 level shifts with weight 1/2. "
-        "The kit's mismatch model gives every npn13G2 instance its own area factor agauss(1, 0.1) "
-        "whatever its Nx, so a junction of k instances has a 10%/sqrt(k) area spread. "
-        "The study varies k for the junctions that set Q and keeps Nx = 1 there. "
-        "Everything else is as drawn (QD and QO 8 x Nx=4 per side, connection pair 16 x Nx=4 per side, "
-        "C1 = 21 and C2 = 15 units of cap_cmim 8 x 8 um per side, sg13_hv PMOS 160/2 sources and "
-        "NMOS 120/4 sinks).",
+        "In ln Q the damping E+ transistors of integrator 2 (g2b) enter with weight 1, and the feedback E+ "
+        "transistors of integrator 1, the input E+ transistors of integrator 2 and the X1 and X2 level "
+        "shifts with weight 1/2. The kit's mismatch model gives every npn13G2 instance its own area factor "
+        "agauss(1, 0.1) whatever its Nx, so a junction of k instances has a 10%/sqrt(k) area spread.",
         "",
-        "Each variant is a copy of the schematic netlist `build/netlist/log_lowpass.spice` with the "
-        "instance arrays XQL (every level shift), XQLR (replica) and XQEAP, XQEFP, XQEAN, XQEFN "
-        "(both integrators) rewritten with k instances. "
-        "The input level shifts are the same `eplus_shift` subcircuit, so they follow k too and the input "
-        "E+ gain stays 1. "
-        "In the damping row, QEFP and QEFN of both integrators and Q_L of X2P and X2N have 32 instances, "
-        "so that every E+ gain stays 1, and the other junctions keep 16. "
-        "Its X2 level shift is a copy of `eplus_shift` named `eplus_shift_x2`. "
-        "The schematics are not changed.",
+        f"The drawn section has k = {drawn_k} Nx = 1 instances in every Q-setting junction (the level shifts, "
+        "the replica and the E+ transistors). The other arrays are, per side, "
+        f"{arrays_text(npn, ['QD', 'QO', 'QPA', 'QPB'])}, with C1 = {c1} and C2 = {c2} units of cap_cmim. "
+        "Each variant below is a copy of `build/netlist/log_lowpass.spice` with instance arrays rewritten. "
+        "The Q-setting arrays are found in the netlist as every npn13G2 array that is a diode into a node "
+        "other than VSS or has its collector on VDD. The schematics are not changed.",
         "",
-        "## Testbench",
+        f"This file is written by `{command}`. Its raw figures are kept in "
+        f"`{RESULTS.relative_to(ROOT)}`, and `python3 study/mismatch.py write` rewrites the file from them.",
         "",
-        "The testbench is the project's ac bench (`bench/ac.sch`, netlisted to `build/bench/ac.spice`) "
-        "with its copy of the section replaced by the variant. It drives a differential input current of 1 "
-        "(0.5 on each pin in antiphase), holds the outputs at 1.0 V, and draws I_TUNE = 10 uA PTAT at "
-        "VDD = 1.5 V and 27 C with the tt libraries. "
-        "fc is where the differential output current lags 90 degrees, Q = |H(fc)|/|H(0)|, and the DC gain "
-        "is |H| at 100 kHz. "
-        f"Sample N is `.option seed=N` for N = 1 to {max(SEEDS)} with the `_mismatch` library variants "
-        "(mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch, hbt_typ_mismatch), as the sign-off tool "
-        "runs them. The HBT-only and MOS-only rows use the mismatch variant for that family alone. "
-        "Q nominal is the same netlist without mismatch. "
-        f"The q_mismatch row of the locked limits needs every sample within {low} to {high}. "
-        f"The study made {runs} ngspice runs, three at a time, one thread each. "
-        f"Of these, {warned} printed the HBT model's warning that its temperature limiting function "
-        "received NaN, during gmin stepping of the operating point. Those runs went on to finish the AC "
-        "analysis and print every figure.",
+        "## Testbenches",
+        "",
+        "The Q table uses the project's ac bench and the THD table its thd bench (`build/bench/ac.spice`, "
+        "`build/bench/thd.spice`), each with its copy of the section replaced by the variant, at tt "
+        "(VDD = 1.5 V, 27 C, I_TUNE = 10 uA PTAT). "
+        f"Sample N is `.option seed=N` for N = 1 to {max(SEEDS)} with the `_mismatch` libraries of every "
+        "device family, as the sign-off tool runs them, and the HBT-only and MOS-only rows use the "
+        "mismatch library of that family alone. Nominal is the same netlist without mismatch. "
+        f"The run made {stored['runs']} ngspice runs, three at a time with one thread each. "
+        f"Of these, {stored['warned']} printed the HBT model's warning that its temperature limiting "
+        "function received NaN during gmin stepping, and went on to print every figure.",
         "",
         "## Q",
         "",
-        "| k | mismatch | Q nominal | Q min | Q max | Q mean | Q sigma | outside |",
-        "|---|---|---|---|---|---|---|---|",
+        "| k | mismatch | Q nominal | Q min | Q max | Q mean | Q sigma | outside | fc min (MHz) | fc max (MHz) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for name, counts, mode, nominal, samples in table:
-        q = q_of(samples)
-        lines.append(f"| {counts} | {FAMILY[mode]} | {nominal['q']:.4f} | {q['min']:.4f} | {q['max']:.4f} | "
-                     f"{q['mean']:.4f} | {q['sigma']:.4f} | {q['outside']} of {q['count']} |")
+    for row in table:
+        q = q_of(row["samples"])
+        fc = summarize(sample["fc_mhz"] for sample in row["samples"])
+        lines.append(f"| {row['counts']} | {FAMILY[row['mode']]} | {row['nominal']['q']:.4f} | {q['min']:.4f} | "
+                     f"{q['max']:.4f} | {q['mean']:.4f} | {q['sigma']:.4f} | {q['outside']} of {q['count']} | "
+                     f"{fc['min']:.2f} | {fc['max']:.2f} |")
     lines += [
         "",
-        f"Outside counts samples below {low} or above {high}. Sigma is the sample standard deviation "
-        f"(n - 1), and with {len(SEEDS)} samples it is itself uncertain by about "
-        f"{100 / math.sqrt(2 * (len(SEEDS) - 1)):.0f}% (one sigma).",
+        f"Outside counts samples below {low} or above {high} (the q_mismatch row). Sigma is the sample "
+        f"standard deviation, and with {len(SEEDS)} samples it is itself uncertain by about "
+        f"{100 / math.sqrt(2 * (len(SEEDS) - 1)):.0f}%.",
         "",
-        "## fc and DC gain",
+        f"Nominal Q rises with k, from {every[0]['nominal']['q']:.3f} at k = {every[0]['counts']} to "
+        f"{every[-1]['nominal']['q']:.3f} at k = {every[-1]['counts']}, because every added instance puts "
+        "its junction capacitance on the E+ base nodes and so adds excess phase. The capacitor ratio was "
+        f"chosen for k = {drawn_k}, so at other counts the outside column mostly measures that shift. "
+        f"At k = {drawn_k} the samples span {q_drawn['min']:.4f} (seed {lowest}) to {q_drawn['max']:.4f} "
+        f"(seed {highest}), {q_drawn['min'] - low:.4f} above the lower limit and {high - q_drawn['max']:.4f} "
+        f"below the upper one. HBT mismatch alone gives a sigma of {q_of(hbt['samples'])['sigma']:.4f} and "
+        f"MOS mismatch alone {q_of(mos['samples'])['sigma']:.4f}, so the HBT areas set the spread. "
+        f"The damping row moves nominal Q to {widened['nominal']['q']:.4f} through the added capacitance "
+        "on the BX2 base nodes"
+        + (", which costs more than its narrower spread gains."
+           if q_of(widened["samples"])["outside"] > q_drawn["outside"] else ".")
+        + (f" The last sign-off run of the section gave q_mismatch as \"{stored['signoff']}\"."
+           if stored["signoff"] else ""),
         "",
-        "| k | mismatch | fc nominal (MHz) | fc min | fc max | DC gain min (dB) | DC gain max (dB) |",
-        "|---|---|---|---|---|---|---|",
+        "## THD",
+        "",
+        "The output transistors QO share their base-emitter voltage with the connection pair of "
+        "integrator 2, so the state current is the current of the X2P side of that pair (the E+ currents "
+        "into X2P) times the emitter area of QO over that of the pair side. The earlier state level has "
+        + ", ".join(f"{array} {count} x Nx={nx}" for _, array, count, nx in stored["earlier"])
+        + " per side, with everything else as drawn. "
+        "The state current is the DC current into OUTP from the op bench at tt without mismatch.",
+        "",
+        f"| variant | state current at tt (uA) | worst THD (dBc) | samples above {limit:g} dBc |",
+        "|---|---|---|---|",
     ]
-    for name, counts, mode, nominal, samples in table:
-        fc = summarize(sample["fc_mhz"] for sample in samples)
-        gain = summarize(sample["dc_gain_db"] for sample in samples)
-        lines.append(f"| {counts} | {FAMILY[mode]} | {nominal['fc_mhz']:.2f} | {fc['min']:.2f} | {fc['max']:.2f} | "
-                     f"{gain['min']:.2f} | {gain['max']:.2f} |")
-
+    for row in stored["thd"]:
+        thd = thd_summary(row["samples"], limit)
+        lines.append(f"| {row['label']} | {row['state_ua']:.1f} | {thd['worst']:.2f} | "
+                     f"{thd['above']} of {thd['count']} |")
+    levels = [(row, thd_summary(row["samples"], limit)) for row in stored["thd"]]
     lines += [
         "",
-        "## Reading",
-        "",
-        f"Nominal Q moves with k, from {every[0][3]['q']:.3f} at k = 4 to {every[3][3]['q']:.3f} at k = 24, "
-        "which we attribute to the base-collector and collector-substrate capacitance that every added "
-        "Nx = 1 instance puts on the E+ base nodes, and so to more excess phase. "
-        "C2/C1 was chosen for the drawn k = 16, so at other counts the outside column mostly measures "
-        "this shift and not the spread. A change of k must come with a new capacitor ratio.",
-        "",
-        f"At the drawn k = 16 the samples span {q_drawn['min']:.4f} (seed {lowest}) to "
-        f"{q_drawn['max']:.4f} (seed {highest}), which leaves {q_drawn['min'] - low:.4f} below and "
-        f"{high - q_drawn['max']:.4f} above. "
-        f"HBT mismatch alone gives a sigma of {q_of(hbt[4])['sigma']:.4f} and MOS mismatch alone "
-        f"{q_of(mos[4])['sigma']:.4f}. "
-        + (f"The last sign-off run of the section, read from `build/signoff/log_lowpass/report.json`, "
-           f"gave q_mismatch on the schematic as \"{signoff}\". "
-           if signoff else "No sign-off report of the section was found to compare with. ")
-        + "With the weights above, a 10%/sqrt(k) spread per junction and the two sides averaging, the "
-        f"HBTs alone should give a sigma of ln Q near 0.1/sqrt(k), which is {0.1 / 4:.4f} at k = 16 against "
-        f"{q_of(hbt[4])['sigma'] / q_of(hbt[4])['mean']:.4f} from the HBT-only samples.",
-        "",
-        f"The damping row has a nominal Q of {widened[3]['q']:.4f}, which we attribute to the added "
-        "capacitance of the wider X2 level shift and damping transistors on the BX2 base nodes. "
-        "By the weights its HBT spread should fall to about 0.79 of the drawn one, but "
-        f"{len(SEEDS)} samples cannot resolve that (sigma {q_of(widened[4])['sigma']:.4f} against "
-        f"{q_drawn['sigma']:.4f} at k = 16)."
-        + (" Its shift in nominal Q costs more than its narrower spread gains."
-           if q_of(widened[4])["outside"] > q_drawn["outside"] else ""),
+        f"A sample counts against the thd_mismatch row when its THD lies above {limit:g} dBc. "
+        + " ".join(f"At the {row['label']} ({row['state_ua'] / (1e6 * section_bench.itune('tt')):.1f} I_B) {thd['above']} of {thd['count']} "
+                   f"samples lie above it." for row, thd in levels)
+        + " Mismatch in the pair and the output transistors lets even-order products through, and a larger "
+        "state current keeps them smaller against the signal.",
         "",
         "## Samples",
         "",
-        "Q of every sample, all families in mismatch.",
-        "",
-        "| seed | " + " | ".join(row[1] for row in every) + " |",
-        "|---|" + "---|" * len(every),
+        f"| seed | Q at k = {drawn_k} | " + " | ".join(f"THD, {row['label']} (dBc)" for row in stored["thd"]) + " |",
+        "|---|---|" + "---|" * len(stored["thd"]),
     ]
     for position, seed in enumerate(SEEDS):
-        lines.append(f"| {seed} | " + " | ".join(f"{row[4][position]['q']:.4f}" for row in every) + " |")
+        lines.append(f"| {seed} | {values[position]:.4f} | "
+                     + " | ".join(f"{row['samples'][position]:.2f}" for row in stored["thd"]) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -453,32 +582,50 @@ def main():
     commands = parser.add_subparsers(dest="command")
     run = commands.add_parser("run", help="run every variant and write study/mismatch.md")
     run.add_argument("--jobs", type=int, default=3)
+    commands.add_parser("write", help="write study/mismatch.md again from the stored results of the last run")
     summary = commands.add_parser("summary", help="statistics of stored ngspice outputs")
+    summary.add_argument("--bench", choices=("ac", "thd"), default="ac")
     summary.add_argument("outputs", nargs="+")
     variant = commands.add_parser("variant", help="print a netlist with count instances per Q-setting junction")
     variant.add_argument("netlist")
-    variant.add_argument("count", type=int)
+    variant.add_argument("count", type=int, nargs="?")
     variant.add_argument("--damping", action="store_true",
                          help="count only for the damping E+ transistors and the X2 level shift")
+    variant.add_argument("--earlier", action="store_true", help="the earlier state level instead of a count")
     arguments = parser.parse_args()
 
     try:
         if arguments.command == "summary":
-            low, high = q_limits()
-            samples = [read_output(path) for path in arguments.outputs]
-            print("\n".join(summary_lines(samples, low, high)))
+            samples = [read_output(path, arguments.bench) for path in arguments.outputs]
+            if arguments.bench == "thd":
+                print(thd_line(samples, thd_limit()))
+            else:
+                low, high = q_limits()
+                print("\n".join(summary_lines(samples, low, high)))
         elif arguments.command == "variant":
             try:
                 text = Path(arguments.netlist).read_text()
             except OSError as error:
                 raise StudyError(f"{arguments.netlist}: {error.strerror}") from None
-            print(damping(text, arguments.count) if arguments.damping else uniform(text, arguments.count), end="")
+            if arguments.earlier:
+                print(earlier_state(text), end="")
+            elif arguments.count is None:
+                raise StudyError("give a count, or --earlier")
+            else:
+                print(damping(text, arguments.count) if arguments.damping else uniform(text, arguments.count), end="")
         elif arguments.command == "run":
-            low, high, rows, runs, warned, signoff = study(arguments.jobs)
-            TABLE.write_text(document(low, high, rows, runs, warned, signoff, "python3 study/mismatch.py run"))
-            print(f"mismatch: {runs} runs, table in {TABLE.relative_to(ROOT)}")
+            stored = study(arguments.jobs)
+            TABLE.write_text(document(stored, "python3 study/mismatch.py run"))
+            print(f"mismatch: {stored['runs']} runs, table in {TABLE.relative_to(ROOT)}")
+        elif arguments.command == "write":
+            try:
+                stored = json.loads(RESULTS.read_text())
+            except (OSError, ValueError) as error:
+                raise StudyError(f"{RESULTS}: {error}") from None
+            TABLE.write_text(document(stored, "python3 study/mismatch.py run"))
+            print(f"mismatch: table in {TABLE.relative_to(ROOT)}")
         else:
-            parser.error("give run, summary or variant")
+            parser.error("give run, write, summary or variant")
     except StudyError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         sys.exit(1)

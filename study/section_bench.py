@@ -23,6 +23,9 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 TIMEOUT = 300
 
+# Runs whose operating point needed gmin stepping after a singular matrix
+RECOVERED = []
+
 LEAVES = ("npn13G2", "sg13_hv_pmos", "sg13_hv_nmos", "cap_cmim")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -74,8 +77,13 @@ def read_netlist(path=NETLIST):
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"no netlist {path} (run make first)")
+    return parse_netlist(path.read_text(), path)
+
+
+def parse_netlist(text, path):
+    """Subcircuits of a netlist text, by name, as ports and body lines split into words."""
     lines = []
-    for raw in path.read_text().splitlines():
+    for raw in text.splitlines():
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
@@ -154,7 +162,10 @@ def group_key(nodes, model):
             return f"ref_{drain}", 0
         return f"src_{drain}", 0
     if model == "sg13_hv_nmos":
-        return f"snk_{lower[0]}", 0
+        drain, gate = lower[:2]
+        if drain == gate:
+            return f"ref_{drain}", 0
+        return f"snk_{drain}", 0
     if model == "cap_cmim":
         return f"cap_{lower[0]}", 0
     raise StudyError(f"no probe group for {model} {' '.join(nodes)}")
@@ -167,9 +178,12 @@ def probed(devices):
     NMOS drain, an npn collector (connection pair) or a MIM top plate.
     """
     groups = {}
+    nmos = set()
     lines = []
     for name, nodes, model, parameters in devices:
         key, terminal = group_key(nodes, model)
+        if model == "sg13_hv_nmos":
+            nmos.add(key)
         net = nodes[terminal]
         inner = f"p_{key}"
         if key in groups and groups[key] != net:
@@ -181,7 +195,7 @@ def probed(devices):
 
     sources = []
     for key, net in groups.items():
-        outward = key.startswith(("src_", "ref_", "ql_", "qd_", "qe_", "qo_"))
+        outward = key.startswith(("src_", "ref_", "ql_", "qd_", "qe_", "qo_")) and key not in nmos
         if outward:
             sources.append(f"V{key} p_{key} {net} 0")
         else:
@@ -247,9 +261,19 @@ def run(deck, folder, name):
     (folder / f"{name}.log").write_text(output)
     if result.returncode != 0:
         raise StudyError(f"{path}: ngspice exited with {result.returncode}")
+    # ngspice answers a singular matrix with gmin stepping, and only one that is not completed fails
+    pending = None
     for line in output.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) or "singular matrix" in line.lower():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
             raise StudyError(f"{path}: {line.strip()}")
+        if "singular matrix" in line.lower():
+            pending = line.strip()
+        elif pending and "gmin stepping completed" in line.lower():
+            pending = None
+            if path not in RECOVERED:
+                RECOVERED.append(path)
+    if pending:
+        raise StudyError(f"{path}: {pending}")
     return output
 
 

@@ -40,9 +40,27 @@ check_error area.outline.unknown {area_sum unknown.txt outlines.txt} "*block row
 check_error area.block.kind {area_sum kind.txt outlines.txt} "*kind.txt:1: expected 'name hbt|mos|mim*"
 check_error area.mim.pitch {area_sum caps.txt widecap.txt} "*10.5 x 10.5 um MIM unit does not fit*"
 
-# KLayout outline step on the kit's PCell
+# Blocks read from the drawn netlist, and a netlist that lacks one
+set area_script [file join $harness::root study area.py]
+set drawn_netlist [file join $harness::root build netlist log_lowpass.spice]
+set drawn_blocks [split [exec python3 $area_script blocks $drawn_netlist 2>@1] \n]
+check area.blocks.names {lmap line $drawn_blocks {lindex $line 0}} \
+    {log_input level_shift eplus_i1 eplus_i2 pair_i1 pair_i2 antilog capacitors sources sinks}
+check area.blocks.count {lrange [split [exec python3 $area_script blocks $drawn_netlist 8 2>@1] \n] 1 2} \
+    {{level_shift hbt npn13G2_nx1 56} {eplus_i1 hbt npn13G2_nx1 32}}
+
 set scratch_area [file join $harness::root build tests area]
 file mkdir $scratch_area
+set handle [open $drawn_netlist]
+set drawn_text [read $handle]
+close $handle
+set handle [open [file join $scratch_area no_output.spice] w]
+puts $handle [regsub -all -line {^xout[pn] .*$} $drawn_text {}]
+close $handle
+check_error area.blocks.missing {exec python3 $area_script blocks [file join $scratch_area no_output.spice]} \
+    "*the netlist has no antilog devices*"
+
+# KLayout outline step on the kit's PCell
 set env(KLAYOUT_PATH) [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
 
 proc outlines {lines} {

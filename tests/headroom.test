@@ -38,7 +38,7 @@ check headroom.sink.low.inside {lindex [headroom headroom_sink_low_inside] 0} 0
 
 # Worst branch first or last in a case, and cases in either order
 check headroom.worst.first {study_line [lindex [headroom headroom_worst_first] 1] "worst source:"} \
-    {worst source: INP 96.00% in headroom_worst_first}
+    {worst source: BINP 96.00% in headroom_worst_first}
 check headroom.worst.last {study_line [lindex [headroom headroom_worst_last] 1] "worst source:"} \
     {worst source: BR 95.50% in headroom_worst_last}
 check headroom.worst.order.ab {study_line [lindex [headroom headroom_worst_first headroom_worst_last] 1] "worst source:"} \
@@ -49,7 +49,7 @@ check headroom.worst.order.ba {study_line [lindex [headroom headroom_worst_last 
 # Missing and garbled input
 check headroom.missing.file {headroom none} [list 2 "headroom: no file [study_case none]"]
 check headroom.garbled {headroom headroom_garbled} \
-    [list 2 "headroom: [study_case headroom_garbled]: line 38: unparsed line 'src_binp = 9.93e-06 uA'"]
+    [list 2 "headroom: [study_case headroom_garbled]: line 34: unparsed line 'src_binp = 9.93e-06 uA'"]
 check headroom.no.value {headroom headroom_no_value} {2 {headroom: headroom_no_value: no value snk_x1p}}
 check headroom.no.end {headroom headroom_no_end} \
     [list 2 "headroom: [study_case headroom_no_end]: no 'headroom end' line in the output"]
@@ -65,6 +65,13 @@ puts $handle [regsub {w=160u} $text {w=abc}]
 close $handle
 lassign [study headroom.py --netlist [file join $study_runs garbled.spice] --output [file join $study_runs garbled.md]] code output
 check headroom.ngspice.error {list $code [string match "*ngspice exited with 1" $output] [file exists [file join $study_runs garbled.md]]} {2 1 0}
+
+# A netlist without one of the sinks that the drawn section must have
+set handle [open [file join $study_runs no_sink.spice] w]
+puts $handle [regsub -line {^XMKX1P .*$} $text {}]
+close $handle
+check headroom.missing.sink {study headroom.py --netlist [file join $study_runs no_sink.spice]} \
+    {2 {headroom: netlist lacks device groups snk_x1p}}
 
 # Formula Q with the drawn capacitors either side of the Q row
 check excess.low.inside {lindex [excess excess_low_inside] 0} 0

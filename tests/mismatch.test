@@ -14,6 +14,19 @@ check stats.sample {summary sample.out} {q min=1.0922 max=1.0922 mean=1.0922 sig
 check stats.other.figures {lrange [split [exec python3 [file join $harness::root study mismatch.py] summary \
     [file join $mismatch_cases sample.out] 2>@1] \n] 1 2} {{fc_mhz min=19.349 max=19.349 mean=19.349} {dc_gain_db min=1.033 max=1.033 mean=1.033}}
 
+# THD: the worst sample is the highest, a sample at the limit passes, in either order
+proc thd {args} {
+    set files [lmap name $args {file join $::mismatch_cases $name}]
+    return [exec python3 [file join $harness::root study mismatch.py] summary --bench thd {*}$files 2>@1]
+}
+
+check thd.fixed {thd thd_m52.out thd_m45.out} {thd_dbc worst=-45.00 above=0 of 2 (limit -40)}
+check thd.limit.inside {thd thd_m52.out thd_m40.out} {thd_dbc worst=-40.00 above=0 of 2 (limit -40)}
+check thd.past.first {thd thd_m39p99.out thd_m52.out} {thd_dbc worst=-39.99 above=1 of 2 (limit -40)}
+check thd.past.last {thd thd_m52.out thd_m45.out thd_m39p99.out} {thd_dbc worst=-39.99 above=1 of 3 (limit -40)}
+check_error thd.no.figure {thd thd_m52.out thd_small_swing.out} "*thd_small_swing.out: thd_dbc printed 0 times, expected once*"
+check_error thd.ac.output {thd sample.out} "*sample.out: thd_dbc printed 0 times, expected once*"
+
 # The limits themselves are inside, a value just past either one is outside, in either order
 proc extremes {args} {
     regsub { mean=\S+ sigma=\S+} [summary {*}$args] {} line
@@ -67,6 +80,16 @@ check variant.damping.shift {instances $damping eplus_shift QL} 2
 check variant.damping.eplus {lmap array {QEAP QEFP QEAN QEFN} {instances $damping integrator $array}} {2 32 2 32}
 check variant.damping.retarget {regexp -all -line {^xsx2[pn] BX2[PN] X2[PN] VSS eplus_shift_x2$} $damping} 2
 check variant.damping.x1 {regexp -all -line {^xsx1[pn] BX1[PN] X1[PN] VSS eplus_shift$} $damping} 2
+
+check_error variant.missing.array {variant no_damping.spice 3} "*lacks the Q-setting arrays integrator/XQEFN*"
+
+# Earlier state level on the drawn netlist: outputs and pair back to Nx=4, the rest untouched
+set drawn_netlist [file join $harness::root build netlist log_lowpass.spice]
+set earlier [exec python3 [file join $harness::root study mismatch.py] variant $drawn_netlist --earlier 2>@1]
+check variant.earlier.counts {lmap {cell array} {log_input QD antilog QO integrator QPA integrator QPB eplus_shift QL} {
+    instances $earlier $cell $array
+}} {8 8 16 16 16}
+check variant.earlier.nx {regexp -all -line {^XQP[AB]\[\d+\] \S+ \S+ VSS VSS npn13G2 Nx=4$} $earlier} 32
 
 check_error variant.mixed {variant mixed.spice 3} "*eplus_shift/XQL: the instances differ in nets or parameters*"
 check_error variant.zero {variant small.spice 0} "*count must be at least 1, got 0*"

@@ -45,15 +45,18 @@ its sections, and `--compare FILE` holds them against a table such as thesis tab
 
 | script | writes | content |
 |---|---|---|
-| `study/headroom.py` | `study/headroom.md` | drain voltage, headroom and share of ITUNE of every PMOS source, junction currents, Q_L sink errors, at slow_cold (top of the tuning range, signal peaks) and at tt and fast_hot |
+| `study/headroom.py` | `study/headroom.md` | headroom and share of ITUNE of every PMOS source, Q_L sink errors and junction currents, at slow_cold (top of the tuning range, signal peaks) and at tt and fast_hot |
 | `study/excess_phase.py` | `study/excess_phase.md` | excess phase and delay of the E+ cells, X1 and X2 node capacitance, the C2/C1 that the first-order Q formula asks for |
 | `study/handcalc.py` | (prints) | fc and Q at tt by formula against the ac simulation, to 10% |
-| `study/mismatch.py run` | `study/mismatch.md` | Q, fc and DC gain on 20 mismatch seeds against instances per translinear junction |
+| `study/mismatch.py run` | `study/mismatch.md` | Q and fc on 20 mismatch seeds against instances per translinear junction, and THD on the same seeds for the drawn and the earlier state level (`write` rewrites the file from the stored results) |
 | `study/area.py run` | `study/area.md` | area of the section from the kit's PCell outlines (made by KLayout) |
 
 Each script runs ngspice on `build/netlist/log_lowpass.spice` (run folders under `build/study/`), or
-reads saved values with `--measured`. It exits 1 on a miss and 2 when it cannot run. Known misses of
-the drawn section are listed in `tests/misses`.
+reads saved values with `--measured`. The device groups, arrays and blocks are read from the netlist,
+and a group that the drawn section must have stops the script with a message when it is missing. It
+exits 1 on a miss and 2 when it cannot run. Known misses of the drawn section are listed in
+`tests/misses`. The mismatch run (189 ngspice runs) takes about 5 minutes on three cores and is not part of
+the tests.
 
 ## Sign-off
 

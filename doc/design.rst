@@ -92,3 +92,186 @@ current is the bias of the input diode below it, so the input cell needs no sour
    * - ``log_lowpass``
      - C1, 24 units, and C2, 18 units, of cap_cmim 8 x 8 um per side
      - the section
+
+The prototype
+-------------
+
+The 1.11 of the section comes from the seventh-order 0.05 degree equiripple-phase prototype of the
+next release. ``study/prototype.py`` recomputes it from its definition (a Remez exchange on the
+phase error) and gives the middle section Q = 1.1142, 0.4% above 1.11. Six of the seven figures of
+thesis table 5.1 agree within 0.4%. The low section does not: the table prints fc = 1.47 where the
+recomputation gives 1.1475, and the thesis's own capacitors of table 5.2 give 1.147 too, so the
+printed figure has lost a digit (``study/prototype.md``; the test ``study.thesis.table`` stays in
+as a listed miss).
+
+Sizing
+------
+
+Bias level. I_B equals I_TUNE, 10 uA at 27 C. The parasitic capacitance of a node and the delay of
+a base node both grow with the number of emitters, so at a fixed current density they are a fixed
+share of the integrator capacitance whatever I_B is. What does not scale is the instance count that
+mismatch asks for. At 5 uA, in exploratory probes that are not kept in the repository, 16 Nx=1
+units per junction left only about 0.8 pF of MIM per node against 0.7 pF of parasitics, and Q rose
+to 1.33 with equal capacitors. At 10 uA the MIM
+is 2.3 pF (C1) and 1.75 pF (C2) against 0.58 and 0.80 pF of parasitics (``study/excess_phase.md``).
+
+Current density. Every Q-setting junction is 16 npn13G2 Nx=1 units, 0.63 uA per emitter at the
+nominal current. The base nodes then sit at 1.39 V at slow_cold, so the PMOS sources keep 97 mV at
+the top of the tuning range and the signal peak and still deliver 95.6% of I_TUNE
+(``study/headroom.md``). In the same exploratory probes, halving the density (Nx=2) took 36 mV off
+the stack but raised Q from 1.18 to 1.36, because the base nodes grew, and made the replica track
+worse. The
+PMOS sources are 160/2 (W/L = 80, weak inversion) for the same reason, and the top of the tuning
+range is 1.25 times nominal rather than 1.5 so that the sources stay out of triode at slow_cold.
+The range still spans 6.25:1 ideally and 5.86:1 at slow_cold.
+
+Instances per junction. The kit gives every npn13G2 instance a 10% area spread, and
+Q^2 = g1b g2a / g2b^2 makes Q follow the area ratios of Q_E to Q_L with weights of about one half
+(one for the damping transistors). Sixteen units per junction put all 20 samples inside the Q row
+with 0.035 to spare below and 0.07 above; eight left one sample out (``study/mismatch.md``).
+
+State level. Each half of a balanced log-domain integrator is strongly nonlinear: the connection
+pair holds the product of the two state currents, so their common mode carries a second harmonic
+of about (y/Y)^2/8. Symmetry cancels it in the difference, and mismatch lets a share of it through.
+With the states at I_B, 9 of 20 samples missed the THD row (worst -36.2 dBc). Doubling the input
+and output units and halving the connection pair lifts the states to about 3.6 I_B (the output
+pins carry 36 uA each), and the worst of 20 is -42.1 dBc (``study/mismatch.md``, THD table). The
+price is shot noise: the output transistors alone set a ceiling of about 47 dB, below the 50 dB
+stretch row, and a review probe of the whole section gave 32 dB (design review R12).
+
+Capacitors. The E+ transistors that read X2 share one base node with two groups of bases, and it
+lags 4.3 degrees at fc (1.8 degrees for X1). The first-order formula
+1/Q = sqrt(C1/C2) - w0 (tau1 + tau2) then asks for C2/C1 = 0.96 with parasitics included, where the
+simulation needs 0.87 (24 and 18 units of 96 fF, 0.75 for the MIM alone). The capacitors were set
+from the simulated section, to fc = 20.0 MHz and Q = 1.10 at tt, slightly below 1.11 because wiring
+on the base nodes will raise Q after extraction.
+
+Replica. The sink gate comes from an NMOS diode (120/4, W/L = 30) whose V_GS is close to V_BE at
+10 uA. At slow_cold, where the headroom is short, the replica drain sits at 1.384 V against 1.385 V
+to 1.390 V on the base nodes (op bench). At tt it sits 25 mV lower, where the sources have 190 mV
+and the difference costs little. The replica carries no E+ base current, so the sinks of X2 run 0.5% to 0.7% high at tt
+and one X1 sink misses the 1% tracking by 0.03 points at slow_cold, top of range, at the signal peak
+(listed miss ``headroom.section``).
+
+Results
+-------
+
+Every row of the specification runs on the schematic at the three corners, and the mismatch rows on
+20 fixed-seed samples at tt. The figures are from ``signoff run signoff/log_lowpass.toml`` at commit
+99445ff, which ends in SIGNOFF OPEN because the section has no layout: every row is met on the
+schematic, and its extracted item stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - fc (MHz)
+     - 17 to 23
+     - 20.00
+     - 17.72
+     - 22.22
+   * - tuning
+     - at least 5
+     - 6.19
+     - 5.86
+     - 6.20
+   * - q
+     - 0.999 to 1.221
+     - 1.098
+     - 1.072
+     - 1.102
+   * - q_low
+     - 0.999 to 1.221
+     - 1.092
+     - 1.082
+     - 1.097
+   * - q_high
+     - 0.999 to 1.221
+     - 1.099
+     - 1.069
+     - 1.103
+   * - thd (dBc)
+     - at most -40
+     - -53.8
+     - -52.2
+     - -54.2
+   * - supply (mA)
+     - at most 1.0
+     - 0.182
+     - 0.162
+     - 0.219
+   * - settling (%)
+     - at most 1
+     - 0.0006
+     - 0.0011
+     - 0.0003
+   * - dc_gain (dB)
+     - -1 to +1
+     - 0.004
+     - 0.060
+     - 0.006
+   * - offset (% of I_B)
+     - at most 5
+     - 3e-6
+     - 1e-5
+     - 1e-5
+
+.. list-table:: Mismatch, 20 samples at tt
+   :header-rows: 1
+
+   * - row
+     - limit
+     - range
+   * - fc_mismatch (MHz)
+     - 17 to 23
+     - 19.32 to 20.80
+   * - q_mismatch
+     - 0.999 to 1.221
+     - 1.034 to 1.149
+   * - thd_mismatch (dBc)
+     - at most -40
+     - -54.2 to -42.1
+   * - dc_gain_mismatch (dB, stretch)
+     - -1 to +1
+     - -0.73 to +0.85
+   * - offset_mismatch (% of I_B, stretch)
+     - at most 5
+     - 6.2 to 50.8, every sample outside
+
+The three planted faults are caught in the same run: one Q_L sink removed (``removed_ql_sink``)
+latches the section and gives a kick residual of 1.7e5% or more, QPA at half its emitter area
+(``halved_connection_emitter``) gives an offset of 435% of I_B, and C1 at half its units
+(``cut_capacitor_units``) takes fc to 28.8 MHz at fast_hot.
+
+Second calculations
+-------------------
+
+``tests/handcalc.test`` compares the ac bench at tt with the formulas of the section, using the
+simulated node capacitance and base-node delays of ``study/excess_phase.md``. Q comes out at 1.051
+by formula against 1.098 simulated (-4.3%, inside the 10% of the test). The formula fc is 22.17 MHz
+against 20.00 MHz (+10.8%), just outside, because the lag of the input node (0.37 pF against
+V_T/I_B) moves the -90 degree point and the formula leaves it out. The case stays in as a listed
+miss (``handcalc.tt.fc``). ``tests/benches.test`` compares the ``fourier`` THD of the thd bench with
+an FFT of the same transient (``bench/thd_fft.py``); they agree within 0.01 dB.
+
+Dynamic range
+-------------
+
+The full scale is the THD drive, 1.0 I_B differential peak (7.07 uA rms). Shot noise of the two
+output transistors alone, 4 q I_out over 2 fc with I_out = 36 uA, is 30 nA rms, a ceiling of 47 dB.
+The state level that the THD row needs (see Sizing) costs 5.6 dB of it against output transistors at
+I_B. A ``.noise`` probe of the whole section in the design review gave 170 nA rms and 32 dB (R12),
+so the 50 dB stretch row is far out of reach with this architecture at 10 uA. The noise bench comes
+with the characterisation.
+
+Open items
+----------
+
+The section has no layout, so area, DRC, LVS and extraction are open, and the study's placed
+estimate is 72,700 um2 against the 40,000 um2 row (``study/area.md``, design review R11). The noise
+and group-delay benches come with the characterisation. The design review of the drawn section
+(R11 to R16 in ``doc/design_review.rst``) lists the rest.

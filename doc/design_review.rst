@@ -26,8 +26,7 @@ signoff run that covers the finding, or the part that will bring it; such a part
      - Each Q_L current leaves its node through its own sg13_hv NMOS sink. The pair carries only the
        E+ currents of its integrator. A kick bench and the settling row were added.
      - The kick bench at every corner, row ``settling``, and the planted fault
-       ``removed_ql_sink`` that must fail it. Both come with the section schematic (pending rows
-       ``log_lowpass:spec:settling`` and ``log_lowpass-planned:faults:removed_ql_sink``).
+       ``removed_ql_sink`` that must fail it (both run on the schematic until the layout exists).
    * - R2
      - A sink error e moves 1/Q by about -2.9 e. At slow_cold the 40/1 PMOS source loses 4.8% at
        120 mV of headroom while an NMOS sink loses almost nothing, which alone lifts Q by more than
@@ -79,15 +78,14 @@ signoff run that covers the finding, or the part that will bring it; such a part
      - major
      - Both now state 0.5 I_B peak on each input pin in antiphase (1.0 I_B differential), the
        stricter reading. The dynamic range uses the same full scale.
-     - The thd bench, with the section schematic (pending ``log_lowpass:spec:thd``).
+     - The thd bench (``bench/thd.sch``).
    * - R8
      - At slow_cold the PTAT top current is 8.87 uA, not 6.5 uA. The stack then reaches 1.380 V
        (1.401 V at the signal peak) and the PMOS source gives 95.2% (92.4% at the peak), which took
        fc to about 17.5 MHz against 17.0.
      - minor
      - The study computes the headroom at that current and peak, with the real junction currents.
-     - The study's headroom table and the op bench node voltages at slow_cold, with the section
-       (pending).
+     - ``study/headroom.md`` and the op bench node voltages at slow_cold.
    * - R9
      - Output shot noise, 4 q I_B over 2 fc, sets a ceiling near 51 dB at 6.5 uA with a 1.0 I_B
        differential full scale. 60 dB needed about 5 mA.
@@ -100,6 +98,78 @@ signoff run that covers the finding, or the part that will bring it; such a part
        fc by 1.8%.
      - minor
      - Every bench drives a PTAT I_TUNE, and sizing uses n_F V_T.
-     - Row ``fc`` at every corner and the hand-calculation test, with the section (pending).
+     - Row ``fc`` at every corner and ``tests/handcalc.test``.
 
 Not covered in this round: the CI time on a 2-core machine. The first CI runs measure it.
+
+The drawn section
+-----------------
+
+The schematic changed the plan in six ways: I_B equals I_TUNE and the tuning range is 0.2 to 1.25
+times nominal, one level shift serves every E+ transistor that reads a node, the input diodes take
+their bias from the level shift above them, the sinks sit only on the capacitor nodes, the state
+currents sit at about 3.6 I_B (input and output units doubled, connection pair halved), and C2/C1 is
+below 1. These changes were broken the same way, on the drawn netlist at commit 04d39fe, with short
+ngspice probes (ac, tune, thd, kick, op and noise decks at the corners, at 90 crossings of MOS, HBT,
+MIM, temperature and supply, from a 0 V supply ramp, and on 60 mismatch seeds).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - The device outlines of the drawn netlist add up to 34,400 um2, 86% of the area row before any
+       dummy, ring, channel or wire. Placed by the library's rules the section needs about
+       72,700 um2 (``study/area.md``).
+     - serious
+     - None at schematic level. The layout must cut it: smaller MOS sources and sinks (6,400 um2
+       of outline for 13 devices), fewer units on the junctions that set neither Q nor THD, or a
+       lower I_B with less capacitance. If that fails the row goes out of reach with its analysis.
+     - Row ``area`` after layout (pending).
+   * - R12
+     - ``.noise`` on the differential output gives 170 nA rms up to 2 fc against a full scale of
+       7.07 uA rms, a dynamic range of 32.4 dB at tt, far below the 50 dB stretch row. The noise is
+       in-band shot noise of the capacitor-node devices, and the state current of 3.6 I_B raises it.
+       The plan's ceiling of 51 dB counted the output transistors only.
+     - major
+     - None yet. The state level is a trade between THD under mismatch and noise, stated in the
+       design note.
+     - Row ``dynamic_range`` with the noise bench (pending).
+   * - R13
+     - THD under mismatch passes the 20 fixed seeds with 2.1 dB to spare (worst -42.1 dBc), but
+       seed 53 of 60 gives -39.5 dBc, almost all second harmonic.
+     - major
+     - None yet. More units in the connection pairs and the E+ arrays would cut the even-order
+       leak, at the cost of area (R11).
+     - Row ``thd_mismatch``.
+   * - R14
+     - The sinks miss the 1% tracking of R2 at slow_cold with the THD peak held at DC (-1.27% at
+       X2P) because the replica carries no E+ base current, while the level shift of X2 feeds 32
+       E+ bases. The replica drain sits 25 mV below the base nodes at tt. No row fails (q_high 1.069
+       at slow_cold).
+     - minor
+     - None yet. The replica could carry a dummy E+ base load.
+     - ``study/headroom.md`` (listed miss ``headroom.section``) and the q rows.
+   * - R15
+     - The faults halved_connection_emitter and cut_capacitor_units had no entry.
+     - minor
+     - Both are planted in the schematic now; their layout halves come with the layout.
+     - ``signoff run signoff/log_lowpass.toml``, faults.
+   * - R16
+     - The fc margin at slow_cold (4.3% on the schematic) holds up to about 100 fF of wiring on
+       each capacitor node and 20 fF on each base node: 17.01 MHz there, 16.53 MHz at 200 fF.
+     - minor
+     - Re-tune the capacitor units on the extracted netlist.
+     - Row ``fc`` after extraction (pending).
+
+Checks that held: fc 17.72 to 22.53 MHz and Q 1.048 to 1.132 over the 90 crossings, tuning ratio at
+least 5.85, THD -50.9 to -55.8 dBc at six crossings, settling residual at most 0.0011% at four,
+start-up at the balanced point from a 0 V supply at five corners, return to balance after a 3 I_B
+overdrive and after 0.55 V forced across the capacitor nodes, supply 0.16 to 0.22 mA.
+Not checked in this round: slow supply ramps, mismatch away from tt, group delay and a
+device-by-device noise breakdown.

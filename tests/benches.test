@@ -237,6 +237,10 @@ check thd.inverted {refused thd ideal_inverted thd_dbc} 1
 check ac.unstable {refused ac ideal_unstable {fc_mhz q}} 1
 check kick.unstable {expr {[figure kick ideal_unstable residual_pct] > 50}} 1
 
+# An output beyond full scale before the pulse counts as a latched section
+check kick.latched {near [figure kick ideal_latched residual_pct] [expr {100 * 10.5e-6 / ([figure kick ideal_lowpass peak_pct] / 100 * $::i_b)}] 0.01} 1
+check kick.offset.inside {expr {[figure kick ideal_offset residual_pct] < 1e-6}} 1
+
 # Missing cell and garbled decks
 foreach bench {op kick ac tune thd supply} name {offset_pct residual_pct fc_mhz ratio thd_dbc idd_ma} {
     check $bench.missing.cell [list refused $bench "" $name] 1

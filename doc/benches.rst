@@ -33,7 +33,8 @@ Benches
    * - op
      - operating point, inputs at zero
      - ``offset_pct`` (magnitude of the differential output over I_B), ``i_b_ua``, ``iout_p_ua``,
-       ``iout_n_ua``, ``inp_v``, ``inn_v``
+       ``iout_n_ua``, ``inp_v``, ``inn_v``, and the headroom nodes ``vdd_v``, ``binp_v`` to
+       ``bx2n_v``, ``br_v``, ``ur_v``, ``x1p_v`` to ``x2n_v``
    * - kick
      - transient to 1.1 us, a 10 ns pulse of +0.025 I_B into INP and -0.025 I_B into INN at 10 ns
      - ``residual_pct``, ``peak_pct``

@@ -330,7 +330,7 @@ def printout(tag, expressions):
 
 
 def read_values(path, tag):
-    """A block saved from an earlier run (or written by hand) instead of a simulation."""
+    """A block saved from an earlier run, or a test input, in place of a simulation."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"no file {path}")

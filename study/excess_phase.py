@@ -305,10 +305,7 @@ def main():
                 save(values, folder / f"{corner}.txt")
                 results.append(evaluate(corner, values))
             output = arguments.output or str(Path(__file__).resolve().parent / "excess_phase.md")
-            try:
-                source = str(netlist.resolve().relative_to(bench.ROOT))
-            except ValueError:
-                source = str(netlist)
+            source = bench.shown_path(netlist)
     except bench.StudyError as error:
         print(f"excess_phase: {error}", file=sys.stderr)
         return 2

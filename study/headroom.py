@@ -304,10 +304,7 @@ def main():
                 text = bench.run(deck(corner, scale, sign, netlist), Path(arguments.runs) / "headroom" / name, name)
                 results.append(evaluate(name, bench.block(text, TAG)))
             output = arguments.output or str(Path(__file__).resolve().parent / "headroom.md")
-            try:
-                source = str(netlist.resolve().relative_to(bench.ROOT))
-            except ValueError:
-                source = str(netlist)
+            source = bench.shown_path(netlist)
     except bench.StudyError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 2

@@ -329,6 +329,14 @@ def printout(tag, expressions):
     return "\n".join(lines) + "\n"
 
 
+def shown_path(path):
+    """The path relative to the project root where it lies inside it."""
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
 def read_values(path, tag):
     """A block saved from an earlier run, or a test input, in place of a simulation."""
     path = Path(path)

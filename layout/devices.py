@@ -7,6 +7,8 @@ import pya
 RANGES = {
     "npn13G2": {"Nx": (1, 10, int), "le": (0.9e-6, 0.9e-6, "length"), "we": (0.07e-6, 0.07e-6, "length")},
     "cmim": {"w": (1.14e-6, 1e-3, "length"), "l": (1.14e-6, 1e-3, "length")},
+    "pmosHV": {"w": (0.3e-6, 1e-3, "length"), "l": (0.4e-6, 20e-6, "length"), "ng": (1, 32, int)},
+    "nmosHV": {"w": (0.3e-6, 1e-3, "length"), "l": (0.45e-6, 20e-6, "length"), "ng": (1, 32, int)},
 }
 CMIM_MAX_AREA = 8e-12 / 1.5e-3  # the PCell's Cmax over Cspec, in m2
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -46,6 +48,8 @@ def read_list(path):
                 raise ValueError(f"{path}:{number}: {pcell} lacks {', '.join(sorted(missing))}")
             if pcell == "cmim" and length(values["w"]) * length(values["l"]) > CMIM_MAX_AREA * (1 + 1e-9):
                 raise ValueError(f"{path}:{number}: cmim {values['w']} by {values['l']} is above the PCell's 8 pF")
+            if pcell in ("pmosHV", "nmosHV") and length(values["w"]) / int(values["ng"]) < 0.3e-6 * (1 - 1e-9):
+                raise ValueError(f"{path}:{number}: {pcell} fingers of {values['w']}/{values['ng']} are below 0.3u")
             entries.append((name, pcell, values))
     if not entries:
         raise ValueError(f"{path} lists no device")

@@ -49,6 +49,24 @@ check devices.cmim.min {devices $folder {{cmim_w1p14_l1p14 cmim w=1.14u l=1.14u}
 check devices.cmim.below {lindex [devices $folder {{cmim_w1p13 cmim w=1.13u l=2u}}] 0} 1
 check devices.cmim.largest {lindex [devices $folder {{cmim_large cmim w=73u l=73u}}] 0} 0
 check devices.cmim.above {lindex [devices $folder {{cmim_large cmim w=73.1u l=73.1u}}] 0} 1
+check devices.pmos.min {lindex [devices $folder {{pmos_min pmosHV w=0.6u l=0.4u ng=2}}] 0} 0
+check devices.pmos.l.below {lindex [devices $folder {{pmos_short pmosHV w=0.6u l=0.39u ng=2}}] 0} 1
+check devices.nmos.min {lindex [devices $folder {{nmos_min nmosHV w=0.3u l=0.45u ng=1}}] 0} 0
+check devices.nmos.l.below {lindex [devices $folder {{nmos_short nmosHV w=0.3u l=0.44u ng=1}}] 0} 1
+check devices.mos.finger.below {lindex [devices $folder {{nmos_narrow nmosHV w=0.58u l=1u ng=2}}] 0} 1
+check devices.mos.ng.above {lindex [devices $folder {{nmos_many nmosHV w=33u l=1u ng=33}}] 0} 1
+check devices.mos.ng.garbled {lindex [devices $folder {{nmos_ng nmosHV w=2u l=1u ng=two}}] 0} 1
+
+# The MOS outline that tl::mirror assumes, against the PCell
+source [file join $harness::root layout library.tcl]
+set tl::mode list
+foreach {variant type w l ng} {pmosHV_w40p0_l2p0_ng4 pmos 40000 2000 4 nmosHV_w30p0_l4p0_ng2 nmos 30000 4000 2} {
+    lassign [tl::mos_variant $type $w $l $ng] name pcell parameters
+    devices $folder [list "$name $pcell [join [lmap {key value} $parameters {string cat $key = $value}]]"]
+    lassign [tl::mos_strips $l $ng] strips fingers activ
+    set shown [exec klayout -zz -r [file join $harness::root tests cases mos_outline.py] -rd gds=[file join $folder build devices $name.gds]]
+    check outline.$variant {set shown} "activ 0 0 $activ [expr {$w / $ng}]\nstrips [join $strips]"
+}
 
 # Magic build on missing, garbled and good device GDS
 set folder [workspace magic]

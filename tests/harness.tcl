@@ -67,3 +67,16 @@ proc harness::finish {} {
     puts "$passed passed, $failed failed"
     exit [expr {$failed ? 1 : 0}]
 }
+
+# Swaps the places of the first unit of device a and the first of device b
+proc swapped {plan a b} {
+    set units [dict get $plan units]
+    set i [lsearch -index 0 $units $a]
+    set j [lsearch -index 0 $units $b]
+    set first [lindex $units $i]
+    set second [lindex $units $j]
+    lset units $i [lreplace $first 0 0 $b]
+    lset units $j [lreplace $second 0 0 $a]
+    dict set plan units $units
+    return $plan
+}

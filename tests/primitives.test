@@ -8,19 +8,6 @@ proc ok {script} {
     return ok
 }
 
-# Swaps the places of the first unit of device a and the first of device b
-proc swapped {plan a b} {
-    set units [dict get $plan units]
-    set i [lsearch -index 0 $units $a]
-    set j [lsearch -index 0 $units $b]
-    set first [lindex $units $i]
-    set second [lindex $units $j]
-    lset units $i [lreplace $first 0 0 $b]
-    lset units $j [lreplace $second 0 0 $a]
-    dict set plan units $units
-    return $plan
-}
-
 # quad limits
 check_error quad.nx.below {tl::quad -nx 0} "Nx must be an integer from 1 to 10, got '0'"
 check quad.nx.1 {ok {tl::quad -nx 1}} ok

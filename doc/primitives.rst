@@ -58,6 +58,49 @@ a Metal2 riser to the right of the array. Every net is labelled on its lowest tr
      - 110 to 400 nm
      - Via1 on the base strip
 
+Mirror arrays
+-------------
+
+``tl::mirror`` draws an sg13_hv current mirror from unit transistors, each a separate instance of
+the kit's ``pmosHV`` or ``nmosHV`` PCell. ``-w``, ``-l`` and ``-ng`` give the unit (total width,
+length and fingers), ``-ratios`` the size of every device in units of ``-units`` with the reference
+first, and ``-rows`` one or two rows. For example, ``-ratios {1 1 2 4} -units 2`` gives the
+reference and the first output two units each, the second four and the third eight.
+
+The units fill a grid that is point-symmetric about its centre, so each device's centroid falls on
+the reference's. Pairs of places are dealt to the devices in turn, which interleaves them. A device
+with an odd unit count can only take the middle place of a single odd row, so two odd counts, or
+one odd count in two rows, are refused. Every row ends in a dummy unit on each side, with its gate,
+source and drain tied to S.
+
+Every unit has its sources on the outer and every other strip and its drains in between. The
+fingers are joined by a poly bar with one contact each on the outer side of the row, and a Metal1
+bar runs along the bar across the active units. A Metal2 line over it passes the dummy and joins a
+riser at the right, which carries the gate to the REF track, so the reference is diode-connected.
+Each source and drain strip is widened to 290 nm and strapped in Metal2 to its Metal3 track in the
+channel. Two rows share the channel and one track per net, because the second row is shifted in x
+to the place that keeps its straps furthest from the first row's. Below l = 620 nm no shift leaves
+the Metal2 space, and the procedure asks for one row. A tap runs along the outer side of each row,
+n+ in the well for a PMOS array (the well port B) and p+ for an NMOS array, where it is the
+substrate. The taps keep every finger within the 20 um latch-up distance of the kit's rules.
+
+.. list-table:: mirror ports
+   :header-rows: 1
+
+   * - port
+     - net
+   * - REF
+     - reference drain and every gate
+   * - OUT1 to OUTn
+     - output drains
+   * - S
+     - sources
+   * - B
+     - the well of a PMOS array; an NMOS array's taps are the substrate, named by ``-bulk``
+
+The procedure checks the kit's limits before drawing: fingers of 300 nm to 50 um on the 10 nm grid,
+l of at least 400 nm (PMOS) or 450 nm (NMOS), 1 to 32 fingers and ratios of 1 to 16.
+
 Guard ring
 ----------
 
@@ -111,3 +154,34 @@ The spread is the largest minus the least collector current of A to D over their
 ratio falls short of 2 by about 1.5/beta, because each side's base current enters the other side's
 collector. The mismatch rows are stretch rows of the project's own and show why the section needs
 several instances per junction.
+
+The mirror test cells are the section's bias arrays. ``mirror_p_1_1_1_1_1_1_1_1`` holds the ITUNE
+diode and its seven PMOS sources (160/2 um each, four units of 40/2 um with four fingers), and
+``mirror_n_1_1_1_1_1`` the replica diode and the four Q_L sinks (120/4 um each, four units of
+30/4 um with two fingers). ``bench/CELL_dc.spice`` draws 10 uA from the reference, holds every
+output at the reference's voltage and prints the largest departure of an output from the
+reference current. The figures come from ``signoff run signoff/primitives.toml -j 3`` on the
+sources of commit ``66f3bdc``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - wiring (fF)
+     - error at corners (worst)
+     - error under mismatch (20 samples)
+   * - ``mirror_p_1_1_1_1_1_1_1_1``
+     - 6866.1
+     - 756.6
+     - 9e-9 %
+     - 0.21 to 2.04 %
+   * - ``mirror_n_1_1_1_1_1``
+     - 5179.4
+     - 476.6
+     - 6e-10 %
+     - 0.22 to 2.25 %
+
+Each output net of the PMOS array carries about 50 fF of wiring in the extracted netlist, 10 to
+13 fF of it to each neighbouring track. Under mismatch one sample of 20 misses the 2% stretch row
+in each cell.

@@ -158,10 +158,12 @@ several instances per junction.
 The mirror test cells are the section's bias arrays. ``mirror_p_1_1_1_1_1_1_1_1`` holds the ITUNE
 diode and its seven PMOS sources (160/2 um each, four units of 40/2 um with four fingers), and
 ``mirror_n_1_1_1_1_1`` the replica diode and the four Q_L sinks (120/4 um each, four units of
-30/4 um with two fingers). ``bench/CELL_dc.spice`` draws 10 uA from the reference, holds every
+30/4 um with two fingers). ``mirror_p_1_1_2_4`` shows the ratios, with units of 10/2 um and
+two fingers, two units per step. ``bench/CELL_dc.spice`` draws 10 uA from the reference, holds every
 output at the reference's voltage and prints the largest departure of an output from the
-reference current. The figures come from ``signoff run signoff/primitives.toml -j 3`` on the
-sources of commit ``66f3bdc``.
+nominal share of the reference current. The figures come from ``signoff run
+signoff/primitives.toml -j 3`` on the sources of commit ``66f3bdc`` (``mirror_p_1_1_2_4`` on those
+of the next commit).
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +183,14 @@ sources of commit ``66f3bdc``.
      - 476.6
      - 6e-10 %
      - 0.22 to 2.25 %
+   * - ``mirror_p_1_1_2_4``
+     - 1432.4
+     - 124.9
+     - 8e-10 %
+     - 0.27 to 1.55 %
 
 Each output net of the PMOS array carries about 50 fF of wiring in the extracted netlist, 10 to
 13 fF of it to each neighbouring track. Under mismatch one sample of 20 misses the 2% stretch row
-in each cell.
+in each of the section's arrays. With every drain at the reference's voltage and no wiring
+resistance in the extraction, the error at the corners only shows that each output is wired to its
+own units.

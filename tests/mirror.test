@@ -47,7 +47,8 @@ check mirror.odd.middle {built -ratios {1 2} -units 1 -rows 1} ok
 check_error mirror.odd.two {tl::mirror -ratios {1 1} -units 1 -rows 1} "unit counts {1 1} cannot share one centroid on 1 x 2 units: REF, OUT1 odd"
 check_error mirror.odd.rows {tl::mirror -ratios {1 3} -units 1 -rows 2} "unit counts {1 3} cannot share one centroid on 2 x 2 units: REF, OUT1 odd"
 check_error mirror.odd.fill {tl::mirror -ratios {1 2} -units 1 -rows 2} "3 units do not fill 2 rows"
-check mirror.fill.point {tl::symmetric_fill {A 2 B 4 C 2} 2 4} {{A B C B} {B C B A}}
+check mirror.fill.point {tl::symmetric_fill {A 2 B 4 C 2} 2 4} {{B A C B} {B C A B}}
+check mirror.fill.spread {tl::symmetric_fill {A 2 B 2 C 4 D 8} 2 8} {{D C D A B D C D} {D C D B A D C D}}
 check mirror.fill.odd {tl::symmetric_fill {A 1 B 2} 1 3} {{B A B}}
 
 # Two rows share the channel only where the shifted straps keep clear of each other

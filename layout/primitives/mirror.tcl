@@ -66,20 +66,17 @@ proc tl::symmetric_fill {counts rows columns} {
         tl::fail "unit counts {[dict values $counts]} cannot share one centroid on $rows x $columns units: [join $odd {, }] odd"
     }
 
-    # Deal pairs round-robin so that the devices interleave
-    set pairs {}
+    # Spread each device's pairs evenly along the first half, so that the devices interleave
+    set slots {}
+    set index 0
     dict for {name count} $counts {
-        dict set pairs $name [expr {$count / 2}]
-    }
-    set order {}
-    while {[llength $order] < $cells / 2} {
-        dict for {name left} $pairs {
-            if {$left} {
-                lappend order $name
-                dict incr pairs $name -1
-            }
+        set pairs [expr {$count / 2}]
+        for {set k 0} {$k < $pairs} {incr k} {
+            lappend slots [list [expr {($k + 0.5) / $pairs}] $index $name]
         }
+        incr index
     }
+    set order [lmap slot [lsort -real -index 0 [lsort -integer -index 1 $slots]] {lindex $slot 2}]
     set grid [lrepeat $cells {}]
     for {set i 0} {$i < $cells / 2} {incr i} {
         lset grid $i [lindex $order $i]

@@ -67,7 +67,7 @@ signed off. Items not met yet stand in `signoff/pending`, which CI prints.
 
 | configuration | cells | state |
 |---|---|---|
-| `signoff/primitives.toml` | `quad_nx1_u2`, `quad_nx2_u4`, `pair_1to1_nx2_u2`, `pair_2to1_nx1`, `pair_nx2_nx1_u2`, `mirror_p_1_1_1_1_1_1_1_1`, `mirror_n_1_1_1_1_1` | SIGNOFF PASS |
+| `signoff/primitives.toml` | `quad_nx1_u2`, `quad_nx2_u4`, `pair_1to1_nx2_u2`, `pair_2to1_nx1`, `pair_nx2_nx1_u2`, `mirror_p_1_1_1_1_1_1_1_1`, `mirror_n_1_1_1_1_1`, `mirror_p_1_1_2_4` | SIGNOFF PASS |
 | `signoff/log_lowpass.toml` | `log_lowpass` (schematic only, no layout yet; every row is run on the schematic) | SIGNOFF OPEN |
 
 `signoff/*.limits.toml` are copies of the locked specification and are never edited here.

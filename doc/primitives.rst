@@ -163,7 +163,7 @@ two fingers, two units per step. ``bench/CELL_dc.spice`` draws 10 uA from the re
 output at the reference's voltage and prints the largest departure of an output from the
 nominal share of the reference current. The figures come from ``signoff run
 signoff/primitives.toml -j 3`` on the sources of commit ``66f3bdc`` (``mirror_p_1_1_2_4`` on those
-of the next commit).
+of commit ``35a7307``).
 
 .. list-table::
    :header-rows: 1

@@ -7,8 +7,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(basename $(notdir $(wildcard schematic/*.sch)))
 BENCHES := $(basename $(notdir $(wildcard bench/*.sch)))
 CONFIGS := primitives log_lowpass
+LIBRARY := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/primitives.toml", "rb"))["library"]["cells"])')
 
-.PHONY: all devices layout netlist benches test check signoff lock clean
+.PHONY: all devices layout netlist benches test check checks guard centroid signoff lock clean
 
 all: layout netlist benches
 
@@ -32,10 +33,17 @@ benches:
 check:
 	tclsh tests/all.tcl
 
+# Own layout checks on every [library] cell of signoff/primitives.toml, built by make layout
+guard centroid:
+	@test -n "$(LIBRARY)" || { echo "$@: no [library] cells read from signoff/primitives.toml"; exit 1; }
+	@failed=0; for cell in $(LIBRARY); do klayout -zz -r checks/$@.py -rd gds=build/gds/$$cell.gds || failed=1; done; exit $$failed
+
+checks: guard centroid
+
 signoff:
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
-test: check signoff
+test: check checks signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

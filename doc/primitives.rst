@@ -111,3 +111,86 @@ The spread is the largest minus the least collector current of A to D over their
 ratio falls short of 2 by about 1.5/beta, because each side's base current enters the other side's
 collector. The mismatch rows are stretch rows of the project's own and show why the section needs
 several instances per junction.
+
+Layout checks
+-------------
+
+DRC and LVS do not ask whether a transistor sits in a substrate ring or whether matched devices
+share a centroid, so we check both ourselves on the built GDS. ``checks/guard.py`` and
+``checks/centroid.py`` are KLayout batch scripts::
+
+    klayout -zz -r checks/guard.py -rd gds=build/gds/quad_nx1_u2.gds
+    klayout -zz -r checks/centroid.py -rd gds=build/gds/quad_nx1_u2.gds
+
+``make guard`` and ``make centroid`` run them on every cell of the ``[library]`` list in
+``signoff/primitives.toml``, and ``make checks`` runs both. Each script flattens the single top cell
+and finds the devices by their layers, so a flattened layout is checked the same way as one with
+PCell instances. It exits with 0 on a pass, 1 on a miss and 2 when it cannot judge the input: a
+missing or unreadable GDS, several top cells, no device, or a crash.
+
+.. list-table:: devices as the checks find them
+   :header-rows: 1
+
+   * - device
+     - found by
+     - unit centre
+     - terminals
+   * - npn13G2
+     - EmWind, grouped by the TRANS marker around them
+     - centre of its emitter windows
+     - C on the contacts over Activ inside TRANS, B on the other contacts inside TRANS, E on the
+       Metal1 over the emitters
+   * - nmosHV, pmosHV
+     - GatPoly over Activ, overlapping ThickGateOx, one unit for each Activ island (pmosHV when the
+       gates lie in NWell)
+     - centre of its gates
+     - the Metal1 over the contacts of each source or drain strip, and the gate poly
+   * - cap_cmim
+     - MIM
+     - centre of the plate
+     - top plate on TopMetal1 over Vmim, bottom plate on Metal5
+
+Nets are traced with KLayout's LayoutToNetlist from p+ taps and gate poly through Cont and the
+metal stack up to TopMetal2. They are named by the port labels that Magic writes, texts on datatype
+25 of each metal (8/25 for Metal1, 30/25 for Metal3 and so on). Plain Activ is not traced, so a
+source never joins its drain through the channel.
+
+Guard ring
+~~~~~~~~~~
+
+The ring material is Activ and pSD outside NWell, the p+ substrate tap. A device passes when its
+footprint lies in a hole of such a ring and a contact on the ring reaches a net labelled VSS (the
+net can be changed with ``-rd net=NAME``). The footprint of an npn13G2 is its TRANS marker with the
+emitter windows, and that of a MOS is its Activ island with its gate poly. The npn13G2 PCell's own
+ring has no contacts, so it never counts. A ring with a gap of any width, a ring on another net or
+on no net, and a device left outside the ring are all reported, one line each::
+
+    guard ring missing: npn13G2 at (0.000, 6.230) um
+
+A cell with cap_cmim devices and no transistor prints ``nothing to guard``. A cell with no device at
+all cannot be judged. Low-voltage MOS devices (no ThickGateOx) are not looked for, and neither
+ring width nor contact density is judged. The ring's Metal1 may be open as long as the p+ ring is
+closed and one of its contacts reaches VSS.
+
+Common centroid
+~~~~~~~~~~~~~~~
+
+The units of each device kind in a cell form one array. A unit whose terminals all sit on one net,
+or are all unlabelled, is a dummy and is left out. The others are grouped into devices by their
+terminal nets: an npn13G2 by its collector and base nets (in that order, because the two sides of
+a pair share the same set of nets), a MOS by the nets of its source and drain strips, and a
+cap_cmim by its two plates. The array centre is the centroid of all devices' units, and the unit
+pitch is the smallest distance between two unit centres, dummies included. Every device's centroid
+must lie less than half a pitch from the centre. Exactly half a pitch counts as a miss, because
+that is how far a swap of two neighbouring units moves the centroids in a row of two units per
+device::
+
+    centroid off: npn13G2 C=CA B=BA 2.900 um off the array centre, limit 2.900 um
+
+On a pass the script prints the units of every device, which shows that it did not pass on an
+empty set, and the device furthest off the centre.
+
+Half a pitch is loose for larger arrays. The same swap in a two-row quad of four units per device
+moves A and B by a quarter pitch and passes, and MOS units abutted on shared source and drain
+strips merge into one Activ island, which stops the check. Both stand as misses in
+``tests/misses``. Two arrays of one device kind in one cell are judged as a single array.

@@ -29,7 +29,13 @@ them in Magic.
 | testbenches | `schematic/netlist.sh --bench NAME build/bench` (xschem, `bench/NAME.sch`) | `build/bench/NAME.spice`, see `doc/benches.rst` |
 
     make          # every layout and netlist, from source
-    make test     # the own tests, then signoff run on signoff/primitives.toml and signoff/log_lowpass.toml
+    make checks   # the own layout checks on every library cell of signoff/primitives.toml
+    make test     # the own tests and layout checks, then signoff run on signoff/primitives.toml and signoff/log_lowpass.toml
+
+Two layout checks of our own read the built GDS with KLayout: `checks/guard.py` (every npn13G2 and
+sg13_hv MOS inside a closed p+ ring tied to VSS) and `checks/centroid.py` (every device of an array
+centred within half a unit pitch). `make guard` and `make centroid` run one of them, and
+`doc/primitives.rst` describes both.
 
 Both need `PDK_ROOT` (default `/opt/pdk`) with the ihp-sg13g2 kit, and Magic, KLayout, xschem,
 ngspice and Python 3 with numpy on the path. `make lock` refreshes the locked copies of the

@@ -163,7 +163,8 @@ footprint lies in a hole of such a ring and a contact on the ring reaches a net 
 net can be changed with ``-rd net=NAME``). The footprint of an npn13G2 is its TRANS marker with the
 emitter windows, and that of a MOS is its Activ island with its gate poly. The npn13G2 PCell's own
 ring has no contacts, so it never counts. A ring with a gap of any width, a ring on another net or
-on no net, and a device left outside the ring are all reported, one line each::
+on no net, and a device left outside the ring are all reported, one line each. The planted fault
+``removed_guard_ring`` (quad_nx1_u2 drawn without its ring) gives ten lines such as::
 
     guard ring missing: npn13G2 at (0.000, 6.230) um
 
@@ -183,12 +184,48 @@ cap_cmim by its two plates. The array centre is the centroid of all devices' uni
 pitch is the smallest distance between two unit centres, dummies included. Every device's centroid
 must lie less than half a pitch from the centre. Exactly half a pitch counts as a miss, because
 that is how far a swap of two neighbouring units moves the centroids in a row of two units per
-device::
+device. The test cell ``quad_swapped`` of ``tests/checks.test`` (row ``A B C D D C A B``) gives::
 
     centroid off: npn13G2 C=CA B=BA 2.900 um off the array centre, limit 2.900 um
 
 On a pass the script prints the units of every device, which shows that it did not pass on an
 empty set, and the device furthest off the centre.
+
+``make checks`` at commit ``f6b0cb1`` passes all five test cells. The guard check finds 10, 20, 6,
+5 and 6 npn13G2 devices (dummies included) inside the VSS ring of quad_nx1_u2, quad_nx2_u4,
+pair_1to1_nx2_u2, pair_2to1_nx1 and pair_nx2_nx1_u2. The centroid check finds every device of these
+cells 0.000 um off the array centre:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - units per device (dummies)
+     - pitch (um)
+     - limit (um)
+   * - ``quad_nx1_u2``
+     - A to D 2 each (2)
+     - 5.800
+     - 2.900
+   * - ``quad_nx2_u4``
+     - A to D 4 each (4)
+     - 7.650
+     - 3.825
+   * - ``pair_1to1_nx2_u2``
+     - P 2, N 2 (2)
+     - 7.650
+     - 3.825
+   * - ``pair_2to1_nx1``
+     - P 2, N 1 (2)
+     - 5.800
+     - 2.900
+   * - ``pair_nx2_nx1_u2``
+     - P 2, N 2 (2)
+     - 5.800
+     - 2.900
+
+The pitch of pair_nx2_nx1_u2 is that of its two Nx = 1 units in the middle, since unit centres are
+emitter centres.
 
 Half a pitch is loose for larger arrays. The same swap in a two-row quad of four units per device
 moves A and B by a quarter pitch and passes, and MOS units abutted on shared source and drain

@@ -194,3 +194,123 @@ Each output net of the PMOS array carries about 50 fF of wiring in the extracted
 in each of the section's arrays. With every drain at the reference's voltage and no wiring
 resistance in the extraction, the error at the corners only shows that each output is wired to its
 own units.
+
+Layout checks
+-------------
+
+DRC and LVS do not ask whether a transistor sits in a substrate ring or whether matched devices
+share a centroid, so we check both ourselves on the built GDS. ``checks/guard.py`` and
+``checks/centroid.py`` are KLayout batch scripts::
+
+    klayout -zz -r checks/guard.py -rd gds=build/gds/quad_nx1_u2.gds
+    klayout -zz -r checks/centroid.py -rd gds=build/gds/quad_nx1_u2.gds
+
+``make guard`` and ``make centroid`` run them on every cell of the ``[library]`` list in
+``signoff/primitives.toml``, and ``make checks`` runs both. Each script flattens the single top cell
+and finds the devices by their layers, so a flattened layout is checked the same way as one with
+PCell instances. It exits with 0 on a pass, 1 on a miss and 2 when it cannot judge the input: a
+missing or unreadable GDS, several top cells, no device, or a crash.
+
+.. list-table:: devices as the checks find them
+   :header-rows: 1
+
+   * - device
+     - found by
+     - unit centre
+     - terminals
+   * - npn13G2
+     - EmWind, grouped by the TRANS marker around them
+     - centre of its emitter windows
+     - C on the contacts over Activ inside TRANS, B on the other contacts inside TRANS, E on the
+       Metal1 over the emitters
+   * - nmosHV, pmosHV
+     - GatPoly over Activ, overlapping ThickGateOx, one unit for each Activ island (pmosHV when the
+       gates lie in NWell)
+     - centre of its gates
+     - the Metal1 over the contacts of each source or drain strip, and the gate poly
+   * - cap_cmim
+     - MIM
+     - centre of the plate
+     - top plate on TopMetal1 over Vmim, bottom plate on Metal5
+
+Nets are traced with KLayout's LayoutToNetlist from p+ taps and gate poly through Cont and the
+metal stack up to TopMetal2. They are named by the port labels that Magic writes, texts on datatype
+25 of each metal (8/25 for Metal1, 30/25 for Metal3 and so on). Plain Activ is not traced, so a
+source never joins its drain through the channel.
+
+Guard ring
+~~~~~~~~~~
+
+The ring material is Activ and pSD outside NWell, the p+ substrate tap. A device passes when its
+footprint lies in a hole of such a ring and a contact on the ring reaches a net labelled VSS (the
+net can be changed with ``-rd net=NAME``). The footprint of an npn13G2 is its TRANS marker with the
+emitter windows, and that of a MOS is its Activ island with its gate poly. The npn13G2 PCell's own
+ring has no contacts, so it never counts. A ring with a gap of any width, a ring on another net or
+on no net, and a device left outside the ring are all reported, one line each. The planted fault
+``removed_guard_ring`` (quad_nx1_u2 drawn without its ring) gives ten lines such as::
+
+    guard ring missing: npn13G2 at (0.000, 6.230) um
+
+A cell with cap_cmim devices and no transistor prints ``nothing to guard``. A cell with no device at
+all cannot be judged. Low-voltage MOS devices (no ThickGateOx) are not looked for, and neither
+ring width nor contact density is judged. The ring's Metal1 may be open as long as the p+ ring is
+closed and one of its contacts reaches VSS.
+
+Common centroid
+~~~~~~~~~~~~~~~
+
+The units of each device kind in a cell form one array. A unit whose terminals all sit on one net,
+or are all unlabelled, is a dummy and is left out. The others are grouped into devices by their
+terminal nets: an npn13G2 by its collector and base nets (in that order, because the two sides of
+a pair share the same set of nets), a MOS by the nets of its source and drain strips, and a
+cap_cmim by its two plates. The array centre is the centroid of all devices' units, and the unit
+pitch is the smallest distance between two unit centres, dummies included. Every device's centroid
+must lie less than half a pitch from the centre. Exactly half a pitch counts as a miss, because
+that is how far a swap of two neighbouring units moves the centroids in a row of two units per
+device. The test cell ``quad_swapped`` of ``tests/checks.test`` (row ``A B C D D C A B``) gives::
+
+    centroid off: npn13G2 C=CA B=BA 2.900 um off the array centre, limit 2.900 um
+
+On a pass the script prints the units of every device, which shows that it did not pass on an
+empty set, and the device furthest off the centre.
+
+``make checks`` at commit ``f6b0cb1`` passes all five test cells. The guard check finds 10, 20, 6,
+5 and 6 npn13G2 devices (dummies included) inside the VSS ring of quad_nx1_u2, quad_nx2_u4,
+pair_1to1_nx2_u2, pair_2to1_nx1 and pair_nx2_nx1_u2. The centroid check finds every device of these
+cells 0.000 um off the array centre:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - units per device (dummies)
+     - pitch (um)
+     - limit (um)
+   * - ``quad_nx1_u2``
+     - A to D 2 each (2)
+     - 5.800
+     - 2.900
+   * - ``quad_nx2_u4``
+     - A to D 4 each (4)
+     - 7.650
+     - 3.825
+   * - ``pair_1to1_nx2_u2``
+     - P 2, N 2 (2)
+     - 7.650
+     - 3.825
+   * - ``pair_2to1_nx1``
+     - P 2, N 1 (2)
+     - 5.800
+     - 2.900
+   * - ``pair_nx2_nx1_u2``
+     - P 2, N 2 (2)
+     - 5.800
+     - 2.900
+
+The pitch of pair_nx2_nx1_u2 is that of its two Nx = 1 units in the middle, since unit centres are
+emitter centres.
+
+Half a pitch is loose for larger arrays. The same swap in a two-row quad of four units per device
+moves A and B by a quarter pitch and passes, and MOS units abutted on shared source and drain
+strips merge into one Activ island, which stops the check. Both stand as misses in
+``tests/misses``. Two arrays of one device kind in one cell are judged as a single array.

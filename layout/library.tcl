@@ -1,7 +1,7 @@
 # Loads the primitive library into namespace tl
 
 set here [file dirname [file normalize [info script]]]
-foreach name {tl array guard quad pair} {
+foreach name {tl array guard quad pair caparray} {
     source [file join $here primitives $name.tcl]
 }
 

@@ -111,3 +111,79 @@ The spread is the largest minus the least collector current of A to D over their
 ratio falls short of 2 by about 1.5/beta, because each side's base current enters the other side's
 collector. The mismatch rows are stretch rows of the project's own and show why the section needs
 several instances per junction.
+
+Capacitor arrays
+----------------
+
+``tl::caparray -w W -l L -map MAP -dummy_ring 1`` draws MIM capacitors from units of the kit's
+``cmim`` PCell, w by l in nm (8000 by 8000 in the section). Each unit is its own instance, made by
+the device step like the npn13G2 (variant ``cmim_w8p0_l8p0``). The map is a list of rows of
+capacitor letters, the first row on top, such as ``{ABBA BAAB}``; capacitor X comes out on port
+``TX`` and all bottom plates on ``BOT``. The procedure refuses a unit below the PCell's 1.14 um, below
+the kit's MIM area of 1.3 um2 (MIM.f) or above the PCell's 8 pF, sizes off the 10 nm grid, an empty
+map, rows of unequal length, characters other than A to Z, more than two capacitors in a row, and a
+map in which a capacitor's unit centroid lies more than half a pitch from the centre of all units.
+
+The PCell's outline sits in ``tl::cmim`` (``layout/primitives/caparray.tcl``): Metal5 0.6 um beyond
+the MIM, and the TopMetal1 plate over the PCell's Vmim grid, 0.22 um inside the MIM at 8 um. The
+pitch is the larger of the MIM plus 0.6 um (MIM.b) and the plate plus 1.64 um (TM1.b), and at
+least 8 um across the rows for two TopMetal2 tracks. An 8 um unit sits on 9.2 um in both
+directions, where the plates are 1.64 um apart and the Metal5 plates just touch.
+``tests/caparray.test`` places PCells at the pitch and 10 nm closer and runs the kit's deck: clean at
+the pitch, TM1.b closer.
+
+A ring of dummy units surrounds the map. Their top plates are strapped in TopMetal1 across each gap
+of the ring, with a TopVia1 onto Metal5 in the gap, so every dummy is shorted to BOT and LVS drops
+it. The schematics therefore hold the capacitor units only. One Metal5 sheet joins the bottom plates
+and lies under all the wiring, so that the wiring couples to BOT rather than to the substrate.
+
+Each row carries two TopMetal2 tracks, 2 um wide, a quarter pitch either side of its centre line,
+one for each capacitor of the row; a unit joins its capacitor's track through two TopVia2 cuts on its
+own plate. Tracks cover the whole row and leave it sideways, the capacitors alternating left and right
+in letter order. A side that serves one capacitor joins its tracks with a TopMetal2 spine over the
+dummy column. A side that serves more has a TopMetal1 spine per capacitor outside the ring, and each
+track crosses the inner spines to drop onto its own through TopVia2. A spine spans only its own
+capacitor's tracks.
+
+For equal wiring per unit, every track of a test cell serves the same number of units (six in
+``cap_24a_24b_18c_18d``, two in ``cap_8a_8b``), so that each capacitor has tracks in proportion to
+its units, and the track slots follow the rows: a row and its mirror
+row about the centre line give the first capacitor the same slot. Mirror rows that swap the
+letters (``ABBA`` and ``BAAB``) then give each capacitor the other's wiring, and in the middle row of
+``cap_24a_24b_18c_18d`` C and D have as many neighbours of their own. The extracted wiring is
+6.56 fF per unit for each of A to D (within 0.02%) and 5.75 fF per unit in ``cap_8a_8b``, against
+97.28 fF per 8 um unit from the model (64 um2 at 1.5 fF/um2 and 32 um at 0.04 fF/um). The test holds
+the extracted C1P, 2.492 pF at tt, between 0 and 10% above this hand figure, 24 x 97.28 fF = 2.335 pF.
+
+``bench/CELL_ac.spice`` drives one top plate at a time with 1 V at 1 MHz, the other plates and BOT at
+ac ground, and takes each capacitance from the current. The figures below come from
+``signoff run signoff/primitives.toml`` at commit ``870f771`` (tt, slow_cold and fast_hot, and 20
+mismatch samples at tt); the run took 18 s on three cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - map in the ring
+     - area (um2)
+     - wiring (fF)
+     - figures at the corners
+     - range under mismatch (20 samples)
+   * - ``cap_24a_24b_18c_18d``
+     - 7 x 12 in 9 x 14, 142.5 x 82.8 um
+     - 11800.7
+     - 469.3
+     - C_A/C_C 1.33334, C_A/C_B and C_C/C_D 1.00000 at all three; C_A 2.492 pF at tt (2.722 slow_cold,
+       2.262 fast_hot), C_C 1.869 pF
+     - C_A/C_C 1.3324 to 1.3345, C_A/C_B 0.99965 to 1.0005, C_C/C_D 0.99908 to 1.0003
+   * - ``cap_8a_8b``
+     - 4 x 4 in 6 x 6, 55.2 x 55.2 um
+     - 3047.0
+     - 99.2
+     - C_A/C_B 1.00000 at all three; C_A 0.824 pF at tt (0.901 slow_cold, 0.748 fast_hot)
+     - C_A/C_B 0.99927 to 1.0008
+
+The ratio rows hold 1% about 1 and about 24/18. Wiring is the cell's sum of extracted capacitances,
+BOT to the substrate included (107 fF in ``cap_24a_24b_18c_18d``). The area study placed the section's
+MIM block at 13,200 um2 on a 10 um pitch; the drawn array needs 11,801 um2, 30% of it in the dummy
+ring and 10% in the TopMetal1 spines.

@@ -12,6 +12,7 @@ release cascades such sections into its seventh-order equiripple filter.
 | `tl::quad` | four npn13G2 devices A to D in a common-centroid grid, dummy units at the row ends | `-nx` (1 to 10), `-units` per device (even), `-rows`, `-nets` |
 | `tl::pair` | cross-coupled npn13G2 pair, each base on the other's collector, emitters joined, interdigitated with dummies | `-nx`, `-units {P N}` (the emitter-area ratio), `-nets {CP CN E}` |
 | `tl::guard` | closed p+ substrate ring (Activ, pSD, Cont, Metal1) around a plan, tied to its net, with the dummies strapped to it | `-net`, `-margin`, `-width`, `-box` |
+| `tl::caparray` | MIM capacitors of kit cmim units on the tightest pitch from a map of letters, in a ring of dummies tied to the bottom plate; each capacitor's top plates on TopMetal2 tracks to its port `T<letter>`, bottom plates on one Metal5 sheet (`BOT`) | `-w`, `-l` (unit in nm), `-map` (rows such as `{ABBA BAAB}`), `-dummy_ring` |
 
 Every unit is a separate PCell instance, because the kit's mismatch model draws one 10% area spread
 for each npn13G2 instance whatever its Nx. A procedure returns a plan (devices, shapes, labels and
@@ -65,7 +66,7 @@ signed off. Items not met yet stand in `signoff/pending`, which CI prints.
 
 | configuration | cells | state |
 |---|---|---|
-| `signoff/primitives.toml` | `quad_nx1_u2`, `quad_nx2_u4`, `pair_1to1_nx2_u2`, `pair_2to1_nx1`, `pair_nx2_nx1_u2` | SIGNOFF PASS |
+| `signoff/primitives.toml` | `quad_nx1_u2`, `quad_nx2_u4`, `pair_1to1_nx2_u2`, `pair_2to1_nx1`, `pair_nx2_nx1_u2`, `cap_24a_24b_18c_18d`, `cap_8a_8b` | SIGNOFF PASS |
 | `signoff/log_lowpass.toml` | `log_lowpass` (schematic only, no layout yet; every row is run on the schematic) | SIGNOFF OPEN |
 
 `signoff/*.limits.toml` are copies of the locked specification and are never edited here.

@@ -166,6 +166,19 @@ MIM, temperature and supply, from a 0 V supply ramp, and on 60 mismatch seeds).
      - minor
      - Re-tune the capacitor units on the extracted netlist.
      - Row ``fc`` after extraction (pending).
+   * - R17
+     - The drawn primitives exceed the wiring that R16 allows. The extracted cap_24a_24b_18c_18d
+       gives 2.492 pF on C1P at tt against 2.335 pF for its 24 units in the schematic (+157 fF,
+       +6.7%) and 1.869 pF against 1.751 pF on C2P (+118 fF), and each output of
+       mirror_p_1_1_1_1_1_1_1_1 carries about 50 fF, which lands on an E+ base node. Between R16's
+       probe points (17.01 MHz at 100 fF, 16.53 MHz at 200 fF on each capacitor node) slow_cold
+       would fall to about 16.8 MHz. Part of the added capacitance couples C1P to C1N, which counts twice for the
+       differential signal.
+     - serious
+     - None yet. The section's unit counts (and, if Q moves, C2/C1) must be set again on the
+       extracted netlist, and the source array's output tracks kept short.
+     - Rows ``fc`` and ``q`` after extraction (pending); ``signoff run signoff/primitives.toml``
+       for the figures.
 
 Checks that held: fc 17.72 to 22.53 MHz and Q 1.048 to 1.132 over the 90 crossings, tuning ratio at
 least 5.85, THD -50.9 to -55.8 dBc at six crossings, settling residual at most 0.0011% at four,

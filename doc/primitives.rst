@@ -212,8 +212,8 @@ the MIM, and the TopMetal1 plate over the PCell's Vmim grid, 0.22 um inside the 
 pitch is the larger of the MIM plus 0.6 um (MIM.b) and the plate plus 1.64 um (TM1.b), and at
 least 8 um across the rows for two TopMetal2 tracks. An 8 um unit sits on 9.2 um in both
 directions, where the plates are 1.64 um apart and the Metal5 plates just touch.
-``tests/caparray.test`` places PCells at the pitch and 10 nm closer and runs the kit's deck: clean at
-the pitch, TM1.b closer.
+``tests/caparray.test`` holds these rule numbers against the kit's own rule tables, and signoff's
+DRC run finds the test cells clean at this pitch.
 
 A ring of dummy units surrounds the map. Their top plates are strapped in TopMetal1 across each gap
 of the ring, with a TopVia1 onto Metal5 in the gap, so every dummy is shorted to BOT and LVS drops

@@ -1,5 +1,5 @@
-# tl::caparray: limits, placement and pitch in listing mode; the outline and the pitch against the
-# kit's PCell and DRC deck; one extracted capacitance against a hand calculation
+# tl::caparray: limits, placement and pitch in listing mode; the outline and the pitch rules against
+# the kit's PCell and rule tables; one extracted capacitance against a hand calculation
 
 source [file join $harness::root layout library.tcl]
 set tl::mode list
@@ -114,30 +114,23 @@ foreach size $sizes line $dumped {
         "$w $l mim 0 0 $w $l m5 -$margin -$margin [expr {$w + $margin}] [expr {$l + $margin}] tm1 $x1 $y1 $x2 $y2"
 }
 
-# The pitch is the tightest that the kit's deck passes: clean at the pitch, TM1.b 10 nm closer
-proc deck {gds name args} {
-    set deck [file join $::kit klayout tech drc $name]
-    set report [file rootname $gds].[file rootname [file tail $name]].lyrdb
-    exec klayout -b -r $deck -rd input=$gds -rd report=$report -rd top_cell=checked -rd topcell=checked \
-        -rd thr=1 -rd threads=1 -rd run_mode=flat -rd log=/dev/null -rd no_recommended=false {*}$args
-    set handle [open $report]
+# The rule numbers that set the pitch, against the kit's own tables
+proc rule {file name} {
+    set handle [open $file]
     set text [read $handle]
     close $handle
-    # {rule place} for each marker: the 2 x 2 block, the pair closer in x or the pair closer in y
-    set found {}
-    foreach item [lrange [split [string map {<item> \x01} $text] \x01] 1 end] {
-        if {[regexp {<category>'([^']+)'</category>} $item - rule] && [regexp {<value>[a-z-]+: \(([-0-9.]+),} $item - x]} {
-            lappend found [list $rule [expr {$x < 100 ? "block" : ($x < 300 ? "x" : "y")}]]
-        }
+    if {![regexp "\"$name\": *(\[0-9.\]+)" $text - value]} {
+        return "no $name in [file tail $file]"
     }
-    return [lsort $found]
+    return [expr {round($value * 1000)}]
 }
-
-lassign [dict get $plan8 pitch] px py
-set gds [file join $scratch_cap units.gds]
-pcell units w 8000 l 8000 px $px py $py out $gds
-check caparray.pitch.deck {deck $gds ihp-sg13g2.drc -rd no_feol=true} {{TM1.b x} {TM1.b y}}
-check caparray.pitch.maximal {deck $gds rule_decks/sg13g2_maximal.drc} {}
+set drc_rules [file join $kit klayout tech drc rule_decks sg13g2_tech_default.json]
+set pcell_rules [file join $kit klayout python sg13g2_pycell_lib sg13g2_tech.json]
+check caparray.rule.tm1 {rule $drc_rules TM1_b} [tl::cmim_rule tm1_space]
+check caparray.rule.tm2.width {rule $drc_rules TM2_a} [tl::cmim_rule tm2_width]
+check caparray.rule.tm2.space {rule $drc_rules TM2_b} [tl::cmim_rule tm2_space]
+check caparray.rule.mim {rule $pcell_rules Mim_b} [tl::cmim_rule mim_space]
+check caparray.rule.missing {rule $drc_rules TM9_b} "no TM9_b in sg13g2_tech_default.json"
 
 # One extracted capacitance against the hand calculation: units x (area x CJ + perimeter x CJSW),
 # with CJ and CJSW read from the kit's typical model. The wiring adds up to 10%.

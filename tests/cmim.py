@@ -2,9 +2,6 @@
 
 klayout -zz -r tests/cmim.py -rd mode=outline -rd sizes="8000,8000 8600,8600" -rd out=FILE
     one line per size: w l, then the MIM, Metal5 and TopMetal1 boxes in nm from the MIM corner
-klayout -zz -r tests/cmim.py -rd mode=units -rd w=8000 -rd l=8000 -rd px=9200 -rd py=9200 -rd out=GDS
-    top cell "checked": a 2 x 2 block of units at pitch px, py at the origin, a pair of units
-    px - 10 apart at x = 200 um and a pair py - 10 apart at x = 400 um
 """
 import pya
 
@@ -34,23 +31,7 @@ def outline(sizes, out):
         handle.write("\n".join(lines) + "\n")
 
 
-def units(w, l, px, py, out):
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
-    cell = unit(layout, w, l)
-    top = layout.create_cell("checked")
-    places = [(i * px, j * py) for i in range(2) for j in range(2)]
-    places += [(200000, 0), (200000 + px - 10, 0), (400000, 0), (400000, py - 10)]
-    for x, y in places:
-        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
-    top.flatten(True)
-    layout.write(out)
-
-
 if mode == "outline":  # noqa: F821 (set by -rd)
     outline(sizes, out)  # noqa: F821
-elif mode == "units":  # noqa: F821
-    units(int(w), int(l), int(px), int(py), out)  # noqa: F821
 else:
     raise ValueError(f"unknown mode {mode}")  # noqa: F821

@@ -152,7 +152,7 @@ proc tl::mirror {args} {
     foreach ratio $ratios name [lrange $names 0 end-1] {
         dict set counts $name [expr {$ratio * $units}]
     }
-    set total [tl::ladd [dict values $counts]]
+    set total [tcl::mathop::+ {*}[dict values $counts]]
     if {$total % $rows} {
         tl::fail "$total units do not fill $rows rows"
     }
@@ -177,7 +177,7 @@ proc tl::mirror {args} {
             set near $pitch
             foreach a $strips {
                 foreach b $strips {
-                    set d [expr {abs(($a - $b - $s) % $pitch)}]
+                    set d [expr {($a - $b - $s) % $pitch}]
                     set near [expr {min($near, $d, $pitch - $d)}]
                 }
             }
@@ -364,14 +364,6 @@ proc tl::mirror {args} {
         dict lappend plan shapes [tl::rect nwell [expr {$tap_left - 300}] [expr {$bottom - 300}] [expr {$right + $margin}] [expr {$top + 300}]]
     }
     return $plan
-}
-
-proc tl::ladd {values} {
-    set sum 0
-    foreach value $values {
-        incr sum $value
-    }
-    return $sum
 }
 
 # Straps of different nets from the two rows must keep the metal space where their spans overlap

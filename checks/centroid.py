@@ -6,7 +6,7 @@ from fractions import Fraction
 from itertools import combinations
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from extract import Cell, CheckError, centroid  # noqa: E402
+from extract import Cell, CheckError, run, centroid  # noqa: E402
 
 
 def squared(a, b):
@@ -89,12 +89,4 @@ def main(path):
     return status
 
 
-try:
-    status = main(globals().get("gds"))
-except CheckError as error:
-    print(f"centroid: {error}", file=sys.stderr)
-    status = 2
-except Exception as error:  # a crash must never read as a pass
-    print(f"centroid: stopped: {type(error).__name__}: {error}", file=sys.stderr)
-    status = 2
-sys.exit(status)
+run("centroid", main, globals().get("gds"))

@@ -1,5 +1,6 @@
 """Devices and port-labelled nets of a built GDS, shared by the project's layout checks."""
 import os
+import sys
 from fractions import Fraction
 
 import pya
@@ -212,3 +213,16 @@ class Cell:
 def centroid(points):
     count = len(points)
     return (Fraction(sum(point.x for point in points), count), Fraction(sum(point.y for point in points), count))
+
+
+def run(name, main, *arguments):
+    """Exits with main's status, or 2 when the input cannot be judged or the check crashes."""
+    try:
+        status = main(*arguments)
+    except CheckError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        status = 2
+    except Exception as error:  # a crash must never read as a pass
+        print(f"{name}: stopped: {type(error).__name__}: {error}", file=sys.stderr)
+        status = 2
+    sys.exit(status)

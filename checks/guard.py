@@ -5,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from extract import Cell, CheckError  # noqa: E402
+from extract import Cell, CheckError, run  # noqa: E402
 
 
 def holes(ring):
@@ -50,12 +50,4 @@ def main(path, net):
     return 0
 
 
-try:
-    status = main(globals().get("gds"), globals().get("net", "VSS"))
-except CheckError as error:
-    print(f"guard: {error}", file=sys.stderr)
-    status = 2
-except Exception as error:  # a crash must never read as a pass
-    print(f"guard: stopped: {type(error).__name__}: {error}", file=sys.stderr)
-    status = 2
-sys.exit(status)
+run("guard", main, globals().get("gds"), globals().get("net", "VSS"))

@@ -46,17 +46,8 @@ proc tl::cmim_plate {size} {
     return [list $low [expr {$size - $low}]]
 }
 
-# Variant name part: 8000 -> 8p0, 1140 -> 1p14
-proc tl::cmim_size {nm} {
-    set text [string trimright [format %.3f [expr {$nm / 1000.0}]] 0]
-    if {[string index $text end] eq "."} {
-        append text 0
-    }
-    return [string map {. p} $text]
-}
-
 proc tl::cmim_variant {w l} {
-    return cmim_w[tl::cmim_size $w]_l[tl::cmim_size $l]
+    return cmim_w[tl::micron_name $w]_l[tl::micron_name $l]
 }
 
 # Checks w and l against the PCell's range and the kit's MIM area rule
@@ -113,33 +104,19 @@ proc tl::cap_map {map} {
 
 # Fails when a capacitor's unit centroid lies more than half a pitch off the centre of all units
 proc tl::cap_centroid {map} {
-    set sums {}
-    set n 0
-    set sx 0.0
-    set sy 0.0
+    set units {}
     set r 0
     foreach row $map {
         set c 0
         foreach letter [split $row {}] {
-            dict lappend sums $letter [list $c $r]
-            set sx [expr {$sx + $c}]
-            set sy [expr {$sy + $r}]
-            incr n
+            lappend units [list $letter $c $r]
             incr c
         }
         incr r
     }
-    set cx [expr {$sx / $n}]
-    set cy [expr {$sy / $n}]
-    foreach letter [lsort [dict keys $sums]] {
-        set ax 0.0
-        set ay 0.0
-        set points [dict get $sums $letter]
-        foreach point $points {
-            set ax [expr {$ax + [lindex $point 0]}]
-            set ay [expr {$ay + [lindex $point 1]}]
-        }
-        set offset [expr {hypot($ax / [llength $points] - $cx, $ay / [llength $points] - $cy)}]
+    set offsets [tl::centroid_offsets [dict create units $units]]
+    foreach letter [lsort [dict keys $offsets]] {
+        set offset [dict get $offsets $letter]
         if {$offset > 0.5 + 1e-9} {
             tl::fail [format "capacitor %s has its unit centroid %.3f pitches off the centre of all units, more than half a pitch, so the map cannot be common-centroid" $letter $offset]
         }
@@ -179,7 +156,7 @@ proc tl::caparray {args} {
     set margin [dict get $cmim bottom_margin]
     set count_x [expr {$columns + 2 * $ring}]
     set count_y [expr {$rows + 2 * $ring}]
-    set size [list w [string map {p .} [tl::cmim_size $w]]u l [string map {p .} [tl::cmim_size $l]]u]
+    set size [list w [string map {p .} [tl::micron_name $w]]u l [string map {p .} [tl::micron_name $l]]u]
     set variant [tl::cmim_variant $w $l]
 
     # Units: grid row 0 at the bottom, so the first map row is the top row

@@ -24,20 +24,6 @@ proc tl::mos_variant {type w l ng} {
     return [list $name $pcell [list w [tl::micron $w]u l [tl::micron $l]u ng $ng]]
 }
 
-# 40000 -> 40, 2500 -> 2.5
-proc tl::micron {nm} {
-    return [string trimright [string trimright [format %.3f [expr {$nm / 1000.0}]] 0] .]
-}
-
-# 40000 -> 40p0, 2500 -> 2p5
-proc tl::micron_name {nm} {
-    set text [tl::micron $nm]
-    if {[string first . $text] < 0} {
-        append text .0
-    }
-    return [string map {. p} $text]
-}
-
 # Strip and finger places of one unit, along x from its Activ corner
 proc tl::mos_strips {l ng} {
     variable mos

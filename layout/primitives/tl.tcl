@@ -72,6 +72,22 @@ proc tl::record {variant pcell parameters} {
     }
 }
 
+# Names of device sizes
+
+# 40000 -> 40, 2500 -> 2.5
+proc tl::micron {nm} {
+    return [string trimright [string trimright [format %.3f [expr {$nm / 1000.0}]] 0] .]
+}
+
+# 40000 -> 40p0, 2500 -> 2p5
+proc tl::micron_name {nm} {
+    set text [tl::micron $nm]
+    if {[string first . $text] < 0} {
+        append text .0
+    }
+    return [string map {. p} $text]
+}
+
 # Geometry helpers
 
 proc tl::rect {layer x1 y1 x2 y2} {

@@ -177,8 +177,8 @@ MIM, temperature and supply, from a 0 V supply ramp, and on 60 mismatch seeds).
      - serious
      - None yet. The section's unit counts (and, if Q moves, C2/C1) must be set again on the
        extracted netlist, and the source array's output tracks kept short.
-     - Rows ``fc`` and ``q`` after extraction (pending); ``signoff run signoff/primitives.toml``
-       for the figures.
+     - Rows ``fc`` and ``q`` after extraction (pending). The figures come from ``signoff run
+       signoff/primitives.toml`` at commits ``870f771`` (capacitors) and ``66f3bdc`` (sources).
 
 Checks that held: fc 17.72 to 22.53 MHz and Q 1.048 to 1.132 over the 90 crossings, tuning ratio at
 least 5.85, THD -50.9 to -55.8 dBc at six crossings, settling residual at most 0.0011% at four,

@@ -1,7 +1,7 @@
 Section testbenches
 ===================
 
-Every figure of the log-domain section comes from one of six xschem testbenches in ``bench/``. Each
+Every figure of the log-domain section comes from one of eight xschem testbenches in ``bench/``. Each
 places the ``log_lowpass`` symbol, feeds VDD from ``{vdd}`` and holds OUTP and OUTN at 1.0 V through
 zero-volt sources (``VOP``, ``VON``) that measure the collector currents. The differential output is
 the current into OUTP minus the current into OUTN, and the differential input is the current into INP
@@ -50,6 +50,12 @@ Benches
    * - supply
      - operating point at 1.25 times the nominal tuning current
      - ``idd_ma``, ``i_b_ua``
+   * - noise
+     - AC for fc, then ``.noise`` of the differential output current from 1 kHz to 2 fc
+     - ``noise_na`` (integrated, rms), ``dr_db``
+   * - gd
+     - AC from 100 kHz to 1 GHz, 400 points a decade
+     - ``gd_error_pct``, ``gd_dc_ns``, ``gd_ideal_ns``, ``fc_mhz``, ``q``
 
 fc is where the differential output lags the input by 90 degrees, and q is the gain there over the
 gain at 100 kHz. An inverted section has the right magnitude, so the ac and tune benches also check
@@ -70,6 +76,20 @@ waveform goes to ``thd_wave.txt`` in the run folder, with the fundamental in its
 harmonics from an FFT. signoff runs it as the bench's ``post`` script. At 17 MHz the transient ends
 at 1.81 us, so fc must stay above about 15 MHz to keep the simulated time under 2 us.
 
+ngspice's ``.noise`` needs a voltage as its output, so the noise bench turns the currents in
+``VOP`` and ``VON`` into volts with two current-controlled sources of 1 V/A and takes the noise
+between them. The band starts at 1 kHz, where the flicker noise of the PMOS sources is already
+negligible, and ends at twice the fc that the same deck measured at that corner. The full scale is
+the thd bench's drive, I_B differential peak, as rms (I_B/sqrt(2), read from ``VIT``), and ``dr_db``
+is its ratio to the integrated noise.
+
+The gd bench takes the group delay as the derivative of the unwrapped phase of the differential
+output over angular frequency. The ideal section has the fc and q that the same deck measured, and its
+delay is written in closed form,
+tau(w) = (w0/Q)(w0^2 + w^2)/((w0^2 - w^2)^2 + (w w0/Q)^2), which is 1/(Q w0) at DC.
+``gd_error_pct`` is the largest difference between the two from 100 kHz up to fc, as a share of
+1/(Q w0).
+
 Every control block sets ``num_threads=1``, because ngspice runs two threads by default.
 
 Tests
@@ -89,13 +109,19 @@ figures follow from a hand calculation.
      - g = 40 S/A x I_TUNE, C1 = 2.8 pF, C2 = 3.5 pF, 1 uA offset on OUTP, cubic output term of
        355 /V^2, supply current of 20 I_TUNE
      - fc 20.34 MHz, q 1.118, f3db 27.03 MHz, dc gain 0 dB, ratio 6.25, offset 10%, 0.2625 mA,
-       THD -40.2 dBc from both estimates
+       THD -40.2 dBc from both estimates, output noise 33.9 nA rms from the thermal noise of the
+       two 1 kOhm input resistors through the low-pass (within 1%), group delay 1/(Q w0) = 7.000 ns
+       at DC and a gd error under 0.1%
+   * - ``ideal_lowpass`` with 1 pF on each input
+     - a 1 ns pole ahead of the low-pass
+     - group delay at DC 1 ns above 1/(Q w0) of the stand-in, and a gd error at least the
+       deviation at 100 kHz
    * - ``ideal_ringing``
      - C1 = 0.16 pF, C2 = 64 pF (Q = 20), linear
      - kick peak and residual (about 4.3%) from a direct integration of the same two integrators
    * - ``ideal_inverted``
      - outputs swapped
-     - ac, tune and thd print no figures
+     - ac, tune, thd and gd print no figures
    * - ``ideal_unstable``
      - damping of the second integrator reversed to -0.05 g
      - ac prints no fc, kick reports more than 50%

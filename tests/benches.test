@@ -230,10 +230,56 @@ check kick.ringing.peak {near [figure kick ideal_ringing peak_pct] [lindex $ring
 check kick.peak {near [figure kick ideal_lowpass peak_pct] [lindex [kick_reference $c1 $c2] 0] 0.01} 1
 check kick.settled {expr {[figure kick ideal_lowpass residual_pct] < 1e-6}} 1
 
+# Output noise: the 1 kOhm input resistors of the stand-in are its only source in the difference,
+# 4kT/R from each through the low-pass, integrated from 1 kHz to 2 fc
+proc lowpass_power {fc q top} {
+    set points 20000
+    set step [expr {log($top / 1e3) / $points}]
+    set total 0.0
+    set previous {}
+    for {set n 0} {$n <= $points} {incr n} {
+        set f [expr {1e3 * exp($n * $step)}]
+        set x [expr {$f / $fc}]
+        set value [expr {1 / (pow(1 - $x * $x, 2) + pow($x / $q, 2))}]
+        if {$previous ne ""} {
+            set total [expr {$total + ($f - [lindex $previous 0]) * ($value + [lindex $previous 1]) / 2}]
+        }
+        set previous [list $f $value]
+    }
+    return $total
+}
+set thermal [expr {4 * 1.380649e-23 * 300.15 / 1e3}]
+set noise [expr {sqrt(2 * $thermal * [lowpass_power $fc $q [expr {2 * $fc}]])}]
+check noise.total {near [figure noise ideal_lowpass noise_na] [expr {$noise * 1e9}] 0.01} 1
+check noise.dr {expr {abs([figure noise ideal_lowpass dr_db] - 20 * log10($i_b / sqrt(2) / $noise)) < 0.1}} 1
+
+# Group delay: the stand-in is the ideal section itself, and 1 ns more with a pole on each input
+set delay [expr {1e9 / ($q * 2 * $pi * $fc)}]
+check gd.dc {near [figure gd ideal_lowpass gd_dc_ns] $delay 5e-3} 1
+check gd.ideal {near [figure gd ideal_lowpass gd_ideal_ns] $delay 5e-3} 1
+check gd.error {expr {[figure gd ideal_lowpass gd_error_pct] < 0.1}} 1
+proc input_pole {deck} {
+    regsub -line {^(XDUT .*)$} $deck "\\1\nCINP INP 0 1p\nCINN INN 0 1p" deck
+    return $deck
+}
+proc pole_figure {name} {
+    set run [run_bench gd ideal_lowpass input_pole]
+    if {[llength [dict get $run errors]] || ![dict exists $run figures $name]} {
+        error "gd with input poles printed no $name"
+    }
+    dict get $run figures $name
+}
+check gd.pole.dc {near [pole_figure gd_dc_ns] [expr {$delay + 1}] 5e-3} 1
+
+# The largest deviation up to fc is at least the one at the lowest frequency
+set pole_ideal [pole_figure gd_ideal_ns]
+check gd.pole.error {expr {[pole_figure gd_error_pct] >= 100 * ([pole_figure gd_dc_ns] - $pole_ideal) / $pole_ideal}} 1
+
 # Inverted and unstable sections
 check ac.inverted {refused ac ideal_inverted {fc_mhz q dc_gain_db f3db_mhz}} 1
 check tune.inverted {refused tune ideal_inverted {fc_low_mhz fc_high_mhz ratio q_low q_high}} 1
 check thd.inverted {refused thd ideal_inverted thd_dbc} 1
+check gd.inverted {refused gd ideal_inverted {gd_error_pct gd_dc_ns}} 1
 check ac.unstable {refused ac ideal_unstable {fc_mhz q}} 1
 check kick.unstable {expr {[figure kick ideal_unstable residual_pct] > 50}} 1
 
@@ -242,7 +288,7 @@ check kick.latched {near [figure kick ideal_latched residual_pct] [expr {100 * 1
 check kick.offset.inside {expr {[figure kick ideal_offset residual_pct] < 1e-6}} 1
 
 # Missing cell and garbled decks
-foreach bench {op kick ac tune thd supply} name {offset_pct residual_pct fc_mhz ratio thd_dbc idd_ma} {
+foreach bench {op kick ac tune thd supply noise gd} name {offset_pct residual_pct fc_mhz ratio thd_dbc idd_ma noise_na gd_error_pct} {
     check $bench.missing.cell [list refused $bench "" $name] 1
 }
 proc truncated {deck} {

@@ -137,7 +137,7 @@ With the states at I_B, 9 of 20 samples missed the THD row (worst -36.2 dBc). Do
 and output units and halving the connection pair lifts the states to about 3.6 I_B (the output
 pins carry 36 uA each), and the worst of 20 is -42.1 dBc (``study/mismatch.md``, THD table). The
 price is shot noise: the output transistors alone set a ceiling of about 47 dB, below the 50 dB
-stretch row, and a review probe of the whole section gave 32 dB (design review R12).
+stretch row, and the noise bench gives 32 dB for the whole section (see Dynamic range).
 
 Capacitors. The E+ transistors that read X2 share one base node with two groups of bases, and it
 lags 4.3 degrees at fc (1.8 degrees for X1). The first-order formula
@@ -261,17 +261,83 @@ an FFT of the same transient (``bench/thd_fft.py``); they agree within 0.01 dB.
 Dynamic range
 -------------
 
-The full scale is the THD drive, 1.0 I_B differential peak (7.07 uA rms). Shot noise of the two
-output transistors alone, 4 q I_out over 2 fc with I_out = 36 uA, is 30 nA rms, a ceiling of 47 dB.
-The state level that the THD row needs (see Sizing) costs 5.6 dB of it against output transistors at
-I_B. A ``.noise`` probe of the whole section in the design review gave 170 nA rms and 32 dB (R12),
-so the 50 dB stretch row is far out of reach with this architecture at 10 uA. The noise bench comes
-with the characterisation.
+The noise bench integrates the differential output noise from 1 kHz to 2 fc and sets it against the
+full scale of the thd row, 1.0 I_B differential peak (7.07 uA rms at tt). It gives 170.1 nA rms and
+32.4 dB at tt, 32.7 dB at slow_cold and 32.6 dB at fast_hot (``signoff run
+signoff/log_lowpass.toml -j 4`` on the sources of e65c563), far below the 50 dB stretch row, which
+stays in ``signoff/pending``.
+
+The noise is shot noise of the devices on the capacitor nodes, not of the output. A current into X1
+reaches the output like an input current scaled by I_O/I_EF1 (3.06), and a current into X2 through
+an extra s C1/g_EA2, which peaks near fc at about 4. Every transistor and MOS current that ends on
+X1 or X2 therefore counts three to four times over against the input. ``study/noise.py`` builds the
+estimate from the junction currents of the op point, 2 q I for each npn13G2 group, the drain noise
+of one source and one sink unit from ``.noise`` of the unit alone (0.70 and 0.65 times 2 q I_B), and
+the transfers of the two-integrator loop with the simulated fc, Q and X1 node capacitance. A PMOS
+source counts twice against its level shift, because its noise runs through the level-shift diode
+as well as into the node below.
+
+.. list-table:: Output noise at tt, 1 kHz to 2 fc, both halves (``python3 study/noise.py`` at e65c563)
+   :header-rows: 1
+
+   * - source
+     - nA rms
+     - share of the power
+   * - level shifts of X1 and X2 with their PMOS sources
+     - 102.0
+     - 37%
+   * - X2 node: E+ groups, connection pair, sink
+     - 90.3
+     - 29%
+   * - X1 node: E+ groups, connection pair, sink
+     - 85.7
+     - 26%
+   * - input cell: diode, level shift, PMOS source
+     - 32.2
+     - 4%
+   * - output transistors, 4 q I_O over 2 fc
+     - 30.5
+     - 3%
+   * - total, estimate
+     - 167.0
+     -
+   * - total, noise bench
+     - 170.1
+     -
+
+The estimate is 1.9% below the bench. ``tests/noise.test`` holds them within 20%, a window that a
+bench reading one half only (-29%) or a factor of 2 in noise power (+41%) falls outside, and holds
+the output-transistor line to 4 q I_O over the band within 0.5%. ngspice's per-device split of the
+same bench (a probe copy of the tt deck, not kept) agrees with the npn13G2 groups of the estimate
+within 1% on the input, X1 and output and within 7% on X2. Its MOS figures are 40 to 75% higher
+than the unit estimate, because PSP adds induced gate noise correlated with the drain noise, and
+its per-device figures add up in power to 195 nA against the 170 nA total, so that split does not
+add and we only compare totals. The 50 dB row would need roughly 25 times less
+noise power at the same full scale. Lowering the state currents trades against the THD row under
+mismatch (see Sizing), so we leave the architecture as it is and keep the row open.
+
+Group delay
+-----------
+
+The gd bench compares the group delay of the section with that of the ideal second-order low-pass
+of the same fc and Q. At tt the section has 8.41 ns at DC against 1/(Q w0) = 7.25 ns, and the
+largest difference up to fc is 18.8% of 7.25 ns (17.8% at slow_cold, 19.2% at fast_hot, same run as
+above), against the 5% stretch row. Most of it is a constant delay of the input node. Its 0.372 pF
+(``study/excess_phase.md``) against the input diode's n_F V_T/I_B gives 0.98 ns, and
+7.25 + 0.98 = 8.23 ns is 2% below the simulated 8.41 ns. A constant delay is a linear phase and does
+not distort the pulse shape that the equiripple-phase cascade is built for, but the row counts it, so
+it stays in ``signoff/pending``. Fewer or smaller input diodes would shorten it at the cost of THD
+under mismatch.
+
+``tests/benches.test`` runs the gd bench on the ideal stand-in, where the delay at DC matches
+1/(Q w0) within 0.5% and the error stays below 0.1%, and again with a 1 ns pole ahead of each input,
+where the DC delay grows by 1 ns within 0.5%.
 
 Open items
 ----------
 
 The section has no layout, so area, DRC, LVS and extraction are open, and the study's placed
-estimate is 72,700 um2 against the 40,000 um2 row (``study/area.md``, design review R11). The noise
-and group-delay benches come with the characterisation. The design review of the drawn section
+estimate is 72,700 um2 against the 40,000 um2 row (``study/area.md``, design review R11). The
+stretch rows dynamic_range, group_delay and offset_mismatch are missed on the schematic and are
+listed in ``signoff/pending``. The design review of the drawn section
 (R11 to R16 in ``doc/design_review.rst``) lists the rest.

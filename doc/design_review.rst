@@ -91,8 +91,8 @@ signoff run that covers the finding, or the part that will bring it; such a part
        differential full scale. 60 dB needed about 5 mA.
      - minor
      - The stretch row is 50 dB and the ceiling is stated in the design note.
-     - Row ``dynamic_range`` with the noise bench (pending
-       ``log_lowpass-planned:spec:dynamic_range``).
+     - Row ``dynamic_range`` with the noise bench, 32.4 dB at tt (pending
+       ``log_lowpass-stretch:spec:dynamic_range``).
    * - R10
      - A fixed I_B moves fc by +9.9% at 0 C and -16.2% at 85 C, and the kit's n_F = 1.018 lowers
        fc by 1.8%.
@@ -139,7 +139,9 @@ MIM, temperature and supply, from a 0 V supply ramp, and on 60 mismatch seeds).
      - major
      - None yet. The state level is a trade between THD under mismatch and noise, stated in the
        design note.
-     - Row ``dynamic_range`` with the noise bench (pending).
+     - Row ``dynamic_range`` with the noise bench: 170.1 nA rms and 32.4 dB at tt, against 167.0 nA
+       from the source-by-source estimate of ``study/noise.py`` (pending
+       ``log_lowpass-stretch:spec:dynamic_range``).
    * - R13
      - THD under mismatch passes the 20 fixed seeds with 2.1 dB to spare (worst -42.1 dBc), but
        seed 53 of 60 gives -39.5 dBc, almost all second harmonic.

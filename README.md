@@ -55,6 +55,7 @@ its sections, and `--compare FILE` holds them against a table such as thesis tab
 | `study/headroom.py` | `study/headroom.md` | headroom and share of ITUNE of every PMOS source, Q_L sink errors and junction currents, at slow_cold (top of the tuning range, signal peaks) and at tt and fast_hot |
 | `study/excess_phase.py` | `study/excess_phase.md` | excess phase and delay of the E+ cells, X1 and X2 node capacitance, the C2/C1 that the first-order Q formula asks for |
 | `study/handcalc.py` | (prints) | fc and Q at tt by formula against the ac simulation, to 10% |
+| `study/noise.py` | (prints) | output noise at tt by source, from the junction currents and the loop's transfers, against the noise bench, to 20% |
 | `study/mismatch.py run` | `study/mismatch.md` | Q and fc on 20 mismatch seeds against instances per translinear junction, and THD on the same seeds for the drawn and the earlier state level (`write` rewrites the file from the stored results) |
 | `study/area.py run` | `study/area.md` | area of the section from the kit's PCell outlines (made by KLayout) |
 

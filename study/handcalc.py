@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Second calculation of the section's fc and Q at tt against its AC simulation."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -36,22 +35,10 @@ def compare(values):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", default=str(bench.NETLIST))
-    parser.add_argument("--runs", default=str(bench.RUNS), help="folder for the run folders")
-    parser.add_argument("--measured", metavar="FILE", help="a saved 'handcalc begin/end' block instead of simulating")
-    arguments = parser.parse_args()
+    arguments = bench.parser(__doc__, TAG).parse_args()
 
     try:
-        if arguments.measured:
-            values = bench.read_values(arguments.measured, TAG)
-        else:
-            netlist = Path(arguments.netlist)
-            bench.read_netlist(netlist)
-            folder = Path(arguments.runs) / "handcalc"
-            values = simulate(netlist, folder)
-            lines = [f"{TAG} begin"] + [f"{name} = {values[name]:.6e}" for name in NEEDED] + [f"{TAG} end"]
-            (folder / "measured.txt").write_text("\n".join(lines) + "\n")
+        values = bench.saved_or_simulated(arguments, TAG, NEEDED, simulate)
         rows = compare(values)
     except bench.StudyError as error:
         print(f"handcalc: {error}", file=sys.stderr)

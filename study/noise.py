@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Output noise of the section at tt: the noise bench against a hand estimate from the junction currents."""
 
-import argparse
 import cmath
 import math
 import re
@@ -184,23 +183,13 @@ def estimate(values):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", default=str(bench.NETLIST))
+    parser = bench.parser(__doc__, TAG)
     parser.add_argument("--bench", default=str(BENCH), help="netlisted noise bench")
-    parser.add_argument("--runs", default=str(bench.RUNS), help="folder for the run folders")
-    parser.add_argument("--measured", metavar="FILE", help="a saved 'noise begin/end' block instead of simulating")
     arguments = parser.parse_args()
 
     try:
-        if arguments.measured:
-            values = bench.read_values(arguments.measured, TAG)
-        else:
-            netlist = Path(arguments.netlist)
-            bench.read_netlist(netlist)
-            folder = Path(arguments.runs) / "noise"
-            values = simulate(netlist, folder, arguments.bench)
-            lines = [f"{TAG} begin"] + [f"{name} = {values[name]:.6e}" for name in NEEDED] + [f"{TAG} end"]
-            (folder / "measured.txt").write_text("\n".join(lines) + "\n")
+        values = bench.saved_or_simulated(arguments, TAG, NEEDED,
+                                          lambda netlist, folder: simulate(netlist, folder, arguments.bench))
         parts = estimate(values)
     except bench.StudyError as error:
         print(f"noise: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 """Section testbenches on the kit models, shared by the study scripts."""
 
+import argparse
 import math
 import os
 import re
@@ -346,3 +347,27 @@ def read_values(path, tag):
         return block(path.read_text(), tag)
     except StudyError as error:
         raise StudyError(f"{path}: {error}")
+
+
+# Study script entry
+
+def parser(description, tag):
+    """Options of a study script that simulates the drawn netlist or reads a saved block."""
+    options = argparse.ArgumentParser(description=description)
+    options.add_argument("--netlist", default=str(NETLIST))
+    options.add_argument("--runs", default=str(RUNS), help="folder for the run folders")
+    options.add_argument("--measured", metavar="FILE", help=f"a saved '{tag} begin/end' block instead of simulating")
+    return options
+
+
+def saved_or_simulated(arguments, tag, needed, simulate):
+    """Values of a saved block, or of simulate(netlist, folder), which are saved in the run folder."""
+    if arguments.measured:
+        return read_values(arguments.measured, tag)
+    netlist = Path(arguments.netlist)
+    read_netlist(netlist)
+    folder = Path(arguments.runs) / tag
+    values = simulate(netlist, folder)
+    lines = [f"{tag} begin"] + [f"{name} = {values[name]:.6e}" for name in needed] + [f"{tag} end"]
+    (folder / "measured.txt").write_text("\n".join(lines) + "\n")
+    return values

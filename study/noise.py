@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Output noise of the section at tt: the noise bench against a hand estimate from the junction currents."""
 
-import cmath
 import math
 import re
 import sys

@@ -7,9 +7,15 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(basename $(notdir $(wildcard schematic/*.sch)))
 BENCHES := $(basename $(notdir $(wildcard bench/*.sch)))
 CONFIGS := primitives log_lowpass
+CACE_VERSION := 2.13.0
+CACE_VENV := build/cace-venv
+# Netlist that the datasheet simulates; once the section has a layout, signoff's extracted one
+# from build/signoff/log_lowpass/netlists/
+DATASHEET_NETLIST ?= build/netlist/log_lowpass.spice
+DATASHEET_JOBS ?= 3
 LIBRARY := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/primitives.toml", "rb"))["library"]["cells"])')
 
-.PHONY: all devices layout netlist benches test check checks guard centroid signoff lock clean
+.PHONY: all devices layout netlist benches test check checks guard centroid signoff datasheet lock clean
 
 all: layout netlist benches
 
@@ -44,6 +50,23 @@ signoff:
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
 test: check checks signoff
+
+$(CACE_VENV)/cace-$(CACE_VERSION):
+	rm -rf $(CACE_VENV)
+	python3.11 -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install -q cace==$(CACE_VERSION)
+	touch $@
+
+# signoff first, for its table and its netlists, then CACE on the ac and thd benches. CACE's source stays
+# "schematic" because any other makes it extract the layout with Magic; the templates include
+# DATASHEET_NETLIST instead.
+datasheet: all $(CACE_VENV)/cace-$(CACE_VERSION)
+	signoff run signoff/log_lowpass.toml -j $(DATASHEET_JOBS)
+	python3 cace/template.py cace/log_lowpass.yaml --netlist $(DATASHEET_NETLIST) --out build/cace/templates
+	$(CACE_VENV)/bin/cace cace/log_lowpass.yaml -j $(DATASHEET_JOBS) --parallel-parameters 1 -s schematic \
+		--max-runs 1 --no-progress-bar >build/cace/cace.log 2>&1 || { tail -30 build/cace/cace.log; exit 1; }
+	$(CACE_VENV)/bin/python cace/datasheet.py --runs build/cace/runs --signoff build/signoff/log_lowpass \
+		--netlist $(DATASHEET_NETLIST) --cace $(CACE_VERSION) --out doc/datasheet
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

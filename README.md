@@ -30,6 +30,7 @@ them in Magic.
 | layout | Magic with the kit's magicrc, `layout/build.tcl` | `build/gds/CELL.gds` |
 | schematics | `schematic/netlist.sh CELL build/netlist` (xschem) | `build/netlist/CELL.spice` |
 | testbenches | `schematic/netlist.sh --bench NAME build/bench` (xschem, `bench/NAME.sch`) | `build/bench/NAME.spice`, see `doc/benches.rst` |
+| datasheet | `make datasheet` (signoff, then CACE on the ac and thd benches) | `doc/datasheet/` |
 
     make          # every layout and netlist, from source
     make checks   # the own layout checks on every library cell of signoff/primitives.toml
@@ -41,7 +42,9 @@ centred within half a unit pitch). `make guard` and `make centroid` run one of t
 `doc/primitives.rst` describes both.
 
 Both need `PDK_ROOT` (default `/opt/pdk`) with the ihp-sg13g2 kit, and Magic, KLayout, xschem,
-ngspice and Python 3 with numpy on the path. `make lock` refreshes the locked copies of the
+ngspice and Python 3 with numpy and PyYAML on the path. `make datasheet` also needs Python 3.11 with
+venv, and installs CACE 2.13.0 (Circuit Automatic Characterization Engine) from PyPI into
+`build/cace-venv`. `make lock` refreshes the locked copies of the
 specification from the shared lock.
 
 ## Study
@@ -64,6 +67,19 @@ and a group that the drawn section must have stops the script with a message whe
 exits 1 on a miss and 2 when it cannot run. Known misses of the drawn section are listed in
 `tests/misses`. The mismatch run (189 ngspice runs) takes about 5 minutes on three cores and is not part of
 the tests.
+
+## Datasheet
+
+`make datasheet` writes `doc/datasheet/`, the datasheet of the section. Its sign-off figures are
+signoff's table, and the rest is characterisation: fc and Q over the whole tuning range and THD
+from 0.1 to 0.9 I_B per pin, at the three corners. `cace/template.py` turns `bench/ac.sch` and
+`bench/thd.sch` into CACE templates under `build/cace/`, CACE runs `cace/log_lowpass.yaml` on them,
+and `cace/datasheet.py` writes the page, its plots and two CSV files. The run takes about 6 minutes on
+three cores (`DATASHEET_JOBS`), a signoff run included, so CI does not make it. Instead
+`tests/datasheet.test` holds the committed fc and THD at tt against direct runs of the two decks.
+
+CACE runs no DRC, LVS or extraction of its own. The templates include `DATASHEET_NETLIST`, the
+schematic netlist for now, and signoff's extracted netlist of the section once it has a layout.
 
 ## Sign-off
 

@@ -33,7 +33,7 @@ The corners are those of the specification. The tuning current is PTAT in every 
 ## Sign-off figures
 
 The sign-off figures are signoff's table of the specification's rows below, from
-`signoff run signoff/log_lowpass.toml` (signoff 1.6c) at commit 88c9cca.
+`signoff run signoff/log_lowpass.toml` (signoff 1.6c) at commit 099141d.
 The verdict of that run is OPEN. A row that reads "met on the schematic" holds on the schematic netlist and stays open until it is met on the extracted one.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -54,8 +54,8 @@ The verdict of that run is OPEN. A row that reads "met on the schematic" holds o
 | thd_mismatch | at most -40 | -42.067 | dBc | tt sample 5 | -54.185 | -42.067 | met on the schematic |
 | the kit's mismatch model gives every npn13G2 instance a 10% area spread whatever its Nx, so this needs many instances per junction or a trim | at least -1, at most 1 | 0.84765 | dB | tt sample 14 | -0.7271 | 0.84765 | met on the schematic (stretch) |
 | as dc_gain_mismatch; an untrimmed section is expected far above this | at most 5 | 50.849 | % | tt sample 10 | 6.2386 | 50.849 | missed on the schematic (stretch) |
-| full-scale output (the thd row's drive, 1.0 I_B differential peak, as rms) over the output noise current integrated to 2 fc | at least 50 |  | dB |  |  |  | not measured (stretch) |
-| largest group-delay deviation from the ideal section of the same fc and Q, up to fc, as a share of its DC group delay | at most 5 |  | % |  |  |  | not measured (stretch) |
+| full-scale output (the thd row's drive, 1.0 I_B differential peak, as rms) over the output noise current integrated to 2 fc | at least 50 | 32.376 | dB | tt | 32.376 | 32.713 | missed on the schematic (stretch) |
+| largest group-delay deviation from the ideal section of the same fc and Q, up to fc, as a share of its DC group delay | at most 5 | 19.164 | % | fast_hot | 17.785 | 19.164 | missed on the schematic (stretch) |
 
 ## Characterisation
 
@@ -77,7 +77,7 @@ three corners, and `cace/datasheet.py` writes the tables and plots from its resu
 | THD at 0.5 I_B per pin (dBc) | -53.79 | -52.20 | -54.18 |
 | worst THD, 0.1 to 0.9 I_B (dBc) | -37.53 at 0.9 I_B | -36.75 at 0.9 I_B | -37.83 at 0.9 I_B |
 
-Made by CACE 2.13.0 run RUN_2026-12-23_03-34-05, `make datasheet` at commit 88c9cca, netlist `build/netlist/log_lowpass.spice`, parameters fc_q and thd.
+Made by CACE 2.13.0 run RUN_2026-12-23_03-41-20, `make datasheet` at commit 099141d, netlist `build/netlist/log_lowpass.spice`, parameters fc_q and thd.
 
 ### fc and Q over the tuning range
 
@@ -101,7 +101,7 @@ specification's Q limits, which it applies at tune 0.2, 1 and 1.25.
 | 1.1 | 11.00 | 21.981 | 1.098 | 10.01 | 19.284 | 1.070 | 13.13 | 24.428 | 1.103 |
 | 1.25 | 12.50 | 24.939 | 1.099 | 11.38 | 21.458 | 1.069 | 14.92 | 27.742 | 1.103 |
 
-Plot and table made by CACE 2.13.0 run RUN_2026-12-23_03-34-05, `make datasheet` at commit 88c9cca, netlist `build/netlist/log_lowpass.spice`, parameter fc_q. The same figures are in `tuning.csv`.
+Plot and table made by CACE 2.13.0 run RUN_2026-12-23_03-41-20, `make datasheet` at commit 099141d, netlist `build/netlist/log_lowpass.spice`, parameter fc_q. The same figures are in `tuning.csv`.
 
 ### THD over the input amplitude
 
@@ -123,7 +123,7 @@ of -40 dBc as the dotted line.
 | 0.8 | -41.71 | -40.70 | -42.03 |
 | 0.9 | -37.53 | -36.75 | -37.83 |
 
-Plot and table made by CACE 2.13.0 run RUN_2026-12-23_03-34-05, `make datasheet` at commit 88c9cca, netlist `build/netlist/log_lowpass.spice`, parameter thd. The same figures are in `thd.csv`.
+Plot and table made by CACE 2.13.0 run RUN_2026-12-23_03-41-20, `make datasheet` at commit 099141d, netlist `build/netlist/log_lowpass.spice`, parameter thd. The same figures are in `thd.csv`.
 
 ## How the figures are made
 

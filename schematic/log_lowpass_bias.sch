@@ -20,11 +20,11 @@ C {iopin.sym} -400 -60 0 0 {name=p13 lab=X2N sim_pinnumber=13}
 T {PMOS mirror} -20 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
-w=160u
+w=40u
 l=2u
-ng=8
+ng=4
 m=1
-name=MPT
+name=MPT[3:0]
 }
 C {lab_pin.sym} 20 -70 0 1 {name=l1 sig_type=std_logic lab=ITUNE}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=ITUNE}
@@ -32,11 +32,11 @@ C {lab_pin.sym} 20 -130 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
-w=160u
+w=40u
 l=2u
-ng=8
+ng=4
 m=1
-name=MPBINP
+name=MPBINP[3:0]
 }
 C {lab_pin.sym} 170 -70 0 1 {name=l5 sig_type=std_logic lab=BINP}
 C {lab_pin.sym} 130 -100 0 0 {name=l6 sig_type=std_logic lab=ITUNE}
@@ -44,11 +44,11 @@ C {lab_pin.sym} 170 -130 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 170 -100 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
-w=160u
+w=40u
 l=2u
-ng=8
+ng=4
 m=1
-name=MPBINN
+name=MPBINN[3:0]
 }
 C {lab_pin.sym} 320 -70 0 1 {name=l9 sig_type=std_logic lab=BINN}
 C {lab_pin.sym} 280 -100 0 0 {name=l10 sig_type=std_logic lab=ITUNE}
@@ -56,11 +56,11 @@ C {lab_pin.sym} 320 -130 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 -100 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 450 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
-w=160u
+w=40u
 l=2u
-ng=8
+ng=4
 m=1
-name=MPBX1P
+name=MPBX1P[3:0]
 }
 C {lab_pin.sym} 470 -70 0 1 {name=l13 sig_type=std_logic lab=BX1P}
 C {lab_pin.sym} 430 -100 0 0 {name=l14 sig_type=std_logic lab=ITUNE}
@@ -68,11 +68,11 @@ C {lab_pin.sym} 470 -130 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 470 -100 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
-w=160u
+w=40u
 l=2u
-ng=8
+ng=4
 m=1
-name=MPBX1N
+name=MPBX1N[3:0]
 }
 C {lab_pin.sym} 620 -70 0 1 {name=l17 sig_type=std_logic lab=BX1N}
 C {lab_pin.sym} 580 -100 0 0 {name=l18 sig_type=std_logic lab=ITUNE}
@@ -80,11 +80,11 @@ C {lab_pin.sym} 620 -130 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -100 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 750 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
-w=160u
+w=40u
 l=2u
-ng=8
+ng=4
 m=1
-name=MPBX2P
+name=MPBX2P[3:0]
 }
 C {lab_pin.sym} 770 -70 0 1 {name=l21 sig_type=std_logic lab=BX2P}
 C {lab_pin.sym} 730 -100 0 0 {name=l22 sig_type=std_logic lab=ITUNE}
@@ -92,11 +92,11 @@ C {lab_pin.sym} 770 -130 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 770 -100 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
-w=160u
+w=40u
 l=2u
-ng=8
+ng=4
 m=1
-name=MPBX2N
+name=MPBX2N[3:0]
 }
 C {lab_pin.sym} 920 -70 0 1 {name=l25 sig_type=std_logic lab=BX2N}
 C {lab_pin.sym} 880 -100 0 0 {name=l26 sig_type=std_logic lab=ITUNE}
@@ -104,11 +104,11 @@ C {lab_pin.sym} 920 -130 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -100 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
-w=160u
+w=40u
 l=2u
-ng=8
+ng=4
 m=1
-name=MPBR
+name=MPBR[3:0]
 }
 C {lab_pin.sym} 1070 -70 0 1 {name=l29 sig_type=std_logic lab=BR}
 C {lab_pin.sym} 1030 -100 0 0 {name=l30 sig_type=std_logic lab=ITUNE}
@@ -124,14 +124,24 @@ C {lab_pin.sym} 20 70 0 1 {name=l33 sig_type=std_logic lab=BR}
 C {lab_pin.sym} -20 100 0 0 {name=l34 sig_type=std_logic lab=BR}
 C {lab_pin.sym} 20 130 0 1 {name=l35 sig_type=std_logic lab=UR}
 C {lab_pin.sym} 20 100 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 200 100 0 0 {name=QDUM[15:0]
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 220 70 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 100 0 0 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 130 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 100 0 1 {name=l63 sig_type=std_logic lab=VSS}
+T {dummy group of the level-shift quad} 160 150 0 0 0.2 0.2 {}
 T {sink mirror} -20 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {model=sg13_hv_nmos
 spiceprefix=X
-w=120u
+w=30u
 l=4u
 ng=2
 m=1
-name=MNR
+name=MNR[3:0]
 }
 C {lab_pin.sym} 20 270 0 1 {name=l37 sig_type=std_logic lab=UR}
 C {lab_pin.sym} -20 300 0 0 {name=l38 sig_type=std_logic lab=UR}
@@ -139,11 +149,11 @@ C {lab_pin.sym} 20 330 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 300 0 0 {model=sg13_hv_nmos
 spiceprefix=X
-w=120u
+w=30u
 l=4u
 ng=2
 m=1
-name=MKX1P
+name=MKX1P[3:0]
 }
 C {lab_pin.sym} 170 270 0 1 {name=l41 sig_type=std_logic lab=X1P}
 C {lab_pin.sym} 130 300 0 0 {name=l42 sig_type=std_logic lab=UR}
@@ -151,11 +161,11 @@ C {lab_pin.sym} 170 330 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 170 300 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {model=sg13_hv_nmos
 spiceprefix=X
-w=120u
+w=30u
 l=4u
 ng=2
 m=1
-name=MKX1N
+name=MKX1N[3:0]
 }
 C {lab_pin.sym} 320 270 0 1 {name=l45 sig_type=std_logic lab=X1N}
 C {lab_pin.sym} 280 300 0 0 {name=l46 sig_type=std_logic lab=UR}
@@ -163,11 +173,11 @@ C {lab_pin.sym} 320 330 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 300 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 300 0 0 {model=sg13_hv_nmos
 spiceprefix=X
-w=120u
+w=30u
 l=4u
 ng=2
 m=1
-name=MKX2P
+name=MKX2P[3:0]
 }
 C {lab_pin.sym} 470 270 0 1 {name=l49 sig_type=std_logic lab=X2P}
 C {lab_pin.sym} 430 300 0 0 {name=l50 sig_type=std_logic lab=UR}
@@ -175,11 +185,11 @@ C {lab_pin.sym} 470 330 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 470 300 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {model=sg13_hv_nmos
 spiceprefix=X
-w=120u
+w=30u
 l=4u
 ng=2
 m=1
-name=MKX2N
+name=MKX2N[3:0]
 }
 C {lab_pin.sym} 620 270 0 1 {name=l53 sig_type=std_logic lab=X2N}
 C {lab_pin.sym} 580 300 0 0 {name=l54 sig_type=std_logic lab=UR}

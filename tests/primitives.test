@@ -36,6 +36,17 @@ check pair.nx.sides {ok {tl::pair -nx {2 1}}} ok
 check_error pair.nx.side.above {tl::pair -nx {2 11}} "Nx must be*got '11'"
 check_error pair.nx.three {tl::pair -nx {1 2 3}} "nx gives one Nx or those of sides P and N, got '1 2 3'"
 check_error pair.nets.two {tl::pair -nets {CP CN}} "nets names the collector of P*got 'CP CN'"
+check pair.rows.2 {tl::check_centroid [tl::pair -nx 2 -units {16 16} -rows 2]} ok
+check pair.rows.8 {tl::check_centroid [tl::pair -units {16 8} -rows 8]} ok
+check_error pair.rows.above {tl::pair -units {9 9} -rows 9} "rows must be an integer from 1 to 8, got '9'"
+check_error pair.rows.zero {tl::pair -rows 0} "rows must be an integer from 1 to 8, got '0'"
+check_error pair.rows.nodivide {tl::pair -units {16 16} -rows 3} "rows must divide both unit counts 16 and 16, got '3'"
+check_error pair.rows.bothodd {tl::pair -units {2 2} -rows 2} "units 1 and 1 per row are both odd*"
+check pair.rows.height {
+    lassign [tl::bbox [tl::pair -units {4 4}]] - b1 - t1
+    lassign [tl::bbox [tl::pair -units {4 4} -rows 2]] - b2 - t2
+    expr {$t2 - $b2 > $t1 - $b1}
+} 1
 check_error quad.nets.garbled {tl::quad -nets {A}} "nets must map devices to terminals, got 'A'"
 check_error quad.nets.terminal {tl::quad -nets {A {C x S y}}} "device A maps terminals C, B and E to nets*"
 check quad.nets.given {lsort [lmap label [dict get [tl::quad -nets {A {E tail}}] labels] {lindex $label 0}]} {BA BB BC BD CA CB CC CD EB EC ED tail}

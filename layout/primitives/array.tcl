@@ -149,7 +149,7 @@ proc tl::hbt_rows {rows nets sizes} {
     }
 
     # Devices and unit centres
-    set plan [dict create devices {} shapes {} labels {} units {} ties {}]
+    set plan [dict create devices {} shapes {} labels {} units {} ties {} tracks {}]
     set ring_middle [expr {([dict get $npn ring_low] + [dict get $npn ring_high]) / 2}]
     for {set r 0} {$r < $count} {incr r} {
         set flip [expr {$r % 2}]
@@ -237,6 +237,7 @@ proc tl::hbt_rows {rows nets sizes} {
             set x2 [lindex [dict get $riser_x $net] 1]
         }
         dict lappend plan shapes [tl::rect m3 [lindex $xs 0] $ty $x2 [expr {$ty + $track_width}]]
+        dict lappend plan tracks [list $net [lindex $xs 0] $ty $x2 [expr {$ty + $track_width}]]
     }
 
     # One port label for each net, on its lowest track

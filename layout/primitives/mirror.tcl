@@ -201,7 +201,7 @@ proc tl::mirror {args} {
         incr index
     }
 
-    set plan [dict create devices {} shapes {} labels {} units {} ties {}]
+    set plan [dict create devices {} shapes {} labels {} units {} ties {} tracks {}]
     set straps {}
     set gate_lines {}
     set taps {}
@@ -320,6 +320,7 @@ proc tl::mirror {args} {
         set xs [lsort -integer $xs]
         set ty [dict get $track_y $net]
         dict lappend plan shapes [tl::rect m3 [lindex $xs 0] $ty [lindex $xs end] [expr {$ty + $track_width}]]
+        dict lappend plan tracks [list $net [lindex $xs 0] $ty [lindex $xs end] [expr {$ty + $track_width}]]
         dict lappend plan labels [list $net m3 [lindex $xs 0] $ty [expr {[lindex $xs 0] + $strap_width}] [expr {$ty + $track_width}]]
     }
 
@@ -338,7 +339,9 @@ proc tl::mirror {args} {
         lappend levels [expr {$t1 + 150}] [expr {$t2 - 150}]
     }
     set levels [lsort -integer $levels]
-    dict lappend plan shapes [tl::rect m2 [expr {$tap_left + 150}] [lindex $levels 0] [expr {$tap_left + 440}] [lindex $levels end]]
+    set riser [tl::rect m2 [expr {$tap_left + 150}] [lindex $levels 0] [expr {$tap_left + 440}] [lindex $levels end]]
+    dict lappend plan shapes $riser
+    dict set plan tap_riser [lrange $riser 1 4]
     lassign [lindex $taps 0] t1 t2
     dict lappend plan labels [list $bulk m1 [expr {$tap_left + 600}] [expr {$t1 + 150}] [expr {$tap_left + 1000}] [expr {$t2 - 150}]]
 

@@ -1,7 +1,7 @@
 # Cross-coupled npn13G2 pair: each base on the other's collector, emitters joined
 
 proc tl::pair {args} {
-    set options [tl::options {-nx 1 -units {2 2} -nets {CP CN E}} $args]
+    set options [tl::options {-nx 1 -units {2 2} -rows 1 -nets {CP CN E}} $args]
     set nx [dict get $options -nx]
     if {[llength $nx] == 1} {
         set nx [list $nx $nx]
@@ -22,8 +22,15 @@ proc tl::pair {args} {
             tl::fail "each side needs 1 to 32 units, got '$count'"
         }
     }
+    set rows [tl::integer rows [dict get $options -rows] 1 8]
+    if {$up % $rows || $un % $rows} {
+        tl::fail "rows must divide both unit counts $up and $un, got '$rows'"
+    }
+    set up [expr {$up / $rows}]
+    set un [expr {$un / $rows}]
     if {$up % 2 && $un % 2} {
-        tl::fail "units $up and $un are both odd, so the sides cannot share a centroid"
+        set per [expr {$rows > 1 ? " per row" : ""}]
+        tl::fail "units $up and $un$per are both odd, so the sides cannot share a centroid"
     }
     if {[llength [dict get $options -nets]] != 3} {
         tl::fail "nets names the collector of P, the collector of N and the emitters, got '[dict get $options -nets]'"
@@ -47,5 +54,5 @@ proc tl::pair {args} {
     }
     set middle [expr {$up % 2 ? "P" : ($un % 2 ? "N" : "")}]
     set row [list dummy {*}$half {*}$middle {*}[lreverse $half] dummy]
-    return [tl::hbt_rows [list $row] $nets [dict create P [lindex $nx 0] N [lindex $nx 1]]]
+    return [tl::hbt_rows [lrepeat $rows $row] $nets [dict create P [lindex $nx 0] N [lindex $nx 1]]]
 }

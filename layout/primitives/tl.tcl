@@ -184,13 +184,47 @@ proc tl::draw {plan} {
     }
 }
 
+# A plan moved by dx, dy nm
+proc tl::shift {plan dx dy} {
+    set moved $plan
+    dict set moved devices [lmap device [dict get $plan devices] {
+        lassign [dict get $device box] x1 y1 x2 y2
+        dict merge $device [dict create x [expr {[dict get $device x] + $dx}] y [expr {[dict get $device y] + $dy}] \
+                                box [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]]
+    }]
+    foreach key {shapes labels tracks} first {1 2 1} {
+        if {[dict exists $plan $key]} {
+            dict set moved $key [lmap item [dict get $plan $key] {
+                lassign [lrange $item $first end] x1 y1 x2 y2
+                list {*}[lrange $item 0 [expr {$first - 1}]] [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+            }]
+        }
+    }
+    if {[dict exists $plan units]} {
+        dict set moved units [lmap unit [dict get $plan units] {
+            lassign $unit name x y
+            list $name [expr {$x + $dx}] [expr {$y + $dy}]
+        }]
+    }
+    if {[dict exists $plan tap_riser]} {
+        lassign [dict get $plan tap_riser] x1 y1 x2 y2
+        dict set moved tap_riser [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    }
+    dict unset moved ties
+    return $moved
+}
+
+# Lists of the plans joined; the tap riser is kept from the plan that has one
 proc tl::merge {args} {
-    set result [dict create devices {} shapes {} labels {} units {}]
+    set result [dict create devices {} shapes {} labels {} units {} tracks {}]
     foreach plan $args {
-        foreach key {devices shapes labels units} {
+        foreach key {devices shapes labels units tracks} {
             if {[dict exists $plan $key]} {
                 dict lappend result $key {*}[dict get $plan $key]
             }
+        }
+        if {[dict exists $plan tap_riser] && ![dict exists $result tap_riser]} {
+            dict set result tap_riser [dict get $plan tap_riser]
         }
     }
     return $result

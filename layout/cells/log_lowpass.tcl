@@ -27,29 +27,32 @@ namespace eval section {
     }
     variable ports {VDD VSS ITUNE INP INN OUTP OUTN}
 
-    # capacitor letter of the array map, and its net
+    # capacitor letter of the array map, and its net. C1 has 15 units and C2 5, set on the extracted
+    # section, where the wiring adds about 0.5 pF to every capacitor node.
     variable capacitors {A X1P B X1N C X2P D X2N}
     variable capacitor_map {
-        ABBAABBAABBA
-        DCCDDCCDDCCD
-        BAABBAABBAAB
-        CDDCCDDCDCCD
-        ABBAABBAABBA
-        CDDCCDDCCDDC
-        BAABBAABBAAB
+        ABABA
+        BABAB
+        ABABA
+        CDCDC
+        DCDCD
+        BABAB
+        ABABA
+        BABAB
     }
 }
 
-# Arrays from the bottom of the column up, each in its own guard ring
+# Arrays from the bottom of the column up, each in its own guard ring. The PMOS sources sit among
+# the quads whose bases they feed, to keep the base nodes short.
 proc section::arrays {} {
     set npn1 {-nx 1 -units 16 -rows 4}
     list \
-        sources [tl::guard [tl::mirror -type pmos -w 40000 -l 2000 -ng 4 -ratios {1 1 1 1 1 1 1 1} -units 4 \
-                                -nets {ITUNE BINP BINN BX1P BX1N BX2P BX2N BR VDD} -bulk VDD]] \
         input [tl::guard [tl::quad {*}$npn1 -nets {
             A {C BINP B BINP E INP} B {C VDD B BINP E X1P} C {C BINN B BINN E INN} D {C VDD B BINN E X1N}}]] \
         forward [tl::guard [tl::quad {*}$npn1 -nets {
             A {C BX1P B BX1P E X1P} B {C VDD B BX1P E X2P} C {C BX1N B BX1N E X1N} D {C VDD B BX1N E X2N}}]] \
+        sources [tl::guard [tl::mirror -type pmos -w 40000 -l 2000 -ng 4 -ratios {1 1 1 1 1 1 1 1} -units 4 \
+                                -nets {ITUNE BINP BX1P BX2P BR BINN BX1N BX2N VDD} -bulk VDD]] \
         feedback [tl::guard [tl::quad {*}$npn1 -nets {
             A {C VDD B BX2N E X1P} B {C VDD B BX2N E X2P} C {C VDD B BX2P E X1N} D {C VDD B BX2P E X2N}}]] \
         shift [tl::guard [tl::quad {*}$npn1 -nets {
@@ -59,7 +62,7 @@ proc section::arrays {} {
         logs [tl::guard [tl::quad -nx 4 -units 16 -rows 8 -nets {
             A {C INP B INP E VSS} B {C OUTP B X2P E VSS} C {C INN B INN E VSS} D {C OUTN B X2N E VSS}}]] \
         sinks [tl::guard [tl::mirror -type nmos -w 30000 -l 4000 -ng 2 -ratios {1 1 1 1 1} -units 4 \
-                              -nets {UR X1P X1N X2P X2N VSS} -bulk VSS]]
+                              -nets {UR X1P X2P X1N X2N VSS} -bulk VSS]]
 }
 
 # Offset that centres a box on the axis, on the 10 nm grid

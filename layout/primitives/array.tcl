@@ -23,6 +23,24 @@ proc tl::terminal_lane {terminal side} {
     return [tl::lane [dict get $table $terminal,$side]]
 }
 
+# Track order in a channel: nets of side P (names ending in P), shared nets, nets of side N. Where
+# no shared net lies between the sides, a free track does, because the coupling between the two
+# sides of a balanced node counts twice for the differential signal.
+proc tl::track_order {names} {
+    set sides {P {} shared {} N {}}
+    foreach name [lsort -unique $names] {
+        set side [string index $name end]
+        dict lappend sides [expr {$side in {P N} && [string length $name] > 1 ? $side : "shared"}] $name
+    }
+    set order [dict get $sides P]
+    if {[llength [dict get $sides shared]]} {
+        lappend order {*}[dict get $sides shared]
+    } elseif {[llength [dict get $sides P]] && [llength [dict get $sides N]]} {
+        lappend order ""
+    }
+    return [list {*}$order {*}[dict get $sides N]]
+}
+
 # rows: list of rows, each a list of unit names or "dummy"; nets: unit name -> {C net B net E net};
 # sizes: unit name -> Nx. A column holds one Nx, and a dummy takes the Nx of its inner neighbour.
 proc tl::hbt_rows {rows nets sizes} {
@@ -111,7 +129,7 @@ proc tl::hbt_rows {rows nets sizes} {
         }
     }
 
-    # Tracks per channel, in name order
+    # Tracks per channel
     set tracks {}
     for {set c 0} {$c <= $count} {incr c} {
         set names {}
@@ -120,7 +138,7 @@ proc tl::hbt_rows {rows nets sizes} {
                 lappend names [lindex $strap 1]
             }
         }
-        dict set tracks $c [lsort -unique $names]
+        dict set tracks $c [tl::track_order $names]
     }
 
     # Vertical stack: channel, row, channel, ...
@@ -130,7 +148,9 @@ proc tl::hbt_rows {rows nets sizes} {
     for {set c 0} {$c <= $count} {incr c} {
         set index 0
         foreach net [dict get $tracks $c] {
-            dict set track_y $c,$net [expr {$y + $index * $track_pitch}]
+            if {$net ne ""} {
+                dict set track_y $c,$net [expr {$y + $index * $track_pitch}]
+            }
             incr index
         }
         if {$index} {

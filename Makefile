@@ -7,6 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(basename $(notdir $(wildcard schematic/*.sch)))
 BENCHES := $(basename $(notdir $(wildcard bench/*.sch)))
 CONFIGS := primitives log_lowpass
+BLOCKS := log_lowpass
 CACE_VERSION := 2.13.0
 CACE_VENV := build/cace-venv
 # Netlist that the datasheet simulates; once the section has a layout, signoff's extracted one
@@ -39,10 +40,12 @@ benches:
 check:
 	tclsh tests/all.tcl
 
-# Own layout checks on every [library] cell of signoff/primitives.toml, built by make layout
+# Own layout checks on every [library] cell of signoff/primitives.toml, built by make layout; the
+# guard check also on the section, whose arrays each have a ring
 guard centroid:
 	@test -n "$(LIBRARY)" || { echo "$@: no [library] cells read from signoff/primitives.toml"; exit 1; }
-	@failed=0; for cell in $(LIBRARY); do klayout -zz -r checks/$@.py -rd gds=build/gds/$$cell.gds || failed=1; done; exit $$failed
+	@failed=0; for cell in $(LIBRARY) $(if $(filter guard,$@),$(BLOCKS)); do \
+		klayout -zz -r checks/$@.py -rd gds=build/gds/$$cell.gds || failed=1; done; exit $$failed
 
 checks: guard centroid
 

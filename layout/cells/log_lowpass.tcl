@@ -27,6 +27,11 @@ namespace eval section {
     }
     variable ports {VDD VSS ITUNE INP INN OUTP OUTN}
 
+    # filled by section::plan: the placed arrays by name, and every Via3 of a trunk as
+    # {array net x1 y1 x2 y2}, for the lead-resistance estimate
+    variable placed {}
+    variable vias {}
+
     # capacitor letter of the array map, and its net. C1 has 15 units and C2 5, set on the extracted
     # section, where the wiring adds about 0.5 pF to every capacitor node.
     variable capacitors {A X1P B X1N C X2P D X2N}
@@ -115,6 +120,10 @@ proc section::plan {} {
     variable ports
     variable capacitors
     variable capacitor_map
+    variable placed
+    variable vias
+    set placed {}
+    set vias {}
 
     # Column of arrays, rings abutting
     set y 0
@@ -133,6 +142,7 @@ proc section::plan {} {
             lappend tracks [list $name {*}$track]
         }
         lappend column $plan
+        dict set placed $name $plan
         set y [expr {$y + [lindex $box 3] - [lindex $box 1]}]
     }
 
@@ -178,6 +188,7 @@ proc section::plan {} {
                 continue
             }
             lappend shapes [tl::rect via3 $x1 $ty1 $x2 $ty2]
+            lappend vias [list $array $net $x1 $ty1 $x2 $ty2]
             dict set reached $array,$net 1
             set low [expr {$low eq "" ? $ty1 : min($low, $ty1)}]
             set high [expr {$high eq "" ? $ty2 : max($high, $ty2)}]

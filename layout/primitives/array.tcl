@@ -169,7 +169,7 @@ proc tl::hbt_rows {rows nets sizes} {
     }
 
     # Devices and unit centres
-    set plan [dict create devices {} shapes {} labels {} units {} ties {} tracks {}]
+    set plan [dict create devices {} shapes {} labels {} units {} ties {} tracks {} leads {}]
     set ring_middle [expr {([dict get $npn ring_low] + [dict get $npn ring_high]) / 2}]
     for {set r 0} {$r < $count} {incr r} {
         set flip [expr {$r % 2}]
@@ -245,6 +245,7 @@ proc tl::hbt_rows {rows nets sizes} {
         }
         set end [expr {$ty > $start ? $ty + $track_width : $ty}]
         dict lappend plan shapes [tl::rect m2 $x1 $start $x2 $end]
+        dict lappend plan leads [list [lindex $rows $r $column] $terminal $net {*}[lrange [tl::rect m2 $x1 $start $x2 $end] 1 4]]
         dict lappend plan shapes [tl::rect via2 $x1 $ty $x2 [expr {$ty + $track_width}]]
         dict lappend extent $c,$net $x1 $x2
     }

@@ -192,7 +192,7 @@ proc tl::shift {plan dx dy} {
         dict merge $device [dict create x [expr {[dict get $device x] + $dx}] y [expr {[dict get $device y] + $dy}] \
                                 box [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]]
     }]
-    foreach key {shapes labels tracks} first {1 2 1} {
+    foreach key {shapes labels tracks leads} first {1 2 1 3} {
         if {[dict exists $plan $key]} {
             dict set moved $key [lmap item [dict get $plan $key] {
                 lassign [lrange $item $first end] x1 y1 x2 y2
@@ -218,7 +218,7 @@ proc tl::shift {plan dx dy} {
 proc tl::merge {args} {
     set result [dict create devices {} shapes {} labels {} units {} tracks {}]
     foreach plan $args {
-        foreach key {devices shapes labels units tracks} {
+        foreach key {devices shapes labels units tracks leads} {
             if {[dict exists $plan $key]} {
                 dict lappend result $key {*}[dict get $plan $key]
             }

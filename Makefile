@@ -15,7 +15,7 @@ DATASHEET_NETLIST ?= build/netlist/log_lowpass.spice
 DATASHEET_JOBS ?= 3
 LIBRARY := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/primitives.toml", "rb"))["library"]["cells"])')
 
-.PHONY: all devices layout netlist benches test check checks guard centroid signoff datasheet lock clean
+.PHONY: all devices layout netlist benches test check checks guard centroid instances signoff datasheet lock clean
 
 all: layout netlist benches
 
@@ -45,6 +45,21 @@ guard centroid:
 	@failed=0; for cell in $(LIBRARY); do klayout -zz -r checks/$@.py -rd gds=build/gds/$$cell.gds || failed=1; done; exit $$failed
 
 checks: guard centroid
+
+# npn13G2 instances of every [library] cell with an npn13G2 in its schematic against the netlist that
+# signoff run signoff/primitives.toml extracted, so that run comes first and this stays out of checks
+instances:
+	@test -n "$(LIBRARY)" || { echo "$@: no [library] cells read from signoff/primitives.toml"; exit 1; }
+	@failed=0; checked=0; for cell in $(LIBRARY); do \
+		schematic=build/netlist/$$cell.spice; \
+		test -f $$schematic || { echo "$@: $$schematic is missing, run make first"; failed=1; continue; }; \
+		grep -qiw npn13G2 $$schematic || continue; \
+		checked=$$((checked + 1)); \
+		klayout -zz -r checks/instances.py -rd gds=build/gds/$$cell.gds \
+			-rd netlist=build/signoff/primitives/netlists/$$cell.spice || failed=1; \
+	done; \
+	test $$checked -gt 0 || { echo "$@: no [library] cell has an npn13G2 in its schematic"; failed=1; }; \
+	exit $$failed
 
 signoff:
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done

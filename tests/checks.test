@@ -1,4 +1,4 @@
-# Guard and centroid checks on the test cells and on case cells built from tests/cases
+# Guard, centroid and instance checks on the test cells and on case cells built from tests/cases
 
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech]
 set env(KLAYOUT_PATH) [file join $kit klayout]
@@ -55,6 +55,41 @@ foreach path [concat [glob -directory $cases *.gds] [glob -directory $built *.gd
 }
 puts $handle "guard.net_gnd guard [case guard_other_net] net=GND"
 puts $handle "guard.net_empty guard [case guard_complete] net="
+
+# Instance runs: a case netlist of tests/cases/instances against a case cell or a built cell
+set netlists [file join $harness::root tests cases instances]
+proc netlist {name} {
+    return [file join $::netlists $name.spice]
+}
+foreach {run gds spice} [list \
+    two_agree [case instances_two] two_agree \
+    two_single [case instances_two] two_single \
+    two_merged [case instances_two] two_merged \
+    two_multiplied [case instances_two] two_multiplied \
+    two_multiplied_only [case instances_two] two_multiplied_only \
+    two_missing_nx1 [case instances_two] two_missing_nx1 \
+    two_missing_nx2 [case instances_two] two_missing_nx2 \
+    two_extra [case instances_two] two_extra \
+    two_garbled_nx [case instances_two] two_garbled_nx \
+    two_garbled_nodes [case instances_two] two_garbled_nodes \
+    two_unknown_parameter [case instances_two] two_unknown_parameter \
+    two_bare_q [case instances_two] two_bare_q \
+    two_hierarchical [case instances_two] two_hierarchical \
+    two_no_npn [case instances_two] two_no_npn \
+    two_other_cell [case instances_two] two_other_cell \
+    two_no_netlist [case instances_two] missing \
+    array [case instances_array] array \
+    nested [case instances_nested] nested \
+    nested_once [case instances_nested] nested_once \
+    no_npn [case guard_mos] guard_mos \
+    flat [case centroid_flat] two_agree \
+    flat_one [case guard_flat] two_agree \
+    missing [case missing] two_agree \
+    garbled [file join $cases garbled.gds] two_agree \
+    built [file join $built quad_nx1_u2.gds] quad_nx1_u2 \
+] {
+    puts $handle "instances.$run instances $gds netlist=[netlist $spice]"
+}
 close $handle
 set results [file join $scratch results]
 step klayout -zz -r [file join $harness::root tests check_runs.py] -rd runs=$listing -rd out=$results
@@ -183,3 +218,79 @@ check centroid.truncated {status centroid.truncated} 2
 check centroid.run.pass {lindex [run_check centroid [file join $built quad_nx1_u2.gds]] 0} 0
 check centroid.run.miss {lindex [run_check centroid [file join $built quad_swapped.gds]] 0} 1
 check centroid.run.garbled {lindex [run_check centroid [case garbled]] 0} 2
+
+# Instances: counts that agree, one variant or both off, and the worst named in both orders
+check instances.agree {result instances.two_agree} \
+    {0 {instances_two: npn13G2 instances in the GDS and devices in the netlist agree, Nx=1 2 and 2, Nx=2 3 and 3}}
+check instances.m1 {status instances.two_single} 0
+check instances.merged {result instances.two_merged} \
+    {1 {instances differ: npn13G2 Nx=1 2 in the GDS, 0 in the netlist
+instances differ: npn13G2 Nx=2 3 in the GDS, 4 in the netlist
+instances_two: 2 of 2 npn13G2 variants differ between the GDS and the netlist}}
+check instances.m2 {result instances.two_multiplied} \
+    [list 1 "instances differ: npn13G2 Nx=1 2 in the GDS, 1 in the netlist
+multiplied device: XQ1 npn13G2 Nx=1 m=2 on line 3
+instances_two: 1 of 2 npn13G2 variants differ between the GDS and the netlist, 1 device multiplied"]
+check instances.m2.only {result instances.two_multiplied_only} \
+    {1 {multiplied device: XQ1 npn13G2 Nx=1 m=2 on line 3
+instances_two: 1 device multiplied}}
+check instances.missing.nx1 {result instances.two_missing_nx1} \
+    {1 {instances differ: npn13G2 Nx=1 2 in the GDS, 1 in the netlist
+instances_two: 1 of 2 npn13G2 variants differ between the GDS and the netlist}}
+check instances.missing.nx2 {result instances.two_missing_nx2} \
+    {1 {instances differ: npn13G2 Nx=2 3 in the GDS, 2 in the netlist
+instances_two: 1 of 2 npn13G2 variants differ between the GDS and the netlist}}
+check instances.extra {result instances.two_extra first} {1 {instances differ: npn13G2 Nx=1 2 in the GDS, 3 in the netlist}}
+
+# Instances: arrays and subcells count every placement
+check instances.array {result instances.array} \
+    {0 {instances_array: npn13G2 instances in the GDS and devices in the netlist agree, Nx=1 4 and 4}}
+check instances.nested {status instances.nested} 0
+check instances.nested.once {result instances.nested_once first} {1 {instances differ: npn13G2 Nx=1 4 in the GDS, 2 in the netlist}}
+check instances.built {result instances.built} \
+    {0 {quad_nx1_u2: npn13G2 instances in the GDS and devices in the netlist agree, Nx=1 10 and 10}}
+
+# Instances: inputs it cannot judge
+check instances.garbled.nx {result instances.two_garbled_nx} \
+    [list 2 "instances: [netlist two_garbled_nx]:5: Nx is no positive integer in 'XQ3 C B E VSS npn13g2 nx=two'"]
+check instances.garbled.nodes {result instances.two_garbled_nodes} \
+    [list 2 "instances: [netlist two_garbled_nodes]:4: npn13G2 needs 4 nodes (c b e bn), found 3 in 'XQ2 C B VSS npn13g2 nx=1'"]
+check instances.unknown.parameter {result instances.two_unknown_parameter} \
+    [list 2 "instances: [netlist two_unknown_parameter]:3: npn13G2 has no parameter area in 'XQ1 C B E VSS npn13g2 nx=1 area=2'"]
+check instances.bare.q {string match "2 {instances: *:3: npn13G2 on a line that is no subcircuit instance*}" [result instances.two_bare_q]} 1
+check instances.hierarchical {string match "2 {instances: *:10: 'XG C B E VSS nx2_group' places subcircuit nx2_group*}" \
+    [result instances.two_hierarchical]} 1
+check instances.no.npn.netlist {result instances.two_no_npn} \
+    [list 2 "instances: subcircuit instances_two in [netlist two_no_npn] holds no npn13G2 device"]
+check instances.no.npn.gds {result instances.no_npn} \
+    [list 2 "instances: cell guard_mos in [case guard_mos] holds no npn13G2 instance"]
+check instances.other.cell {result instances.two_other_cell} [list 2 "instances: [netlist two_other_cell] holds no subcircuit instances_two"]
+check instances.no.netlist {result instances.two_no_netlist} [list 2 "instances: [netlist missing] is missing"]
+check instances.flat {string match "2 {instances: cell centroid_flat of * holds 6 emitter windows in 6 TRANS markers*}" \
+    [result instances.flat]} 1
+check instances.flat.one {string match "2 {instances: the top cell guard_flat of * holds an npn13G2 flat*}" [result instances.flat_one]} 1
+check instances.missing {result instances.missing} [list 2 "instances: [case missing] is missing"]
+check instances.garbled.gds {string match "2 {instances: * is not a readable GDS*}" [result instances.garbled]} 1
+
+# Instances run by KLayout and by python3 itself
+proc run_instances {args} {
+    set status 0
+    if {[catch {exec {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error $output
+        }
+        set status [lindex $code 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $status [string trim $output]]
+}
+set script [file join $harness::root checks instances.py]
+set two [netlist two_agree]
+check instances.run.pass {lindex [run_instances klayout -zz -r $script -rd gds=[case instances_two] -rd netlist=$two] 0} 0
+check instances.run.miss {lindex [run_instances klayout -zz -r $script -rd gds=[case instances_two] -rd netlist=[netlist two_merged]] 0} 1
+check instances.run.no.netlist {run_instances klayout -zz -r $script -rd gds=[case instances_two]} \
+    {2 {instances: no netlist given, use -rd netlist=PATH}}
+check instances.python.pass {run_instances python3 $script gds=[case instances_two] netlist=$two} \
+    {0 {instances_two: npn13G2 instances in the GDS and devices in the netlist agree, Nx=1 2 and 2, Nx=2 3 and 3}}
+check instances.python.miss {lindex [run_instances python3 $script gds=[case instances_two] netlist=[netlist two_missing_nx2]] 0} 1

@@ -1,4 +1,4 @@
-"""Case cells for the guard and centroid checks: kit PCell devices, p+ rings and port labels, one GDS each."""
+"""Case cells for the guard, centroid and instance checks: kit PCell devices, p+ rings and port labels, one GDS each."""
 import os
 import sys
 
@@ -24,7 +24,7 @@ class Case:
         self.layout.technology_name = "sg13g2"
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
-        self.npn_cell = None
+        self.npn_cells = {}
         self.pcells = {}
 
     def shapes(self, layer):
@@ -36,14 +36,18 @@ class Case:
     def label(self, text, layer, x, y):
         self.top.shapes(self.layout.layer(*PORT[layer])).insert(pya.Text(text, pya.Trans(x, y)))
 
-    def npn(self, x, y):
-        if self.npn_cell is None:
-            path = os.path.join(DEVICES, "npn13G2_nx1.gds")
+    def npn_cell(self, nx=1):
+        if nx not in self.npn_cells:
+            name = f"npn13G2_nx{nx}"
+            path = os.path.join(DEVICES, f"{name}.gds")
             if not os.path.isfile(path):
                 raise RuntimeError(f"{path} is missing; run the device step first")
             self.layout.read(path)
-            self.npn_cell = self.layout.cell("npn13G2_nx1")
-        self.top.insert(pya.CellInstArray(self.npn_cell.cell_index(), pya.Trans(x, y)))
+            self.npn_cells[nx] = self.layout.cell(name)
+        return self.npn_cells[nx]
+
+    def npn(self, x, y, nx=1):
+        self.top.insert(pya.CellInstArray(self.npn_cell(nx).cell_index(), pya.Trans(x, y)))
 
     def pcell(self, name, parameters, x, y):
         key = (name, tuple(sorted(parameters.items())))
@@ -261,10 +265,36 @@ def centroid_cases():
         case.write()
 
 
+# Instance cases: npn13G2 placements of two variants, in an array and in a subcell placed twice
+
+def instance_cases():
+    case = Case("instances_two")
+    for index in range(2):
+        case.npn(index * PITCH, 0)
+    for index in range(3):
+        case.npn(index * 2 * PITCH, 3 * PITCH, nx=2)
+    case.write()
+
+    case = Case("instances_array")
+    unit = case.npn_cell(1).cell_index()
+    case.top.insert(pya.CellInstArray(unit, pya.Trans(0, 0), pya.Vector(PITCH, 0), pya.Vector(0, 2 * PITCH), 3, 1))
+    case.npn(0, 2 * PITCH)
+    case.write()
+
+    case = Case("instances_nested")
+    pair = case.layout.create_cell("unit_pair")
+    for index in range(2):
+        pair.insert(pya.CellInstArray(case.npn_cell(1).cell_index(), pya.Trans(index * PITCH, 0)))
+    for index in range(2):
+        case.top.insert(pya.CellInstArray(pair.cell_index(), pya.Trans(0, index * 2 * PITCH)))
+    case.write()
+
+
 try:
     os.makedirs(OUT, exist_ok=True)
     guard_cases()
     centroid_cases()
+    instance_cases()
 except (OSError, RuntimeError) as error:
     print(f"check_cells: {error}", file=sys.stderr)
     sys.exit(1)

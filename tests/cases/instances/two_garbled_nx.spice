@@ -1,0 +1,8 @@
+* instances_two: an Nx that is no number
+.subckt instances_two C B E VSS
+XQ1 C B E VSS npn13g2 nx=1
+XQ2 C B E VSS npn13g2 nx=1
+XQ3 C B E VSS npn13g2 nx=two
+XQ4 C B E VSS npn13g2 nx=2
+XQ5 C B E VSS npn13g2 nx=2
+.ends instances_two

@@ -1,0 +1,7 @@
+* instances_two: the two Nx=1 units joined into one Nx=2 device
+.subckt instances_two C B E VSS
+XQ1 C B E VSS npn13g2 nx=2
+XQ3 C B E VSS npn13g2 nx=2
+XQ4 C B E VSS npn13g2 nx=2
+XQ5 C B E VSS npn13g2 nx=2
+.ends instances_two

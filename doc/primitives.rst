@@ -390,3 +390,98 @@ Half a pitch is loose for larger arrays. The same swap in a two-row quad of four
 moves A and B by a quarter pitch and passes, and MOS units abutted on shared source and drain
 strips merge into one Activ island, which stops the check. Both stand as misses in
 ``tests/misses``. Two arrays of one device kind in one cell are judged as a single array.
+
+Instances
+~~~~~~~~~
+
+The kit's mismatch model draws one 10% area spread for every npn13G2 instance, so the mismatch rows
+of a cell are only right when the netlist that signoff simulates keeps each PCell instance as a
+device of its own. LVS cannot tell, because netgen compares the devices after merging parallel ones.
+``checks/instances.py`` therefore counts the instances in the built GDS and the devices in the
+extracted netlist, for each Nx::
+
+    klayout -zz -r checks/instances.py -rd gds=build/gds/quad_nx1_u2.gds \
+        -rd netlist=build/signoff/primitives/netlists/quad_nx1_u2.spice
+    python3 checks/instances.py gds=build/gds/quad_nx1_u2.gds \
+        netlist=build/signoff/primitives/netlists/quad_nx1_u2.spice
+
+In the GDS, a device cell is a cell with emitter windows of its own, all inside one TRANS marker,
+which is how the device step writes the kit's npn13G2 PCell. Its Nx is the number of windows. Every
+placement of a device cell counts, an array element by element, and a device inside a subcell counts
+as often as the subcell is placed. Unlike the other two checks, this one needs the hierarchy, so a
+flattened layout cannot be judged.
+
+In the netlist, the check reads the subcircuit named like the GDS top cell. Every X line whose
+subcircuit is npn13G2 (in any case) is one device of its ``nx``, 1 when none is given. A line with
+``m`` or ``mult`` other than 1 still counts as one device and is reported as a miss, because ngspice
+draws a single spread for it. The cell passes when the counts agree for every Nx, and the output
+gives both counts:
+
+.. list-table:: results of the instance check
+   :header-rows: 1
+
+   * - exit
+     - when
+   * - 0
+     - the counts agree for every Nx
+   * - 1
+     - the counts differ for an Nx (``instances differ: npn13G2 Nx=1 2 in the GDS, 0 in the
+       netlist``), or a device has ``m`` other than 1
+   * - 2
+     - a missing or unreadable GDS or netlist, several top cells, emitters that no single device
+       cell holds (a flattened layout), no subcircuit of the cell, no npn13G2 in the GDS or in the
+       netlist, an npn13G2 line that cannot be read (nodes other than four, a parameter the kit's
+       subcircuit does not have, an Nx that is no positive integer, an npn13G2 outside an X line), a
+       subcircuit of the netlist placed inside the cell, or a crash
+
+``make instances`` runs the check on every ``[library]`` cell of ``signoff/primitives.toml`` whose
+schematic netlist holds an npn13G2, with the netlist that signoff left in
+``build/signoff/primitives/netlists/``. ``signoff run signoff/primitives.toml`` must therefore come
+first, after ``make``, so the target is not part of ``make checks``.
+
+We ran ``make``, then ``signoff run signoff/primitives.toml -j 2`` on the sources of commit
+``b9143f2`` (SIGNOFF PASS), then ``make instances`` at commit ``b4dee5b``, which leaves the layout
+and schematic sources as they were. Four cells pass and ``pair_nx2_nx1_u2`` misses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - Nx
+     - instances in the GDS
+     - devices in the netlist
+   * - ``quad_nx1_u2``
+     - 1
+     - 10
+     - 10
+   * - ``quad_nx2_u4``
+     - 2
+     - 20
+     - 20
+   * - ``pair_1to1_nx2_u2``
+     - 2
+     - 6
+     - 6
+   * - ``pair_2to1_nx1``
+     - 1
+     - 5
+     - 5
+   * - ``pair_nx2_nx1_u2``
+     - 1
+     - 2
+     - 0
+   * - ``pair_nx2_nx1_u2``
+     - 2
+     - 4
+     - 5
+
+The counts include the dummies, which stay in the extracted netlist with every terminal on VSS.
+Magic finds one emitter in each npn13G2, and signoff 1.6c rebuilds the devices from the emitter
+windows. As its source shows, it groups the emitters by their terminal nets and keeps a group's
+units as drawn only when the group's emitter count is no Nx of the cell's schematic. Otherwise it
+splits the group into devices of the largest Nx that divides the count. Side N of ``pair_nx2_nx1_u2`` has two Nx = 1
+units, whose two emitters equal the schematic's Nx = 2 of side P, so they come out as one Nx = 2
+device. The simulated pair therefore has one mismatch draw on side N where the layout has two, and
+the mismatch range of ``pair_nx2_nx1_u2`` in the test cell table (ratio 1.57 to 2.37) comes from
+that netlist. In the other four cells every group of two or more units has more emitters than any
+Nx of the schematic, so every instance stays a device.

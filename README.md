@@ -34,12 +34,15 @@ them in Magic.
 
     make          # every layout and netlist, from source
     make checks   # the own layout checks on every library cell of signoff/primitives.toml
+    make instances  # after signoff run signoff/primitives.toml: npn13G2 instances against its netlists
     make test     # the own tests and layout checks, then signoff run on signoff/primitives.toml and signoff/log_lowpass.toml
 
 Two layout checks of our own read the built GDS with KLayout: `checks/guard.py` (every npn13G2 and
 sg13_hv MOS inside a closed p+ ring tied to VSS) and `checks/centroid.py` (every device of an array
 centred within half a unit pitch). `make guard` and `make centroid` run one of them, and
-`doc/primitives.rst` describes both.
+`doc/primitives.rst` describes both. A third, `checks/instances.py`, compares the npn13G2 instances of
+each GDS with the devices of the netlist that signoff extracted, for each Nx. `make instances` needs a
+`signoff run signoff/primitives.toml` first, so it is not part of `make checks`.
 
 Both need `PDK_ROOT` (default `/opt/pdk`) with the ihp-sg13g2 kit, and Magic, KLayout, xschem,
 ngspice and Python 3 with numpy and PyYAML on the path. `make datasheet` also needs Python 3.11 with

@@ -231,9 +231,73 @@ def differences(result, thermal):
     return rows
 
 
+# The extracted section with the leads as resistors
+
+def group_of(nodes):
+    """Probe group of an extracted npn13G2 by its collector, base and emitter nets."""
+    names = [n.replace("xbias_", "bias_") for n in nodes]
+    return bench.group_key([*names, "VSS"], "npn13G2")[0]
+
+
+def with_leads(text, result):
+    """The extracted netlist with every npn13G2 emitter and base behind its lead resistance."""
+    resistance = {}
+    for array, devices in DEVICES.items():
+        for device, key in devices.items():
+            for terminal in ("E", "B"):
+                if (array, device, terminal) in result:
+                    drop, current = result[array, device, terminal]
+                    resistance[key, terminal] = drop / current
+    lines, count = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5].lower() == "npn13g2" and words[0].upper().startswith("X"):
+            key = group_of(words[1:4])
+            if (key, "E") in resistance:
+                name, collector, base, emitter = words[:4]
+                lines.append(" ".join([name, collector, f"{name}_b", f"{name}_e", *words[4:]]))
+                lines.append(f"R{name}_e {name}_e {emitter} {resistance[key, 'E']:.4f}")
+                lines.append(f"R{name}_b {name}_b {base} {resistance[key, 'B']:.4f}")
+                count += 1
+                continue
+        lines.append(line)
+    if count != UNITS * len(resistance) // 2:
+        raise LeadError(f"{count} npn13G2 units of the extracted netlist belong to a lead group, "
+                        f"not {UNITS * len(resistance) // 2}")
+    return "\n".join(lines) + "\n"
+
+
+def benches(extracted, result, folder):
+    """fc, q and thd_dbc at tt, on the extracted netlist as it is and with the lead resistors."""
+    extracted = Path(extracted)
+    if not extracted.is_file():
+        raise LeadError(f"no extracted netlist {extracted} (run signoff first)")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    variants = {"extracted": extracted, "with_leads": folder / "with_leads.spice"}
+    variants["with_leads"].write_text(with_leads(extracted.read_text(), result))
+    rows = []
+    for variant, netlist in variants.items():
+        figures = {}
+        for name in ("ac", "thd"):
+            deck = bench.bench_deck(bench.ROOT / "build" / "bench" / f"{name}.spice", netlist, "tt")
+            text = bench.run(deck, folder / variant, name)
+            for figure in ("fc_mhz", "q", "thd_dbc"):
+                found = re.findall(rf"^{figure} = ({bench.NUMBER})$", text, re.MULTILINE)
+                if found:
+                    figures[figure] = float(found[-1])
+        for figure in ("fc_mhz", "q", "thd_dbc"):
+            if figure not in figures:
+                raise LeadError(f"{variant}: the benches printed no {figure}")
+        rows.append((variant, figures))
+    return rows
+
+
 def main():
     parser = bench.parser(__doc__, TAG)
     parser.add_argument("--listing", metavar="FILE", help="a saved listing of layout/leads.tcl instead of running it")
+    parser.add_argument("--extracted", metavar="NETLIST", help="also run the ac and thd benches at tt on this "
+                        "extracted netlist, as it is and with the lead resistors")
     arguments = parser.parse_args()
 
     try:
@@ -243,6 +307,7 @@ def main():
         values = bench.saved_or_simulated(arguments, TAG, ["beta", *sorted(
             {key for devices in DEVICES.values() for key in devices.values() if key})], currents)
         result = estimate(leads, tracks, vias_placed, values, metals, vias)
+        rows = benches(arguments.extracted, result, Path(arguments.runs) / TAG) if arguments.extracted else []
     except (bench.StudyError, LeadError, OSError) as error:
         print(f"leads: {error}", file=sys.stderr)
         return 2
@@ -255,6 +320,8 @@ def main():
               f"{drop / current:.2f} ohm, {100 * drop / thermal:+.4f}%")
     for array, terminal, error, side, other in differences(result, thermal):
         print(f"worst {array} {terminal}: {side} against {other} {error:+.4f}%")
+    for variant, figures in rows:
+        print(f"bench {variant}: fc {figures['fc_mhz']:.3f} MHz, q {figures['q']:.4f}, thd {figures['thd_dbc']:.2f} dBc")
     return 0
 
 

@@ -67,22 +67,8 @@ def mos_deck(model, parameters, current):
     return "\n".join(lines) + "\n" + printed + ".endc\n.end\n"
 
 
-def bench_deck(path, netlist):
-    """The netlisted noise bench with the kit header and the drawn netlist in place of xschem's cells."""
-    path = Path(path)
-    if not path.is_file():
-        raise bench.StudyError(f"no bench {path} (run make benches first)")
-    lines = path.read_text().splitlines()
-    try:
-        end = lines.index("**.ends")
-    except ValueError:
-        raise bench.StudyError(f"{path}: no '**.ends' line after the bench") from None
-    body = [line for line in lines[1:end] if not line.startswith("**.subckt")]
-    return "\n".join([lines[0], bench.header("tt"), Path(netlist).read_text(), *body, ".end", ""])
-
-
 def simulate(netlist, folder, deck):
-    deck = bench_deck(deck, netlist)
+    deck = bench.bench_deck(deck, netlist, "tt")
     values = {"temperature": bench.CORNERS["tt"][3]}
     measured = excess_phase.measure("tt", netlist, folder / "section")
     values.update(fc=measured["fc"], q=measured["q"], c1=measured["c_x1"])

@@ -349,6 +349,20 @@ def read_values(path, tag):
         raise StudyError(f"{path}: {error}")
 
 
+def bench_deck(path, netlist, corner):
+    """A netlisted testbench with the kit header and a netlist file in place of xschem's cells."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no bench {path} (run make benches first)")
+    lines = path.read_text().splitlines()
+    try:
+        end = lines.index("**.ends")
+    except ValueError:
+        raise StudyError(f"{path}: no '**.ends' line after the bench") from None
+    body = [line for line in lines[1:end] if not line.startswith("**.subckt")]
+    return "\n".join([lines[0], header(corner), Path(netlist).read_text(), *body, ".end", ""])
+
+
 # Study script entry
 
 def parser(description, tag):

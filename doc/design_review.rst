@@ -130,7 +130,7 @@ MIM, temperature and supply, from a 0 V supply ramp, and on 60 mismatch seeds).
      - None at schematic level. The layout must cut it: smaller MOS sources and sinks (6,400 um2
        of outline for 13 devices), fewer units on the junctions that set neither Q nor THD, or a
        lower I_B with less capacitance. If that fails the row goes out of reach with its analysis.
-     - Row ``area`` after layout (pending).
+     - Row ``area`` after layout: 102,385 um2 drawn (pending, see R19).
    * - R12
      - ``.noise`` on the differential output gives 170 nA rms up to 2 fc against a full scale of
        7.07 uA rms, a dynamic range of 32.4 dB at tt, far below the 50 dB stretch row. The noise is
@@ -160,14 +160,15 @@ MIM, temperature and supply, from a 0 V supply ramp, and on 60 mismatch seeds).
    * - R15
      - The faults halved_connection_emitter and cut_capacitor_units had no entry.
      - minor
-     - Both are planted in the schematic now; their layout halves come with the layout.
-     - ``signoff run signoff/log_lowpass.toml``, faults.
+     - Both are planted in the layout and the schematic alike, with removed_ql_sink and the
+       section's removed_guard_ring.
+     - ``signoff run signoff/log_lowpass.toml``, faults (4 of 4 caught).
    * - R16
      - The fc margin at slow_cold (4.3% on the schematic) holds up to about 100 fF of wiring on
        each capacitor node and 20 fF on each base node: 17.01 MHz there, 16.53 MHz at 200 fF.
      - minor
-     - Re-tune the capacitor units on the extracted netlist.
-     - Row ``fc`` after extraction (pending).
+     - The capacitor units were set again on the extracted section (R18).
+     - Row ``fc`` after extraction: 19.12 to 22.48 MHz.
    * - R17
      - The drawn primitives exceed the wiring that R16 allows. The extracted cap_24a_24b_18c_18d
        gives 2.492 pF on C1P at tt against 2.335 pF for its 24 units in the schematic (+157 fF,
@@ -177,10 +178,31 @@ MIM, temperature and supply, from a 0 V supply ramp, and on 60 mismatch seeds).
        would fall to about 16.8 MHz. Part of the added capacitance couples C1P to C1N, which counts twice for the
        differential signal.
      - serious
-     - None yet. The section's unit counts (and, if Q moves, C2/C1) must be set again on the
-       extracted netlist, and the source array's output tracks kept short.
-     - Rows ``fc`` and ``q`` after extraction (pending). The figures come from ``signoff run
+     - The unit counts were set again on the extracted section (R18).
+     - Rows ``fc`` and ``q`` after extraction. The figures come from ``signoff run
        signoff/primitives.toml`` at commits ``870f771`` (capacitors) and ``66f3bdc`` (sources).
+   * - R18
+     - The first drawn section (commit 43f53f2, 24 and 18 units) extracted to fc 12.4 to 14.6 MHz
+       and Q 1.24 to 1.31. The wiring adds about 0.55 pF to each capacitor node and up to 0.3 pF to
+       a base node, and tracks of the two sides of one node ran side by side in the array channels,
+       so their coupling (190 fF on X1, 243 fF on X2, 118 fF on BX2) counted twice for the
+       differential signal. The base nodes' extra delay raised Q.
+     - serious
+     - The arrays' channels now put the P nets first and the N nets last with a free track or a
+       shared net between them (X1 106 fF, X2 119 fF, BX2 47 fF), the PMOS sources sit among the
+       quads they feed, and C1 and C2 were set again on the extracted netlist to 15 and 5 units.
+       C2 is then mostly device and wiring capacitance, and the schematic alone gives 31.4 MHz.
+     - Rows ``fc``, ``q``, ``q_low``, ``q_high`` and the mismatch rows after extraction (signoff
+       run at RUNCOMMIT, see the design note).
+   * - R19
+     - After extraction THD under mismatch keeps 0.21 dB to the row (worst -40.21 dBc of 20
+       samples, -43.1 dBc at tt). The nonlinear junction capacitance of the devices on X2 is now
+       the larger part of C2. The area is 102,385 um2, 2.6 times the row, with the arrays in one
+       column whose width the PMOS sources set.
+     - major
+     - None yet. Less wiring on X2 would allow more MIM there; a two-column floorplan would cut
+       the area.
+     - Rows ``thd_mismatch`` and ``area`` (pending).
 
 Checks that held: fc 17.72 to 22.53 MHz and Q 1.048 to 1.132 over the 90 crossings, tuning ratio at
 least 5.85, THD -50.9 to -55.8 dBc at six crossings, settling residual at most 0.0011% at four,

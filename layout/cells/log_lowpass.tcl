@@ -27,10 +27,11 @@ namespace eval section {
     }
     variable ports {VDD VSS ITUNE INP INN OUTP OUTN}
 
-    # filled by section::plan: the placed arrays by name, and every Via3 of a trunk as
-    # {array net x1 y1 x2 y2}, for the lead-resistance estimate
+    # filled by section::plan: the placed arrays by name, the placed capacitor array, and every
+    # Via3 of a trunk as {array net x1 y1 x2 y2}, for the lead-resistance estimate
     variable placed {}
     variable vias {}
+    variable caps {}
 
     # capacitor letter of the array map, and its net. C1 has 15 units and C2 5, set on the extracted
     # section, where the wiring adds about 0.5 pF to every capacitor node.
@@ -122,6 +123,7 @@ proc section::plan {} {
     variable capacitor_map
     variable placed
     variable vias
+    variable caps
     set placed {}
     set vias {}
 

@@ -24,6 +24,14 @@ The quad repeats ``A B C D D C B A`` along each row and ``C D A B B A D C`` alon
 palindromes holding every device equally often, so every device's centroid lies at the array centre
 in x and y. Units must be even for this, and the row count must divide units/2.
 
+Without ``-rows`` the quad builds the plan for every row count that divides units/2 and keeps the
+one whose bounding box (``tl::bbox``, guard ring not included) is closest to square, judged by the
+ratio of its longer to its shorter side. When two candidates have exactly the same ratio, the one
+with fewer rows is kept, because every extra row adds a channel of tracks. For example, eight units
+per device at Nx = 5 come out on four rows, 139.1 by 50.0 um, where two rows would give 240.7 by
+26.2 um. ``-rows`` overrides the choice. The two test cells keep the rows they had, one row for
+``quad_nx1_u2`` (its only candidate) and two for ``quad_nx2_u4``.
+
 The pair interleaves its sides over one half of the row and mirrors it, with the odd side's middle
 unit in the centre. The area ratio is set by the unit counts (``-units {2 1}``), by Nx per side
 (``-nx {2 1}``), or both. Two odd counts cannot share a centroid and are refused.

@@ -22,6 +22,54 @@ check_error quad.rows.nodivide {tl::quad -units 6 -rows 2} "rows must divide uni
 check_error quad.rows.zero {tl::quad -units 4 -rows 0} "rows must divide*got '0'"
 check_error quad.nets.unknown {tl::quad -nets {E {C x}}} "quad devices are A B C D, got 'E'"
 
+# quad default rows, against the squarest of the candidate plans built with -rows
+proc row_count {plan} {
+    return [llength [lsort -unique [lmap device [dict get $plan devices] {dict get $device y}]]]
+}
+proc squarest_rows {nx units {nets {}}} {
+    set best {}
+    for {set rows 1} {$rows <= $units / 2} {incr rows} {
+        if {($units / 2) % $rows} {
+            continue
+        }
+        lassign [tl::bbox [tl::quad -nx $nx -units $units -rows $rows -nets $nets]] left bottom right top
+        set width [expr {$right - $left}]
+        set height [expr {$top - $bottom}]
+        set ratio [expr {double(max($width, $height)) / min($width, $height)}]
+        if {$best eq "" || $ratio < [lindex $best 1]} {
+            set best [list $rows $ratio]
+        }
+    }
+    return [lindex $best 0]
+}
+foreach {nx units} {1 2 2 4 5 8 1 12 1 16 2 24 10 36} {
+    check quad.rows.default.nx$nx.u$units {row_count [tl::quad -nx $nx -units $units]} [squarest_rows $nx $units]
+}
+set tail {A {E tail} B {E tail} C {E tail} D {E tail}}
+check quad.rows.default.nets {row_count [tl::quad -nx 2 -units 24 -nets $tail]} [squarest_rows 2 24 $tail]
+check quad.rows.nx5.u8 {row_count [tl::quad -nx 5 -units 8]} 4
+check quad.rows.same.plan {expr {[tl::quad -nx 5 -units 8] eq [tl::quad -nx 5 -units 8 -rows 4]}} 1
+check quad.rows.given.2 {row_count [tl::quad -nx 5 -units 8 -rows 2]} 2
+check quad.rows.given.1 {row_count [tl::quad -nx 5 -units 8 -rows 1]} 1
+
+# Squarest box: candidates in both orders, one nanometre either side of a tie, and a tie
+set one [tl::bbox [tl::quad -nx 2 -units 4 -rows 1]]
+set two [tl::bbox [tl::quad -nx 2 -units 4 -rows 2]]
+check squarest.quad.order.a {tl::squarest [list 1 $one 2 $two]} 2
+check squarest.quad.order.b {tl::squarest [list 2 $two 1 $one]} 2
+check squarest.wide.order.a {tl::squarest {1 {0 0 2000 1000} 2 {0 0 1000 2001}}} 1
+check squarest.wide.order.b {tl::squarest {2 {0 0 1000 2001} 1 {0 0 2000 1000}}} 1
+check squarest.tall.order.a {tl::squarest {1 {0 0 2001 1000} 2 {0 0 1000 2000}}} 2
+check squarest.tall.order.b {tl::squarest {2 {0 0 1000 2000} 1 {0 0 2001 1000}}} 2
+check squarest.tie.order.a {tl::squarest {1 {0 0 2000 1000} 2 {-500 -500 500 1500}}} 1
+check squarest.tie.order.b {tl::squarest {2 {-500 -500 500 1500} 1 {0 0 2000 1000}}} 1
+check squarest.single {tl::squarest {3 {0 0 10 10}}} 3
+check_error squarest.none {tl::squarest {}} "no candidate boxes to choose from*"
+check_error squarest.garbled {tl::squarest {1}} "no candidate boxes to choose from, got '1'"
+check_error squarest.box.short {tl::squarest {1 {0 0 10}}} "a box is four integers in nm, got '0 0 10' for 1 rows"
+check_error squarest.box.text {tl::squarest {1 {0 0 ten 10}}} "a box is four integers in nm*"
+check_error squarest.box.empty {tl::squarest {1 {0 0 0 10}}} "the box for 1 rows is empty*"
+
 # pair limits
 check_error pair.nx.below {tl::pair -nx 0} "Nx must be an integer from 1 to 10, got '0'"
 check_error pair.nx.above {tl::pair -nx 11} "Nx must be*got '11'"

@@ -9,7 +9,7 @@ release cascades such sections into its seventh-order equiripple filter.
 
 | procedure | draws | parameters |
 |---|---|---|
-| `tl::quad` | four npn13G2 devices A to D in a common-centroid grid, dummy units at the row ends | `-nx` (1 to 10), `-units` per device (even), `-rows`, `-nets` |
+| `tl::quad` | four npn13G2 devices A to D in a common-centroid grid, dummy units at the row ends | `-nx` (1 to 10), `-units` per device (even), `-rows` (by default the squarest array), `-nets` |
 | `tl::pair` | cross-coupled npn13G2 pair, each base on the other's collector, emitters joined, interdigitated with dummies | `-nx`, `-units {P N}` (the emitter-area ratio), `-nets {CP CN E}` |
 | `tl::mirror` | sg13_hv NMOS or PMOS mirror from unit transistors on a point-symmetric grid, gate on REF, dummies at the row ends, well or substrate taps | `-type`, `-w`, `-l`, `-ng` (the unit), `-ratios` (reference first), `-units`, `-rows`, `-nets`, `-bulk` |
 | `tl::caparray` | MIM capacitors of kit cmim units on the tightest pitch from a map of letters, in a ring of dummies tied to the bottom plate; each capacitor's top plates on TopMetal2 tracks to its port `T<letter>`, bottom plates on one Metal5 sheet (`BOT`) | `-w`, `-l` (unit in nm), `-map` (rows such as `{ABBA BAAB}`), `-dummy_ring` |

@@ -15,7 +15,7 @@ DATASHEET_NETLIST ?= build/netlist/log_lowpass.spice
 DATASHEET_JOBS ?= 3
 LIBRARY := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/primitives.toml", "rb"))["library"]["cells"])')
 
-.PHONY: all devices layout netlist benches test check checks guard centroid signoff datasheet lock clean
+.PHONY: all devices layout netlist benches test check checks guard centroid picture signoff datasheet lock clean
 
 all: layout netlist benches
 
@@ -45,6 +45,12 @@ guard centroid:
 	@failed=0; for cell in $(LIBRARY); do klayout -zz -r checks/$@.py -rd gds=build/gds/$$cell.gds || failed=1; done; exit $$failed
 
 checks: guard centroid
+
+picture:
+	@test -n "$(CELL)" || { echo "picture: name the cell, make picture CELL=NAME"; exit 1; }
+	@$(MAKE) --no-print-directory layout
+	@mkdir -p doc/pictures
+	klayout -zz -r layout/picture.py -rd gds=build/gds/$(CELL).gds -rd png=doc/pictures/$(CELL).png
 
 signoff:
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done

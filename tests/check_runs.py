@@ -1,4 +1,4 @@
-"""Runs checks/*.py on many GDS files in one KLayout process, as -r would, and stores status and output of each."""
+"""Runs checks/*.py, or another KLayout script, on many GDS files in one KLayout process, as -r would, and stores status and output of each."""
 import contextlib
 import io
 import os
@@ -8,13 +8,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUNS = globals()["runs"]
 OUT = globals()["out"]
 
-# Each line: run name, check name, GDS path, then key=value options
+# Each line: run name, check name (or a script path from the root, ending in .py), GDS path, then key=value options
 with open(RUNS) as handle:
     lines = [line.split() for line in handle if line.strip()]
 os.makedirs(OUT, exist_ok=True)
 
 for name, check, path, *options in lines:
-    script = os.path.join(ROOT, "checks", f"{check}.py")
+    script = os.path.join(ROOT, check) if check.endswith(".py") else os.path.join(ROOT, "checks", f"{check}.py")
     scope = {"__name__": "__main__", "__file__": script, "gds": path}
     scope.update(option.split("=", 1) for option in options)
     text = io.StringIO()

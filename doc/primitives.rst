@@ -32,6 +32,10 @@ per device at Nx = 5 come out on four rows, 139.1 by 50.0 um, where two rows wou
 26.2 um. ``-rows`` overrides the choice. The two test cells keep the rows they had, one row for
 ``quad_nx1_u2`` (its only candidate) and two for ``quad_nx2_u4``.
 
+.. figure:: pictures/quad_nx2_u4.png
+
+   ``quad_nx2_u4`` in its guard ring, from ``make picture CELL=quad_nx2_u4`` at commit ``0c97f24``.
+
 The pair interleaves its sides over one half of the row and mirrors it, with the odd side's middle
 unit in the centre. The area ratio is set by the unit counts (``-units {2 1}``), by Nx per side
 (``-nx {2 1}``), or both. Two odd counts cannot share a centroid and are refused.
@@ -398,3 +402,17 @@ Half a pitch is loose for larger arrays. The same swap in a two-row quad of four
 moves A and B by a quarter pitch and passes, and MOS units abutted on shared source and drain
 strips merge into one Activ island, which stops the check. Both stand as misses in
 ``tests/misses``. Two arrays of one device kind in one cell are judged as a single array.
+
+Pictures
+--------
+
+``make picture CELL=NAME`` builds the layout and draws ``build/gds/NAME.gds`` to
+``doc/pictures/NAME.png`` with ``layout/picture.py``, a KLayout batch script::
+
+    klayout -zz -r layout/picture.py -rd gds=build/gds/quad_nx2_u4.gds -rd png=doc/pictures/quad_nx2_u4.png
+
+The picture shows the whole top cell with a margin of 2% of its longer side, 800 px along that side
+(``-rd size=N`` sets 100 to 2000 px) and in proportion along the other. Layers take the colours of
+the kit's layer table from ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech``, and a fixed palette when
+that table is missing or does not load. Texts are hidden. The script exits with 1 and a message on a
+missing or unreadable GDS, on a GDS with no top cell or with several, and on a cell without area.

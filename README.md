@@ -30,6 +30,7 @@ them in Magic.
 | layout | Magic with the kit's magicrc, `layout/build.tcl` | `build/gds/CELL.gds` |
 | schematics | `schematic/netlist.sh CELL build/netlist` (xschem) | `build/netlist/CELL.spice` |
 | testbenches | `schematic/netlist.sh --bench NAME build/bench` (xschem, `bench/NAME.sch`) | `build/bench/NAME.spice`, see `doc/benches.rst` |
+| picture | `make picture CELL=NAME` (KLayout, `layout/picture.py`) | `doc/pictures/NAME.png` |
 | datasheet | `make datasheet` (signoff, then CACE on the ac and thd benches) | `doc/datasheet/` |
 
     make          # every layout and netlist, from source

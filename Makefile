@@ -16,7 +16,7 @@ DATASHEET_NETLIST ?= build/netlist/log_lowpass.spice
 DATASHEET_JOBS ?= 3
 LIBRARY := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/primitives.toml", "rb"))["library"]["cells"])')
 
-.PHONY: all devices layout netlist benches test check checks guard centroid instances signoff datasheet lock clean
+.PHONY: all devices layout netlist benches test check checks guard centroid instances picture signoff datasheet lock clean
 
 all: layout netlist benches
 
@@ -63,6 +63,12 @@ instances:
 	done; \
 	test $$checked -gt 0 || { echo "$@: no [library] cell has an npn13G2 in its schematic"; failed=1; }; \
 	exit $$failed
+
+picture:
+	@test -n "$(CELL)" || { echo "picture: name the cell, make picture CELL=NAME"; exit 1; }
+	@$(MAKE) --no-print-directory layout
+	@mkdir -p doc/pictures
+	klayout -zz -r layout/picture.py -rd gds=build/gds/$(CELL).gds -rd png=doc/pictures/$(CELL).png
 
 signoff:
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done

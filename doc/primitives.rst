@@ -24,6 +24,18 @@ The quad repeats ``A B C D D C B A`` along each row and ``C D A B B A D C`` alon
 palindromes holding every device equally often, so every device's centroid lies at the array centre
 in x and y. Units must be even for this, and the row count must divide units/2.
 
+Without ``-rows`` the quad builds the plan for every row count that divides units/2 and keeps the
+one whose bounding box (``tl::bbox``, guard ring not included) is closest to square, judged by the
+ratio of its longer to its shorter side. When two candidates have exactly the same ratio, the one
+with fewer rows is kept, because every extra row adds a channel of tracks. For example, eight units
+per device at Nx = 5 come out on four rows, 139.1 by 50.0 um, where two rows would give 240.7 by
+26.2 um. ``-rows`` overrides the choice. The two test cells keep the rows they had, one row for
+``quad_nx1_u2`` (its only candidate) and two for ``quad_nx2_u4``.
+
+.. figure:: pictures/quad_nx2_u4.png
+
+   ``quad_nx2_u4`` in its guard ring, from ``make picture CELL=quad_nx2_u4`` at commit ``0c97f24``.
+
 The pair interleaves its sides over one half of the row and mirrors it, with the odd side's middle
 unit in the centre. The area ratio is set by the unit counts (``-units {2 1}``), by Nx per side
 (``-nx {2 1}``), or both. Two odd counts cannot share a centroid and are refused.
@@ -485,3 +497,17 @@ device. The simulated pair therefore has one mismatch draw on side N where the l
 the mismatch range of ``pair_nx2_nx1_u2`` in the test cell table (ratio 1.57 to 2.37) comes from
 that netlist. In the other four cells every group of two or more units has more emitters than any
 Nx of the schematic, so every instance stays a device.
+
+Pictures
+--------
+
+``make picture CELL=NAME`` builds the layout and draws ``build/gds/NAME.gds`` to
+``doc/pictures/NAME.png`` with ``layout/picture.py``, a KLayout batch script::
+
+    klayout -zz -r layout/picture.py -rd gds=build/gds/quad_nx2_u4.gds -rd png=doc/pictures/quad_nx2_u4.png
+
+The picture shows the whole top cell with a margin of 2% of its longer side, 800 px along that side
+(``-rd size=N`` sets 100 to 2000 px) and in proportion along the other. Layers take the colours of
+the kit's layer table from ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech``, and a fixed palette when
+that table is missing or does not load. Texts are hidden. The script exits with 1 and a message on a
+missing or unreadable GDS, on a GDS with no top cell or with several, and on a cell without area.

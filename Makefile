@@ -10,9 +10,8 @@ CONFIGS := primitives log_lowpass
 BLOCKS := log_lowpass
 CACE_VERSION := 2.13.0
 CACE_VENV := build/cace-venv
-# Netlist that the datasheet simulates; once the section has a layout, signoff's extracted one
-# from build/signoff/log_lowpass/netlists/
-DATASHEET_NETLIST ?= build/netlist/log_lowpass.spice
+# Netlist that the datasheet simulates: signoff's extracted one, written by signoff extract
+DATASHEET_NETLIST ?= build/extracted/log_lowpass.spice
 DATASHEET_JOBS ?= 3
 LIBRARY := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/primitives.toml", "rb"))["library"]["cells"])')
 
@@ -86,6 +85,7 @@ $(CACE_VENV)/cace-$(CACE_VERSION):
 # DATASHEET_NETLIST instead.
 datasheet: all $(CACE_VENV)/cace-$(CACE_VERSION)
 	signoff run signoff/log_lowpass.toml -j $(DATASHEET_JOBS)
+	signoff extract signoff/log_lowpass.toml log_lowpass
 	python3 cace/template.py cace/log_lowpass.yaml --netlist $(DATASHEET_NETLIST) --out build/cace/templates
 	$(CACE_VENV)/bin/cace cace/log_lowpass.yaml -j $(DATASHEET_JOBS) --parallel-parameters 1 -s schematic \
 		--max-runs 1 --no-progress-bar >build/cace/cace.log 2>&1 || { tail -30 build/cace/cace.log; exit 1; }

@@ -224,10 +224,30 @@ proc sheet {file corner sweep value column} {
     error "$file has no $corner row at $sweep $value"
 }
 
-proc direct {bench figure} {
-    if {![file exists $::schematic_netlist]} {
-        error "no $::schematic_netlist, run make first"
+# The netlist that the committed page names; signoff extract writes the extracted one
+proc page_netlist {} {
+    set page [read_text [file join $harness::root doc datasheet log_lowpass.md]]
+    if {![regexp {netlist `([^`]+)`} $page - netlist]} {
+        error "the datasheet names no netlist"
     }
+    set path [file join $harness::root $netlist]
+    if {$netlist eq "build/extracted/log_lowpass.spice" && ![file exists $path]} {
+        set saved [pwd]
+        cd $harness::root
+        set status [catch {exec env PDK=ihp-sg13g2 signoff extract signoff/log_lowpass.toml log_lowpass 2>@1} output]
+        cd $saved
+        if {$status} {
+            error "signoff extract failed: $output"
+        }
+    }
+    if {![file exists $path]} {
+        error "no $path, run make first"
+    }
+    return $path
+}
+
+proc direct {bench figure} {
+    set netlist [page_netlist]
     set deck [file join $harness::root build bench $bench.spice]
     if {![file exists $deck]} {
         error "no $deck, run make benches first"
@@ -238,7 +258,7 @@ proc direct {bench figure} {
                             cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_tt} {
         lappend lines ".lib $models/$file $section"
     }
-    lappend lines {.temp 27} {.param vdd=1.5} [read_text $::schematic_netlist]
+    lappend lines {.temp 27} {.param vdd=1.5} [read_text $netlist]
 
     # The deck without its own copy of the section
     set inside 0

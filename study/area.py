@@ -181,6 +181,9 @@ def block_of(name, nodes, model):
         return "sinks", "mos"
     collector, base, emitter = (node.upper() for node in nodes[:3])
     instance = name.split("_", 1)[0]
+    if collector == base == emitter == "VSS":
+        # the shorted dummy group that fills the level-shift quad
+        return "level_shift", "hbt"
     if collector == base:
         return ("log_input" if emitter == "VSS" else "level_shift"), "hbt"
     if collector == "VDD":

@@ -40,14 +40,15 @@ check_error area.outline.unknown {area_sum unknown.txt outlines.txt} "*block row
 check_error area.block.kind {area_sum kind.txt outlines.txt} "*kind.txt:1: expected 'name hbt|mos|mim*"
 check_error area.mim.pitch {area_sum caps.txt widecap.txt} "*10.5 x 10.5 um MIM unit does not fit*"
 
-# Blocks read from the drawn netlist, and a netlist that lacks one
+# Blocks read from the drawn netlist, and a netlist that lacks one. The level shifts hold 7 junctions
+# at the count given and the 16 units of the shorted dummy group.
 set area_script [file join $harness::root study area.py]
 set drawn_netlist [file join $harness::root build netlist log_lowpass.spice]
 set drawn_blocks [split [exec python3 $area_script blocks $drawn_netlist 2>@1] \n]
 check area.blocks.names {lmap line $drawn_blocks {lindex $line 0}} \
     {log_input level_shift eplus_i1 eplus_i2 pair_i1 pair_i2 antilog capacitors sources sinks}
 check area.blocks.count {lrange [split [exec python3 $area_script blocks $drawn_netlist 8 2>@1] \n] 1 2} \
-    {{level_shift hbt npn13G2_nx1 56} {eplus_i1 hbt npn13G2_nx1 32}}
+    {{level_shift hbt npn13G2_nx1 72} {eplus_i1 hbt npn13G2_nx1 32}}
 
 set scratch_area [file join $harness::root build tests area]
 file mkdir $scratch_area

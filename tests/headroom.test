@@ -61,14 +61,15 @@ set handle [open [file join $harness::root build netlist log_lowpass.spice]]
 set text [read $handle]
 close $handle
 set handle [open [file join $study_runs garbled.spice] w]
-puts $handle [regsub {w=160u} $text {w=abc}]
+puts $handle [regsub {w=40u} $text {w=abc}]
 close $handle
+file delete [file join $study_runs garbled.md]
 lassign [study headroom.py --netlist [file join $study_runs garbled.spice] --output [file join $study_runs garbled.md]] code output
 check headroom.ngspice.error {list $code [string match "*ngspice exited with 1" $output] [file exists [file join $study_runs garbled.md]]} {2 1 0}
 
 # A netlist without one of the sinks that the drawn section must have
 set handle [open [file join $study_runs no_sink.spice] w]
-puts $handle [regsub -line {^XMKX1P .*$} $text {}]
+puts $handle [regsub -all -line {^XMKX1P\[\d+\] .*$} $text {}]
 close $handle
 check headroom.missing.sink {study headroom.py --netlist [file join $study_runs no_sink.spice]} \
     {2 {headroom: netlist lacks device groups snk_x1p}}

@@ -5,8 +5,10 @@ The section is the balanced second-order log-domain low-pass of the thesis "Log-
 Design" (sections 5.1 and 5.2): two E+ integrators closed into a loop, a log input cell in front and
 an antilog output cell behind, all tuned by one current. It is drawn from kit devices only
 (npn13G2, sg13_hv MOS, cap_cmim) in xschem, ``schematic/log_lowpass.sch`` and its sub-blocks, and
-netlisted by ``make`` to ``build/netlist/log_lowpass.spice``. It has no layout yet, so every figure
-below is from the schematic.
+netlisted by ``make`` to ``build/netlist/log_lowpass.spice``. The layout,
+``layout/cells/log_lowpass.tcl``, is drawn only from the library's primitives, and every row of the
+specification is judged on the netlist that signoff extracts from it, with wire capacitance and
+resistance.
 
 Ports
 -----
@@ -86,11 +88,12 @@ current is the bias of the input diode below it, so the input cell needs no sour
      - QO, 16 x npn13G2 Nx=4
      - output transistor of one side
    * - ``log_lowpass_bias``
-     - MPT and seven PMOS sources, sg13_hv 160/2 ng=8; replica QLR (16 x Nx=1) and MNR;
-       four sinks MK, sg13_hv NMOS 120/4 ng=2
+     - MPT and seven PMOS sources, each four sg13_hv 40/2 ng=4 units; replica QLR (16 x Nx=1) and
+       MNR; four sinks MK, each four sg13_hv NMOS 30/4 ng=2 units; the shorted dummy group QDUM
+       (16 x Nx=1) that fills the level-shift quad
      - ITUNE mirror, replica and Q_L sinks
    * - ``log_lowpass``
-     - C1, 24 units, and C2, 18 units, of cap_cmim 8 x 8 um per side
+     - C1, 15 units, and C2, 5 units, of cap_cmim 8 x 8 um per side
      - the section
 
 The prototype
@@ -121,7 +124,7 @@ the top of the tuning range and the signal peak and still deliver 95.6% of I_TUN
 (``study/headroom.md``). In the same exploratory probes, halving the density (Nx=2) took 36 mV off
 the stack but raised Q from 1.18 to 1.36, because the base nodes grew, and made the replica track
 worse. The
-PMOS sources are 160/2 (W/L = 80, weak inversion) for the same reason, and the top of the tuning
+PMOS sources are 160/2 (W/L = 80, weak inversion, drawn as four 40/2 units) for the same reason, and the top of the tuning
 range is 1.25 times nominal rather than 1.5 so that the sources stay out of triode at slow_cold.
 The range still spans 6.25:1 ideally and 5.86:1 at slow_cold.
 
@@ -142,16 +145,138 @@ stretch row, and the noise bench gives 32 dB for the whole section (see Dynamic 
 Capacitors. The E+ transistors that read X2 share one base node with two groups of bases, and it
 lags 4.3 degrees at fc (1.8 degrees for X1). The first-order formula
 1/Q = sqrt(C1/C2) - w0 (tau1 + tau2) then asks for C2/C1 = 0.96 with parasitics included, where the
-simulation needs 0.87 (24 and 18 units of 96 fF, 0.75 for the MIM alone). The capacitors were set
-from the simulated section, to fc = 20.0 MHz and Q = 1.10 at tt, slightly below 1.11 because wiring
-on the base nodes will raise Q after extraction.
+simulation needs 0.87 (24 and 18 units of 96 fF, 0.75 for the MIM alone). The capacitors were first
+set from the simulated schematic, to fc = 20.0 MHz and Q = 1.10 at tt. The layout then added about
+0.5 pF to every capacitor node, so they were set again on the extracted section to 15 and 5 units
+(see Layout). The schematic alone now gives fc = 31.4 MHz and Q = 1.02 at tt, and is no longer the
+reference for the pole.
 
-Replica. The sink gate comes from an NMOS diode (120/4, W/L = 30) whose V_GS is close to V_BE at
+Replica. The sink gate comes from an NMOS diode (120/4, W/L = 30, four 30/4 units) whose V_GS is close to V_BE at
 10 uA. At slow_cold, where the headroom is short, the replica drain sits at 1.384 V against 1.385 V
 to 1.390 V on the base nodes (op bench). At tt it sits 25 mV lower, where the sources have 190 mV
 and the difference costs little. The replica carries no E+ base current, so the sinks of X2 run 0.5% to 0.7% high at tt
 and one X1 sink misses the 1% tracking by 0.03 points at slow_cold, top of range, at the signal peak
 (listed miss ``headroom.section``).
+
+Layout
+------
+
+The arrays stand in one column about a vertical axis, each in its own guard ring, the rings
+abutting. Every net of the section runs on Metal4 trunks over the column, and a trunk drops a Via3
+onto each Metal3 track of its net that it crosses. The trunks of the P side lie left of the axis and
+those of the N side mirror them on the right, so both signal paths see the same wiring. VSS runs on a
+4 um trunk on the axis with a via stack to every ring, VDD on two 2 um trunks, and every other net on
+a 1 um trunk. The capacitor array sits on top, and its TopMetal1 spines come down past its Metal5
+sheet to Metal3 tracks that reach the trunks. The PMOS sources sit among the quads whose bases they
+feed, which keeps the base nodes short. The build refuses a layout in which a trunk misses every
+track of its net or an array's net reaches no trunk.
+
+.. figure:: pictures/log_lowpass.png
+
+   The section, drawn by ``make picture CELL=log_lowpass`` (``layout/picture.py``) on the
+   sources of commit 27216cb. From the bottom: input quad, forward quad, PMOS sources, feedback quad, level-shift
+   quad, the two connection pairs, log quad, NMOS sinks, capacitors.
+
+.. list-table:: Arrays, from the bottom up (``tclsh layout/floorplan.tcl`` at commit c5c6caf)
+   :header-rows: 1
+
+   * - array
+     - devices
+     - drawn (um)
+     - drawn (um2)
+     - study estimate (um2)
+   * - input
+     - quad Nx=1, 4 rows: QL_BINP, QEA1P, QL_BINN, QEA1N
+     - 112.4 x 49.9
+     - 5,613
+     - 19,650 for the four Nx=1 quads
+   * - forward
+     - quad Nx=1: QL_BX1P, QEA2P, QL_BX1N, QEA2N
+     - 112.4 x 49.9
+     - 5,613
+     -
+   * - sources
+     - PMOS mirror, ITUNE diode and seven sources, four 40/2 units each
+     - 196.3 x 34.9
+     - 6,852
+     - 8,048
+   * - feedback
+     - quad Nx=1: QEF1P, QEF2P, QEF1N, QEF2N
+     - 112.4 x 47.1
+     - 5,298
+     -
+   * - shift
+     - quad Nx=1: QL_BX2P, QLR, QL_BX2N, the dummy group
+     - 112.4 x 52.0
+     - 5,849
+     -
+   * - pair1, pair2
+     - cross-coupled pairs Nx=2, 16 + 16 units, 2 rows
+     - 143.2 x 24.7 each
+     - 7,080
+     - 8,625
+   * - logs
+     - quad Nx=4, 8 rows: QD_P, QO_P, QD_N, QO_N
+     - 121.5 x 96.2
+     - 11,685
+     - 11,640
+   * - sinks
+     - NMOS mirror, replica diode and four sinks, four 30/4 units each
+     - 122.5 x 42.2
+     - 5,170
+     - 4,959
+   * - caps
+     - cap array, 15 + 15 + 5 + 5 units in a ring of dummies
+     - 78.1 x 92.0
+     - 7,187
+     - 13,200 (84 units)
+   * - section
+     - bounding box
+     - 196.3 x 521.3
+     - 102,348
+     - 72,735 with routing
+
+The arrays add up to 60,300 um2, close to the study's 66,100 um2 before routing, but the column
+is as wide as the PMOS sources (196 um) while most arrays are 112 to 143 um wide, so the bounding box
+is 1.7 times their sum and 2.6 times the area row. The row stays in ``signoff/pending``. A second
+column beside the sources would take most of the slack, at the cost of trunks that cross between
+the columns.
+
+Wiring capacitance. The first layout (commit 43f53f2) put the tracks of each channel in name order,
+so the two sides of a node (X1P and X1N, BX2P and BX2N) ran side by side, and their coupling counts
+twice for the differential signal. The extraction gave 190 fF between X1P and X1N, 243 fF between
+X2P and X2N and 118 fF between BX2P and BX2N, and the section came out at fc 12.4 to 14.6 MHz with
+Q 1.24 to 1.31 (design review R18). The library now puts the P nets of a channel first, then the
+shared nets, then the N nets, with a free track between the sides when no shared net separates them.
+With the sources moved among their quads this brought the three couplings to 106, 119 and 47 fF
+(``signoff extract`` at the sources of commit de0f151, before the capacitors changed). About half of
+the remaining coupling on X1 and X2 is the capacitor array's own TopMetal2 tracks.
+
+Capacitors on the extracted section. We scanned the unit counts on a copy of the extracted netlist
+(units taken out of it, ac bench at tt, a probe that is not kept) and chose C1 = 15 and C2 = 5
+units, which fit a common-centroid map of 5 by 8 with rows of one capacitor pair each. C2 is then
+mostly device and wiring capacitance (about 0.5 pF of MIM against about 1.3 pF on the node). The
+scan gave, at tt, fc 20.4 MHz and Q 1.12 for 15 and 5 units, 19.8 MHz and 1.11 for 16 and 6, and
+21.6 MHz and 1.35 for 10 and 8.
+
+Instances. Every signal junction keeps its 16 units as 16 devices in signoff's extracted netlist
+(23 groups: 240 Nx=1, 64 Nx=2 and 64 Nx=4 devices, counted by their nets in ``tests/section.test``), so mismatch is drawn per
+instance (R3). The 72 shorted dummies (48 at Nx=1, 8 at Nx=2 and 16 at Nx=4, every terminal on VSS)
+come out merged into 32 Nx=4 devices, so ``checks/instances.py`` on the section reports 288, 72 and
+80 instances in the GDS against 240, 64 and 96 devices in the netlist. That case stands as the
+listed miss ``instances.section``.
+
+Lead resistance. Magic gives the wires to an npn13G2 no resistance, so ``study/leads.py`` estimates
+every emitter and base lead from the drawn straps and tracks (``layout/leads.tcl`` lists them) and the
+kit's typical sheet resistances (Metal2 and Metal3 88 mohm/sq, 9 ohm a Via1 to Via3 cut), with the
+op currents at tt. Each track is solved as a resistor ladder from its straps to its trunk vias. The
+largest lead drop is 163 uV (0.62% of n_F V_T, the emitters of the X2 connection pair), and the
+largest difference between the two sides of a matched group is 0.077% (pair2 emitters); in the quads
+it stays under 0.01%. With those resistances put in series with every emitter and base of the
+extracted netlist, the ac and thd benches at tt give fc 20.905 MHz, Q 1.0967 and THD -43.17 dBc,
+against 20.938 MHz, 1.1070 and -43.07 dBc without them (``python3 study/leads.py --extracted
+build/signoff/log_lowpass/netlists/log_lowpass.spice`` at commit ed2dca8, on the netlist that
+signoff extracted at commit de0f151, before wire resistance was switched on). ``tests/leads.test`` holds one lead against a hand calculation.
 
 Results
 -------

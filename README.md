@@ -31,6 +31,7 @@ them in Magic.
 | schematics | `schematic/netlist.sh CELL build/netlist` (xschem) | `build/netlist/CELL.spice` |
 | testbenches | `schematic/netlist.sh --bench NAME build/bench` (xschem, `bench/NAME.sch`) | `build/bench/NAME.spice`, see `doc/benches.rst` |
 | picture | `make picture CELL=NAME` (KLayout, `layout/picture.py`) | `doc/pictures/NAME.png` |
+| floorplan | `tclsh layout/floorplan.tcl` | (prints) the section's arrays with their sizes |
 | datasheet | `make datasheet` (signoff, then CACE on the ac and thd benches) | `doc/datasheet/` |
 
     make          # every layout and netlist, from source
@@ -41,7 +42,7 @@ them in Magic.
 Two layout checks of our own read the built GDS with KLayout: `checks/guard.py` (every npn13G2 and
 sg13_hv MOS inside a closed p+ ring tied to VSS) and `checks/centroid.py` (every device of an array
 centred within half a unit pitch). `make guard` and `make centroid` run one of them, and
-`doc/primitives.rst` describes both. A third, `checks/instances.py`, compares the npn13G2 instances of
+`doc/primitives.rst` describes both; the guard check also runs on the section. A third, `checks/instances.py`, compares the npn13G2 instances of
 each GDS with the devices of the netlist that signoff extracted, for each Nx. `make instances` needs a
 `signoff run signoff/primitives.toml` first, so it is not part of `make checks`.
 
@@ -65,6 +66,7 @@ its sections, and `--compare FILE` holds them against a table such as thesis tab
 | `study/noise.py` | (prints) | output noise at tt by source, from the junction currents and the loop's transfers, against the noise bench, to 20% |
 | `study/mismatch.py run` | `study/mismatch.md` | Q and fc on 20 mismatch seeds against instances per translinear junction, and THD on the same seeds for the drawn and the earlier state level (`write` rewrites the file from the stored results) |
 | `study/area.py run` | `study/area.md` | area of the section from the kit's PCell outlines (made by KLayout) |
+| `study/leads.py` | (prints) | series resistance of every emitter and base lead of the drawn arrays and the largest difference between the two sides of each matched group as a current error; with `--extracted NETLIST` also the ac and thd benches at tt with those resistors added |
 
 Each script runs ngspice on `build/netlist/log_lowpass.spice` (run folders under `build/study/`), or
 reads saved values with `--measured`. The device groups, arrays and blocks are read from the netlist,
@@ -84,7 +86,8 @@ three cores (`DATASHEET_JOBS`), a signoff run included, so CI does not make it. 
 `tests/datasheet.test` holds the committed fc and THD at tt against direct runs of the two decks.
 
 CACE runs no DRC, LVS or extraction of its own. The templates include `DATASHEET_NETLIST`, the
-schematic netlist for now, and signoff's extracted netlist of the section once it has a layout.
+netlist that `signoff extract signoff/log_lowpass.toml log_lowpass` writes to
+`build/extracted/log_lowpass.spice`, with wire capacitance and resistance.
 
 ## Sign-off
 
@@ -96,9 +99,10 @@ signed off. Items not met yet stand in `signoff/pending`, which CI prints.
 | configuration | cells | state |
 |---|---|---|
 | `signoff/primitives.toml` | `quad_nx1_u2`, `quad_nx2_u4`, `pair_1to1_nx2_u2`, `pair_2to1_nx1`, `pair_nx2_nx1_u2`, `mirror_p_1_1_1_1_1_1_1_1`, `mirror_n_1_1_1_1_1`, `mirror_p_1_1_2_4`, `cap_24a_24b_18c_18d`, `cap_8a_8b` | SIGNOFF PASS |
-| `signoff/log_lowpass.toml` | `log_lowpass` (schematic only, no layout yet; every row is run on the schematic) | SIGNOFF OPEN |
+| `signoff/log_lowpass.toml` | `log_lowpass` (layout `layout/cells/log_lowpass.tcl`; drc, lvs and pex pass, and every binding row is met after extraction except the area row) | SIGNOFF OPEN |
 
 `signoff/*.limits.toml` are copies of the locked specification and are never edited here. Each
 configuration holds its planted faults as `[[fault]]` entries with patches in `tests/faults/`; in
 `signoff/primitives.toml`, `removed_guard_ring` draws quad_nx1_u2 without its ring, and `make guard`
-must report it.
+must report it. `signoff/log_lowpass.toml` plants its four faults in the layout and the schematic
+alike.

@@ -12,44 +12,44 @@ This file is written by `python3 study/excess_phase.py` from ngspice runs of `bu
 
 | corner | fc (MHz) | cell | I_E (uA) | gain | lag at fc (deg) | tau (ns) |
 |---|---|---|---|---|---|---|
-| tt | 20.00 | reads X1 (base BX1P, one E+ group), writes X2P | 8.286 | 0.9913 | 1.81 | 0.251 |
-| tt | 20.00 | reads X2 (base BX2P, two E+ groups), writes X1N | 11.857 | 0.9874 | 4.34 | 0.603 |
-| tt | 20.00 | reads X2P driven alone (base BX2P), damping, writes X2N | 9.901 | 0.9891 | 3.36 | 0.466 |
-| tt | 20.00 | reads INP (base BINP, one E+ group), writes X1P | 3.270 | 0.9930 | 0.27 | 0.038 |
-| slow_cold | 17.72 | reads X1 (base BX1P, one E+ group), writes X2P | 7.448 | 0.9822 | 1.89 | 0.296 |
-| slow_cold | 17.72 | reads X2 (base BX2P, two E+ groups), writes X1N | 10.560 | 0.9739 | 4.54 | 0.711 |
-| slow_cold | 17.72 | reads X2P driven alone (base BX2P), damping, writes X2N | 8.844 | 0.9762 | 3.50 | 0.549 |
-| slow_cold | 17.72 | reads INP (base BINP, one E+ group), writes X1P | 2.984 | 0.9936 | 0.17 | 0.026 |
-| fast_hot | 22.22 | reads X1 (base BX1P, one E+ group), writes X2P | 9.966 | 0.9830 | 1.87 | 0.234 |
-| fast_hot | 22.22 | reads X2 (base BX2P, two E+ groups), writes X1N | 14.297 | 0.9804 | 4.25 | 0.532 |
-| fast_hot | 22.22 | reads X2P driven alone (base BX2P), damping, writes X2N | 11.928 | 0.9815 | 3.34 | 0.418 |
-| fast_hot | 22.22 | reads INP (base BINP, one E+ group), writes X1P | 3.919 | 0.9841 | 0.45 | 0.057 |
+| tt | 31.38 | reads X1 (base BX1P, one E+ group), writes X2P | 8.287 | 0.9913 | 2.83 | 0.250 |
+| tt | 31.38 | reads X2 (base BX2P, two E+ groups), writes X1N | 11.857 | 0.9874 | 6.80 | 0.602 |
+| tt | 31.38 | reads X2P driven alone (base BX2P), damping, writes X2N | 9.901 | 0.9891 | 5.23 | 0.463 |
+| tt | 31.38 | reads INP (base BINP, one E+ group), writes X1P | 3.270 | 0.9930 | 0.42 | 0.037 |
+| slow_cold | 27.72 | reads X1 (base BX1P, one E+ group), writes X2P | 7.448 | 0.9823 | 2.95 | 0.295 |
+| slow_cold | 27.72 | reads X2 (base BX2P, two E+ groups), writes X1N | 10.561 | 0.9740 | 7.06 | 0.708 |
+| slow_cold | 27.72 | reads X2P driven alone (base BX2P), damping, writes X2N | 8.844 | 0.9763 | 5.42 | 0.543 |
+| slow_cold | 27.72 | reads INP (base BINP, one E+ group), writes X1P | 2.984 | 0.9937 | 0.26 | 0.026 |
+| fast_hot | 34.89 | reads X1 (base BX1P, one E+ group), writes X2P | 9.966 | 0.9830 | 2.93 | 0.233 |
+| fast_hot | 34.89 | reads X2 (base BX2P, two E+ groups), writes X1N | 14.297 | 0.9804 | 6.66 | 0.531 |
+| fast_hot | 34.89 | reads X2P driven alone (base BX2P), damping, writes X2N | 11.928 | 0.9815 | 5.21 | 0.415 |
+| fast_hot | 34.89 | reads INP (base BINP, one E+ group), writes X1P | 3.919 | 0.9841 | 0.71 | 0.057 |
 
 ## Node capacitance
 
 | corner | C1 MIM (pF) | C1 parasitic (pF) | C1 total (pF) | C2 MIM (pF) | C2 parasitic (pF) | C2 total (pF) | C at INP (pF) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.335 | 0.584 | 2.919 | 1.751 | 0.796 | 2.547 | 0.372 |
-| slow_cold | 2.565 | 0.649 | 3.214 | 1.924 | 0.888 | 2.811 | 0.421 |
-| fast_hot | 2.105 | 0.532 | 2.637 | 1.579 | 0.708 | 2.286 | 0.325 |
+| tt | 1.459 | 0.584 | 2.043 | 0.486 | 0.796 | 1.282 | 0.371 |
+| slow_cold | 1.603 | 0.648 | 2.251 | 0.534 | 0.887 | 1.422 | 0.420 |
+| fast_hot | 1.315 | 0.531 | 1.847 | 0.438 | 0.707 | 1.146 | 0.324 |
 
 ## Capacitor ratio
 
-With tau_1 the delay of the cell that reads X1 and tau_2 that of the cells that read X2, 1/Q = sqrt(C1/C2) - omega_0 (tau_1 + tau_2) asks for C2/C1 = 1/(1/Q + omega_0 (tau_1 + tau_2))^2 for Q = 1.11. We take omega_0 from fc = I_B/(2 pi n_F V_T sqrt(C1 C2)) with the total capacitances, which keeps sqrt(C1 C2) as drawn. The drawn ratio is 18/24 units of MIM plus the parasitic capacitance. A corner whose formula Q with the drawn capacitors falls outside the q row (0.999 to 1.221) is a miss.
+With tau_1 the delay of the cell that reads X1 and tau_2 that of the cells that read X2, 1/Q = sqrt(C1/C2) - omega_0 (tau_1 + tau_2) asks for C2/C1 = 1/(1/Q + omega_0 (tau_1 + tau_2))^2 for Q = 1.11. We take omega_0 from fc = I_B/(2 pi n_F V_T sqrt(C1 C2)) with the total capacitances, which keeps sqrt(C1 C2) as drawn. The drawn ratio is 5/15 units of MIM plus the parasitic capacitance. A corner whose formula Q with the drawn capacitors falls outside the q row (0.999 to 1.221) is a miss.
 
 | corner | fc simulated (MHz) | fc formula (MHz) | Q simulated | Q formula | omega_0 (tau_1 + tau_2) | C2/C1 asked | C2/C1 drawn, total | C2/C1 drawn, MIM | check |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 20.00 | 22.17 | 1.098 | 1.051 | 0.1190 | 0.961 | 0.873 | 0.750 | ok |
-| slow_cold | 17.72 | 20.11 | 1.072 | 1.062 | 0.1273 | 0.946 | 0.875 | 0.750 | ok |
-| fast_hot | 22.22 | 24.62 | 1.102 | 1.047 | 0.1184 | 0.962 | 0.867 | 0.750 | ok |
+| tt | 31.38 | 37.35 | 1.023 | 0.941 | 0.1999 | 0.825 | 0.627 | 0.333 | miss |
+| slow_cold | 27.72 | 33.79 | 1.005 | 0.957 | 0.2130 | 0.806 | 0.632 | 0.333 | miss |
+| fast_hot | 34.89 | 41.56 | 1.023 | 0.934 | 0.1995 | 0.826 | 0.620 | 0.333 | miss |
 
 ## Input-side lag
 
-The formula's fc is +10.8 to +13.5% off the simulated one. Most of the gap is on the input side, which the formula leaves out. The input node (C at INP against n_F V_T/I_B of the input diode) and the input E+ cell lag by the input lag below at fc, and the -90 degree point of the ac bench moves down by that angle over 2 Q (in radians), which gives the shifted column.
+The formula's fc is +19.0 to +21.9% off the simulated one. Most of the gap is on the input side, which the formula leaves out. The input node (C at INP against n_F V_T/I_B of the input diode) and the input E+ cell lag by the input lag below at fc, and the -90 degree point of the ac bench moves down by that angle over 2 Q (in radians), which gives the shifted column.
 
 | corner | input lag (deg) | fc formula, shifted (MHz) |
 |---|---|---|
-| tt | 7.28 | 20.89 |
-| slow_cold | 7.20 | 18.93 |
-| fast_hot | 7.26 | 23.20 |
+| tt | 11.32 | 33.74 |
+| slow_cold | 11.16 | 30.51 |
+| fast_hot | 11.31 | 37.55 |
 

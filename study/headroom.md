@@ -4,7 +4,7 @@ Every read node of the section (X1P to X2N, and INP and INN at the input) carrie
 
 A source must deliver at least 95% of the ITUNE reference, because a shortfall lowers the gain of every E+ cell it feeds and the fc row keeps only about 4% at slow_cold (17.72 MHz against 17 MHz in Excess phase of the E+ cells). A sink must return its Q_L current to within 1%, because a sink error e moves 1/Q by about -2.9 e (Architecture, The section, Equations). The share is the drain current over the ITUNE current of the testbench, and the sink error is the sink current minus the emitter current of the Q_L that enters the node, over the latter.
 
-This file is written by `python3 study/headroom.py`. Every figure comes from ngspice operating points of `build/tests/study/no_sink.spice` (probed and flattened copies, run folders under `build/study/headroom/`) with the corner header of the sign-off tool. The sources, sinks and junctions are taken from the netlist.
+This file is written by `python3 study/headroom.py`. Every figure comes from ngspice operating points of `build/netlist/log_lowpass.spice` (probed and flattened copies, run folders under `build/study/headroom/`) with the corner header of the sign-off tool. The sources, sinks and junctions are taken from the netlist.
 
 ## Summary
 

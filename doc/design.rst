@@ -131,7 +131,9 @@ The range still spans 6.25:1 ideally and 5.86:1 at slow_cold.
 Instances per junction. The kit gives every npn13G2 instance a 10% area spread, and
 Q^2 = g1b g2a / g2b^2 makes Q follow the area ratios of Q_E to Q_L with weights of about one half
 (one for the damping transistors). Sixteen units per junction put all 20 samples inside the Q row
-with 0.035 to spare below and 0.07 above; eight left one sample out (``study/mismatch.md``).
+with 0.035 to spare below and 0.07 above; eight left one sample out (``study/mismatch.md``, written at
+commit 0cb4c8e on the schematic of that time, 24 and 18 capacitor units, and kept as the record of
+the sizing; the mismatch figures after extraction are in Results).
 
 State level. Each half of a balanced log-domain integrator is strongly nonlinear: the connection
 pair holds the product of the two state currents, so their common mode carries a second harmonic
@@ -281,12 +283,15 @@ signoff extracted at commit de0f151, before wire resistance was switched on). ``
 Results
 -------
 
-Every row of the specification runs on the schematic at the three corners, and the mismatch rows on
-20 fixed-seed samples at tt. The figures are from ``signoff run signoff/log_lowpass.toml`` at commit
-99445ff, which ends in SIGNOFF OPEN because the section has no layout: every row is met on the
-schematic, and its extracted item stays in ``signoff/pending``.
+Every row of the specification runs on the netlist that signoff extracts from the layout, with wire
+capacitance and resistance, at the three corners, and the mismatch rows on 20 fixed-seed samples at
+tt. The extracted figures are from ``signoff run signoff/log_lowpass.toml -j 5`` inside ``make
+datasheet``, started at commit c5c6caf (the commits after it up to 464e0ed change documents and
+tests only), which ends in SIGNOFF OPEN: drc, lvs, pex and the faults pass, every
+binding row is met, and the area row stays in ``signoff/pending``. The schematic figures are from
+``signoff sim signoff/log_lowpass.toml BENCH --schematic`` at the same sources.
 
-.. list-table::
+.. list-table:: Extracted (schematic in brackets)
    :header-rows: 1
 
    * - row
@@ -296,56 +301,71 @@ schematic, and its extracted item stays in ``signoff/pending``.
      - fast_hot
    * - fc (MHz)
      - 17 to 23
-     - 20.00
-     - 17.72
-     - 22.22
+     - 21.01 (31.38)
+     - 19.17 (27.72)
+     - 22.55 (34.89)
    * - tuning
      - at least 5
-     - 6.19
-     - 5.86
-     - 6.20
+     - 6.22 (6.18)
+     - 5.90 (5.83)
+     - 6.23 (6.20)
    * - q
      - 0.999 to 1.221
-     - 1.098
-     - 1.072
-     - 1.102
+     - 1.086 (1.023)
+     - 1.056 (1.005)
+     - 1.094 (1.023)
    * - q_low
      - 0.999 to 1.221
-     - 1.092
-     - 1.082
-     - 1.097
+     - 1.097 (1.016)
+     - 1.084 (1.009)
+     - 1.106 (1.018)
    * - q_high
      - 0.999 to 1.221
-     - 1.099
-     - 1.069
-     - 1.103
+     - 1.081 (1.024)
+     - 1.047 (1.006)
+     - 1.090 (1.025)
    * - thd (dBc)
      - at most -40
-     - -53.8
-     - -52.2
-     - -54.2
+     - -43.2 (-50.5)
+     - -43.2 (-49.4)
+     - -42.9 (-50.8)
    * - supply (mA)
      - at most 1.0
-     - 0.182
-     - 0.162
-     - 0.219
+     - 0.182 (0.182)
+     - 0.162 (0.162)
+     - 0.219 (0.219)
    * - settling (%)
      - at most 1
-     - 0.0006
-     - 0.0011
-     - 0.0003
+     - 0.008 (0.0002)
+     - 0.003 (0.0002)
+     - 0.003 (0.0001)
    * - dc_gain (dB)
      - -1 to +1
-     - 0.004
-     - 0.060
-     - 0.006
+     - 0.013 (0.003)
+     - 0.069 (0.055)
+     - 0.015 (0.006)
    * - offset (% of I_B)
      - at most 5
-     - 3e-6
-     - 1e-5
-     - 1e-5
+     - 0.61 (3e-6)
+     - 0.58 (7e-7)
+     - 0.63 (5e-7)
+   * - area (um2)
+     - at most 40,000
+     - 102,385
+     -
+     -
+   * - dynamic_range (dB, stretch)
+     - at least 50
+     - 31.4 (30.3)
+     - 31.7 (30.5)
+     - 31.8 (30.4)
+   * - group_delay (%, stretch)
+     - at most 5
+     - 28.0 (22.1)
+     - 25.5 (21.0)
+     - 29.0 (22.3)
 
-.. list-table:: Mismatch, 20 samples at tt
+.. list-table:: Mismatch after extraction, 20 samples at tt
    :header-rows: 1
 
    * - row
@@ -353,44 +373,59 @@ schematic, and its extracted item stays in ``signoff/pending``.
      - range
    * - fc_mismatch (MHz)
      - 17 to 23
-     - 19.32 to 20.80
+     - 20.30 to 21.57
    * - q_mismatch
      - 0.999 to 1.221
-     - 1.034 to 1.149
+     - 1.053 to 1.153
    * - thd_mismatch (dBc)
      - at most -40
-     - -54.2 to -42.1
+     - -43.2 to -40.4
    * - dc_gain_mismatch (dB, stretch)
      - -1 to +1
-     - -0.73 to +0.85
+     - -0.58 to +0.64
    * - offset_mismatch (% of I_B, stretch)
      - at most 5
-     - 6.2 to 50.8, every sample outside
+     - 0.31 to 59.5, 19 of 20 samples outside
 
-The three planted faults are caught in the same run: one Q_L sink removed (``removed_ql_sink``)
-latches the section and gives a kick residual of 1.7e5% or more, QPA at half its emitter area
-(``halved_connection_emitter``) gives an offset of 435% of I_B, and C1 at half its units
-(``cut_capacitor_units``) takes fc to 28.8 MHz at fast_hot.
+The schematic is no longer the reference for the pole, since the capacitors were set on the
+extracted section, so every shift beyond 5% follows from the wiring. fc falls by a third because
+the wiring adds about 0.5 pF to each capacitor node (Layout). Q rises by 6% because the base nodes
+carry 0.2 to 0.3 pF of wiring, which adds delay to the E+ cells. THD loses about 7 dB because C2
+is now mostly the nonlinear junction capacitance of the devices on X2, and under mismatch it keeps
+0.36 dB to the row (design review R19). The settling residual grows from 0.0002% to 0.008% and stays
+far below 1%. The offset of 0.6% comes from the wire resistance, which the extraction without it
+gave as 1e-5%. The group delay error grows with the input node's wiring (8.72 ns at DC against
+1/(Q w0) = 6.98 ns at tt).
+
+The four planted faults are caught in the same run, each patched into the layout and the schematic
+alike. One Q_L sink removed (``removed_ql_sink``) latches the section and gives a kick residual of
+1.2e5% or more, QPA at half its emitter area in both pairs (``halved_connection_emitter``) gives an
+offset of 436 to 440% of I_B, C1 cut from 15 to 10 units (``cut_capacitor_units``) takes fc to 25.2
+MHz at fast_hot, and the input quad drawn without its ring (``removed_guard_ring``) makes
+``make guard`` report the missing ring.
 
 Second calculations
 -------------------
 
 ``tests/handcalc.test`` compares the ac bench at tt with the formulas of the section, using the
-simulated node capacitance and base-node delays of ``study/excess_phase.md``. Q comes out at 1.051
-by formula against 1.098 simulated (-4.3%, inside the 10% of the test). The formula fc is 22.17 MHz
-against 20.00 MHz (+10.8%), just outside, because the lag of the input node (0.37 pF against
-V_T/I_B) moves the -90 degree point and the formula leaves it out. The case stays in as a listed
-miss (``handcalc.tt.fc``). ``tests/benches.test`` compares the ``fourier`` THD of the thd bench with
+simulated node capacitance and base-node delays of ``study/excess_phase.md``, on the schematic.
+With the capacitors of the extracted section the schematic runs at 31.38 MHz, and Q comes out at
+0.941 by formula against 1.023 simulated (-8.0%, inside the 10% of the test). The formula fc is
+37.35 MHz (+19.0%), outside, because the lag of the input node (0.37 pF against V_T/I_B) moves the
+-90 degree point, the formula leaves it out, and the lag grows with fc. The case stays in as a
+listed miss (``handcalc.tt.fc``; ``python3 study/handcalc.py`` at commit 464e0ed). Before the layout (24 and 18 units) the same comparison gave
+22.17 MHz against 20.00 MHz (+10.8%) and Q 1.051 against 1.098. ``tests/benches.test`` compares the ``fourier`` THD of the thd bench with
 an FFT of the same transient (``bench/thd_fft.py``); they agree within 0.01 dB.
 
 Dynamic range
 -------------
 
 The noise bench integrates the differential output noise from 1 kHz to 2 fc and sets it against the
-full scale of the thd row, 1.0 I_B differential peak (7.07 uA rms at tt). It gives 170.1 nA rms and
-32.4 dB at tt, 32.7 dB at slow_cold and 32.6 dB at fast_hot (``signoff run
-signoff/log_lowpass.toml -j 4`` on the sources of e65c563), far below the 50 dB stretch row, which
-stays in ``signoff/pending``.
+full scale of the thd row, 1.0 I_B differential peak (7.07 uA rms at tt). After extraction it gives
+189.9 nA rms and 31.4 dB at tt, 31.7 dB at slow_cold and 31.8 dB at fast_hot (the run of Results),
+far below the 50 dB stretch row, which stays in ``signoff/pending``. The schematic before the layout
+(24 and 18 units) gave 170.1 nA and 32.4 dB at tt (``signoff run signoff/log_lowpass.toml -j 4`` on
+the sources of e65c563), and the analysis below is from that stage.
 
 The noise is shot noise of the devices on the capacitor nodes, not of the output. A current into X1
 reaches the output like an input current scaled by I_O/I_EF1 (3.06), and a current into X2 through
@@ -430,7 +465,9 @@ as well as into the node below.
      - 170.1
      -
 
-The estimate is 1.9% below the bench. ``tests/noise.test`` holds them within 20%, a window that a
+The estimate is 1.9% below the bench. On the schematic as drawn now (15 and 5 units, fc 31.4 MHz)
+the estimate is 199.8 nA against 216.6 nA from the bench (-7.8%, ``python3 study/noise.py`` at
+commit 464e0ed). ``tests/noise.test`` holds them within 20%, a window that a
 bench reading one half only (-29%) or a factor of 2 in noise power (+41%) falls outside, and holds
 the output-transistor line to 4 q I_O over the band within 0.5%. ngspice's per-device split of the
 same bench (a probe copy of the tt deck, not kept) agrees with the npn13G2 groups of the estimate
@@ -445,9 +482,11 @@ Group delay
 -----------
 
 The gd bench compares the group delay of the section with that of the ideal second-order low-pass
-of the same fc and Q. At tt the section has 8.41 ns at DC against 1/(Q w0) = 7.25 ns, and the
-largest difference up to fc is 18.8% of 7.25 ns (17.8% at slow_cold, 19.2% at fast_hot, same run as
-above), against the 5% stretch row. Most of it is a constant delay of the input node. Its 0.372 pF
+of the same fc and Q. After extraction the largest difference up to fc is 25.5 to 29.0% over the
+corners (the run of Results), with 8.72 ns at DC against 1/(Q w0) = 6.98 ns at tt. On the schematic
+before the layout the section had 8.41 ns at DC against 7.25 ns, and the largest difference was
+18.8% of 7.25 ns (17.8% at slow_cold, 19.2% at fast_hot, the run of e65c563), against the 5%
+stretch row. Most of it is a constant delay of the input node. Its 0.372 pF
 (``study/excess_phase.md``) against the input diode's n_F V_T/I_B gives 0.98 ns, and
 7.25 + 0.98 = 8.23 ns is 2% below the simulated 8.41 ns. A constant delay is a linear phase and does
 not distort the pulse shape that the equiripple-phase cascade is built for, but the row counts it, so
@@ -461,8 +500,7 @@ where the DC delay grows by 1 ns within 0.5%.
 Open items
 ----------
 
-The section has no layout, so area, DRC, LVS and extraction are open, and the study's placed
-estimate is 72,700 um2 against the 40,000 um2 row (``study/area.md``, design review R11). The
-stretch rows dynamic_range, group_delay and offset_mismatch are missed on the schematic and are
-listed in ``signoff/pending``. The design review of the drawn section
-(R11 to R16 in ``doc/design_review.rst``) lists the rest.
+The area row is missed at 102,385 um2 (Layout, design review R11 and R19) and stands in
+``signoff/pending`` with the stretch rows dynamic_range, group_delay and offset_mismatch, which are
+missed after extraction. THD under mismatch keeps only 0.36 dB to its row. The design review of the
+drawn section (R11 to R19 in ``doc/design_review.rst``) lists the rest.

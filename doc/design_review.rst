@@ -193,10 +193,10 @@ MIM, temperature and supply, from a 0 V supply ramp, and on 60 mismatch seeds).
        quads they feed, and C1 and C2 were set again on the extracted netlist to 15 and 5 units.
        C2 is then mostly device and wiring capacitance, and the schematic alone gives 31.4 MHz.
      - Rows ``fc``, ``q``, ``q_low``, ``q_high`` and the mismatch rows after extraction (signoff
-       run at RUNCOMMIT, see the design note).
+       run at c5c6caf, see the design note).
    * - R19
-     - After extraction THD under mismatch keeps 0.21 dB to the row (worst -40.21 dBc of 20
-       samples, -43.1 dBc at tt). The nonlinear junction capacitance of the devices on X2 is now
+     - After extraction THD under mismatch keeps 0.36 dB to the row (worst -40.36 dBc of 20
+       samples, -43.2 dBc at tt; signoff run at c5c6caf). The nonlinear junction capacitance of the devices on X2 is now
        the larger part of C2. The area is 102,385 um2, 2.6 times the row, with the arrays in one
        column whose width the PMOS sources set.
      - major

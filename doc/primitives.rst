@@ -38,7 +38,9 @@ per device at Nx = 5 come out on four rows, 139.1 by 50.0 um, where two rows wou
 
 The pair interleaves its sides over one half of the row and mirrors it, with the odd side's middle
 unit in the centre. The area ratio is set by the unit counts (``-units {2 1}``), by Nx per side
-(``-nx {2 1}``), or both. Two odd counts cannot share a centroid and are refused.
+(``-nx {2 1}``), or both. Two odd counts cannot share a centroid and are refused. ``-rows`` (1 to
+8) repeats the same row, which must then divide both counts, so a 16 + 16 pair at Nx = 2 is 143 um
+wide on two rows instead of 265 um on one.
 
 Wiring
 ------
@@ -49,6 +51,14 @@ net in the channel. A column has four strap lanes, 290 nm wide on a 500 nm pitch
 enters a channel from below never uses a lane of one entering from above. Facing rows therefore
 cannot short whatever order the tracks take. A net with tracks in more than one channel is joined by
 a Metal2 riser to the right of the array. Every net is labelled on its lowest track.
+
+Within a channel the nets of side P (names ending in P) come first, then the shared nets, then the
+nets of side N, and a free track lies between the sides where no shared net does. The coupling
+between the two sides of a balanced node counts twice for the differential signal, and in the
+section this order halved it (``doc/design.rst``, Layout). The plan also lists every track with its
+net and every strap with its unit and terminal (keys ``tracks`` and ``leads``), a mirror gives its
+tap riser (``tap_riser``), and ``tl::shift`` moves a plan, so that a cell script can place arrays
+and route between them.
 
 .. list-table:: strap lanes (x about the unit's emitter centre)
    :header-rows: 1

@@ -7,7 +7,7 @@ gives 20 MHz at 10 uA, and the ratio of its two MIM capacitors sets Q to 1.11. T
 "Log-domain low-pass section" explains how it works, and "Section testbenches" describes the
 benches behind every figure on this page.
 
-The section has no layout yet, so every figure below is from the schematic netlist.
+The characterisation below runs on the extracted netlist `build/extracted/log_lowpass.spice`.
 
 ## Pins
 
@@ -33,29 +33,29 @@ The corners are those of the specification. The tuning current is PTAT in every 
 ## Sign-off figures
 
 The sign-off figures are signoff's table of the specification's rows below, from
-`signoff run signoff/log_lowpass.toml` (signoff 1.6c) at commit 099141d.
-The verdict of that run is OPEN. A row that reads "met on the schematic" holds on the schematic netlist and stays open until it is met on the extracted one.
+`signoff run signoff/log_lowpass.toml` (signoff 1.6c) at commit 464e0ed with local changes.
+The verdict of that run is OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pole frequency at the nominal tuning current, where the differential output current lags the input by 90 degrees (20 MHz +-15%) | at least 17, at most 23 | 17.723 | MHz | slow_cold | 17.723 | 22.218 | met on the schematic |
-| pole frequency at the top of the tuning range over the one at the bottom | at least 5 | 5.86 |  | slow_cold | 5.86 | 6.2044 | met on the schematic |
-| \|H(fc)\|/\|H(0)\| at the nominal tuning current (1.11 +-10%) | at least 0.999, at most 1.221 | 1.0721 |  | slow_cold | 1.0721 | 1.1021 | met on the schematic |
-| Q at the bottom of the tuning range | at least 0.999, at most 1.221 | 1.0823 |  | slow_cold | 1.0823 | 1.097 | met on the schematic |
-| Q at the top of the tuning range | at least 0.999, at most 1.221 | 1.0692 |  | slow_cold | 1.0692 | 1.1032 | met on the schematic |
-| a sinusoid of 0.5 I_B peak on each input pin, in antiphase (1.0 I_B differential peak), at fc/3, nominal tuning current | at most -40 | -52.198 | dBc | slow_cold | -54.181 | -52.198 | met on the schematic |
-| total current from VDD at the top of the tuning range, tuning reference branch included | at most 1 | 0.21937 | mA | fast_hot | 0.16195 | 0.21937 | met on the schematic |
-| whole section with its guard rings and bias tree | at most 40000 |  | um2 |  |  |  | not measured |
-| differential output left 1 us after a 10 ns differential input pulse of 0.05 I_B, as a share of its peak; a latched or unstable section fails | at most 1 | 0.0011428 | % | slow_cold | 0.0003002 | 0.0011428 | met on the schematic |
-| differential output current over differential input current at low frequency | at least -1, at most 1 | 0.060322 | dB | slow_cold | 0.0043939 | 0.060322 | met on the schematic |
-| magnitude of the differential output current with no input, as a share of I_B | at most 5 | 1.3842e-05 | % | slow_cold | 3.2618e-06 | 1.3842e-05 | met on the schematic |
-| fc_mismatch | at least 17, at most 23 | 20.805 | MHz | tt sample 18 | 19.32 | 20.805 | met on the schematic |
-| q_mismatch | at least 0.999, at most 1.221 | 1.0342 |  | tt sample 16 | 1.0342 | 1.1491 | met on the schematic |
-| thd_mismatch | at most -40 | -42.067 | dBc | tt sample 5 | -54.185 | -42.067 | met on the schematic |
-| the kit's mismatch model gives every npn13G2 instance a 10% area spread whatever its Nx, so this needs many instances per junction or a trim | at least -1, at most 1 | 0.84765 | dB | tt sample 14 | -0.7271 | 0.84765 | met on the schematic (stretch) |
-| as dc_gain_mismatch; an untrimmed section is expected far above this | at most 5 | 50.849 | % | tt sample 10 | 6.2386 | 50.849 | missed on the schematic (stretch) |
-| full-scale output (the thd row's drive, 1.0 I_B differential peak, as rms) over the output noise current integrated to 2 fc | at least 50 | 32.376 | dB | tt | 32.376 | 32.713 | missed on the schematic (stretch) |
-| largest group-delay deviation from the ideal section of the same fc and Q, up to fc, as a share of its DC group delay | at most 5 | 19.164 | % | fast_hot | 17.785 | 19.164 | missed on the schematic (stretch) |
+| pole frequency at the nominal tuning current, where the differential output current lags the input by 90 degrees (20 MHz +-15%) | at least 17, at most 23 | 22.554 | MHz | fast_hot | 19.171 | 22.554 | met |
+| pole frequency at the top of the tuning range over the one at the bottom | at least 5 | 5.9032 |  | slow_cold | 5.9032 | 6.2342 | met |
+| \|H(fc)\|/\|H(0)\| at the nominal tuning current (1.11 +-10%) | at least 0.999, at most 1.221 | 1.0564 |  | slow_cold | 1.0564 | 1.0941 | met |
+| Q at the bottom of the tuning range | at least 0.999, at most 1.221 | 1.0842 |  | slow_cold | 1.0842 | 1.1061 | met |
+| Q at the top of the tuning range | at least 0.999, at most 1.221 | 1.0475 |  | slow_cold | 1.0475 | 1.0898 | met |
+| a sinusoid of 0.5 I_B peak on each input pin, in antiphase (1.0 I_B differential peak), at fc/3, nominal tuning current | at most -40 | -42.943 | dBc | fast_hot | -43.216 | -42.943 | met |
+| total current from VDD at the top of the tuning range, tuning reference branch included | at most 1 | 0.21909 | mA | fast_hot | 0.16165 | 0.21909 | met |
+| whole section with its guard rings and bias tree | at most 40000 | 1.0239e+05 | um2 | the bounding box of log_lowpass | 1.0239e+05 | 1.0239e+05 | missed |
+| differential output left 1 us after a 10 ns differential input pulse of 0.05 I_B, as a share of its peak; a latched or unstable section fails | at most 1 | 0.0082499 | % | tt | 0.002924 | 0.0082499 | met |
+| differential output current over differential input current at low frequency | at least -1, at most 1 | 0.069202 | dB | slow_cold | 0.012516 | 0.069202 | met |
+| magnitude of the differential output current with no input, as a share of I_B | at most 5 | 0.62962 | % | fast_hot | 0.58471 | 0.62962 | met |
+| fc_mismatch | at least 17, at most 23 | 21.57 | MHz | tt sample 3 | 20.295 | 21.57 | met |
+| q_mismatch | at least 0.999, at most 1.221 | 1.053 |  | tt sample 7 | 1.053 | 1.1531 | met |
+| thd_mismatch | at most -40 | -40.364 | dBc | tt sample 9 | -43.183 | -40.364 | met |
+| the kit's mismatch model gives every npn13G2 instance a 10% area spread whatever its Nx, so this needs many instances per junction or a trim | at least -1, at most 1 | 0.63695 | dB | tt sample 9 | -0.5818 | 0.63695 | met (stretch) |
+| as dc_gain_mismatch; an untrimmed section is expected far above this | at most 5 | 59.47 | % | tt sample 12 | 0.30948 | 59.47 | missed (stretch) |
+| full-scale output (the thd row's drive, 1.0 I_B differential peak, as rms) over the output noise current integrated to 2 fc | at least 50 | 31.421 | dB | tt | 31.421 | 31.784 | missed (stretch) |
+| largest group-delay deviation from the ideal section of the same fc and Q, up to fc, as a share of its DC group delay | at most 5 | 28.994 | % | fast_hot | 25.504 | 28.994 | missed (stretch) |
 
 ## Characterisation
 
@@ -68,16 +68,16 @@ three corners, and `cace/datasheet.py` writes the tables and plots from its resu
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | I_TUNE at tune 0.2 to 1.25 (uA) | 2.00 to 12.50 | 1.82 to 11.38 | 2.39 to 14.92 |
-| fc at nominal I_TUNE (MHz) | 20.002 | 17.723 | 22.218 |
-| fc at tune 0.2 to 1.25 (MHz) | 4.032 to 24.939 | 3.662 to 21.458 | 4.471 to 27.742 |
-| tuning ratio | 6.185 | 5.860 | 6.205 |
-| Q at nominal I_TUNE | 1.098 | 1.072 | 1.102 |
-| Q over the range, least to greatest | 1.092 to 1.099 | 1.069 to 1.084 | 1.097 to 1.103 |
-| DC gain at nominal I_TUNE (dB) | 0.004 | 0.060 | 0.006 |
-| THD at 0.5 I_B per pin (dBc) | -53.79 | -52.20 | -54.18 |
-| worst THD, 0.1 to 0.9 I_B (dBc) | -37.53 at 0.9 I_B | -36.75 at 0.9 I_B | -37.83 at 0.9 I_B |
+| fc at nominal I_TUNE (MHz) | 21.013 | 19.171 | 22.554 |
+| fc at tune 0.2 to 1.25 (MHz) | 4.220 to 26.232 | 3.943 to 23.278 | 4.523 to 28.194 |
+| tuning ratio | 6.216 | 5.904 | 6.233 |
+| Q at nominal I_TUNE | 1.086 | 1.056 | 1.094 |
+| Q over the range, least to greatest | 1.081 to 1.097 | 1.048 to 1.084 | 1.090 to 1.106 |
+| DC gain at nominal I_TUNE (dB) | 0.013 | 0.069 | 0.015 |
+| THD at 0.5 I_B per pin (dBc) | -43.20 | -43.22 | -42.94 |
+| worst THD, 0.1 to 0.9 I_B (dBc) | -29.28 at 0.9 I_B | -29.46 at 0.9 I_B | -29.08 at 0.9 I_B |
 
-Made by CACE 2.13.0 run RUN_2026-12-23_03-41-20, `make datasheet` at commit 099141d, netlist `build/netlist/log_lowpass.spice`, parameters fc_q and thd.
+Made by CACE 2.13.0 run RUN_2026-12-23_04-48-20, `make datasheet` at commit 464e0ed with local changes, netlist `build/extracted/log_lowpass.spice`, parameters fc_q and thd.
 
 ### fc and Q over the tuning range
 
@@ -89,19 +89,19 @@ specification's Q limits, which it applies at tune 0.2, 1 and 1.25.
 
 | tune | tt I_TUNE (uA) | tt fc (MHz) | tt Q | slow_cold I_TUNE (uA) | slow_cold fc (MHz) | slow_cold Q | fast_hot I_TUNE (uA) | fast_hot fc (MHz) | fast_hot Q |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.2 | 2.00 | 4.032 | 1.092 | 1.82 | 3.662 | 1.082 | 2.39 | 4.471 | 1.097 |
-| 0.3 | 3.00 | 6.040 | 1.093 | 2.73 | 5.483 | 1.084 | 3.58 | 6.698 | 1.098 |
-| 0.4 | 4.00 | 8.044 | 1.094 | 3.64 | 7.297 | 1.084 | 4.77 | 8.921 | 1.099 |
-| 0.5 | 5.00 | 10.046 | 1.095 | 4.55 | 9.101 | 1.084 | 5.97 | 11.142 | 1.100 |
-| 0.6 | 6.00 | 12.044 | 1.096 | 5.46 | 10.891 | 1.083 | 7.16 | 13.361 | 1.100 |
-| 0.7 | 7.00 | 14.039 | 1.096 | 6.37 | 12.659 | 1.081 | 8.35 | 15.578 | 1.101 |
-| 0.8 | 8.00 | 16.030 | 1.097 | 7.28 | 14.396 | 1.078 | 9.55 | 17.793 | 1.101 |
-| 0.9 | 9.00 | 18.018 | 1.097 | 8.19 | 16.089 | 1.075 | 10.74 | 20.006 | 1.102 |
-| 1 | 10.00 | 20.002 | 1.098 | 9.10 | 17.723 | 1.072 | 11.93 | 22.218 | 1.102 |
-| 1.1 | 11.00 | 21.981 | 1.098 | 10.01 | 19.284 | 1.070 | 13.13 | 24.428 | 1.103 |
-| 1.25 | 12.50 | 24.939 | 1.099 | 11.38 | 21.458 | 1.069 | 14.92 | 27.742 | 1.103 |
+| 0.2 | 2.00 | 4.220 | 1.097 | 1.82 | 3.943 | 1.084 | 2.39 | 4.523 | 1.106 |
+| 0.3 | 3.00 | 6.324 | 1.096 | 2.73 | 5.907 | 1.083 | 3.58 | 6.778 | 1.105 |
+| 0.4 | 4.00 | 8.427 | 1.095 | 3.64 | 7.866 | 1.082 | 4.77 | 9.031 | 1.104 |
+| 0.5 | 5.00 | 10.528 | 1.094 | 4.55 | 9.815 | 1.079 | 5.97 | 11.285 | 1.102 |
+| 0.6 | 6.00 | 12.628 | 1.092 | 5.46 | 11.752 | 1.076 | 7.16 | 13.538 | 1.101 |
+| 0.7 | 7.00 | 14.727 | 1.091 | 6.37 | 13.666 | 1.072 | 8.35 | 15.791 | 1.099 |
+| 0.8 | 8.00 | 16.824 | 1.089 | 7.28 | 15.550 | 1.067 | 9.55 | 18.045 | 1.097 |
+| 0.9 | 9.00 | 18.920 | 1.087 | 8.19 | 17.390 | 1.062 | 10.74 | 20.299 | 1.096 |
+| 1 | 10.00 | 21.013 | 1.086 | 9.10 | 19.171 | 1.056 | 11.93 | 22.554 | 1.094 |
+| 1.1 | 11.00 | 23.104 | 1.084 | 10.01 | 20.880 | 1.052 | 13.13 | 24.809 | 1.092 |
+| 1.25 | 12.50 | 26.232 | 1.081 | 11.38 | 23.278 | 1.048 | 14.92 | 28.194 | 1.090 |
 
-Plot and table made by CACE 2.13.0 run RUN_2026-12-23_03-41-20, `make datasheet` at commit 099141d, netlist `build/netlist/log_lowpass.spice`, parameter fc_q. The same figures are in `tuning.csv`.
+Plot and table made by CACE 2.13.0 run RUN_2026-12-23_04-48-20, `make datasheet` at commit 464e0ed with local changes, netlist `build/extracted/log_lowpass.spice`, parameter fc_q. The same figures are in `tuning.csv`.
 
 ### THD over the input amplitude
 
@@ -113,17 +113,17 @@ of -40 dBc as the dotted line.
 
 | peak per pin (I_B) | tt THD (dBc) | slow_cold THD (dBc) | fast_hot THD (dBc) |
 |---|---|---|---|
-| 0.1 | -83.66 | -81.66 | -84.12 |
-| 0.2 | -71.60 | -69.56 | -72.33 |
-| 0.3 | -63.96 | -62.11 | -64.46 |
-| 0.4 | -58.41 | -56.68 | -58.83 |
-| 0.5 | -53.79 | -52.20 | -54.18 |
-| 0.6 | -49.64 | -48.22 | -50.01 |
-| 0.7 | -45.68 | -44.46 | -46.03 |
-| 0.8 | -41.71 | -40.70 | -42.03 |
-| 0.9 | -37.53 | -36.75 | -37.83 |
+| 0.1 | -70.27 | -70.50 | -69.89 |
+| 0.2 | -59.91 | -59.91 | -59.63 |
+| 0.3 | -52.90 | -52.86 | -52.63 |
+| 0.4 | -47.59 | -47.58 | -47.33 |
+| 0.5 | -43.20 | -43.22 | -42.94 |
+| 0.6 | -39.34 | -39.40 | -39.09 |
+| 0.7 | -35.81 | -35.90 | -35.57 |
+| 0.8 | -32.47 | -32.61 | -32.25 |
+| 0.9 | -29.28 | -29.46 | -29.08 |
 
-Plot and table made by CACE 2.13.0 run RUN_2026-12-23_03-41-20, `make datasheet` at commit 099141d, netlist `build/netlist/log_lowpass.spice`, parameter thd. The same figures are in `thd.csv`.
+Plot and table made by CACE 2.13.0 run RUN_2026-12-23_04-48-20, `make datasheet` at commit 464e0ed with local changes, netlist `build/extracted/log_lowpass.spice`, parameter thd. The same figures are in `thd.csv`.
 
 ## How the figures are made
 

@@ -3,6 +3,11 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 export KLAYOUT_PATH := $(KIT)/klayout
+# The kit's PCell library writes its preprocessed modules under one fixed name in the temp folder
+# and deletes them after loading, so KLayout runs that start together (signoff's fault builds)
+# collide. Each copy of the project keeps its own temp folder.
+export TMPDIR := $(CURDIR)/build/tmp
+$(shell mkdir -p build/tmp)
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(basename $(notdir $(wildcard schematic/*.sch)))
 BENCHES := $(basename $(notdir $(wildcard bench/*.sch)))

@@ -65,24 +65,29 @@ class Net:
         return self.name or "unlabelled"
 
 
+def read_gds(path):
+    """The layout of a GDS and its single top cell."""
+    if not path:
+        raise CheckError("no GDS given, use -rd gds=PATH")
+    if not os.path.isfile(path):
+        raise CheckError(f"{path} is missing")
+    layout = pya.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CheckError(f"{path} is not a readable GDS: {str(error).splitlines()[0]}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        raise CheckError(f"{path} must hold exactly one top cell, found {len(tops)} ({names})")
+    return layout, tops[0]
+
+
 class Cell:
     """The single top cell of a GDS, flattened, with its layers as merged regions."""
 
     def __init__(self, path):
-        if not path:
-            raise CheckError("no GDS given, use -rd gds=PATH")
-        if not os.path.isfile(path):
-            raise CheckError(f"{path} is missing")
-        self.layout = pya.Layout()
-        try:
-            self.layout.read(path)
-        except RuntimeError as error:
-            raise CheckError(f"{path} is not a readable GDS: {str(error).splitlines()[0]}") from None
-        tops = self.layout.top_cells()
-        if len(tops) != 1:
-            names = ", ".join(cell.name for cell in tops) or "none"
-            raise CheckError(f"{path} must hold exactly one top cell, found {len(tops)} ({names})")
-        self.top = tops[0]
+        self.layout, self.top = read_gds(path)
         self.name = self.top.name
         self.dbu = self.layout.dbu
         if self.top.bbox().empty():

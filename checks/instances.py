@@ -6,29 +6,12 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from extract import LAYERS, CheckError, run  # noqa: E402
+from extract import LAYERS, CheckError, read_gds, run  # noqa: E402
 
 MODEL = "npn13g2"
 # Parameters of the kit's npn13G2 subcircuit (HBT model library, mismatch section)
 KIT_PARAMETERS = {"nx", "ny", "le", "we", "dtemp", "el", "selft", "sw_nqs", "mm_ok"}
 MULTIPLIERS = {"m", "mult"}
-
-
-def read_gds(path):
-    if not path:
-        raise CheckError("no GDS given, use -rd gds=PATH")
-    if not os.path.isfile(path):
-        raise CheckError(f"{path} is missing")
-    layout = pya.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path} is not a readable GDS: {str(error).splitlines()[0]}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise CheckError(f"{path} must hold exactly one top cell, found {len(tops)} ({names})")
-    return layout, tops[0]
 
 
 # Nx of every device cell: a cell with emitter windows of its own, all in one TRANS marker

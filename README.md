@@ -106,3 +106,14 @@ configuration holds its planted faults as `[[fault]]` entries with patches in `t
 `signoff/primitives.toml`, `removed_guard_ring` draws quad_nx1_u2 without its ring, and `make guard`
 must report it. `signoff/log_lowpass.toml` plants its four faults in the layout and the schematic
 alike.
+
+## Notes on the kit
+
+The kit's KLayout PCell library writes each preprocessed module to one fixed file name in the temp
+folder and deletes it after loading, so KLayout runs that start together (signoff's fault builds,
+for example) can fail with `FileNotFoundError`. The Makefile sets `TMPDIR` to `build/tmp` in each
+copy of the project, which keeps concurrent runs apart. Nothing fails with that in place, so the
+item is no longer in `signoff/pending`.
+
+`signoff/cascade7.limits.toml` is the locked specification of the next release; no configuration
+includes it yet, and `cascade7:*` in `signoff/pending` stands for every row of it.

@@ -113,7 +113,7 @@ check_error guard.margin.below {tl::guard $quad -margin 499} "margin must be an 
 check_error guard.margin.above {tl::guard $quad -margin 100001} "margin must be an integer from 500 to 100000, got '100001'"
 check_error guard.box.garbled {tl::guard $quad -box {0 0 ten 10}} "ring box must be four integers in nm, got '0 0 ten 10'"
 check_error guard.option.unknown {tl::guard $quad -nets VSS} "unknown option -nets*"
-check_error quad.option.unknown {tl::quad -unit 2} "unknown option -unit; the options are -nx, -units, -rows, -nets"
+check_error quad.option.unknown {tl::quad -unit 2} "unknown option -unit; the options are -nx, -units, -rows, -nets, -dummies, -form"
 check_error pair.option.odd {tl::pair -nx} "options come in pairs, got '-nx'"
 check_error guard.empty {tl::guard [dict create devices {} shapes {} labels {} units {}]} "the plan holds nothing"
 
@@ -157,3 +157,87 @@ tl::draw [tl::quad -nx 3]
 tl::draw [tl::pair -nx 1]
 check listing.variants {lsort [dict keys $tl::devices]} {npn13G2_nx1 npn13G2_nx3}
 check listing.line {tl::device_line npn13G2_nx3} {npn13G2_nx3 npn13G2 Nx=3 le=0.9u we=0.07u}
+
+# Dense and channel forms
+check_error form.unknown {tl::quad -form tight} "form must be dense or channel, got 'tight'"
+check_error pair.form.unknown {tl::pair -form {}} "form must be dense or channel, got ''"
+set plain [dict map {name -} {A - B - C - D -} {dict create C C$name B B$name E E$name}]
+check form.channel.same {expr {[tl::quad -nx 2 -units 4 -rows 2 -form channel] eq [tl::hbt_rows {
+    {dummy A B C D D C B A dummy} {dummy C D A B B A D C dummy}} $plain {A 2 B 2 C 2 D 2}]}} 1
+check_error dummies.above {tl::quad -dummies 2} "dummies must be an integer from 0 to 1, got '2'"
+check dummies.none.quad {llength [dict get [tl::quad -nx 2 -units 4 -dummies 0] devices]} 16
+check dummies.none.ties {llength [dict get [tl::quad -nx 2 -units 4 -dummies 0] ties]} 0
+check dummies.none.pair {llength [dict get [tl::pair -units {2 1} -dummies 0] devices]} 3
+check dummies.none.centroid {tl::check_centroid [tl::quad -nx 1 -units 8 -rows 2 -dummies 0]} ok
+
+# Dense rows share their substrate rings while the tracks fit between the emitter plates
+proc origins {plan} {
+    return [lsort -integer -unique [lmap device [dict get $plan devices] {dict get $device y}]]
+}
+check dense.rows.shared {origins [tl::quad -nx 1 -units 8 -rows 4]} {0 6660 12420 19080}
+check channel.rows.apart {expr {[lindex [origins [tl::quad -nx 1 -units 8 -rows 4 -form channel]] 1] > 6660}} 1
+
+# Ten collector and emitter nets need 4890 nm between plates that are 4700 nm apart when the rings
+# are shared; eleven part the rings by 700 nm, inside the Activ space, so they part by 710 nm
+proc distinct {count} {
+    set nets {}
+    set row dummy
+    for {set k 0} {$k < $count} {incr k} {
+        dict set nets U$k [dict create C C$k B B$k E E$k]
+        lappend row U$k
+    }
+    lappend row dummy
+    return [list [list $row [lreplace $row 0 0 dummy]] $nets [dict map {name terminals} $nets {set nx 1}]]
+}
+check dense.rows.fit {origins [tl::hbt_array dense {*}[distinct 4]]} {0 6660}
+check dense.rows.spread {origins [tl::hbt_array dense {*}[distinct 5]]} {0 6850}
+lassign [distinct 6] rows nets sizes
+dict set nets U5 E E0
+check dense.rows.ring.space {origins [tl::hbt_array dense $rows $nets $sizes]} {0 7370}
+
+# Every strap at least 500 nm long (Metal2 area), in both forms
+proc shortest {plan} {
+    set least {}
+    foreach lead [dict get $plan leads] {
+        lassign $lead unit terminal net x1 y1 x2 y2
+        set least [expr {$least eq "" ? $y2 - $y1 : min($least, $y2 - $y1)}]
+    }
+    return [expr {$least >= 500}]
+}
+check dense.straps.length.quad {shortest [tl::quad -nx 1 -units 16 -rows 4]} 1
+check dense.straps.length.pair {shortest [tl::pair -nx {2 1} -units {2 2}]} 1
+
+# Risers on both sides: every track of a net in more than one channel ends at mirrored risers
+proc mirrored {plan} {
+    set sums {}
+    foreach track [dict get $plan tracks] {
+        lassign $track net x1 y1 x2 y2
+        if {[llength [lsearch -all -index 0 [dict get $plan tracks] $net]] > 1} {
+            lappend sums [expr {$x1 + $x2}]
+        }
+    }
+    return [llength [lsort -unique $sums]]
+}
+check dense.risers.mirrored.quad {mirrored [tl::quad -nx 1 -units 16 -rows 4 -nets {A {E VSS} C {E VSS}}]} 1
+check dense.risers.mirrored.pair {mirrored [tl::pair -nx 2 -units {16 16} -rows 2]} 1
+check channel.risers.right {expr {[mirrored [tl::quad -nx 1 -units 16 -rows 4 -form channel]] > 1}} 1
+
+# Tracks on the ring's net tied to the ring on both sides, and no others
+proc ties {plan} {
+    set count 0
+    lassign [tl::bbox $plan] left
+    foreach shape [dict get $plan shapes] {
+        if {[lindex $shape 0] eq "via1" && [lindex $shape 1] < $left + 700} {
+            incr count
+        }
+    }
+    return $count
+}
+set vss [tl::quad -nx 1 -units 16 -rows 4 -nets {A {E VSS} C {E VSS}}]
+set vss_tracks [llength [lsearch -all -index 0 [dict get $vss tracks] VSS]]
+check guard.tie.tracks {set vss_tracks} 2
+check guard.tie.left {ties [tl::guard $vss]} 2
+check guard.tie.both {expr {[llength [lsearch -all -index 0 [dict get [tl::guard $vss] shapes] via1]] - [llength [lsearch -all -index 0 [dict get $vss shapes] via1]]}} [expr {2 * $vss_tracks}]
+check guard.tie.none {ties [tl::guard [tl::quad -nx 1 -units 16 -rows 4]]} 0
+check guard.tie.other.net {ties [tl::guard $vss -net GND]} 0
+check guard.tie.channel {ties [tl::guard [tl::pair -nx 2 -units {16 16} -rows 2 -form channel -nets {X1P X1N VSS}]]} 1

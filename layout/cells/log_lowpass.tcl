@@ -48,26 +48,31 @@ namespace eval section {
     }
 }
 
+# The rings keep the 1 um margin that the section was extracted with
+proc section::ring {plan} {
+    tl::guard $plan -margin 1000
+}
+
 # Arrays from the bottom of the column up, each in its own guard ring. The PMOS sources sit among
 # the quads whose bases they feed, to keep the base nodes short.
 proc section::arrays {} {
-    set npn1 {-nx 1 -units 16 -rows 4}
+    set npn1 {-nx 1 -units 16 -rows 4 -form channel}
     list \
-        input [tl::guard [tl::quad {*}$npn1 -nets {
+        input [section::ring [tl::quad {*}$npn1 -nets {
             A {C BINP B BINP E INP} B {C VDD B BINP E X1P} C {C BINN B BINN E INN} D {C VDD B BINN E X1N}}]] \
-        forward [tl::guard [tl::quad {*}$npn1 -nets {
+        forward [section::ring [tl::quad {*}$npn1 -nets {
             A {C BX1P B BX1P E X1P} B {C VDD B BX1P E X2P} C {C BX1N B BX1N E X1N} D {C VDD B BX1N E X2N}}]] \
-        sources [tl::guard [tl::mirror -type pmos -w 40000 -l 2000 -ng 4 -ratios {1 1 1 1 1 1 1 1} -units 4 \
+        sources [section::ring [tl::mirror -type pmos -w 40000 -l 2000 -ng 4 -ratios {1 1 1 1 1 1 1 1} -units 4 \
                                 -nets {ITUNE BINP BX1P BX2P BR BINN BX1N BX2N VDD} -bulk VDD]] \
-        feedback [tl::guard [tl::quad {*}$npn1 -nets {
+        feedback [section::ring [tl::quad {*}$npn1 -nets {
             A {C VDD B BX2N E X1P} B {C VDD B BX2N E X2P} C {C VDD B BX2P E X1N} D {C VDD B BX2P E X2N}}]] \
-        shift [tl::guard [tl::quad {*}$npn1 -nets {
+        shift [section::ring [tl::quad {*}$npn1 -nets {
             A {C BX2P B BX2P E X2P} B {C BR B BR E UR} C {C BX2N B BX2N E X2N} D {C VSS B VSS E VSS}}]] \
-        pair1 [tl::guard [tl::pair -nx 2 -units {16 16} -rows 2 -nets {X1P X1N VSS}]] \
-        pair2 [tl::guard [tl::pair -nx 2 -units {16 16} -rows 2 -nets {X2P X2N VSS}]] \
-        logs [tl::guard [tl::quad -nx 4 -units 16 -rows 8 -nets {
+        pair1 [section::ring [tl::pair -nx 2 -units {16 16} -rows 2 -form channel -nets {X1P X1N VSS}]] \
+        pair2 [section::ring [tl::pair -nx 2 -units {16 16} -rows 2 -form channel -nets {X2P X2N VSS}]] \
+        logs [section::ring [tl::quad -nx 4 -units 16 -rows 8 -form channel -nets {
             A {C INP B INP E VSS} B {C OUTP B X2P E VSS} C {C INN B INN E VSS} D {C OUTN B X2N E VSS}}]] \
-        sinks [tl::guard [tl::mirror -type nmos -w 30000 -l 4000 -ng 2 -ratios {1 1 1 1 1} -units 4 \
+        sinks [section::ring [tl::mirror -type nmos -w 30000 -l 4000 -ng 2 -ratios {1 1 1 1 1} -units 4 \
                               -nets {UR X1P X2P X1N X2N VSS} -bulk VSS]]
 }
 

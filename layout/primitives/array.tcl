@@ -1,15 +1,29 @@
-# Rows of npn13G2 units with M2 straps to M3 tracks in the channels between rows
+# Rows of npn13G2 units with M2 straps to M3 tracks, in two forms
 #
-# Odd rows are mirrored about the x axis, so two rows share each channel: collector
-# and emitter channels alternate with base channels. Each column has four strap
-# lanes, and a strap entering a channel from below never shares a lane with one
-# entering from above, so straps of facing rows cannot touch whatever the track order.
+# Odd rows are mirrored about the x axis, so the rows face each other in pairs: collector and
+# emitter tracks alternate with base tracks between the rows. Each column has four strap lanes,
+# and a strap that reaches its track from below never shares a lane with one that reaches it from
+# above, so straps of facing rows cannot touch whatever the track order.
+#
+# The channel form keeps the tracks in a channel between the rows. The dense form lays them over
+# the facing halves of the two rows, between their emitter metal, and the rows share their
+# substrate rings.
 
 namespace eval tl {
     variable lanes {-900 -610 -400 -110 110 400 610 900}
     variable track_pitch 700
     variable track_width 300
     variable row_gap 500
+
+    # Dense form: tracks at the minimum Metal3 space, strap ends 210 nm (Metal2 space) from the
+    # PCell's emitter Metal2, risers 240 nm beside it because that plate is wider than 0.39 um (M2.e).
+    # Straps are at least 500 nm long for the Metal2 area rule (M2.d).
+    variable dense_pitch 510
+    variable metal2_space 210
+    variable wide_space 240
+    variable riser_pitch 500
+    variable riser_width 290
+    variable strap_length 500
 }
 
 proc tl::lane {index} {
@@ -41,18 +55,119 @@ proc tl::track_order {names} {
     return [list {*}$order {*}[dict get $sides N]]
 }
 
+proc tl::form {form} {
+    if {$form ni {dense channel}} {
+        tl::fail "form must be dense or channel, got '$form'"
+    }
+    return $form
+}
+
+proc tl::hbt_rows {rows nets sizes} {
+    return [tl::hbt_array channel $rows $nets $sizes]
+}
+
 # rows: list of rows, each a list of unit names or "dummy"; nets: unit name -> {C net B net E net};
 # sizes: unit name -> Nx. A column holds one Nx, and a dummy takes the Nx of its inner neighbour.
-proc tl::hbt_rows {rows nets sizes} {
+proc tl::hbt_array {form rows nets sizes} {
     variable npn
-    variable track_pitch
     variable track_width
-    variable row_gap
 
-    set columns [llength [lindex $rows 0]]
+    set columns [tl::hbt_columns $rows $nets $sizes]
+    set straps [tl::hbt_straps $rows $nets]
+    set count [llength $rows]
+
+    # Tracks per channel
+    set tracks {}
+    for {set c 0} {$c <= $count} {incr c} {
+        set names {}
+        foreach strap $straps {
+            if {[lindex $strap 0] == $c} {
+                lappend names [lindex $strap 1]
+            }
+        }
+        dict set tracks $c [tl::track_order $names]
+    }
+
+    if {$form eq "dense"} {
+        lassign [tl::dense_stack $tracks $count] row_y track_y
+    } else {
+        lassign [tl::channel_stack $tracks $count] row_y track_y
+    }
+    set plan [tl::hbt_devices $rows $columns $row_y]
+
+    # Nets that reach more than one channel, and their risers
+    set reach {}
+    dict for {key ty} $track_y {
+        lassign [split $key ,] c net
+        dict lappend reach $net $ty
+    }
+    set multiple [lsort [dict keys [dict filter $reach script {net levels} {expr {[llength $levels] > 1}}]]]
+    if {$form eq "dense"} {
+        set risers [tl::dense_risers $rows $columns $multiple]
+    } else {
+        set risers {}
+        set right [expr {[lindex [dict get $columns x] end] + 2 * [lindex [dict get $columns centre] end] + [dict get $npn ring_x]}]
+        set index 0
+        foreach net $multiple {
+            set x1 [expr {$right + 600 + $index * 500}]
+            dict set risers $net [list [list $x1 [expr {$x1 + 290}]]]
+            incr index
+        }
+    }
+    dict for {net spans} $risers {
+        set levels [lsort -integer [dict get $reach $net]]
+        foreach span $spans {
+            lassign $span x1 x2
+            dict lappend plan shapes [tl::rect m2 $x1 [lindex $levels 0] $x2 [expr {[lindex $levels end] + $track_width}]]
+            foreach ty $levels {
+                dict lappend plan shapes [tl::rect via2 $x1 $ty $x2 [expr {$ty + $track_width}]]
+            }
+        }
+    }
+
+    # Straps, contacts and track extents
+    set extent {}
+    foreach strap $straps {
+        lassign $strap c net terminal side column r
+        lassign [tl::hbt_strap $strap $columns [lindex $row_y $r] [dict get $track_y $c,$net]] shapes lead
+        dict lappend plan shapes {*}$shapes
+        dict lappend plan leads [list [lindex $rows $r $column] $terminal $net {*}$lead]
+        dict lappend extent $c,$net {*}[lmap index {0 2} {lindex $lead $index}]
+    }
+    dict for {key xs} $extent {
+        lassign [split $key ,] c net
+        set ty [dict get $track_y $key]
+        if {[dict exists $risers $net]} {
+            lappend xs {*}[join [dict get $risers $net]]
+        }
+        set xs [lsort -integer $xs]
+        dict lappend plan shapes [tl::rect m3 [lindex $xs 0] $ty [lindex $xs end] [expr {$ty + $track_width}]]
+        dict lappend plan tracks [list $net [lindex $xs 0] $ty [lindex $xs end] [expr {$ty + $track_width}]]
+    }
+
+    # One port label for each net, on its lowest track
+    foreach net [lsort [dict keys $reach]] {
+        set lowest {}
+        foreach track [dict get $plan tracks] {
+            lassign $track name x1 y1
+            if {$name eq $net && ($lowest eq "" || $y1 < [lindex $lowest 1])} {
+                set lowest [list $x1 $y1]
+            }
+        }
+        lassign $lowest x ty
+        dict lappend plan labels [list $net m3 $x $ty [expr {$x + 290}] [expr {$ty + $track_width}]]
+    }
+    return $plan
+}
+
+# Column sizes and places; neighbouring substrate rings overlap. Returns a dict of lists by column:
+# nx, x (device origin), centre (emitter middle from the origin), collector (contact middle).
+proc tl::hbt_columns {rows nets sizes} {
+    variable npn
+    set count [llength [lindex $rows 0]]
     foreach row $rows {
-        if {[llength $row] != $columns} {
-            tl::fail "every row must hold $columns units"
+        if {[llength $row] != $count} {
+            tl::fail "every row must hold $count units"
         }
         foreach name $row {
             if {$name ne "dummy" && (![dict exists $nets $name] || ![dict exists $sizes $name])} {
@@ -61,9 +176,8 @@ proc tl::hbt_rows {rows nets sizes} {
         }
     }
 
-    # Column sizes and places; neighbouring substrate rings overlap
     set column_nx {}
-    for {set column 0} {$column < $columns} {incr column} {
+    for {set column 0} {$column < $count} {incr column} {
         set found {}
         foreach row $rows {
             set name [lindex $row $column]
@@ -81,31 +195,31 @@ proc tl::hbt_rows {rows nets sizes} {
     if {![llength $inner]} {
         tl::fail "the rows hold only dummies"
     }
-    for {set column 0} {$column < $columns} {incr column} {
+    for {set column 0} {$column < $count} {incr column} {
         if {[lindex $column_nx $column] eq ""} {
-            lset column_nx $column [lindex $inner [expr {$column < $columns / 2 ? 0 : "end"}]]
+            lset column_nx $column [lindex $inner [expr {$column < $count / 2 ? 0 : "end"}]]
         }
     }
-    set column_x {}
-    set column_centre {}
-    set column_collector {}
+
+    set columns [dict create nx $column_nx x {} centre {} collector {}]
     set x 0
     foreach nx $column_nx {
         tl::npn_variant $nx
-        lappend column_x $x
-        lappend column_centre [expr {[tl::npn_span $nx] / 2}]
+        dict lappend columns x $x
+        dict lappend columns centre [expr {[tl::npn_span $nx] / 2}]
         if {$nx == 1} {
-            lappend column_collector [expr {([dict get $npn collector_low_1] + [dict get $npn collector_high_1]) / 2}]
+            dict lappend columns collector [expr {([dict get $npn collector_low_1] + [dict get $npn collector_high_1]) / 2}]
         } else {
-            lappend column_collector [expr {([dict get $npn collector_low_n] + [dict get $npn collector_high_n]) / 2}]
+            dict lappend columns collector [expr {([dict get $npn collector_low_n] + [dict get $npn collector_high_n]) / 2}]
         }
         set x [expr {$x + [tl::npn_pitch $nx]}]
     }
+    return $columns
+}
 
-    # Base and collector vias keep 215 nm from the emitter's Metal2, just over its 210 nm spacing
-    set base_contact {-1290 -1000}
-
-    # Straps: {channel net terminal side column row}
+# Straps: {channel net terminal side column row}. Channel r lies below row r; a row's base faces
+# the channel on its base side, its collector and emitter the other.
+proc tl::hbt_straps {rows nets} {
     set straps {}
     set count [llength $rows]
     for {set r 0} {$r < $count} {incr r} {
@@ -116,32 +230,24 @@ proc tl::hbt_rows {rows nets sizes} {
                 foreach terminal {C E B} {
                     set net [dict get $nets $name $terminal]
                     if {($terminal eq "B") == !$flip} {
-                        set channel $r
-                        set side above
+                        lappend straps [list $r $net $terminal above $column $r]
                     } else {
-                        set channel [expr {$r + 1}]
-                        set side below
+                        lappend straps [list [expr {$r + 1}] $net $terminal below $column $r]
                     }
-                    lappend straps [list $channel $net $terminal $side $column $r]
                 }
             }
             incr column
         }
     }
+    return $straps
+}
 
-    # Tracks per channel
-    set tracks {}
-    for {set c 0} {$c <= $count} {incr c} {
-        set names {}
-        foreach strap $straps {
-            if {[lindex $strap 0] == $c} {
-                lappend names [lindex $strap 1]
-            }
-        }
-        dict set tracks $c [tl::track_order $names]
-    }
-
-    # Vertical stack: channel, row, channel, ...
+# Channel form: channel, row, channel, ... from the bottom; returns {row_y track_y}
+proc tl::channel_stack {tracks count} {
+    variable npn
+    variable track_pitch
+    variable track_width
+    variable row_gap
     set y 0
     set track_y {}
     set row_y {}
@@ -167,19 +273,148 @@ proc tl::hbt_rows {rows nets sizes} {
             lappend row_y $origin
         }
     }
+    return [list $row_y $track_y]
+}
 
-    # Devices and unit centres
+# Emitter Metal2 of a row from its origin: {bottom top}, for a row mirrored or not
+proc tl::emitter_band {flip} {
+    variable npn
+    if {$flip} {
+        return [list [expr {-[dict get $npn emitter_high]}] [expr {-[dict get $npn emitter_low]}]]
+    }
+    return [list [dict get $npn emitter_low] [dict get $npn emitter_high]]
+}
+
+# Substrate ring of a row from its origin: {bottom top}
+proc tl::ring_band {flip} {
+    variable npn
+    if {$flip} {
+        return [list [expr {-[dict get $npn ring_high]}] [expr {-[dict get $npn ring_low]}]]
+    }
+    return [list [dict get $npn ring_low] [dict get $npn ring_high]]
+}
+
+# Dense form: rows on their shared substrate rings, spread only where a channel's tracks do not fit
+# between the emitter metal of the rows that face it. Tracks of an inner channel are centred
+# between the rows; those of the outer channels start next to their row. Returns {row_y track_y}.
+proc tl::dense_stack {tracks count} {
+    variable npn
+    variable dense_pitch
+    variable track_width
+    variable metal2_space
+
+    set heights {}
+    for {set c 0} {$c <= $count} {incr c} {
+        set n [llength [dict get $tracks $c]]
+        dict set heights $c [expr {$n ? $n * $dense_pitch - ($dense_pitch - $track_width) : 0}]
+    }
+
+    # Row origins
+    set ring [dict get $npn ring_width]
+    set row_y [list 0]
+    for {set c 1} {$c < $count} {incr c} {
+        set below [expr {($c - 1) % 2}]
+        set above [expr {$c % 2}]
+        set shared [expr {[lindex [tl::ring_band $below] 1] - [lindex [tl::ring_band $above] 0] - $ring}]
+        set needed [expr {[lindex [tl::emitter_band $below] 1] - [lindex [tl::emitter_band $above] 0] \
+                              + 2 * $metal2_space + [dict get $heights $c]}]
+        set pitch $shared
+        if {$needed > $shared} {
+            # Rings that part must leave the Activ space between them
+            set pitch [expr {$needed - $shared > $ring && $needed - $shared < $ring + $metal2_space ? $shared + $ring + $metal2_space : $needed}]
+            set pitch [expr {($pitch + 9) / 10 * 10}]
+        }
+        lappend row_y [expr {[lindex $row_y end] + $pitch}]
+    }
+
+    # Track places
+    set track_y {}
+    for {set c 0} {$c <= $count} {incr c} {
+        set height [dict get $heights $c]
+        if {$c == 0} {
+            set top [expr {[lindex [tl::emitter_band 0] 0] - $metal2_space}]
+            set first [expr {$top - $height}]
+        } elseif {$c == $count} {
+            set r [expr {$count - 1}]
+            set first [expr {[lindex $row_y $r] + [lindex [tl::emitter_band [expr {$r % 2}]] 1] + $metal2_space}]
+        } else {
+            set low [expr {[lindex $row_y [expr {$c - 1}]] + [lindex [tl::emitter_band [expr {($c - 1) % 2}]] 1] + $metal2_space}]
+            set high [expr {[lindex $row_y $c] + [lindex [tl::emitter_band [expr {$c % 2}]] 0] - $metal2_space}]
+            set first [expr {$low + ($high - $low - $height) / 20 * 10}]
+        }
+        set index 0
+        foreach net [dict get $tracks $c] {
+            if {$net ne ""} {
+                dict set track_y $c,$net [expr {$first + $index * $dense_pitch}]
+            }
+            incr index
+        }
+    }
+    return [list $row_y $track_y]
+}
+
+# Dense form risers: net -> {{x1 x2} {x1 x2}}, one on each side, mirrored. The lanes lie first
+# between the end column's emitter Metal2 and the next unit's straps (where the end column is a
+# dummy), then outside the end column.
+proc tl::dense_risers {rows columns nets} {
+    variable npn
+    variable wide_space
+    variable riser_pitch
+    variable riser_width
+    if {![llength $nets]} {
+        return {}
+    }
+    set xs [dict get $columns x]
+    set centres [dict get $columns centre]
+    set last [expr {[llength $xs] - 1}]
+    set half [dict get $npn emitter_x]
+
+    # Emitter Metal2 of a column: {left right}
+    set metal [lmap x $xs centre $centres {list [expr {$x - $half}] [expr {$x + 2 * $centre + $half}]}]
+    set dummy_left [expr {[lsearch -not -exact [lmap row $rows {lindex $row 0}] dummy] < 0}]
+    set dummy_right [expr {[lsearch -not -exact [lmap row $rows {lindex $row end}] dummy] < 0}]
+
+    # Inner lanes on each side; the narrower side sets the count, so both sides match
+    set inner 0
+    if {$dummy_left && $dummy_right && $last >= 2} {
+        set left_room [expr {[lindex $metal 1 0] - [lindex $metal 0 1] - 2 * $wide_space}]
+        set right_room [expr {[lindex $metal $last 0] - [lindex $metal [expr {$last - 1}] 1] - 2 * $wide_space}]
+        set room [expr {min($left_room, $right_room)}]
+        set inner [expr {max(0, ($room - $riser_width) / $riser_pitch + 1)}]
+    }
+
+    set risers {}
+    set index 0
+    foreach net $nets {
+        if {$index < $inner} {
+            set offset [expr {$index * $riser_pitch}]
+            set left [expr {[lindex $metal 0 1] + $wide_space + $offset}]
+            set right [expr {[lindex $metal $last 0] - $wide_space - $offset - $riser_width}]
+        } else {
+            set offset [expr {($index - $inner) * $riser_pitch}]
+            set left [expr {[lindex $metal 0 0] - $wide_space - $offset - $riser_width}]
+            set right [expr {[lindex $metal $last 1] + $wide_space + $offset}]
+        }
+        dict set risers $net [list [list $left [expr {$left + $riser_width}]] [list $right [expr {$right + $riser_width}]]]
+        incr index
+    }
+    return $risers
+}
+
+# Devices, unit centres and dummy ties of rows placed at row_y
+proc tl::hbt_devices {rows columns row_y} {
+    variable npn
     set plan [dict create devices {} shapes {} labels {} units {} ties {} tracks {} leads {}]
     set ring_middle [expr {([dict get $npn ring_low] + [dict get $npn ring_high]) / 2}]
-    for {set r 0} {$r < $count} {incr r} {
+    for {set r 0} {$r < [llength $rows]} {incr r} {
         set flip [expr {$r % 2}]
         set sense [expr {$flip ? -1 : 1}]
         set oy [lindex $row_y $r]
         set column 0
         foreach name [lindex $rows $r] {
-            set ox [lindex $column_x $column]
-            set nx [lindex $column_nx $column]
-            set centre [lindex $column_centre $column]
+            set ox [lindex [dict get $columns x] $column]
+            set nx [lindex [dict get $columns nx] $column]
+            set centre [lindex [dict get $columns centre] $column]
             set box [tl::local box $ox $oy $flip -[dict get $npn implant_x] [dict get $npn implant_low] \
                          [expr {[dict get $npn implant_x] + 2 * $centre}] [dict get $npn implant_high]]
             dict lappend plan devices [dict create variant [tl::npn_variant $nx] pcell npn13G2 x $ox y $oy flip $flip \
@@ -193,88 +428,43 @@ proc tl::hbt_rows {rows nets sizes} {
             incr column
         }
     }
-
-    # Risers for nets in more than one channel, right of the last column
-    set right [expr {[lindex $column_x end] + 2 * [lindex $column_centre end] + [dict get $npn ring_x]}]
-    set reach {}
-    dict for {key ty} $track_y {
-        lassign [split $key ,] c net
-        dict lappend reach $net $ty
-    }
-    set riser_x {}
-    set index 0
-    foreach net [lsort [dict keys $reach]] {
-        if {[llength [dict get $reach $net]] > 1} {
-            set x1 [expr {$right + 600 + $index * 500}]
-            dict set riser_x $net [list $x1 [expr {$x1 + 290}]]
-            set levels [lsort -integer [dict get $reach $net]]
-            dict lappend plan shapes [tl::rect m2 $x1 [lindex $levels 0] [expr {$x1 + 290}] [expr {[lindex $levels end] + $track_width}]]
-            foreach ty $levels {
-                dict lappend plan shapes [tl::rect via2 $x1 $ty [expr {$x1 + 290}] [expr {$ty + $track_width}]]
-            }
-            incr index
-        }
-    }
-
-    # Straps, contacts and track extents
-    set extent {}
-    foreach strap $straps {
-        lassign $strap c net terminal side column r
-        set flip [expr {$r % 2}]
-        set sense [expr {$flip ? -1 : 1}]
-        set ox [lindex $column_x $column]
-        set centre [lindex $column_centre $column]
-        set collector [lindex $column_collector $column]
-        set oy [lindex $row_y $r]
-        lassign [tl::terminal_lane $terminal $side] l1 l2
-        set x1 [expr {$ox + $centre + $l1}]
-        set x2 [expr {$ox + $centre + $l2}]
-        set ty [dict get $track_y $c,$net]
-        switch $terminal {
-            C {
-                set start [expr {$oy + $sense * ($collector - 145)}]
-                dict lappend plan shapes [tl::rect via1 $x1 $start $x2 [expr {$oy + $sense * ($collector + 145)}]]
-            }
-            B {
-                set start [expr {$oy + $sense * [lindex $base_contact 1]}]
-                dict lappend plan shapes [tl::rect via1 $x1 [expr {$oy + $sense * [lindex $base_contact 0]}] $x2 $start]
-            }
-            E {
-                set start $oy
-            }
-        }
-        set end [expr {$ty > $start ? $ty + $track_width : $ty}]
-        dict lappend plan shapes [tl::rect m2 $x1 $start $x2 $end]
-        dict lappend plan leads [list [lindex $rows $r $column] $terminal $net {*}[lrange [tl::rect m2 $x1 $start $x2 $end] 1 4]]
-        dict lappend plan shapes [tl::rect via2 $x1 $ty $x2 [expr {$ty + $track_width}]]
-        dict lappend extent $c,$net $x1 $x2
-    }
-    dict for {key xs} $extent {
-        lassign [split $key ,] c net
-        set ty [dict get $track_y $key]
-        set xs [lsort -integer $xs]
-        set x2 [lindex $xs end]
-        if {[dict exists $riser_x $net]} {
-            set x2 [lindex [dict get $riser_x $net] 1]
-        }
-        dict lappend plan shapes [tl::rect m3 [lindex $xs 0] $ty $x2 [expr {$ty + $track_width}]]
-        dict lappend plan tracks [list $net [lindex $xs 0] $ty $x2 [expr {$ty + $track_width}]]
-    }
-
-    # One port label for each net, on its lowest track
-    foreach net [lsort [dict keys $reach]] {
-        set best {}
-        dict for {key xs} $extent {
-            lassign [split $key ,] c name
-            if {$name eq $net} {
-                set ty [dict get $track_y $key]
-                if {$best eq "" || $ty < [lindex $best 1]} {
-                    set best [list [lindex [lsort -integer $xs] 0] $ty]
-                }
-            }
-        }
-        lassign $best x ty
-        dict lappend plan labels [list $net m3 $x $ty [expr {$x + 290}] [expr {$ty + $track_width}]]
-    }
     return $plan
+}
+
+# Contact and Metal2 strap of one terminal to its track at ty; returns {shapes {x1 y1 x2 y2}}
+proc tl::hbt_strap {strap columns oy ty} {
+    variable track_width
+    variable strap_length
+    lassign $strap c net terminal side column r
+    set sense [expr {$r % 2 ? -1 : 1}]
+    set ox [lindex [dict get $columns x] $column]
+    set centre [lindex [dict get $columns centre] $column]
+    set collector [lindex [dict get $columns collector] $column]
+    lassign [tl::terminal_lane $terminal $side] l1 l2
+    set x1 [expr {$ox + $centre + $l1}]
+    set x2 [expr {$ox + $centre + $l2}]
+
+    # Base and collector vias keep 215 nm from the emitter's Metal2, just over its 210 nm spacing
+    set shapes {}
+    switch $terminal {
+        C {
+            set start [expr {$oy + $sense * ($collector - 145)}]
+            lappend shapes [tl::rect via1 $x1 $start $x2 [expr {$oy + $sense * ($collector + 145)}]]
+        }
+        B {
+            set start [expr {$oy + $sense * -1000}]
+            lappend shapes [tl::rect via1 $x1 [expr {$oy + $sense * -1290}] $x2 $start]
+        }
+        E {
+            set start $oy
+        }
+    }
+    if {$side eq "below"} {
+        set end [expr {max($ty + $track_width, $start + $strap_length)}]
+    } else {
+        set end [expr {min($ty, $start - $strap_length)}]
+    }
+    set strap [tl::rect m2 $x1 $start $x2 $end]
+    lappend shapes $strap [tl::rect via2 $x1 $ty $x2 [expr {$ty + $track_width}]]
+    return [list $shapes [lrange $strap 1 4]]
 }

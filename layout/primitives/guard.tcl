@@ -1,7 +1,7 @@
 # Closed p+ substrate ring (Activ, pSD, Cont, Metal1) around a plan, with its dummies tied to it
 
 proc tl::guard {plan args} {
-    set options [tl::options {-net VSS -margin 1000 -width 700 -box {}} $args]
+    set options [tl::options {-net VSS -margin 500 -width 700 -box {}} $args]
     set width [dict get $options -width]
     if {![string is integer -strict $width] || $width < 700} {
         tl::fail "ring width must be at least 700 nm, got '$width'"
@@ -41,7 +41,28 @@ proc tl::guard {plan args} {
         }
     }
 
+    # Tracks on the ring's own net tied to the ring at both ends, Via2 beside the Metal1 band and
+    # Via1 on it
     set net [dict get $options -net]
+    set band_left [expr {$x1 - $width + 150}]
+    set band_right [expr {$x2 + $width - 150}]
+    if {[dict exists $plan tracks]} {
+        foreach track [dict get $plan tracks] {
+            lassign $track name tx1 ty1 tx2 ty2
+            if {$name ne $net} {
+                continue
+            }
+            lappend shapes [tl::rect via1 [expr {$band_left + 55}] $ty1 [expr {$band_left + 345}] $ty2] \
+                [tl::rect m2 [expr {$band_left + 55}] $ty1 [expr {$band_left + 690}] $ty2] \
+                [tl::rect via2 [expr {$band_left + 400}] $ty1 [expr {$band_left + 690}] $ty2] \
+                [tl::rect m3 [expr {$band_left + 400}] $ty1 $tx1 $ty2] \
+                [tl::rect via1 [expr {$band_right - 345}] $ty1 [expr {$band_right - 55}] $ty2] \
+                [tl::rect m2 [expr {$band_right - 690}] $ty1 [expr {$band_right - 55}] $ty2] \
+                [tl::rect via2 [expr {$band_right - 690}] $ty1 [expr {$band_right - 400}] $ty2] \
+                [tl::rect m3 $tx2 $ty1 [expr {$band_right - 400}] $ty2]
+        }
+    }
+
     set ring [dict create shapes $shapes labels [list [list $net m1 [expr {$x1 - $width + 150}] $low [expr {$x1 - $width + 550}] [expr {$low + 400}]]]]
     return [tl::merge $plan $ring]
 }

@@ -1,7 +1,7 @@
 # Cross-coupled npn13G2 pair: each base on the other's collector, emitters joined
 
 proc tl::pair {args} {
-    set options [tl::options {-nx 1 -units {2 2} -rows 1 -nets {CP CN E}} $args]
+    set options [tl::options {-nx 1 -units {2 2} -rows 1 -nets {CP CN E} -dummies 1 -form dense} $args]
     set nx [dict get $options -nx]
     if {[llength $nx] == 1} {
         set nx [list $nx $nx]
@@ -53,6 +53,10 @@ proc tl::pair {args} {
         }
     }
     set middle [expr {$up % 2 ? "P" : ($un % 2 ? "N" : "")}]
-    set row [list dummy {*}$half {*}$middle {*}[lreverse $half] dummy]
-    return [tl::hbt_rows [lrepeat $rows $row] $nets [dict create P [lindex $nx 0] N [lindex $nx 1]]]
+    set row [list {*}$half {*}$middle {*}[lreverse $half]]
+    if {[tl::integer dummies [dict get $options -dummies] 0 1]} {
+        set row [list dummy {*}$row dummy]
+    }
+    set form [tl::form [dict get $options -form]]
+    return [tl::hbt_array $form [lrepeat $rows $row] $nets [dict create P [lindex $nx 0] N [lindex $nx 1]]]
 }

@@ -1,7 +1,7 @@
 # Common-centroid quad of npn13G2 devices A to D for translinear loops
 
 proc tl::quad {args} {
-    set options [tl::options {-nx 1 -units 2 -rows {} -nets {}} $args]
+    set options [tl::options {-nx 1 -units 2 -rows {} -nets {} -dummies 1 -form dense} $args]
     set nx [dict get $options -nx]
     tl::npn_variant $nx
     set units [dict get $options -units]
@@ -31,15 +31,18 @@ proc tl::quad {args} {
         dict set nets $name [dict merge [dict get $nets $name] $terminals]
     }
 
+    set dummies [tl::integer dummies [dict get $options -dummies] 0 1]
+    set form [tl::form [dict get $options -form]]
+
     if {$rows ne ""} {
-        return [tl::quad_rows $nx $units $rows $nets]
+        return [tl::quad_rows $nx $units $rows $nets $dummies $form]
     }
 
     # Default rows: the candidate whose box is closest to square
     set candidates {}
     for {set count 1} {$count <= $units / 2} {incr count} {
         if {($units / 2) % $count == 0} {
-            set plan [tl::quad_rows $nx $units $count $nets]
+            set plan [tl::quad_rows $nx $units $count $nets $dummies $form]
             dict set candidates $count [dict create box [tl::bbox $plan] plan $plan]
         }
     }
@@ -80,18 +83,20 @@ proc tl::squarest {boxes} {
     return [lindex $best 0]
 }
 
-proc tl::quad_rows {nx units rows nets} {
+proc tl::quad_rows {nx units rows nets dummies form} {
     # Each row is a palindrome, so every device is centred in x within it; odd rows are rotated by two
     set blocks [expr {$units / (2 * $rows)}]
     set layout {}
     for {set r 0} {$r < $rows} {incr r} {
         set sequence [expr {$r % 2 ? {C D A B B A D C} : {A B C D D C B A}}]
-        set row dummy
+        set row {}
         for {set k 0} {$k < $blocks} {incr k} {
             lappend row {*}$sequence
         }
-        lappend row dummy
+        if {$dummies} {
+            set row [list dummy {*}$row dummy]
+        }
         lappend layout $row
     }
-    return [tl::hbt_rows $layout $nets [dict create A $nx B $nx C $nx D $nx]]
+    return [tl::hbt_array $form $layout $nets [dict create A $nx B $nx C $nx D $nx]]
 }

@@ -295,8 +295,7 @@ proc tl::ring_band {flip} {
 }
 
 # Dense form: rows on their shared substrate rings, spread only where a channel's tracks do not fit
-# between the emitter metal of the rows that face it. Tracks of an inner channel are centred
-# between the rows; those of the outer channels start next to their row. Returns {row_y track_y}.
+# between the emitter metal of the rows that face it. Returns {row_y track_y}.
 proc tl::dense_stack {tracks count} {
     variable npn
     variable dense_pitch
@@ -327,25 +326,43 @@ proc tl::dense_stack {tracks count} {
         lappend row_y [expr {[lindex $row_y end] + $pitch}]
     }
 
-    # Track places
+    # Track places, spread evenly over the room they have to keep their coupling low: between the
+    # facing emitter plates, or for the outer channels between the row's plate and its implant edge
     set track_y {}
+    set last [expr {$count - 1}]
     for {set c 0} {$c <= $count} {incr c} {
-        set height [dict get $heights $c]
+        set names [dict get $tracks $c]
+        set n [llength $names]
+        if {!$n} {
+            continue
+        }
         if {$c == 0} {
-            set top [expr {[lindex [tl::emitter_band 0] 0] - $metal2_space}]
-            set first [expr {$top - $height}]
+            set high [expr {[lindex [tl::emitter_band 0] 0] - $metal2_space}]
+            set low [dict get $npn implant_low]
         } elseif {$c == $count} {
-            set r [expr {$count - 1}]
-            set first [expr {[lindex $row_y $r] + [lindex [tl::emitter_band [expr {$r % 2}]] 1] + $metal2_space}]
+            set flip [expr {$last % 2}]
+            set low [expr {[lindex $row_y $last] + [lindex [tl::emitter_band $flip] 1] + $metal2_space}]
+            set high [expr {[lindex $row_y $last] + ($flip ? -[dict get $npn implant_low] : [dict get $npn implant_high])}]
         } else {
             set low [expr {[lindex $row_y [expr {$c - 1}]] + [lindex [tl::emitter_band [expr {($c - 1) % 2}]] 1] + $metal2_space}]
             set high [expr {[lindex $row_y $c] + [lindex [tl::emitter_band [expr {$c % 2}]] 0] - $metal2_space}]
+        }
+        set pitch $dense_pitch
+        if {$n > 1} {
+            set pitch [expr {max($dense_pitch, ($high - $low - $track_width) / ($n - 1) / 10 * 10)}]
+        }
+        set height [expr {($n - 1) * $pitch + $track_width}]
+        if {$c == 0} {
+            set first [expr {$high - $height}]
+        } elseif {$c == $count} {
+            set first $low
+        } else {
             set first [expr {$low + ($high - $low - $height) / 20 * 10}]
         }
         set index 0
-        foreach net [dict get $tracks $c] {
+        foreach net $names {
             if {$net ne ""} {
-                dict set track_y $c,$net [expr {$first + $index * $dense_pitch}]
+                dict set track_y $c,$net [expr {$first + $index * $pitch}]
             }
             incr index
         }

@@ -1,0 +1,3 @@
+.subckt short A B
+Cw0 A B
+.ends short

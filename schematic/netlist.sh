@@ -20,8 +20,14 @@ else
     schematic="$schematic_dir/$name.sch"
 fi
 : "${PDK_ROOT:?PDK_ROOT is not set}"
-export PDK=${PDK:-ihp-sg13g2}
+# The kit's xschemrc builds its paths from PDK, so a PDK inherited from the shell with another
+# kit's name loses every kit symbol. The library is for one kit only and sets the name itself.
+export PDK=ihp-sg13g2
 rcfile="$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc"
+if [ ! -f "$rcfile" ]; then
+    echo "$0: no $PDK kit under PDK_ROOT=$PDK_ROOT ($rcfile is missing)" >&2
+    exit 1
+fi
 
 # Testbenches place the cell symbols that live beside this script
 export XSCHEM_USER_LIBRARY_PATH="$schematic_dir${XSCHEM_USER_LIBRARY_PATH:+:$XSCHEM_USER_LIBRARY_PATH}"

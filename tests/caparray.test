@@ -48,6 +48,43 @@ check caparray.centroid.half {ok {tl::caparray -map {AB}}} ok
 check_error caparray.centroid.past {tl::caparray -map {AAAB BAAB}} "capacitor B has its unit centroid 0.527 pitches off the centre of all units, more than half a pitch*"
 check_error caparray.centroid.far {tl::caparray -map {AAAB}} "capacitor B has its unit centroid 1.500 pitches off*"
 
+# Wiring per unit: capacitors at most half a percent of a unit apart
+proc spread {map} {
+    set values [dict values [dict get [tl::caparray -map $map] wiring]]
+    return [format %.4f [expr {100 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / 97.28}]]
+}
+check caparray.wiring.inside {spread {ABABA ABBBA}} 0.4999
+check caparray.wiring.inside.swapped {spread {BABAB BAAAB}} 0.4999
+check_error caparray.wiring.past {tl::caparray -map {BAAB BAAB BABB}} \
+    "capacitors A and B differ by 0.52% of a 97.28 fF unit in wiring per unit (5.15 and 4.64 fF), more than 0.5%. A has 5 units on tracks in rows 1, 2, 3 with 2, 2, 1 units, and B has 7 units on tracks in rows 1, 2, 3 with 2, 2, 3 units. *"
+check_error caparray.wiring.past.swapped {tl::caparray -map {ABBA ABBA ABAA}} \
+    "capacitors B and A differ by 0.52% *. B has 5 units *, and A has 7 units *"
+check_error caparray.wiring.four.high.last {tl::caparray -map {AABAB ABBAA ABBAA CCDDC CDDCD ABBBA ABBBA AABAA}} \
+    "capacitors C and A differ by *. C has 5 units on tracks in rows 4, 5 with 3, 2 units, and A has 17 units *"
+check_error caparray.wiring.four.low.last {tl::caparray -map {BABBAA CCDCDD AAABAA DDCDDC ABABAB DCCDCD BAABBB}} \
+    "capacitors C and D differ by *"
+check caparray.wiring.24 {spread $map24} 0.0012
+check caparray.wiring.8 {spread $map8} 0.0000
+set handle [open [file join $harness::root layout cells log_lowpass.tcl]]
+regexp {variable capacitor_map \{([A-Z\s]+)\}} [read $handle] - section_map
+close $handle
+check caparray.wiring.section {spread $section_map} 0.0615
+
+# 2:3 maps whose ratio error was measured: refused above the 1% ratio row, accepted below
+set handle [open [file join $harness::root tests cases caparray_2to3.txt]]
+set index 0
+foreach line [split [string trim [read $handle]] \n] {
+    if {[string match #* $line]} {
+        continue
+    }
+    incr index
+    set map [lrange $line 0 end-1]
+    set refused [expr {[lindex $line end] > 1.0}]
+    check caparray.wiring.measured.$index {catch {tl::caparray -map $map}} $refused
+}
+close $handle
+check caparray.wiring.measured.count {set index} 4
+
 # Options
 check_error caparray.ring.above {tl::caparray -map AB -dummy_ring 2} "dummy_ring must be an integer from 0 to 1, got '2'"
 check caparray.ring.none {llength [dict get [tl::caparray -map {AB BA} -dummy_ring 0] devices]} 4
@@ -173,7 +210,7 @@ check caparray.handcalc.c1p {share $figures c_a_pf $hand_pf} {within 0 to 10% ab
 check caparray.handcalc.c2p {share $figures c_c_pf [expr {$hand_pf * 18 / 24}]} {within 0 to 10% above}
 
 # Wiring per unit from the extracted netlist: every capacitor within 1% of the others
-proc wiring {netlist counts} {
+proc net_sums {netlist} {
     set handle [open $netlist]
     set text [read $handle]
     close $handle
@@ -183,6 +220,11 @@ proc wiring {netlist counts} {
             dict set sums $net [expr {[dict exists $sums $net] ? [dict get $sums $net] + $value : $value}]
         }
     }
+    return $sums
+}
+
+proc wiring {netlist counts} {
+    set sums [net_sums $netlist]
     set per {}
     dict for {net count} $counts {
         lappend per [expr {[dict get $sums $net] / $count}]
@@ -192,3 +234,17 @@ proc wiring {netlist counts} {
     return [expr {$high <= 1.01 * $low ? "within 1%" : [format "%.2f to %.2f fF" [expr {$low * 1e15}] [expr {$high * 1e15}]]}]
 }
 check caparray.wiring.balance {wiring $netlist {TA 24 TB 24 TC 18 TD 18}} {within 1%}
+
+# The wiring estimate against the extraction, within 0.1 fF per unit
+proc estimate_off {netlist plan counts} {
+    set sums [net_sums $netlist]
+    lmap {letter count} $counts {
+        if {![dict exists $sums T$letter]} {
+            return "no T$letter in the netlist"
+        }
+        format %.2f [expr {abs([dict get $sums T$letter] * 1e15 / $count - [dict get $plan wiring $letter])}]
+    }
+}
+check caparray.wiring.estimate {
+    lmap off [estimate_off $netlist $plan24 {A 24 B 24 C 18 D 18}] {expr {$off <= 0.1}}
+} {1 1 1 1}

@@ -6,13 +6,14 @@
 # a TopMetal2 spine over the dummy column where a side serves one capacitor, else TopMetal1 spines
 # outside the ring that the tracks cross over. Bottom plates lie on one Metal5 sheet, and the
 # dummies' top plates are strapped in TopMetal1 across the ring's gaps to TopVia1 onto that sheet.
+# A map is refused when its capacitors would carry unequal wiring per unit (tl::cap_balance).
 
 namespace eval tl {
     # cmim outline, read off the kit's PCell (nm, origin at the MIM corner): Metal5 reaches
     # bottom_margin beyond the MIM; the TopMetal1 plate covers a grid of Vmim squares, see
     # tl::cmim_plate. Sizes as devices.py holds them: 1.14 um at least, 8 pF at most at 1.5 fF/um2.
     variable cmim {
-        min 1140 grid 10 max_c_ff 8000 c_area 1.5
+        min 1140 grid 10 max_c_ff 8000 c_area 1.5 c_perimeter 0.04
         bottom_margin 600
         via 420 via_space 840 via_margin 360 plate_over 420
     }
@@ -24,6 +25,17 @@ namespace eval tl {
         tm1_width 1640 tm1_space 1640
         tm2_width 2000 tm2_space 2000
         tv1_area 620 tv2 900 tv2_space 1060 tv2_area 1900
+    }
+
+    # Wiring estimate in fF: per unit, and per um of plate edge facing another net's plate, of
+    # track in a row shared with another capacitor or alone in its row, of track beside another
+    # net's track (or the ring) across a row boundary, of track beyond the array, and of spine.
+    # The figures were fitted to Magic's extraction of test arrays of 8 um units. The limit on the
+    # spread of wiring per unit, in % of a unit, is half the 1% ratio row, which leaves the rest
+    # for the estimate's own error and for mismatch.
+    variable cmim_wiring {
+        unit 0.960 edge 0.0804 shared 0.0879 alone 0.0168 beside 0.0577 reach 0.0736 spine_tm2 0.105 spine_tm1 0.344
+        limit 0.5
     }
 }
 
@@ -123,6 +135,43 @@ proc tl::cap_centroid {map} {
     }
 }
 
+# Fails when the estimated wiring per unit of two capacitors differs by more than the limit, and
+# returns {letter fF ...}, the wiring per unit. counts holds letter,units and letter,KIND in nm;
+# rows holds {map_row units} for each track of a letter.
+proc tl::cap_balance {counts rows w l} {
+    variable cmim
+    variable cmim_wiring
+    set unit_ff [expr {$w * $l * 1e-6 * [dict get $cmim c_area] + 2 * ($w + $l) * 1e-3 * [dict get $cmim c_perimeter]}]
+    set per_unit {}
+    foreach letter [lsort [dict keys $rows]] {
+        set units [dict get $counts $letter,units]
+        set sum [expr {[dict get $cmim_wiring unit] * $units}]
+        foreach kind {edge shared alone beside reach spine_tm2 spine_tm1} {
+            if {[dict exists $counts $letter,$kind]} {
+                set sum [expr {$sum + [dict get $cmim_wiring $kind] * [dict get $counts $letter,$kind] * 1e-3}]
+            }
+        }
+        dict set per_unit $letter [expr {$sum / $units}]
+    }
+
+    set high [lindex [lsort -real -stride 2 -index 1 -decreasing $per_unit] 0]
+    set low [lindex [lsort -real -stride 2 -index 1 $per_unit] 0]
+    set spread [expr {100 * ([dict get $per_unit $high] - [dict get $per_unit $low]) / $unit_ff}]
+    if {$spread > [dict get $cmim_wiring limit]} {
+        set told {}
+        foreach letter [list $high $low] {
+            set tracks [lsort -integer -index 0 [dict get $rows $letter]]
+            lappend told [format "%s has %d units on tracks in rows %s with %s units" $letter \
+                              [dict get $counts $letter,units] [join [lmap track $tracks {lindex $track 0}] {, }] \
+                              [join [lmap track $tracks {lindex $track 1}] {, }]]
+        }
+        tl::fail [format "capacitors %s and %s differ by %.2f%% of a %.2f fF unit in wiring per unit (%.2f and %.2f fF), more than %s%%. %s, and %s. Every capacitor needs the same share per unit of shared rows, unlike neighbours and spine" \
+                      $high $low $spread $unit_ff [dict get $per_unit $high] [dict get $per_unit $low] \
+                      [dict get $cmim_wiring limit] [lindex $told 0] [lindex $told 1]]
+    }
+    return $per_unit
+}
+
 proc tl::caparray {args} {
     variable cmim
     set options [tl::options {-w 8000 -l 8000 -map {} -dummy_ring 1} $args]
@@ -176,6 +225,22 @@ proc tl::caparray {args} {
                 set letter [string index [lindex $map $row] $column]
                 dict set letter_at $gx,$gy $letter
                 dict lappend plan units [list $letter [expr {$x + $w / 2}] [expr {$y + $l / 2}]]
+            }
+        }
+    }
+
+    # Wiring counts: units, and plate edges facing another net (a dummy is BOT)
+    set counts {}
+    set plate_x [expr {$px2 - $px1}]
+    set plate_y [expr {$py2 - $py1}]
+    dict for {at letter} $letter_at {
+        lassign [split $at ,] gx gy
+        dict incr counts $letter,units
+        foreach {dx dy length} [list 1 0 $plate_y -1 0 $plate_y 0 1 $plate_x 0 -1 $plate_x] {
+            set next [expr {$gx + $dx}],[expr {$gy + $dy}]
+            set unlike [expr {[dict exists $letter_at $next] ? [dict get $letter_at $next] ne $letter : $ring}]
+            if {$unlike} {
+                dict incr counts $letter,edge $length
             }
         }
     }
@@ -237,14 +302,39 @@ proc tl::caparray {args} {
     # Mirror rows that swap the capacitors, such as ABBA and BAAB, then give each the other's tracks.
     set letters [lsort -unique [split [join $map {}] {}]]
     set tracks {}
+    set track_rows {}
+    set slots {}
+    set row_length [expr {$columns * $pitch_x}]
     for {set r 0} {$r < $rows} {incr r} {
         set gy [expr {$ring + $r}]
-        set names [lsort -unique [split [lindex $map [expr {$rows - 1 - $r}]] {}]]
+        set text [lindex $map [expr {$rows - 1 - $r}]]
+        set names [lsort -unique [split $text {}]]
         set slot [expr {min($r, $rows - 1 - $r) % 2}]
+        set kind [expr {[llength $names] == 2 ? "shared" : "alone"}]
         foreach name $names {
             set ty [expr {$gy * $pitch_y + $l / 2 + ($slot ? $track : -$track)}]
             dict lappend tracks $name [list $gy $ty]
+            dict lappend track_rows $name [list [expr {$rows - $r}] [regexp -all $name $text]]
+            dict set slots [expr {2 * $r + $slot}] $name
+            dict incr counts $name,$kind $row_length
             set slot [expr {1 - $slot}]
+        }
+    }
+
+    # A track's neighbours across the row boundaries: another net's track, or the ring
+    dict for {position name} $slots {
+        foreach other [list [expr {$position - 1}] [expr {$position + 1}]] {
+            if {$other / 2 == $position / 2} {
+                continue
+            }
+            if {$other < 0 || $other >= 2 * $rows} {
+                set unlike $ring
+            } else {
+                set unlike [expr {[dict exists $slots $other] && [dict get $slots $other] ne $name}]
+            }
+            if {$unlike} {
+                dict incr counts $name,beside $row_length
+            }
         }
     }
 
@@ -280,6 +370,7 @@ proc tl::caparray {args} {
                     set s2 [expr {$s1 + $tm2_width}]
                 }
                 lappend m7 [tl::rect m7 $s1 $low $s2 $high]
+                dict incr counts $name,spine_tm2 [expr {$high - $low}]
                 set label_layer m7
                 set sheet_x1 [expr {min($sheet_x1, $s1 - $margin)}]
                 set sheet_x2 [expr {max($sheet_x2, $s2 + $margin)}]
@@ -293,6 +384,7 @@ proc tl::caparray {args} {
                     set s2 [expr {$s1 + $spine_width}]
                 }
                 lappend m6 [tl::rect m6 $s1 $low $s2 $high]
+                dict incr counts $name,spine_tm1 [expr {$high - $low}]
                 foreach ty $levels {
                     lappend v6 [tl::rect via6 $s1 [expr {$ty - $tv2_area / 2}] $s2 [expr {$ty + $tv2_area / 2}]]
                 }
@@ -304,8 +396,10 @@ proc tl::caparray {args} {
                 lassign $entry gy ty
                 if {$side eq "left"} {
                     lappend m7 [tl::rect m7 $s1 [expr {$ty - $tm2_width / 2}] $last_x [expr {$ty + $tm2_width / 2}]]
+                    dict incr counts $name,reach [expr {$first_x - $s1}]
                 } else {
                     lappend m7 [tl::rect m7 $first_x [expr {$ty - $tm2_width / 2}] $s2 [expr {$ty + $tm2_width / 2}]]
+                    dict incr counts $name,reach [expr {$s2 - $last_x}]
                 }
                 # TopVia2 on each unit of the capacitor in the row
                 for {set gx $ring} {$gx < $ring + $columns} {incr gx} {
@@ -320,6 +414,8 @@ proc tl::caparray {args} {
             incr k
         }
     }
+
+    dict set plan wiring [tl::cap_balance $counts $track_rows $w $l]
 
     set sheet_y1 [expr {-$margin}]
     set sheet_y2 [expr {($count_y - 1) * $pitch_y + $l + $margin}]

@@ -226,8 +226,9 @@ the device step like the npn13G2 (variant ``cmim_w8p0_l8p0``). The map is a list
 capacitor letters, the first row on top, such as ``{ABBA BAAB}``; capacitor X comes out on port
 ``TX`` and all bottom plates on ``BOT``. The procedure refuses a unit below the PCell's 1.14 um, below
 the kit's MIM area of 1.3 um2 (MIM.f) or above the PCell's 8 pF, sizes off the 10 nm grid, an empty
-map, rows of unequal length, characters other than A to Z, more than two capacitors in a row, and a
-map in which a capacitor's unit centroid lies more than half a pitch from the centre of all units.
+map, rows of unequal length, characters other than A to Z, more than two capacitors in a row, a
+map in which a capacitor's unit centroid lies more than half a pitch from the centre of all units,
+and a map whose capacitors would carry unequal wiring per unit (see the wiring balance below).
 
 The PCell's outline sits in ``tl::cmim`` (``layout/primitives/caparray.tcl``): Metal5 0.6 um beyond
 the MIM, and the TopMetal1 plate over the PCell's Vmim grid, 0.22 um inside the MIM at 8 um. The
@@ -259,6 +260,92 @@ letters (``ABBA`` and ``BAAB``) then give each capacitor the other's wiring, and
 6.56 fF per unit for each of A to D (within 0.02%) and 5.75 fF per unit in ``cap_8a_8b``, against
 97.28 fF per 8 um unit from the model (64 um2 at 1.5 fF/um2 and 32 um at 0.04 fF/um). The test holds
 the extracted C1P, 2.492 pF at tt, between 0 and 10% above this hand figure, 24 x 97.28 fF = 2.335 pF.
+
+Wiring balance
+~~~~~~~~~~~~~~
+
+A capacitor's measured value is its units plus every coupling of its net to the other nets, which
+the benches hold at ac ground. Wiring that is not in proportion to the units skews the ratio. The
+TopVia2 cuts are the same on every unit and never skew it. A track runs the whole row whatever
+number of units it serves, so its wiring is shared among them. The other capacitor's track over a
+unit counts, its own does not, so a track in a row shared with another capacitor carries about five
+times the wiring of a track alone in its row. A plate edge that faces another capacitor's plate or
+a dummy counts as well, and it weighs about as much as the tracks. The spine and the stretch of
+track out to it grow with the rows that a capacitor spans.
+
+``tl::caparray`` therefore estimates each capacitor's wiring from these counts and refuses the map
+when two capacitors differ by more than 0.5% of a unit in wiring per unit. The message names both
+capacitors, the figures, and the rows of their tracks with the units on each. The estimate, in fF
+for 8 um units:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - counts
+     - fF
+   * - unit
+     - every unit (plate fringe to the sheet, TopVia2)
+     - 0.960
+   * - edge
+     - per um of plate edge facing another net's plate or a dummy
+     - 0.0804
+   * - shared
+     - per um of track in a row shared with another capacitor
+     - 0.0879
+   * - alone
+     - per um of track alone in its row
+     - 0.0168
+   * - beside
+     - per um of track beside another net's track, or the ring, across a row boundary
+     - 0.0577
+   * - reach
+     - per um of track beyond the array to its spine
+     - 0.0736
+   * - spine
+     - per um of TopMetal2 spine, of TopMetal1 spine
+     - 0.105, 0.344
+
+The terms were fitted to Magic's extraction (``signoff extract``) of 57 arrays of 8 um units with
+two and four capacitors, drawn as cells of their own outside the library by ``tl::caparray`` at
+``dbfed39`` with the limit raised. On 91 further arrays, drawn and extracted the same way, the
+estimated spread of wiring per unit was within 0.34% of a unit of the extracted one. The 12 that it
+accepted spread by 0.63% at most when extracted, and the 79 that it refused by at least 0.79%. The
+limit is half the 1% ratio row, which leaves the other half for the estimate's own error and for
+mismatch. Other unit sizes scale the terms by length, which has not been checked against
+extraction.
+
+Spreading a capacitor's units evenly over its tracks does not balance a map. Four 3 x 5 maps of 6 A
+and 9 B units were drawn and extracted the same way and simulated at tt with the ac bench of
+``cap_8a_8b``. Their C_A/C_B against 2/3 (``tests/cases/caparray_2to3.txt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - map
+     - units on each track
+     - ratio error
+     - estimate
+   * - ``BABAB ABBBA BABAB``
+     - A 2, 2, 2 and B 3, 3, 3
+     - +1.51%
+     - refused
+   * - ``ABABA BBBBB ABABA``
+     - 3 on every track
+     - +1.91%
+     - refused
+   * - ``ABBBB BABBA ABAAB``
+     - A 1, 2, 3 and B 4, 3, 2
+     - +1.58%
+     - refused
+   * - ``ABABB AABAA BBBBB``
+     - A 2, 4 and B 3, 1, 5
+     - +0.10%
+     - accepted
+
+The map just past the limit in ``tests/caparray.test``, ``BAAB BAAB BABB`` (estimate 0.52%), and the
+one just inside, ``ABABA ABBBA`` (0.4999%), measured +0.48% each in the same run. The estimate for
+the section's map is 0.06% and for the two test cells 0.001% and 0.
 
 ``bench/CELL_ac.spice`` drives one top plate at a time with 1 V at 1 MHz, the other plates and BOT at
 ac ground, and takes each capacitance from the current. The figures below come from

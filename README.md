@@ -47,7 +47,8 @@ each GDS with the devices of the netlist that signoff extracted, for each Nx. `m
 `signoff run signoff/primitives.toml` first, so it is not part of `make checks`.
 
 Both need `PDK_ROOT` (default `/opt/pdk`) with the ihp-sg13g2 kit, and Magic, KLayout, xschem,
-ngspice and Python 3 with numpy and PyYAML on the path. `make datasheet` also needs Python 3.11 with
+ngspice and Python 3 with numpy and PyYAML on the path. `PDK` from the shell is not used, because the
+Makefile, `schematic/netlist.sh` and the study scripts set `PDK=ihp-sg13g2` themselves. `make datasheet` also needs Python 3.11 with
 venv, and installs CACE 2.13.0 (Circuit Automatic Characterization Engine) from PyPI into
 `build/cace-venv`. `make lock` refreshes the locked copies of the
 specification from the shared lock.

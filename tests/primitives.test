@@ -177,8 +177,10 @@ proc origins {plan} {
 check dense.rows.shared {origins [tl::quad -nx 1 -units 8 -rows 4]} {0 6660 12420 19080}
 check channel.rows.apart {expr {[lindex [origins [tl::quad -nx 1 -units 8 -rows 4 -form channel]] 1] > 6660}} 1
 
-# Ten collector and emitter nets need 4890 nm between plates that are 4700 nm apart when the rings
-# are shared; eleven part the rings by 700 nm, inside the Activ space, so they part by 710 nm
+# Collector and emitter tracks of Nx = 1 rows keep 1185 nm from each row's origin (the collector via
+# at 985 nm and a 500 nm strap), which leaves 4290 nm between rings shared 6660 nm apart: eight
+# tracks on a 510 nm pitch fit (3870 nm), nine need 4380 nm and part the rings by 90 nm, and ten
+# need 4890 nm, 600 nm apart, inside the Activ space, so the rings part by 710 nm
 proc distinct {count} {
     set nets {}
     set row dummy
@@ -190,10 +192,28 @@ proc distinct {count} {
     return [list [list $row [lreplace $row 0 0 dummy]] $nets [dict map {name terminals} $nets {set nx 1}]]
 }
 check dense.rows.fit {origins [tl::hbt_array dense {*}[distinct 4]]} {0 6660}
-check dense.rows.spread {origins [tl::hbt_array dense {*}[distinct 5]]} {0 6850}
-lassign [distinct 6] rows nets sizes
-dict set nets U5 E E0
-check dense.rows.ring.space {origins [tl::hbt_array dense $rows $nets $sizes]} {0 7370}
+lassign [distinct 5] rows nets sizes
+dict set nets U4 E E0
+check dense.rows.spread {origins [tl::hbt_array dense $rows $nets $sizes]} {0 6750}
+check dense.rows.ring.space {origins [tl::hbt_array dense {*}[distinct 5]]} {0 7370}
+
+# Equal strap length for every device of a quad or pair, terminal by terminal, in an even row count
+proc strap_totals {plan} {
+    set sums {}
+    foreach lead [dict get $plan leads] {
+        lassign $lead unit terminal net x1 y1 x2 y2
+        dict incr sums $terminal,$unit [expr {$y2 - $y1}]
+    }
+    set totals {}
+    foreach terminal {C B E} {
+        lappend totals [llength [lsort -unique [dict values [dict filter $sums key $terminal,*]]]]
+    }
+    return $totals
+}
+check dense.straps.equal.quad {strap_totals [tl::quad -nx 1 -units 16 -rows 4 -nets {A {E VSS} C {E VSS}}]} {1 1 1}
+check dense.straps.equal.quad.nx2 {strap_totals [tl::quad -nx 2 -units 4 -rows 2]} {1 1 1}
+check dense.straps.equal.pair {strap_totals [tl::pair -nx 2 -units {16 16} -rows 2]} {1 1 1}
+check channel.straps.equal.quad {strap_totals [tl::quad -nx 1 -units 16 -rows 4 -form channel]} {1 1 1}
 
 # Every strap at least 500 nm long (Metal2 area), in both forms
 proc shortest {plan} {

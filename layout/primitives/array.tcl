@@ -24,6 +24,7 @@ namespace eval tl {
     variable riser_pitch 500
     variable riser_width 290
     variable strap_length 500
+    variable base_contact {-1290 -1000}
 }
 
 proc tl::lane {index} {
@@ -89,7 +90,7 @@ proc tl::hbt_array {form rows nets sizes} {
     }
 
     if {$form eq "dense"} {
-        lassign [tl::dense_stack $tracks $count] row_y track_y
+        lassign [tl::dense_stack $tracks $count $columns] row_y track_y
     } else {
         lassign [tl::channel_stack $tracks $count] row_y track_y
     }
@@ -294,14 +295,35 @@ proc tl::ring_band {flip} {
     return [list [dict get $npn ring_low] [dict get $npn ring_high]]
 }
 
+# Distance from a row's origin to the nearest edge of a track on one side (up or down), so that the
+# straps keep their space to the emitter plate and their 500 nm length from the contacts they start at
+proc tl::track_reach {flip side collector} {
+    variable npn
+    variable metal2_space
+    variable strap_length
+    variable track_width
+    variable base_contact
+    if {($side eq "up") != $flip} {
+        set plate [dict get $npn emitter_high]
+        set start [expr {$collector - 145}]
+    } else {
+        set plate [expr {-[dict get $npn emitter_low]}]
+        set start [expr {-[lindex $base_contact 1]}]
+    }
+    return [expr {max($plate + $metal2_space, $start + $strap_length - $track_width)}]
+}
+
 # Dense form: rows on their shared substrate rings, spread only where a channel's tracks do not fit
-# between the emitter metal of the rows that face it. Returns {row_y track_y}.
-proc tl::dense_stack {tracks count} {
+# between the rows that face it. Tracks are spread evenly over the room they have, to keep their
+# coupling low: between the rows, or for the outer channels between the row and its implant edge.
+# Returns {row_y track_y}.
+proc tl::dense_stack {tracks count columns} {
     variable npn
     variable dense_pitch
     variable track_width
     variable metal2_space
 
+    set collector [tcl::mathfunc::max {*}[dict get $columns collector]]
     set heights {}
     for {set c 0} {$c <= $count} {incr c} {
         set n [llength [dict get $tracks $c]]
@@ -315,8 +337,8 @@ proc tl::dense_stack {tracks count} {
         set below [expr {($c - 1) % 2}]
         set above [expr {$c % 2}]
         set shared [expr {[lindex [tl::ring_band $below] 1] - [lindex [tl::ring_band $above] 0] - $ring}]
-        set needed [expr {[lindex [tl::emitter_band $below] 1] - [lindex [tl::emitter_band $above] 0] \
-                              + 2 * $metal2_space + [dict get $heights $c]}]
+        set needed [expr {[tl::track_reach $below up $collector] + [tl::track_reach $above down $collector] \
+                              + [dict get $heights $c]}]
         set pitch $shared
         if {$needed > $shared} {
             # Rings that part must leave the Activ space between them
@@ -326,8 +348,7 @@ proc tl::dense_stack {tracks count} {
         lappend row_y [expr {[lindex $row_y end] + $pitch}]
     }
 
-    # Track places, spread evenly over the room they have to keep their coupling low: between the
-    # facing emitter plates, or for the outer channels between the row's plate and its implant edge
+    # Track places
     set track_y {}
     set last [expr {$count - 1}]
     for {set c 0} {$c <= $count} {incr c} {
@@ -337,15 +358,15 @@ proc tl::dense_stack {tracks count} {
             continue
         }
         if {$c == 0} {
-            set high [expr {[lindex [tl::emitter_band 0] 0] - $metal2_space}]
+            set high [expr {-[tl::track_reach 0 down $collector]}]
             set low [dict get $npn implant_low]
         } elseif {$c == $count} {
             set flip [expr {$last % 2}]
-            set low [expr {[lindex $row_y $last] + [lindex [tl::emitter_band $flip] 1] + $metal2_space}]
+            set low [expr {[lindex $row_y $last] + [tl::track_reach $flip up $collector]}]
             set high [expr {[lindex $row_y $last] + ($flip ? -[dict get $npn implant_low] : [dict get $npn implant_high])}]
         } else {
-            set low [expr {[lindex $row_y [expr {$c - 1}]] + [lindex [tl::emitter_band [expr {($c - 1) % 2}]] 1] + $metal2_space}]
-            set high [expr {[lindex $row_y $c] + [lindex [tl::emitter_band [expr {$c % 2}]] 0] - $metal2_space}]
+            set low [expr {[lindex $row_y [expr {$c - 1}]] + [tl::track_reach [expr {($c - 1) % 2}] up $collector]}]
+            set high [expr {[lindex $row_y $c] - [tl::track_reach [expr {$c % 2}] down $collector]}]
         }
         set pitch $dense_pitch
         if {$n > 1} {
@@ -452,6 +473,7 @@ proc tl::hbt_devices {rows columns row_y} {
 proc tl::hbt_strap {strap columns oy ty} {
     variable track_width
     variable strap_length
+    variable base_contact
     lassign $strap c net terminal side column r
     set sense [expr {$r % 2 ? -1 : 1}]
     set ox [lindex [dict get $columns x] $column]
@@ -469,8 +491,9 @@ proc tl::hbt_strap {strap columns oy ty} {
             lappend shapes [tl::rect via1 $x1 $start $x2 [expr {$oy + $sense * ($collector + 145)}]]
         }
         B {
-            set start [expr {$oy + $sense * -1000}]
-            lappend shapes [tl::rect via1 $x1 [expr {$oy + $sense * -1290}] $x2 $start]
+            lassign $base_contact far near
+            set start [expr {$oy + $sense * $near}]
+            lappend shapes [tl::rect via1 $x1 [expr {$oy + $sense * $far}] $x2 $start]
         }
         E {
             set start $oy

@@ -15,10 +15,11 @@ Magic; in ``tclsh`` the same call only records the device variants, which is how
 Arrays
 ------
 
-``tl::quad`` and ``tl::pair`` both build rows of units with ``tl::hbt_rows``. Neighbouring units
-share their substrate rings, so the pitch is 5.8 um plus 1.85 um for each emitter beyond the first.
-Each row ends in a dummy unit on both sides. The dummy's collector, base and emitter are strapped in
-Metal1 to the guard ring, which leaves a fully shorted device that LVS drops.
+``tl::quad`` and ``tl::pair`` both build rows of units with ``tl::hbt_array``. Neighbouring units
+share their substrate rings, so the column pitch is 5.8 um plus 1.85 um for each emitter beyond the
+first. Each row ends in a dummy unit on both sides (``-dummies 0`` leaves them out). The dummy's
+collector, base and emitter are strapped in Metal1 to the guard ring, which leaves a fully shorted
+device that LVS drops.
 
 The quad repeats ``A B C D D C B A`` along each row and ``C D A B B A D C`` along odd rows. Both are
 palindromes holding every device equally often, so every device's centroid lies at the array centre
@@ -27,38 +28,55 @@ in x and y. Units must be even for this, and the row count must divide units/2.
 Without ``-rows`` the quad builds the plan for every row count that divides units/2 and keeps the
 one whose bounding box (``tl::bbox``, guard ring not included) is closest to square, judged by the
 ratio of its longer to its shorter side. When two candidates have exactly the same ratio, the one
-with fewer rows is kept, because every extra row adds a channel of tracks. For example, eight units
-per device at Nx = 5 come out on four rows, 139.1 by 50.0 um, where two rows would give 240.7 by
-26.2 um. ``-rows`` overrides the choice. The two test cells keep the rows they had, one row for
-``quad_nx1_u2`` (its only candidate) and two for ``quad_nx2_u4``.
-
-.. figure:: pictures/quad_nx2_u4.png
-
-   ``quad_nx2_u4`` in its guard ring, from ``make picture CELL=quad_nx2_u4`` at commit ``0c97f24``.
+with fewer rows is kept, because it has fewer dummies and channels. For example, eight units per
+device at Nx = 5 come out on four rows, 133.1 by 25.7 um, where two rows would give 238.5 by
+13.3 um. ``-rows`` overrides the choice, and the test cells give it where the section needs a
+particular shape (four rows for ``quad_nx1_u16``).
 
 The pair interleaves its sides over one half of the row and mirrors it, with the odd side's middle
 unit in the centre. The area ratio is set by the unit counts (``-units {2 1}``), by Nx per side
 (``-nx {2 1}``), or both. Two odd counts cannot share a centroid and are refused. ``-rows`` (1 to
-8) repeats the same row, which must then divide both counts, so a 16 + 16 pair at Nx = 2 is 143 um
-wide on two rows instead of 265 um on one.
+8, default 1) repeats the same row, which must then divide both counts, so a 16 + 16 pair at Nx = 2
+is 138.6 um wide on two rows instead of 261.0 um on one.
 
 Wiring
 ------
 
-Odd rows are mirrored about the x axis, so collector and emitter channels alternate with base
-channels between the rows. Each terminal leaves its unit on a Metal2 strap to a Metal3 track of its
-net in the channel. A column has four strap lanes, 290 nm wide on a 500 nm pitch, and a strap that
-enters a channel from below never uses a lane of one entering from above. Facing rows therefore
-cannot short whatever order the tracks take. A net with tracks in more than one channel is joined by
-a Metal2 riser to the right of the array. Every net is labelled on its lowest track.
+Odd rows are mirrored about the x axis, so the rows face each other in pairs: between two rows lie
+either the collector and emitter tracks of both or their base tracks. Each terminal leaves its unit
+on a Metal2 strap to a Metal3 track of its net. A column has four strap lanes, 290 nm wide on a
+500 nm pitch, and a strap that reaches its tracks from below never uses a lane of one that reaches
+them from above, so facing rows cannot short whatever order the tracks take. The PCell keeps its own
+metal within about 2 by 2.5 um of its centre: the collector and base strips in Metal1 and the
+emitter plate in Metal2 (1.85 by 1.56 um at Nx = 1). A collector or base strap therefore never
+crosses its own unit's emitter plate, and every strap keeps to the side of the plate it starts on.
+
+In the dense form (``-form dense``, the default) the tracks lie over the facing halves of the two
+rows, between their emitter plates. Rows share their substrate rings, so row origins step by 6.66
+and 5.76 um in turn (6.21 um on average), and a pair of rows spreads apart only when a channel's
+tracks do not fit in the 4.70 um (collector and emitter) or 3.77 um (base) between the plates at the
+minimum Metal3 pitch of 0.51 um. Where they fit with room to spare, the tracks are spread evenly
+over the room to keep their coupling low. The tracks below the first row and above the last lie
+between the row's plate and its implant edge. Straps end 210 nm short of the facing plate and are at
+least 500 nm long (M2.d). A net with tracks in more than one channel has a Metal2 riser on each side
+of the array, mirrored about its centre, and each of its tracks runs from one riser to the other.
+The risers use the lanes between the row-end dummy's emitter plate and the next unit first (seven at
+Nx = 1), then lanes outside the end columns, all 240 nm from the emitter plates, which are wider than
+0.39 um (M2.e).
+
+The channel form (``-form channel``) keeps the tracks in a channel of its own between the rows, at a
+0.7 um pitch, with every riser at the right of the array. It is the form in which the section was
+laid out and extracted, and the section keeps it until it is laid out again in the dense form
+(``doc/design.rst``, Layout). No other cell uses it, and it will be removed then unless a user
+needs it.
 
 Within a channel the nets of side P (names ending in P) come first, then the shared nets, then the
 nets of side N, and a free track lies between the sides where no shared net does. The coupling
 between the two sides of a balanced node counts twice for the differential signal, and in the
-section this order halved it (``doc/design.rst``, Layout). The plan also lists every track with its
-net and every strap with its unit and terminal (keys ``tracks`` and ``leads``), a mirror gives its
-tap riser (``tap_riser``), and ``tl::shift`` moves a plan, so that a cell script can place arrays
-and route between them.
+section this order halved it (``doc/design.rst``, Layout). Every net is labelled on its lowest
+track. The plan also lists every track with its net and every strap with its unit and terminal
+(keys ``tracks`` and ``leads``), a mirror gives its tap riser (``tap_riser``), and ``tl::shift``
+moves a plan, so that a cell script can place arrays and route between them.
 
 .. list-table:: strap lanes (x about the unit's emitter centre)
    :header-rows: 1
@@ -79,6 +97,12 @@ and route between them.
      - -400 to -110 nm
      - 110 to 400 nm
      - Via1 on the base strip
+
+Each device's units are split evenly between the two rows that face a channel, and a strap from
+the lower row and one from the upper row to the same track add up to the same length wherever the
+track lies. Every device of a quad or pair therefore has the same total strap length in the inner
+channels, whatever the track order. In the outer channels, which face one row only, the straps
+differ by the track pitch from one net to the next, as in the channel form.
 
 Mirror arrays
 -------------
@@ -127,8 +151,96 @@ Guard ring
 ----------
 
 ``tl::guard`` draws a closed ring of p+ substrate diffusion with contacts and Metal1 around a plan,
-1 um clear of it by default (at least 500 nm with ``-box``), and labels it with its net. The PCell's
-own substrate rings have no contacts, so this ring is the substrate tie of the whole array.
+0.5 um clear of it by default (``-margin``, at least 500 nm also with ``-box``), 0.7 um wide
+(``-width``), and labels it with its net (``-net``, VSS by default). The PCell's own substrate rings
+have no contacts, so this ring is the substrate tie of the whole array. The section passes
+``-margin 1000``, the margin it was extracted with.
+
+A track on the ring's own net, such as the emitters of a quad on VSS, is tied to the ring at both
+ends: the track runs on to a Via2 beside the ring's Metal1 band, and a Via1 joins it to the band.
+Without the tie such a track is an open piece of Metal3 with its own VSS label, which LVS reports as
+an open port. ``tl::mirror`` ties its source tracks to its taps in the same way when the source net
+is the bulk net (``-nets {... VSS} -bulk VSS``). The tie needs the ring net to equal the net name of
+the track, so a quad whose emitters go to a net called GND under a ring on VSS is not tied.
+
+Nets, dummies and forms
+-----------------------
+
+Every primitive names its ports after its terminals, and ``-nets`` renames them. Two terminals on the
+same name are joined by the primitive, over its tracks and risers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - procedure
+     - ``-nets``
+     - example
+   * - ``tl::quad``
+     - a dict of devices A to D, each a dict of terminals C, B and E; terminals left out keep their
+       names (CA, BA, EA and so on)
+     - ``tl::quad -nx 4 -units 16 -nets {A {C INP B INP E VSS} B {C OUTP B X2P E VSS}
+       C {C INN B INN E VSS} D {C OUTN B X2N E VSS}}``, the section's log and antilog quad
+   * - ``tl::pair``
+     - the collector of side P, the collector of side N and the joined emitters; each base is on the
+       other side's collector
+     - ``tl::pair -nx 2 -units {16 16} -rows 2 -nets {X1P X1N VSS}``, the first integrator's
+       connection pair
+   * - ``tl::mirror``
+     - REF, OUT1 to OUTn and S in that order; ``-bulk`` names the taps' net
+     - ``tl::mirror -type nmos -w 30000 -l 4000 -ng 2 -ratios {1 3 5} -units 2
+       -nets {REF OUT1 OUT2 VSS} -bulk VSS``, sources on the substrate
+   * - ``tl::caparray``
+     - none; capacitor X of the map comes out on ``TX``, the bottom plates on ``BOT``
+     - ``tl::caparray -w 8000 -l 8000 -map {ABBA BAAB}``
+   * - ``tl::guard``
+     - ``-net``, the ring's net
+     - ``tl::guard [tl::quad -nx 1 -units 2] -net VSS``
+
+``-dummies 1`` (the default of ``tl::quad``, ``tl::pair`` and ``tl::mirror``) ends every row in a
+dummy unit on each side, which gives the outer units the same neighbours as the inner ones.
+``-dummies 0`` leaves them out, for an array that abuts another one on the same pitch. ``-form dense``
+(the default) and ``-form channel`` choose the wiring of ``tl::quad``, ``tl::pair`` and
+``tl::mirror`` (see Wiring).
+
+Adding a cell
+-------------
+
+A new test cell needs four files and its entries in ``signoff/primitives.toml``. For example, for a
+quad of four Nx = 2 units per device:
+
+1. ``layout/cells/quad_nx2_u4.tcl`` calls the primitives inside ``tl::cell``, which names the cell
+   and draws the plan that the body returns::
+
+       tl::cell quad_nx2_u4 {
+           tl::guard [tl::quad -nx 2 -units 4]
+       }
+
+   Every script in ``layout/cells`` runs twice, first in ``tclsh`` to list the device variants
+   (``layout/devices.tcl``), then in Magic to draw (``layout/build.tcl``). A script must therefore do
+   nothing but build plans.
+2. ``schematic/quad_nx2_u4.sch``, drawn in xschem apart from the layout, with the kit's symbols
+   (``sg13g2_pr/npn13G2.sym`` and so on), one ``iopin`` per port and ``sim_pinnumber`` giving the
+   port order. Repeat an instance (``QA[3:0]``) rather than give it ``m``. ``make netlist`` writes
+   ``build/netlist/quad_nx2_u4.spice``.
+3. ``bench/quad_nx2_u4_dc.spice``, a plain ngspice deck that places ``XDUT ... quad_nx2_u4`` in the
+   port order of the schematic, takes the supply from ``{vdd}`` where it has one, and prints every
+   figure as ``echo "name = $&value"`` in its ``.control`` block.
+4. In ``signoff/primitives.toml``: the cell in ``[library] cells``, a ``[[bench]]`` with the deck,
+   a ``[[spec]]`` row at the corners for each figure that the cell must meet (``figure =
+   "quad_nx2_u4_dc.spread_pct"``, with ``min`` or ``max``, ``unit`` and ``about``), and a row with
+   ``samples = 20`` and ``stretch = true`` for the same figure under mismatch. A bench that does
+   not use the supply needs a ``reason``.
+
+Then run::
+
+    make                                   # device list, PCells, layout, netlists, benches
+    make checks LIBRARY=quad_nx2_u4        # the guard and centroid checks on this cell only
+    signoff run signoff/primitives.toml    # DRC, LVS, extraction and the benches, all cells
+    make instances                         # npn13G2 instances against the extracted devices
+
+``LIBRARY`` takes a list of cells (``make checks LIBRARY="quad_nx2_u4 pair_2to1_nx1"``); without it
+the checks run on every ``[library]`` cell. Only a last line of ``SIGNOFF PASS`` signs the cell off.
+Add the cell to the table in the README.
 
 Test cells
 ----------

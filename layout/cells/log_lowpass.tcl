@@ -58,7 +58,7 @@ proc section::arrays {} {
         forward [tl::guard [tl::quad {*}$npn1 -nets {
             A {C BX1P B BX1P E X1P} B {C VDD B BX1P E X2P} C {C BX1N B BX1N E X1N} D {C VDD B BX1N E X2N}}]] \
         sources [tl::guard [tl::mirror -type pmos -w 40000 -l 2000 -ng 4 -ratios {1 1 1 1 1 1 1 1} -units 4 \
-                                -nets {ITUNE BINP BX1P BX2P BR BINN BX1N BX2N VDD} -bulk VDD]] \
+                                -nets {ITUNE BINP BX1P BX2P BR BINN BX1N BX2N VDD} -bulk VDD -form channel]] \
         feedback [tl::guard [tl::quad {*}$npn1 -nets {
             A {C VDD B BX2N E X1P} B {C VDD B BX2N E X2P} C {C VDD B BX2P E X1N} D {C VDD B BX2P E X2N}}]] \
         shift [tl::guard [tl::quad {*}$npn1 -nets {
@@ -68,7 +68,7 @@ proc section::arrays {} {
         logs [tl::guard [tl::quad -nx 4 -units 16 -rows 8 -nets {
             A {C INP B INP E VSS} B {C OUTP B X2P E VSS} C {C INN B INN E VSS} D {C OUTN B X2N E VSS}}]] \
         sinks [tl::guard [tl::mirror -type nmos -w 30000 -l 4000 -ng 2 -ratios {1 1 1 1 1} -units 4 \
-                              -nets {UR X1P X2P X1N X2N VSS} -bulk VSS]]
+                              -nets {UR X1P X2P X1N X2N VSS} -bulk VSS -form channel]]
 }
 
 # Offset that centres a box on the axis, on the 10 nm grid
@@ -83,21 +83,6 @@ proc section::ring_stack {bottom} {
     set y2 [expr {$bottom + 550}]
     list [tl::rect via1 -1700 $y1 -1400 $y2] [tl::rect m2 -1750 $y1 -150 $y2] \
         [tl::rect via2 -450 $y1 -150 $y2] [tl::rect m3 -450 $y1 1050 $y2] [tl::rect via3 750 $y1 1050 $y2]
-}
-
-# The source track of a mirror joined to its tap riser, so the bulk is on the source net
-proc section::bulk_tie {plan net} {
-    lassign [dict get $plan tap_riser] rx1 ry1 rx2 ry2
-    foreach track [dict get $plan tracks] {
-        lassign $track name x1 y1 x2 y2
-        if {$name eq $net} {
-            if {$y1 < $ry1 || $y2 > $ry2} {
-                tl::fail "the tap riser does not reach the $net track"
-            }
-            return [list [tl::rect m3 $rx1 $y1 $x1 $y2] [tl::rect via2 $rx1 $y1 $rx2 $y2]]
-        }
-    }
-    tl::fail "the mirror has no $net track"
 }
 
 # TopMetal1 spine of a capacitor down past the Metal5 sheet to level y, then TopVia1, Via4 and Via3
@@ -135,10 +120,6 @@ proc section::plan {} {
     foreach {name plan} [section::arrays] {
         set box [tl::bbox $plan]
         set plan [tl::shift $plan [section::centring $box] [expr {$y - [lindex $box 1]}]]
-        if {[dict exists $plan tap_riser]} {
-            set source [expr {[lsearch -index 0 [dict get $plan tracks] VDD] >= 0 ? "VDD" : "VSS"}]
-            lappend shapes {*}[section::bulk_tie $plan $source]
-        }
         lappend shapes {*}[section::ring_stack $y]
         foreach track [dict get $plan tracks] {
             lappend tracks [list $name {*}$track]

@@ -1,10 +1,10 @@
-# sg13_hv current mirror array: unit transistors in one or two rows around a shared channel
+# sg13_hv current mirror array: unit transistors on a point-symmetric grid, in one of two forms
 #
-# Units of all devices sit on one grid filled point-symmetrically, so every device's
-# centroid lies on the reference's. Each unit's gate fingers join in a poly bar on the
-# outer side of its row, and its source and drain strips run on Metal2 straps to Metal3
-# tracks in the channel. The second row is shifted in x so that its straps fall between
-# those of the first row and both rows can share one track per net.
+# Units of all devices sit on one grid filled point-symmetrically, so every device's centroid lies
+# on the reference's. The dense form stacks its rows with no channel: each strip carries a Metal2
+# strap over its own height, and the row's nets run on Metal3 tracks over the row, joined from row
+# to row by risers on both sides. The channel form puts one or two rows around a channel of shared
+# tracks, the second row shifted in x so that its straps fall between those of the first.
 
 namespace eval tl {
     # sg13_hv PCell outline, read off the kit's pmosHV and nmosHV (Activ corner at the origin)
@@ -15,6 +15,14 @@ namespace eval tl {
     }
     variable strap_width 290
     variable metal_space 210
+
+    # Dense form (nm): a tap 1100 from the rows on either side and 700 high, 600 between rows with
+    # no tap so that their gate poly ends clear, taps 600 beyond the outer units, risers on a 500 pitch
+    # from 300 outside them
+    variable dense {
+        between {tap 2900 none 600} beyond {tap 1800 none 0}
+        tap_low 1100 tap_high 1800 tap_overhang 600 riser_clear 300 riser_pitch 500
+    }
 }
 
 proc tl::mos_variant {type w l ng} {
@@ -80,12 +88,12 @@ proc tl::symmetric_fill {counts rows columns} {
 
 proc tl::mirror {args} {
     variable mos
-    variable strap_width
-    variable metal_space
-    variable track_pitch
-    variable track_width
 
-    set options [tl::options {-type nmos -w 10000 -l 2000 -ng 2 -ratios {1 1} -units 2 -rows 2 -dummies 1 -nets {} -bulk B} $args]
+    set options [tl::options {-type nmos -w 10000 -l 2000 -ng 2 -ratios {1 1} -units 2 -rows {} -dummies 1 -nets {} -bulk B -form dense} $args]
+    set form [dict get $options -form]
+    if {$form ni {dense channel}} {
+        tl::fail "form must be dense or channel, got '$form'"
+    }
     set type [dict get $options -type]
     if {$type ni {nmos pmos}} {
         tl::fail "type must be nmos or pmos, got '$type'"
@@ -115,7 +123,11 @@ proc tl::mirror {args} {
         tl::integer ratio $ratio 1 16
     }
     set units [tl::integer units [dict get $options -units] 1 16]
-    set rows [tl::integer rows [dict get $options -rows] 1 2]
+    set most [expr {$form eq "dense" ? 8 : 2}]
+    set rows [dict get $options -rows]
+    if {$rows ne ""} {
+        tl::integer rows $rows 1 $most
+    }
     set dummies [tl::integer dummies [dict get $options -dummies] 0 1]
 
     # Net names in port order REF OUT1 ... OUTn S
@@ -131,22 +143,78 @@ proc tl::mirror {args} {
         }
         set names $given
     }
-    set bulk [dict get $options -bulk]
 
-    # Unit grid
     set counts {}
     foreach ratio $ratios name [lrange $names 0 end-1] {
         dict set counts $name [expr {$ratio * $units}]
     }
+    set spec [dict create type $type w $w l $l ng $ng height $height names $names counts $counts \
+                  dummies $dummies bulk [dict get $options -bulk]]
+    if {$rows ne ""} {
+        return [tl::mirror_$form $spec $rows]
+    }
+
+    # Default rows. Odd counts rule out every row count alike, so they are named before any row
+    # count is tried; otherwise the first failing candidate would report a fill problem instead.
+    set odd [dict keys [dict filter $counts script {name count} {expr {$count % 2}}]]
+    if {[llength $odd] > 1} {
+        tl::fail "unit counts {[dict values $counts]} cannot share one centroid in any number of rows: [join $odd {, }] odd"
+    }
+    if {$form eq "channel"} {
+        if {[llength $odd]} {
+            tl::fail "unit counts {[dict values $counts]} cannot share one centroid on the channel form's 2 rows: [join $odd {, }] odd"
+        }
+        return [tl::mirror_channel $spec 2]
+    }
+
+    # Dense rows: the squarest box among the row counts that the units fill
+    set total [tcl::mathop::+ {*}[dict values $counts]]
+    set plans {}
+    set boxes {}
+    set refused {}
+    for {set count 1} {$count <= $most} {incr count} {
+        if {$total % $count} {
+            continue
+        }
+        if {[catch {tl::mirror_dense $spec $count} plan caught]} {
+            if {[dict get $caught -errorcode] ne {TL PARAMETER}} {
+                return -options $caught $plan
+            }
+            lappend refused $plan
+            continue
+        }
+        dict set plans $count $plan
+        dict set boxes $count [tl::bbox $plan]
+    }
+    if {![dict size $plans]} {
+        tl::fail [lindex $refused 0]
+    }
+    return [dict get $plans [tl::squarest $boxes]]
+}
+
+# Unit grid of a row count, with a dummy at each row end
+proc tl::mirror_grid {spec rows} {
+    set counts [dict get $spec counts]
     set total [tcl::mathop::+ {*}[dict values $counts]]
     if {$total % $rows} {
         tl::fail "$total units do not fill $rows rows"
     }
-    set columns [expr {$total / $rows}]
-    set grid [tl::symmetric_fill $counts $rows $columns]
-    if {$dummies} {
+    set grid [tl::symmetric_fill $counts $rows [expr {$total / $rows}]]
+    if {[dict get $spec dummies]} {
         set grid [lmap row $grid {list dummy {*}$row dummy}]
     }
+    return $grid
+}
+
+# Channel form: one or two rows around a channel of shared tracks
+proc tl::mirror_channel {spec rows} {
+    variable mos
+    variable strap_width
+    variable metal_space
+    variable track_pitch
+    variable track_width
+    dict with spec {}
+    set grid [tl::mirror_grid $spec $rows]
 
     lassign [tl::mos_strips $l $ng] strips fingers activ
     set gap [dict get $mos $type gap]
@@ -338,10 +406,22 @@ proc tl::mirror {args} {
         dict lappend plan shapes [tl::rect via1 [expr {$tap_left + 150}] [expr {$t1 + 150}] [expr {$tap_left + 440}] [expr {$t2 - 150}]]
         lappend levels [expr {$t1 + 150}] [expr {$t2 - 150}]
     }
+    set source_y [dict get $track_y $source]
+    if {$source eq $bulk} {
+        lappend levels $source_y [expr {$source_y + $track_width}]
+    }
     set levels [lsort -integer $levels]
     set riser [tl::rect m2 [expr {$tap_left + 150}] [lindex $levels 0] [expr {$tap_left + 440}] [lindex $levels end]]
     dict lappend plan shapes $riser
     dict set plan tap_riser [lrange $riser 1 4]
+
+    # Source on the bulk net: its track carried on to the tap riser
+    if {$source eq $bulk} {
+        set start [lindex [lsearch -inline -index 0 [dict get $plan tracks] $source] 1]
+        lassign [lrange $riser 1 4] rx1 - rx2
+        dict lappend plan shapes [tl::rect m3 $rx1 $source_y $start [expr {$source_y + $track_width}]] \
+            [tl::rect via2 $rx1 $source_y $rx2 [expr {$source_y + $track_width}]]
+    }
     lassign [lindex $taps 0] t1 t2
     dict lappend plan labels [list $bulk m1 [expr {$tap_left + 600}] [expr {$t1 + 150}] [expr {$tap_left + 1000}] [expr {$t2 - 150}]]
 
@@ -351,6 +431,305 @@ proc tl::mirror {args} {
         set bottom [expr {min([lindex [lindex $taps 0] 0], [lindex $row_y 0] - $margin)}]
         set top [expr {max([lindex [lindex $taps end] 1], [lindex $row_y end] + $height + $margin)}]
         dict lappend plan shapes [tl::rect nwell [expr {$tap_left - 300}] [expr {$bottom - 300}] [expr {$right + $margin}] [expr {$top + 300}]]
+    }
+    return $plan
+}
+
+# What lies below, between and above the rows of the dense form, from the bottom: tap or none.
+# Every row needs a tap beside it for latch-up, and the spacings must read the same from either
+# end, so that the point-symmetric fill keeps every centroid in the middle. The lowest such stack
+# wins, the first one found on a tie.
+proc tl::mirror_stack {rows} {
+    variable dense
+    set rows [tl::integer rows $rows 1 8]
+    set best {}
+    for {set mask 0} {$mask < 1 << ($rows - 1)} {incr mask} {
+        set between {}
+        for {set k 0} {$k < $rows - 1} {incr k} {
+            lappend between [expr {$mask >> $k & 1 ? "tap" : "none"}]
+        }
+        if {$between ne [lreverse $between]} {
+            continue
+        }
+        foreach ends {{none none} {none tap} {tap none} {tap tap}} {
+            set sides [list [lindex $ends 0] {*}$between [lindex $ends 1]]
+            set tapped 1
+            for {set r 0} {$r < $rows} {incr r} {
+                if {"tap" ni [lrange $sides $r [expr {$r + 1}]]} {
+                    set tapped 0
+                }
+            }
+            if {!$tapped} {
+                continue
+            }
+            set size [expr {[dict get $dense beyond [lindex $ends 0]] + [dict get $dense beyond [lindex $ends 1]]}]
+            foreach side $between {
+                incr size [dict get $dense between $side]
+            }
+            if {$best eq "" || $size < [lindex $best 0]} {
+                set best [list $size $sides]
+            }
+        }
+    }
+    return [lindex $best 1]
+}
+
+# Dense form: rows stacked with no channel, each row's nets on Metal3 tracks over the row itself
+proc tl::mirror_dense {spec rows} {
+    variable mos
+    variable dense
+    variable strap_width
+    variable track_pitch
+    variable track_width
+    dict with spec {}
+    set grid [tl::mirror_grid $spec $rows]
+
+    lassign [tl::mos_strips $l $ng] strips fingers activ
+    set pitch [expr {$activ + [dict get $mos $type gap]}]
+    lassign [tl::mos_variant $type $w $l $ng] variant pcell parameters
+    set reference [lindex $names 0]
+    set source [lindex $names end]
+    set right [expr {([llength [lindex $grid 0]] - 1) * $pitch + $activ}]
+    foreach key {tap_low tap_high tap_overhang riser_clear riser_pitch} {
+        set $key [dict get $dense $key]
+    }
+
+    # Row places; each gate bar faces a tap of its row, the lower one where there are two
+    set sides [tl::mirror_stack $rows]
+    set row_y {}
+    set bar_side {}
+    set y 0
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend row_y $y
+        lappend bar_side [expr {[lindex $sides $r] eq "tap" ? "below" : "above"}]
+        set y [expr {$y + $height + [dict get $dense between [lindex $sides [expr {$r + 1}]]]}]
+    }
+    set taps {}
+    for {set k 0} {$k <= $rows} {incr k} {
+        if {[lindex $sides $k] ne "tap"} {
+            continue
+        }
+        if {$k == 0} {
+            lappend taps [list [expr {-$tap_high}] [expr {-$tap_low}]]
+        } else {
+            set edge [expr {[lindex $row_y [expr {$k - 1}]] + $height}]
+            lappend taps [list [expr {$edge + $tap_low}] [expr {$edge + $tap_high}]]
+        }
+    }
+
+    # Units
+    set plan [dict create devices {} shapes {} labels {} units {} ties {} tracks {}]
+    set straps {}
+    set gate_lines {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [lindex $row_y $r]
+        set side [lindex $bar_side $r]
+        set sense [expr {$side eq "below" ? -1 : 1}]
+        set edge [expr {$side eq "below" ? $y : $y + $height}]
+        set active {}
+        set column 0
+        foreach name [lindex $grid $r] {
+            set x [expr {$column * $pitch}]
+            dict lappend plan devices [dict create variant $variant pcell $pcell x $x y $y flip 0 \
+                                           box [list $x $y [expr {$x + $activ}] [expr {$y + $height}]] parameters $parameters]
+
+            # Gate fingers to the bar, one contact each
+            foreach finger $fingers {
+                set fx [expr {$x + $finger}]
+                dict lappend plan shapes [tl::rect poly $fx [expr {$edge + $sense * 170}] [expr {$fx + $l}] [expr {$edge + $sense * 250}]]
+            }
+            dict lappend plan shapes [tl::rect poly [expr {$x + [lindex $fingers 0]}] [expr {$edge + $sense * 250}] \
+                                          [expr {$x + [lindex $fingers end] + $l}] [expr {$edge + $sense * 600}]]
+            set middle [expr {$edge + $sense * 425}]
+            foreach finger $fingers {
+                set cx [expr {$x + $finger + $l / 2}]
+                dict lappend plan shapes [tl::rect pc [expr {$cx - 150}] [expr {$middle - 150}] [expr {$cx + 150}] [expr {$middle + 150}]]
+            }
+
+            # Strips strapped in Metal2 over their whole height; sources on the even strips
+            set k 0
+            foreach strip $strips {
+                set sx [expr {$x + $strip - 145}]
+                set net [expr {$name eq "dummy" || $k % 2 == 0 ? $source : $name}]
+                dict lappend plan shapes [tl::rect m1 $sx $y [expr {$sx + 290}] [expr {$y + $height}]]
+                dict lappend plan shapes [tl::rect via1 $sx [expr {$y + 200}] [expr {$sx + 290}] [expr {$y + $height - 200}]]
+                dict lappend plan shapes [tl::rect m2 $sx $y [expr {$sx + $strap_width}] [expr {$y + $height}]]
+                lappend straps [list $r $net $sx]
+                incr k
+            }
+
+            if {$name eq "dummy"} {
+                # Dummy gate bar on its own, tied to the first source strip
+                set sx [expr {$x + [lindex $strips 0]}]
+                dict lappend plan shapes [tl::rect m1 $x [expr {$edge + $sense * 275}] [expr {$x + $activ}] [expr {$edge + $sense * 600}]]
+                dict lappend plan shapes [tl::rect m1 [expr {$sx - 145}] $edge [expr {$sx + 145}] [expr {$edge + $sense * 275}]]
+            } else {
+                dict lappend plan units [list $name [expr {$x + $activ / 2}] [expr {$y + $height / 2}]]
+                lappend active $x
+            }
+            incr column
+        }
+
+        # Metal1 gate bar across the active units, a Via1 on each
+        set low [expr {min($edge + $sense * 275, $edge + $sense * 600)}]
+        set high [expr {max($edge + $sense * 275, $edge + $sense * 600)}]
+        dict lappend plan shapes [tl::rect m1 [lindex $active 0] $low [expr {[lindex $active end] + $activ}] $high]
+        foreach x $active {
+            set cx [expr {$x + $activ / 2}]
+            dict lappend plan shapes [tl::rect via1 [expr {$cx - 145}] $low [expr {$cx + 145}] $high]
+        }
+        lappend gate_lines [list $low $high]
+    }
+
+    # Nets of each row, spread over its height from the gate bar on: reference, outputs, source
+    set track_y {}
+    set spread {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set nets [lmap net $names {
+            expr {[lsearch -exact -index 1 [lsearch -all -inline -index 0 $straps $r] $net] >= 0 ? $net : [continue]}
+        }]
+        set slot [expr {$height / [llength $nets] / 10 * 10}]
+        if {$slot < $track_pitch} {
+            tl::fail "a row of the dense form carries [llength $nets] Metal3 tracks over its $height nm fingers, one per $track_pitch nm at most; use wider fingers or -form channel"
+        }
+        set y [lindex $row_y $r]
+        set k 0
+        foreach net $nets {
+            set offset [expr {(2 * $k + 1) * $slot / 20 * 10 - $track_width / 2}]
+            if {[lindex $bar_side $r] eq "below"} {
+                dict set track_y $r,$net [expr {$y + $offset}]
+            } else {
+                dict set track_y $r,$net [expr {$y + $height - $offset - $track_width}]
+            }
+            dict lappend spread $net $r
+            incr k
+        }
+    }
+
+    # Risers on both sides, from the array outward: the gate with the reference tracks, nets in
+    # several rows (the source also when it ties the taps), and a tap riser unless the source is it
+    set risers [list [list gate $reference]]
+    foreach net [lrange $names 1 end] {
+        if {[llength [dict get $spread $net]] > 1 || ($net eq $source && $net eq $bulk)} {
+            lappend risers [list net $net]
+        }
+    }
+    if {$source ne $bulk} {
+        lappend risers [list taps $bulk]
+    }
+    set riser_x {}
+    set index 0
+    foreach riser $risers {
+        set offset [expr {$riser_clear + $index * $riser_pitch}]
+        dict set riser_x $riser [list [expr {-$offset - $strap_width}] [expr {$right + $offset}]]
+        incr index
+    }
+    set outer [lindex [dict get $riser_x [lindex $risers end]] 0]
+    set outer_right [expr {[lindex [dict get $riser_x [lindex $risers end]] 1] + $strap_width}]
+
+    # Tracks, with a Via2 on every strap of their net
+    set gate_x [dict get $riser_x [list gate $reference]]
+    dict for {key ty} $track_y {
+        lassign [split $key ,] r net
+        set xs [lmap strap $straps {
+            lassign $strap row name x
+            expr {$row == $r && $name eq $net ? $x : [continue]}
+        }]
+        foreach x $xs {
+            dict lappend plan shapes [tl::rect via2 $x $ty [expr {$x + $strap_width}] [expr {$ty + $track_width}]]
+        }
+        if {$net eq $reference} {
+            set ends $gate_x
+        } elseif {[dict exists $riser_x [list net $net]]} {
+            set ends [dict get $riser_x [list net $net]]
+        } else {
+            set ends [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        set x1 [lindex $ends 0]
+        set x2 [expr {[lindex $ends 1] + $strap_width}]
+        dict lappend plan shapes [tl::rect m3 $x1 $ty $x2 [expr {$ty + $track_width}]]
+        dict lappend plan tracks [list $net $x1 $ty $x2 [expr {$ty + $track_width}]]
+    }
+
+    # Gate lines in Metal2 over the gate bars, out to the gate risers
+    foreach line $gate_lines {
+        lassign $line low high
+        dict lappend plan shapes [tl::rect m2 [lindex $gate_x 0] $low [expr {[lindex $gate_x 1] + $strap_width}] $high]
+    }
+
+    # Taps along their rows, their Metal1 out to the outermost risers; n+ in the well for pmos, p+ for nmos
+    set diffusion [expr {$type eq "pmos" ? "nsd" : "psd"}]
+    set contact [expr {$type eq "pmos" ? "nsc" : "psc"}]
+    set tap_left [expr {-$tap_overhang}]
+    set tap_right [expr {$right + $tap_overhang}]
+    foreach tap $taps {
+        lassign $tap t1 t2
+        dict lappend plan shapes [tl::rect $diffusion $tap_left $t1 $tap_right $t2]
+        dict lappend plan shapes [tl::rect $contact [expr {$tap_left + 200}] [expr {$t1 + 200}] [expr {$tap_right - 200}] [expr {$t2 - 200}]]
+        dict lappend plan shapes [tl::rect m1 $outer [expr {$t1 + 150}] $outer_right [expr {$t2 - 150}]]
+    }
+
+    # Risers: each spans its tracks, the gate risers also the gate lines, and those on the bulk net
+    # the taps, with a Via1 onto each
+    foreach riser $risers {
+        lassign $riser role net
+        set levels {}
+        if {$role eq "gate"} {
+            set levels [concat {*}$gate_lines]
+        }
+        if {$role ne "taps"} {
+            foreach r [dict get $spread $net] {
+                set ty [dict get $track_y $r,$net]
+                lappend levels $ty [expr {$ty + $track_width}]
+            }
+        }
+        set tied [expr {$role eq "taps" || ($role eq "net" && $net eq $source && $net eq $bulk)}]
+        if {$tied} {
+            foreach tap $taps {
+                lappend levels [expr {[lindex $tap 0] + 150}] [expr {[lindex $tap 1] - 150}]
+            }
+        }
+        set levels [lsort -integer $levels]
+        foreach x [dict get $riser_x $riser] {
+            set box [tl::rect m2 $x [lindex $levels 0] [expr {$x + $strap_width}] [lindex $levels end]]
+            dict lappend plan shapes $box
+            if {$role ne "taps"} {
+                foreach r [dict get $spread $net] {
+                    set ty [dict get $track_y $r,$net]
+                    dict lappend plan shapes [tl::rect via2 $x $ty [expr {$x + $strap_width}] [expr {$ty + $track_width}]]
+                }
+            }
+            if {$tied} {
+                foreach tap $taps {
+                    dict lappend plan shapes [tl::rect via1 $x [expr {[lindex $tap 0] + 150}] [expr {$x + $strap_width}] [expr {[lindex $tap 1] - 150}]]
+                }
+                if {![dict exists $plan tap_riser]} {
+                    dict set plan tap_riser [lrange $box 1 4]
+                }
+            }
+        }
+    }
+
+    # Labels: every net on its lowest track at the left end, the bulk on the first tap
+    foreach net $names {
+        set lowest {}
+        foreach track [dict get $plan tracks] {
+            if {[lindex $track 0] eq $net && ($lowest eq "" || [lindex $track 2] < [lindex $lowest 2])} {
+                set lowest $track
+            }
+        }
+        lassign $lowest - x1 y1 - y2
+        dict lappend plan labels [list $net m3 $x1 $y1 [expr {$x1 + $strap_width}] $y2]
+    }
+    lassign [lindex $taps 0] t1 t2
+    dict lappend plan labels [list $bulk m1 [expr {$tap_left + 200}] [expr {$t1 + 150}] [expr {$tap_left + 600}] [expr {$t2 - 150}]]
+
+    # The well covers every unit and tap
+    if {$type eq "pmos"} {
+        set margin [dict get $mos pmos well]
+        set bottom [expr {min([lindex $taps 0 0] - 300, [lindex $row_y 0] - $margin)}]
+        set top [expr {max([lindex $taps end 1] + 300, [lindex $row_y end] + $height + $margin)}]
+        dict lappend plan shapes [tl::rect nwell [expr {$tap_left - 300}] $bottom [expr {$tap_right + 300}] $top]
     }
     return $plan
 }

@@ -85,26 +85,92 @@ Mirror arrays
 
 ``tl::mirror`` draws an sg13_hv current mirror from unit transistors, each a separate instance of
 the kit's ``pmosHV`` or ``nmosHV`` PCell. ``-w``, ``-l`` and ``-ng`` give the unit (total width,
-length and fingers), ``-ratios`` the size of every device in units of ``-units`` with the reference
-first, and ``-rows`` one or two rows. For example, ``-ratios {1 1 2 4} -units 2`` gives the
-reference and the first output two units each, the second four and the third eight.
+length and fingers), and ``-ratios`` the size of every device in units of ``-units`` with the
+reference first. For example, ``-ratios {1 1 2 4} -units 2`` gives the reference and the first
+output two units each, the second four and the third eight. ``-form`` picks the dense form (the
+default) or the channel form, which the section still uses.
 
 The units fill a grid that is point-symmetric about its centre, so each device's centroid falls on
 the reference's. Pairs of places are dealt to the devices in turn, which interleaves them. A device
-with an odd unit count can only take the middle place of a single odd row, so two odd counts, or
-one odd count in two rows, are refused. Every row ends in a dummy unit on each side, with its gate,
-source and drain tied to S.
+with an odd unit count can only take the middle place of an odd number of rows, so two odd counts,
+or one odd count in an even number of rows, are refused. Without ``-rows``, two odd counts are
+reported before any row count is tried::
 
-Every unit has its sources on the outer and every other strip and its drains in between. The
-fingers are joined by a poly bar with one contact each on the outer side of the row, and a Metal1
-bar runs along the bar across the active units. A Metal2 line over it passes the dummy and joins a
-riser at the right, which carries the gate to the REF track, so the reference is diode-connected.
-Each source and drain strip is widened to 290 nm and strapped in Metal2 to its Metal3 track in the
-channel. Two rows share the channel and one track per net, because the second row is shifted in x
-to the place that keeps its straps furthest from the first row's. Below l = 620 nm no shift leaves
-the Metal2 space, and the procedure asks for one row. A tap runs along the outer side of each row,
-n+ in the well for a PMOS array (the well port B) and p+ for an NMOS array, where it is the
-substrate. The taps keep every finger within the 20 um latch-up distance of the kit's rules.
+    unit counts {1 1 2} cannot share one centroid in any number of rows: REF, OUT1 odd
+
+Every row ends in a dummy unit on each side (``-dummies 0`` leaves them out), with its gate, source
+and drain tied to S. Every unit has its sources on the outer and every other strip and its drains in
+between. Each strip is widened to 290 nm in Metal1 and carries a Via1. The fingers are joined by a
+poly bar with one contact each, and a Metal1 bar with a Metal2 gate line over it runs along the bar
+across the active units.
+
+Dense form
+~~~~~~~~~~
+
+The rows are stacked with no channel between them. Each strip carries a Metal2 strap over its whole
+height, and the nets of a row run on Metal3 tracks over that same row, with a Via2 wherever a strap
+meets the track of its net. Every strip of every unit is therefore wired the same way. The tracks
+are spread evenly over the finger width, the reference nearest the gate bar and the source furthest
+from it, and each needs 700 nm, so a unit of 3 um fingers can hold four nets in a row. A row that
+cannot hold its nets is refused, with a pointer to the channel form.
+
+Between two rows there is either a tap or nothing. A tap lies 1.1 um from the rows on both sides
+and takes 2.9 um in all, and rows with nothing between them stand 0.6 um apart, which keeps their
+gate poly ends clear. Every row must have a tap beside it, and its gate bar lies in the gap toward
+that tap. The spacings must also read the same from either end, because unequal gaps would pull the
+centroids of the outer and middle rows apart. ``tl::mirror_stack`` picks the lowest stack that
+meets both:
+
+.. list-table:: dense stacks (bottom to top)
+   :header-rows: 1
+
+   * - rows
+     - below, between and above the rows
+   * - 1
+     - none, tap
+   * - 2
+     - none, tap, none
+   * - 3
+     - none, tap, tap, none
+   * - 4
+     - none, tap, none, tap, none
+   * - 5
+     - tap, none, tap, tap, none, tap
+
+The furthest Activ of a unit is thus the finger width plus 1.1 um from a tap, as in the channel
+form. For the 15 um fingers of the NMOS cells that is 16.1 um, inside the 20 um of the kit's
+latch-up rules.
+
+Nets that appear in more than one row are joined by Metal2 risers on both sides of the array, on a
+500 nm pitch and mirrored about its centre line. The innermost pair joins the gate lines and meets
+every reference track, so the reference is diode-connected from both sides. The outputs and the
+source come next, and outermost a tap riser joins the Metal1 of the taps, which runs out under all
+the risers. When the source is the bulk net (``-nets {REF OUT1 OUT2 VSS} -bulk VSS``), the source
+risers take a Via1 on every tap and replace the tap riser. The plan gives the left riser that joins
+the taps as ``tap_riser``.
+
+``-rows`` takes 1 to 8. Without it the procedure draws every row count that the units fill and
+keeps the squarest box by ``tl::squarest``, as the quad does, skipping row counts whose rows cannot
+hold their tracks. Each row adds two dummies, so the squarest array is not always the smallest.
+
+.. figure:: pictures/mirror_p_1_1_2_4.png
+
+   ``mirror_p_1_1_2_4`` in the dense form on four rows, in its guard ring, from
+   ``make picture CELL=mirror_p_1_1_2_4`` at commit ``0e56f60``.
+
+Channel form
+~~~~~~~~~~~~
+
+One or two rows (``-rows``, two by default) lie around a channel of shared tracks. Each strap runs
+from its strip to its track in the channel. The second row is shifted in x to the place that keeps
+its straps furthest from the first row's, so both rows share one track per net. Below l = 620 nm no
+shift leaves the Metal2 space, and the procedure asks for one row. The gate bars lie on the outer
+side of each row with a tap beyond, and a riser at the right carries the gate to the REF track. A
+Metal2 riser at the left joins the taps. When the source is the bulk net, its track is carried on
+in Metal3 to that riser and joined to it by a Via2.
+
+Taps are n+ in the well for a PMOS array (the well port B) and p+ for an NMOS array, where they are
+the substrate.
 
 .. list-table:: mirror ports
    :header-rows: 1
@@ -116,7 +182,7 @@ substrate. The taps keep every finger within the 20 um latch-up distance of the 
    * - OUT1 to OUTn
      - output drains
    * - S
-     - sources
+     - sources, tied to the taps when ``-bulk`` names the same net
    * - B
      - the well of a PMOS array; an NMOS array's taps are the substrate, named by ``-bulk``
 
@@ -177,45 +243,137 @@ ratio falls short of 2 by about 1.5/beta, because each side's base current enter
 collector. The mismatch rows are stretch rows of the project's own and show why the section needs
 several instances per junction.
 
-The mirror test cells are the section's bias arrays. ``mirror_p_1_1_1_1_1_1_1_1`` holds the ITUNE
-diode and its seven PMOS sources (160/2 um each, four units of 40/2 um with four fingers), and
-``mirror_n_1_1_1_1_1`` the replica diode and the four Q_L sinks (120/4 um each, four units of
-30/4 um with two fingers). ``mirror_p_1_1_2_4`` shows the ratios, with units of 10/2 um and
-two fingers, two units per step. ``bench/CELL_dc.spice`` draws 10 uA from the reference, holds every
-output at the reference's voltage and prints the largest departure of an output from the
-nominal share of the reference current. The figures come from ``signoff run
-signoff/primitives.toml -j 3`` on the sources of commit ``66f3bdc`` (``mirror_p_1_1_2_4`` on those
-of commit ``35a7307``).
+The mirror test cells hold the devices of the section's bias arrays and two ratio mirrors, all in
+the dense form with the default rows (the section itself keeps the channel form). ``mirror_p_1_1_1_1_1_1_1_1`` holds the ITUNE diode and its seven PMOS sources
+(160/2 um each, four units of 40/2 um with four fingers), and ``mirror_n_1_1_1_1_1`` the replica
+diode and the four Q_L sinks (120/4 um each, four units of 30/4 um with two fingers).
+``mirror_p_1_1_2_4`` shows the ratios, with units of 10/2 um and two fingers, two units per step.
+``mirror_n_1_3_5`` is a grounded 1:3:5 NMOS mirror of the sinks' unit, two units per step, whose
+sources and substrate are both VSS, so it relies on the bulk tie. ``bench/CELL_dc.spice`` draws
+10 uA from the reference, holds every output at the reference's voltage and prints the largest
+departure of an output from its ratio times the reference current. The figures come from
+``signoff run signoff/primitives.toml -j 3`` at commit ``0e56f60`` (SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
 
    * - cell
+     - rows
      - area (um2)
      - wiring (fF)
      - error at corners (worst)
      - error under mismatch (20 samples)
    * - ``mirror_p_1_1_1_1_1_1_1_1``
-     - 6866.1
-     - 756.6
+     - 8
+     - 7461.5
+     - 1159.8
      - 9e-9 %
-     - 0.21 to 2.04 %
+     - 0.44 to 1.31 %
    * - ``mirror_n_1_1_1_1_1``
-     - 5179.4
-     - 476.6
-     - 6e-10 %
-     - 0.22 to 2.25 %
+     - 4
+     - 5383.4
+     - 701.0
+     - 4e-9 %
+     - 0.37 to 1.58 %
    * - ``mirror_p_1_1_2_4``
-     - 1432.4
-     - 124.9
-     - 8e-10 %
-     - 0.27 to 1.55 %
+     - 4
+     - 1352.9
+     - 194.5
+     - 1e-9 %
+     - 0.17 to 1.78 %
+   * - ``mirror_n_1_3_5``
+     - 3
+     - 4537.2
+     - 418.0
+     - 4e-10 %
+     - 0.16 to 1.35 %
 
-Each output net of the PMOS array carries about 50 fF of wiring in the extracted netlist, 10 to
-13 fF of it to each neighbouring track. Under mismatch one sample of 20 misses the 2% stretch row
-in each of the section's arrays. With every drain at the reference's voltage and no wiring
-resistance in the extraction, the error at the corners only shows that each output is wired to its
-own units.
+With every drain at the reference's voltage and no wiring resistance in the extraction, the error
+at the corners only shows that each output is wired to its own units.
+
+The same cells in the channel form, from the same command at commit ``faefe8c``, compare as
+follows. The area is the bounding box with the guard ring. The pitch area is the number of signal
+units times the unit pitch, which we take as the unit's Activ width plus its gap to the next unit
+in a row (5.76, 10.52 and 9.56 um), by the finger width plus 0.6 um, the closest two rows can stand
+(5.6, 10.6 and 15.6 um). Wiring is the extracted capacitance on each net, both ends of every
+capacitor counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - form
+     - box (um)
+     - area over pitch area
+     - REF (fF)
+     - each output (fF)
+     - S (fF)
+     - bulk (fF)
+   * - ``mirror_p_1_1_1_1_1_1_1_1``
+     - channel
+     - 196.4 x 35.0
+     - 1.92
+     - 505.1
+     - 42.4 to 50.7
+     - 257.8
+     - 392.9 (B)
+   * -
+     - dense
+     - 76.1 x 98.1
+     - 2.09
+     - 573.0
+     - 93.3 to 118.3
+     - 463.5
+     - 505.6 (B)
+   * - ``mirror_n_1_1_1_1_1``
+     - channel
+     - 122.6 x 42.3
+     - 1.74
+     - 363.9
+     - 23.2 to 26.4
+     - 150.9
+     - 339.7 (VSS)
+   * -
+     - dense
+     - 77.1 x 69.9
+     - 1.80
+     - 406.6
+     - 73.1 to 87.2
+     - 273.2
+     - 402.1 (VSS)
+   * - ``mirror_p_1_1_2_4``
+     - channel
+     - 64.6 x 22.2
+     - 2.78
+     - 83.1
+     - 3.7, 10.7, 16.4
+     - 49.6
+     - 74.6 (B)
+   * -
+     - dense
+     - 43.5 x 31.1
+     - 2.62
+     - 95.3
+     - 19.2, 37.8, 47.7
+     - 91.3
+     - 85.1 (B)
+   * - ``mirror_n_1_3_5``
+     - dense
+     - 83.6 x 54.3
+     - 1.69
+     - 355.1
+     - 61.8, 79.6
+     - 339.4 (S is VSS)
+     -
+
+The dense form brings every cell close to square, but the squarest row count is not the smallest.
+Each row adds two dummies, and the risers take 3.1 to 5.1 um on each side, so the eight-row PMOS
+array needs 9% more area than its two-row channel form. With ``-rows 2`` the plan of the same array in
+its ring is 202.2 by 27.5 um (5570 um2), and ``mirror_n_1_1_1_1_1`` on one row is 215.4 by 20.2 um
+(4351 um2), both below the channel form. These two come from the plans in ``tclsh`` at commit
+``0e56f60`` and were not run through signoff. The outputs carry two to five times their channel-form wiring, because each
+output has a track over every row that holds its units, and each track crosses the straps of every
+other net in that row.
 
 Capacitor arrays
 ----------------

@@ -11,7 +11,7 @@ release cascades such sections into its seventh-order equiripple filter.
 |---|---|---|
 | `tl::quad` | four npn13G2 devices A to D in a common-centroid grid, dummy units at the row ends | `-nx` (1 to 10), `-units` per device (even), `-rows` (by default the squarest array), `-nets` |
 | `tl::pair` | cross-coupled npn13G2 pair, each base on the other's collector, emitters joined, interdigitated with dummies | `-nx`, `-units {P N}` (the emitter-area ratio), `-nets {CP CN E}` |
-| `tl::mirror` | sg13_hv NMOS or PMOS mirror from unit transistors on a point-symmetric grid, gate on REF, dummies at the row ends, well or substrate taps | `-type`, `-w`, `-l`, `-ng` (the unit), `-ratios` (reference first), `-units`, `-rows`, `-nets`, `-bulk` |
+| `tl::mirror` | sg13_hv NMOS or PMOS mirror from unit transistors on a point-symmetric grid, gate on REF, dummies at the row ends, well or substrate taps, the sources tied to the taps when they share the bulk net | `-type`, `-w`, `-l`, `-ng` (the unit), `-ratios` (reference first), `-units`, `-form` (`dense` by default, or `channel`), `-rows` (dense: by default the squarest array), `-nets`, `-bulk` |
 | `tl::caparray` | MIM capacitors of kit cmim units on the tightest pitch from a map of letters, in a ring of dummies tied to the bottom plate; each capacitor's top plates on TopMetal2 tracks to its port `T<letter>`, bottom plates on one Metal5 sheet (`BOT`) | `-w`, `-l` (unit in nm), `-map` (rows such as `{ABBA BAAB}`), `-dummy_ring` |
 | `tl::guard` | closed p+ substrate ring (Activ, pSD, Cont, Metal1) around a plan, tied to its net, with the dummies strapped to it | `-net`, `-margin`, `-width`, `-box` |
 
@@ -98,7 +98,7 @@ signed off. Items not met yet stand in `signoff/pending`, which CI prints.
 
 | configuration | cells | state |
 |---|---|---|
-| `signoff/primitives.toml` | `quad_nx1_u2`, `quad_nx2_u4`, `pair_1to1_nx2_u2`, `pair_2to1_nx1`, `pair_nx2_nx1_u2`, `mirror_p_1_1_1_1_1_1_1_1`, `mirror_n_1_1_1_1_1`, `mirror_p_1_1_2_4`, `cap_24a_24b_18c_18d`, `cap_8a_8b` | SIGNOFF PASS |
+| `signoff/primitives.toml` | `quad_nx1_u2`, `quad_nx2_u4`, `pair_1to1_nx2_u2`, `pair_2to1_nx1`, `pair_nx2_nx1_u2`, `mirror_p_1_1_1_1_1_1_1_1`, `mirror_n_1_1_1_1_1`, `mirror_p_1_1_2_4`, `mirror_n_1_3_5`, `cap_24a_24b_18c_18d`, `cap_8a_8b` | SIGNOFF PASS |
 | `signoff/log_lowpass.toml` | `log_lowpass` (layout `layout/cells/log_lowpass.tcl`; drc, lvs and pex pass, and every binding row is met after extraction except the area row) | SIGNOFF OPEN |
 
 `signoff/*.limits.toml` are copies of the locked specification and are never edited here. Each

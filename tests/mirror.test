@@ -245,3 +245,20 @@ check mirror.odd.default.135 {built -ratios {1 3 5} -units 2} ok
 check_error mirror.odd.default.135.units {tl::mirror -ratios {1 3 5} -units 1} "unit counts {1 3 5} cannot share one centroid in any number of rows: REF, OUT1, OUT2 odd"
 check_error mirror.odd.channel {tl::mirror -form channel -ratios {1 2} -units 1} "unit counts {1 2} cannot share one centroid on the channel form's 2 rows: REF odd"
 check mirror.odd.channel.even {built -form channel -ratios {1 2} -units 2} ok
+
+# Every Metal2 piece of a dense mirror meets the area rule (M2.d) on its own, also the tap riser of
+# a two-row array, which spans a single tap
+proc smallest_metal2 {plan} {
+    set least {}
+    foreach shape [dict get $plan shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer eq "m2"} {
+            set area [expr {($x2 - $x1) * ($y2 - $y1)}]
+            set least [expr {$least eq "" ? $area : min($least, $area)}]
+        }
+    }
+    return [expr {$least >= 144000}]
+}
+check mirror.dense.metal2.area.rows2 {smallest_metal2 [tl::mirror -type nmos -w 30000 -l 4000 -ng 2 -ratios {1 1 1 1 1} -units 4 -rows 2 -bulk VSS]} 1
+check mirror.dense.metal2.area.rows1 {smallest_metal2 [tl::mirror -type pmos -w 10000 -l 2000 -ng 2 -ratios {1 1 2 4} -units 2 -rows 1]} 1
+check mirror.dense.metal2.area.tied {smallest_metal2 [tl::mirror -type nmos -w 30000 -l 4000 -ng 2 -ratios {1 3 5} -units 2 -rows 2 -nets {REF OUT1 OUT2 VSS} -bulk VSS]} 1

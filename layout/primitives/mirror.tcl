@@ -690,8 +690,16 @@ proc tl::mirror_dense {spec rows} {
             }
         }
         set levels [lsort -integer $levels]
+
+        # A riser on one tap alone is stretched to the Metal2 area rule (M2.d)
+        set low [lindex $levels 0]
+        set high [lindex $levels end]
+        if {$high - $low < 500} {
+            set low [expr {($low + $high) / 2 - 250}]
+            set high [expr {$low + 500}]
+        }
         foreach x [dict get $riser_x $riser] {
-            set box [tl::rect m2 $x [lindex $levels 0] [expr {$x + $strap_width}] [lindex $levels end]]
+            set box [tl::rect m2 $x $low [expr {$x + $strap_width}] $high]
             dict lappend plan shapes $box
             if {$role ne "taps"} {
                 foreach r [dict get $spread $net] {

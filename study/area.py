@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Area of the section from the kit's PCell outlines, against instances per translinear junction."""
+"""Area of the section drawn dense, from the layout library's own plans, against instances per Q-setting junction."""
 import argparse
 import math
 import os
@@ -16,33 +16,36 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 RUNS = ROOT / "build" / "study" / "area"
 TABLE = ROOT / "study" / "area.md"
 NETLIST = ROOT / "build" / "netlist" / "log_lowpass.spice"
-COUNTS = (8, 24)
+BLOCKS = ROOT / "study" / "blocks.tcl"
+CELLS = ROOT / "layout" / "cells"
+GDS = ROOT / "build" / "gds"
+SECTION = "log_lowpass"
+COUNTS = (16, 12, 8)
 
-# Blocks the drawn section must have, where eplus_ and pair_ stand for one block per integrator
+# Rule over drawn bounding box, either way
+TOLERANCE = 0.10
+
+# Routing between the blocks and the loss of packing them, as a share of the arrays
+ROUTING = 0.15
+
+# Height of the band below the MIM array where the section drops the capacitor spines to Metal3, in um
+DROP_BAND = 7.5
+
+# Blocks the drawn netlist must have, where eplus_ and pair_ stand for one block per integrator
 EXPECTED = ("log_input", "level_shift", "eplus_", "pair_", "antilog", "capacitors", "sources", "sinks")
 
-# Signed-off test cells of the layout library, as hbt blocks: cell, variant, units, per row
-CALIBRATION = (
-    ("quad_nx1_u2", "npn13G2_nx1", 8, 8),
-    ("quad_nx2_u4", "npn13G2_nx2", 16, 8),
-    ("pair_1to1_nx2_u2", "npn13G2_nx2", 4, 4),
-)
-
-# npn13G2 rows as layout/primitives/tl.tcl and array.tcl draw them, in um.
-# The column pitch is the outline less the implant overhang (0.2 each side) and one
-# shared substrate ring width (0.5), which gives 5.8 + 1.85 (Nx - 1).
+# npn13G2 column pitch of the layout library, in um: the outline less 0.9 of implant and shared ring
 NPN_OVERHANG = 0.9
-ROW_GAP = 0.5
-TRACKS = 4
-CHANNEL = (TRACKS - 1) * 0.7 + 0.3 + ROW_GAP
-RISERS = 0.6 + 0.5 * TRACKS
-RING = 1.0 + 0.7
-MIM_PITCH = 10.0
-ROUTING = 0.10
-ROW_LENGTH = 93.0
+
+KINDS = ("hbt", "mos", "mim")
+FIELDS = "name kind variant units dummies rows columns core_w core_h plan_w plan_h width height"
 
 
 class StudyError(Exception):
+    pass
+
+
+class Miss(StudyError):
     pass
 
 
@@ -63,83 +66,200 @@ def number(text, source):
     return value
 
 
-def records(path):
-    """(place, words, line) for every line of a text file that is not blank or a comment."""
+def whole(text, source, least):
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise StudyError(f"{path}: {error.strerror}") from None
+        value = int(text)
+    except ValueError:
+        raise StudyError(f"{source}: '{text}' is not a whole number") from None
+    if value < least:
+        raise StudyError(f"{source}: '{text}' must be at least {least}")
+    return value
+
+
+def records(text, source):
+    """(place, words, line) for every line that is not blank or a comment."""
     for index, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if words and not words[0].startswith("#"):
-            yield f"{path}:{index}", words, line.strip()
+            yield f"{source}:{index}", words, line.strip()
 
 
-def read_outlines(path):
-    outlines = {}
-    for where, words, line in records(path):
-        if len(words) != 3:
-            raise StudyError(f"{where}: expected 'variant width height', got '{line}'")
-        if words[0] in outlines:
-            raise StudyError(f"{where}: {words[0]} is given twice")
-        outlines[words[0]] = (number(words[1], where), number(words[2], where))
-    if not outlines:
-        raise StudyError(f"{path} holds no outline")
-    return outlines
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise StudyError(f"{path}: {error.strerror}") from None
 
 
-def read_blocks(path):
+# Block sizes, as study/blocks.tcl prints them
+
+def parse_blocks(text, source):
     blocks = []
-    for where, words, line in records(path):
-        if len(words) != 5 or words[1] not in ("hbt", "mos", "mim"):
-            raise StudyError(f"{where}: expected 'name hbt|mos|mim variant count per_row', got '{line}'")
+    for where, words, line in records(text, source):
+        if len(words) != 13 or words[1] not in KINDS:
+            raise StudyError(f"{where}: expected '{FIELDS}' with kind {'|'.join(KINDS)}, got '{line}'")
         name, kind, variant = words[:3]
-        try:
-            count, per_row = int(words[3]), int(words[4])
-        except ValueError:
-            raise StudyError(f"{where}: count and per_row must be integers") from None
-        if count < 1 or per_row < 1:
-            raise StudyError(f"{where}: count and per_row must be at least 1")
-        blocks.append((name, kind, variant, count, per_row))
+        units = whole(words[3], where, 1)
+        dummies = whole(words[4], where, 0)
+        rows = whole(words[5], where, 1)
+        columns = whole(words[6], where, 1)
+        if rows * columns != units + dummies:
+            raise StudyError(f"{where}: {rows} rows of {columns} do not hold {units} units and {dummies} dummies")
+        core, plan, size = ((number(words[i], where), number(words[i + 1], where)) for i in (7, 9, 11))
+        if not all(inner <= outer + 0.0005 for inner, outer in zip(core + plan, plan + size)):
+            raise StudyError(f"{where}: the core, plan and ringed sizes must nest, got '{line}'")
+        blocks.append({"name": name, "kind": kind, "variant": variant, "units": units, "dummies": dummies,
+                       "rows": rows, "columns": columns, "core": core, "plan": plan, "size": size})
     if not blocks:
-        raise StudyError(f"{path} holds no block")
+        raise StudyError(f"{source} holds no block")
     return blocks
 
 
-def place(kind, count, per_row, width, height):
-    """Placed width and height of one block, with its dummies, channels and ring."""
-    if kind == "mim":
-        if max(width, height) > MIM_PITCH:
-            raise StudyError(f"a {width} x {height} um MIM unit does not fit the {MIM_PITCH} um pitch")
-        columns = math.ceil(math.sqrt(count))
-        rows = math.ceil(count / columns)
-        return (columns + 2) * MIM_PITCH, (rows + 2) * MIM_PITCH
-
-    rows = math.ceil(count / per_row)
-    columns = min(per_row, count) + 2
-    if kind == "hbt":
-        pitch = width - NPN_OVERHANG
-        placed_width = columns * pitch + NPN_OVERHANG + RISERS
-        placed_height = rows * (height + ROW_GAP) + (rows + 1) * CHANNEL
-    else:
-        placed_width = columns * width
-        placed_height = rows * height + (rows + 1) * CHANNEL
-    return placed_width + 2 * RING, placed_height + 2 * RING
+def tcl(*arguments):
+    command = ["tclsh", str(BLOCKS), *map(str, arguments)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    except FileNotFoundError:
+        raise StudyError("tclsh is not on the path") from None
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"{' '.join(command[1:])} gave no sizes within 120 s") from None
+    if result.returncode:
+        raise StudyError((result.stdout + result.stderr).strip() or f"{' '.join(command)} failed")
+    return result.stdout
 
 
-def total(blocks, outlines):
+def section_blocks(units):
+    return parse_blocks(tcl("section", units), f"study/blocks.tcl section {units}")
+
+
+# Budget
+
+def share(block):
+    """Area of a block with its ring and how it splits, in um2."""
+    core = block["core"][0] * block["core"][1]
+    plan = block["plan"][0] * block["plan"][1]
+    area = block["size"][0] * block["size"][1]
+    dummies = core * block["dummies"] / (block["units"] + block["dummies"])
+    return {"area": area, "units": core - dummies, "dummies": dummies, "edge": plan - core, "ring": area - plan}
+
+
+def budget(blocks):
+    arrays = sum(share(block)["area"] for block in blocks)
+    return arrays, arrays * (1 + ROUTING)
+
+
+def verdict(value, limit):
+    return "within" if value <= limit else "over"
+
+
+def block_lines(blocks):
+    lines = []
+    for block in blocks:
+        part = share(block)
+        width, height = block["size"]
+        lines.append(f"{block['name']} {width:.3f} x {height:.3f} = {part['area']:.3f} units {part['units']:.3f} "
+                     f"dummies {part['dummies']:.3f} edge {part['edge']:.3f} ring {part['ring']:.3f}")
+    return lines
+
+
+def print_budget(blocks, limit):
+    arrays, whole = budget(blocks)
+    for line in block_lines(blocks):
+        print(line)
+    print(f"arrays_um2 = {arrays:.3f}")
+    print(f"area_um2 = {whole:.3f} {verdict(whole, limit)} {limit:.0f}")
+
+
+# Rule against the drawn cells
+
+def read_sizes(text, source):
+    sizes = {}
+    for where, words, line in records(text, source):
+        if len(words) != 3:
+            raise StudyError(f"{where}: expected 'name width height', got '{line}'")
+        if words[0] in sizes:
+            raise StudyError(f"{where}: {words[0]} is given twice")
+        sizes[words[0]] = (number(words[1], where), number(words[2], where))
+    if not sizes:
+        raise StudyError(f"{source} holds no size")
+    return sizes
+
+
+def compare(rules, drawn):
+    """Rows of (cell, rule, drawn, ratio) and the cells past the tolerance, worst first."""
+    missing = [cell for cell in rules if cell not in drawn]
+    if missing:
+        raise StudyError(f"no drawn size for {', '.join(missing)}")
     rows = []
-    for name, kind, variant, count, per_row in blocks:
-        if variant not in outlines:
-            raise StudyError(f"block {name}: no outline for {variant}")
-        width, height = outlines[variant]
-        placed_width, placed_height = place(kind, count, per_row, width, height)
-        rows.append({"name": name, "kind": kind, "variant": variant, "count": count, "per_row": per_row,
-                     "devices": count * width * height, "width": placed_width, "height": placed_height,
-                     "placed": placed_width * placed_height})
-    placed = sum(row["placed"] for row in rows)
-    return rows, placed, placed * (1 + ROUTING)
+    for cell, rule in rules.items():
+        ratio = rule[0] * rule[1] / (drawn[cell][0] * drawn[cell][1])
+        rows.append((cell, rule, drawn[cell], ratio))
+    past = sorted((row for row in rows if abs(row[3] - 1) > TOLERANCE), key=lambda row: -abs(row[3] - 1))
+    return rows, past
 
+
+def print_comparison(rows, past):
+    for cell, rule, drawn, ratio in rows:
+        print(f"{cell} {rule[0]:.3f} x {rule[1]:.3f} over {drawn[0]:.3f} x {drawn[1]:.3f} = {ratio:.4f}")
+    if past:
+        cell, _, _, ratio = past[0]
+        raise Miss(f"{len(past)} rule(s) past {TOLERANCE:.0%} of the drawn box, worst {cell} at {ratio:.4f}")
+
+
+def library_cells():
+    cells = sorted(path.stem for path in CELLS.glob("*.tcl") if path.stem != SECTION)
+    if not cells:
+        raise StudyError(f"{CELLS.relative_to(ROOT)} holds no cell script")
+    return cells
+
+
+def klayout_sizes(lines):
+    """Sizes that study/outlines.py gives for lines of 'name pcell key=value ...' or 'name gds path=FILE'."""
+    RUNS.mkdir(parents=True, exist_ok=True)
+    source = RUNS / "sources.txt"
+    target = RUNS / "outlines.txt"
+    source.write_text("".join(f"{line}\n" for line in lines))
+    target.unlink(missing_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=str(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"))
+    command = ["klayout", "-zz", "-r", str(ROOT / "study" / "outlines.py"), "-rd", f"source={source}", "-rd", f"target={target}"]
+    try:
+        result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
+    except FileNotFoundError:
+        raise StudyError("klayout is not on the path") from None
+    except subprocess.TimeoutExpired:
+        raise StudyError("klayout gave no outlines within 300 s") from None
+    if result.returncode:
+        raise StudyError(f"klayout failed: {(result.stdout + result.stderr).strip()}")
+    sizes = read_sizes(read_text(target), str(target))
+    missing = [line.split()[0] for line in lines if line.split()[0] not in sizes]
+    if missing:
+        raise StudyError(f"{target} lacks {', '.join(missing)}")
+    return sizes
+
+
+def drawn_cells(cells):
+    for cell in cells:
+        path = GDS / f"{cell}.gds"
+        if not path.is_file():
+            raise StudyError(f"{path} is missing, run make first")
+    return klayout_sizes([f"{cell} gds path={GDS / cell}.gds" for cell in cells])
+
+
+def cell_rules(cells):
+    return read_sizes(tcl("cells", *cells), "study/blocks.tcl cells")
+
+
+def check_pitch(outlines):
+    """The kit's npn13G2 outlines must give the pitch that the layout library uses."""
+    for name, (width, _) in outlines.items():
+        nx = int(name.rsplit("nx", 1)[1])
+        pitch = width - NPN_OVERHANG
+        expected = 5.8 + 1.85 * (nx - 1)
+        if abs(pitch - expected) > 0.0005:
+            raise StudyError(f"npn13G2 Nx={nx}: the outline gives a pitch of {pitch:.3f} um, the layout library {expected:.3f} um")
+
+
+# The drawn netlist
 
 def microns(text, source):
     """A netlist length (160u, 8.0e-6) in um."""
@@ -156,19 +276,16 @@ def microns(text, source):
 
 
 def variant(model, parameters, name):
-    """Outline name and PCell line of a kit device of the netlist."""
+    """Variant name of a kit device of the netlist."""
     values = dict(word.split("=", 1) for word in parameters)
     if model == "npn13G2":
-        nx = values.get("Nx", "1")
-        return f"npn13G2_nx{nx}", f"npn13G2 Nx={nx} le=0.9u we=0.07u"
+        return f"npn13G2_nx{values.get('Nx', '1')}"
     width, length = microns(values.get("w", ""), name), microns(values.get("l", ""), name)
     if model == "cap_cmim":
-        return f"cmim_{width}x{length}", f"cmim w={width}u l={length}u"
+        return f"cmim_{width}x{length}"
     if model in ("sg13_hv_pmos", "sg13_hv_nmos"):
-        kind = model.split("_")[-1]
-        fingers = values.get("ng", "1")
-        return f"hv_{kind}_{width}_{length}_ng{fingers}", f"{kind}HV w={width}u l={length}u ng={fingers}"
-    raise StudyError(f"{name}: no outline for model {model}")
+        return f"hv_{model.split('_')[-1]}_{width}_{length}_ng{values.get('ng', '1')}"
+    raise StudyError(f"{name}: no variant for model {model}")
 
 
 def block_of(name, nodes, model):
@@ -194,19 +311,14 @@ def block_of(name, nodes, model):
 
 
 def section(text, count=None):
-    """Blocks of the section as (name, kind, variant, count), with count instances per Q-setting junction if given.
-
-    Returns the blocks and the PCell line of every variant in them.
-    """
+    """Blocks of the section as (name, kind, variant, count), with count instances per Q-setting junction if given."""
     if count is not None:
         text = mismatch.uniform(text, count)
     devices = section_bench.flatten(section_bench.parse_netlist(text, NETLIST))
     found = {}
-    pcells = {}
     for name, nodes, model, parameters in devices:
         block, kind = block_of(name, nodes, model)
-        outline, pcell = variant(model, parameters, name)
-        pcells[outline] = pcell
+        outline = variant(model, parameters, name)
         entry = found.setdefault(block, [kind, outline, 0])
         if entry[1] != outline:
             raise StudyError(f"block {block} mixes {entry[1]} and {outline}")
@@ -224,220 +336,239 @@ def section(text, count=None):
         return next(index for index, name in enumerate(EXPECTED) if matches(block, name)), block
 
     ordered = sorted(found, key=position)
-    return [(block, *found[block]) for block in ordered], pcells
+    return [(block, *found[block]) for block in ordered]
 
 
-def per_row(kind, width):
-    """Units per row, so that every row is close to the same length."""
-    pitch = width - NPN_OVERHANG if kind == "hbt" else width
-    return max(1, round(ROW_LENGTH / pitch))
+def device_counts(groups):
+    """Devices by npn13G2 variant, and by kind for the MOS and MIM devices."""
+    counts = {}
+    for kind, name, number in groups:
+        key = name if kind == "hbt" else kind
+        counts[key] = counts.get(key, 0) + number
+    return counts
 
 
-def placed_blocks(blocks, outlines):
-    return [(name, kind, outline, number, per_row(kind, outlines[outline][0]))
-            for name, kind, outline, number in blocks]
+def check_devices(netlist_blocks, layout_blocks):
+    """The arrays at the drawn count must hold exactly the devices of the netlist."""
+    netlist = device_counts((kind, outline, number) for _, kind, outline, number in netlist_blocks)
+    layout = device_counts((block["kind"], block["variant"], block["units"]) for block in layout_blocks)
+    differ = [f"{key} {netlist.get(key, 0)} in the netlist, {layout.get(key, 0)} in the arrays"
+              for key in sorted(set(netlist) | set(layout)) if netlist.get(key, 0) != layout.get(key, 0)]
+    if differ:
+        raise Miss("the arrays do not hold the netlist's devices: " + "; ".join(differ))
+    return netlist
 
 
-def make_outlines(devices):
-    RUNS.mkdir(parents=True, exist_ok=True)
-    source = RUNS / "devices.txt"
-    target = RUNS / "outlines.txt"
-    lines = [f"{name} {pcell}\n" for name, pcell in devices.items()]
-    for cell, _, _, _ in CALIBRATION:
-        path = ROOT / "build" / "gds" / f"{cell}.gds"
-        if not path.is_file():
-            raise StudyError(f"{path} is missing, run make first")
-        lines.append(f"{cell} gds path={path}\n")
-    source.write_text("".join(lines))
-    target.unlink(missing_ok=True)
-    environment = dict(os.environ, KLAYOUT_PATH=str(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"))
-    command = ["klayout", "-zz", "-r", str(ROOT / "study" / "outlines.py"), "-rd", f"source={source}", "-rd", f"target={target}"]
+# study/area.md
+
+def revision():
     try:
-        result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
-    except FileNotFoundError:
-        raise StudyError("klayout is not on the path") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError("klayout gave no outlines within 300 s") from None
+        result = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"],
+                                capture_output=True, text=True, timeout=30)
+    except (FileNotFoundError, subprocess.TimeoutExpired):
+        raise StudyError("git cannot name the commit of this run") from None
     if result.returncode:
-        raise StudyError(f"klayout failed: {(result.stdout + result.stderr).strip()}")
-    outlines = read_outlines(target)
-    missing = [name for name in devices if name not in outlines]
-    missing += [cell for cell, _, _, _ in CALIBRATION if cell not in outlines]
-    if missing:
-        raise StudyError(f"{target} lacks {', '.join(missing)}")
-    return outlines
+        raise StudyError(f"git cannot name the commit of this run: {result.stderr.strip()}")
+    return result.stdout.strip()
 
 
-def check_pitch(outlines):
-    """The npn13G2 pitch from the outlines must match the one the layout library uses."""
-    for name in outlines:
-        if not name.startswith("npn13G2_nx"):
-            continue
-        nx = int(name.rsplit("nx", 1)[1])
-        pitch = outlines[name][0] - NPN_OVERHANG
-        expected = 5.8 + 1.85 * (nx - 1)
-        if abs(pitch - expected) > 0.0005:
-            raise StudyError(f"npn13G2 Nx={nx}: the outline gives a pitch of {pitch:.3f} um, the layout library {expected:.3f} um")
+FORMS = {"hbt": "dense", "mos": "channel (old form)", "mim": "as in the section"}
 
 
-def verdict(value, limit):
-    return "within" if value <= limit else "over"
-
-
-def document(outlines, pcells, limit, drawn, results):
-    by_count = {count: result for count, result in results}
-    rows, placed, whole = by_count[drawn]
-    devices = sum(row["devices"] for row in rows)
-    groups = {}
-    for row in rows:
-        if row["kind"] == "hbt":
-            group = f"the Nx = {row['variant'].rsplit('nx', 1)[1]} npn13G2 arrays"
-        else:
-            group = {"mim": "the MIM array", "mos": "the MOS sources and sinks"}[row["kind"]]
-        groups[group] = groups.get(group, 0) + row["placed"]
-    largest = sorted(groups.items(), key=lambda item: -item[1])
-    others = [count for count, _ in results if count != drawn]
-
+def document(commit, limit, drawn, results, comparison, devices):
     lines = [
-        "# Area of the section from PCell outlines",
+        "# Area of the section drawn dense",
         "",
-        "The section holds npn13G2 arrays for the log input (QD), the level shifts and the replica (Q_L, QLR), "
-        "the E+ transistors of both integrators, the connection pairs and the antilog output (QO), one MIM "
-        "array for C1 and C2 of both sides, the sg13_hv PMOS sources and the sg13_hv NMOS sinks. "
-        "We estimate its area from the bounding boxes of the kit's SG13_dev PCells, made by KLayout "
-        "(`study/outlines.py`), and the placement rules below. The blocks, their device counts and the "
-        "PCell parameters are read from `build/netlist/log_lowpass.spice`. "
-        "Here k is the instance count of every Q-setting junction (Q_L, QLR and each Q_E, all Nx = 1), "
-        f"as in the mismatch study, and k = {drawn} is the drawn design.",
+        "The section holds four Nx = 1 quads (input, forward, feedback and shift, which carry the level "
+        "shifts, the replica and the E+ transistors of both integrators), the Nx = 4 quad of the log input "
+        "and antilog output (QD and QO), the two Nx = 2 connection pairs, the PMOS sources, the NMOS sinks "
+        "and the MIM array of C1 and C2. We size every array as the layout library would draw it dense. "
+        "`study/blocks.tcl` runs the section's own array calls from its layout script in tclsh, so every "
+        "array keeps the nets, and with them the tracks, of the drawn section. The npn13G2 arrays are "
+        "switched to the dense form, each in the row count that gives the smallest box, and every array "
+        "gets the library's default guard ring (0.5 um margin, 0.7 um ring). The MIM array is the "
+        "section's own, and the MOS arrays stay in the channel form that the section draws today, "
+        "because the dense form of `tl::mirror` is not in this branch yet.",
         "",
-        "This file is written by `python3 study/area.py run`.",
+        f"Here k is the instance count of every Q-setting junction (the level shifts, the replica and "
+        f"each E+ junction, all Nx = 1), which the mismatch study varies. The Nx = 1 quads hold k units "
+        f"a device, the shorted dummy group of the shift quad included. QD, QO and the connection pairs "
+        f"stay at {drawn} instances, as in the mismatch study, and k = {drawn} is the drawn design.",
         "",
-        "## Result",
+        f"Written by `python3 study/area.py run` at commit {commit}.",
         "",
-        "| k | devices (um2) | placed with routing (um2) | limit (um2) | result |",
+        "## Budget",
+        "",
+        f"| k | arrays (um2) | with routing (um2) | limit (um2) | result |",
         "|---|---|---|---|---|",
     ]
-    for count, (count_rows, _, count_whole) in results:
-        count_devices = sum(row["devices"] for row in count_rows)
-        lines.append(f"| {count}{' (drawn)' if count == drawn else ''} | {count_devices:.0f} | {count_whole:.0f} | "
-                     f"{limit:.0f} | {verdict(count_whole, limit)} |")
+    for units, blocks in results:
+        arrays, whole = budget(blocks)
+        lines.append(f"| {units}{' (drawn)' if units == drawn else ''} | {arrays:.0f} | {whole:.0f} | "
+                     f"{limit:.0f} | {verdict(whole, limit)} |")
+
+    by_count = dict(results)
+    arrays, whole = budget(by_count[drawn])
+    parts = {key: sum(share(block)[key] for block in by_count[drawn]) for key in ("units", "dummies", "edge", "ring")}
+    mos = sum(share(block)["area"] for block in by_count[drawn] if block["kind"] == "mos")
+    mim = sum(share(block)["area"] for block in by_count[drawn] if block["kind"] == "mim")
+    least = min(results, key=lambda result: budget(result[1])[1])
+    widest = max(block["size"][0] for block in by_count[drawn])
     lines += [
         "",
-        "Devices is the count times the outline area, without dummies, channels or rings. "
-        "Placed is the sum of the block bounding boxes with all of them, plus the routing allowance. "
-        "The limit is the area row of the locked limits.",
+        f"At k = {drawn} the arrays add up to {arrays:.0f} um2 and {whole:.0f} um2 with routing, "
+        f"{whole / limit:.2f} times the area row. Of the arrays, {parts['units']:.0f} um2 are signal units, "
+        f"{parts['dummies']:.0f} um2 row-end dummies and the MIM dummy ring, {parts['edge']:.0f} um2 tracks, "
+        f"risers and spines beyond the devices, and {parts['ring']:.0f} um2 guard rings. The MOS arrays take "
+        f"{mos:.0f} um2 and the MIM array {mim:.0f} um2. Even at k = {least[0]} the section needs "
+        f"{budget(least[1])[1]:.0f} um2 with routing"
+        + (", so the area row is out of reach with these arrays." if budget(least[1])[1] > limit
+           else f", within the row."),
         "",
-        f"At the drawn k = {drawn} the device outlines alone add up to {devices:.0f} um2, which is "
-        f"{devices / limit:.0%} of the limit before any dummy, channel, ring or wire. "
-        f"Placed with the rules below, the section needs {whole:.0f} um2 ({whole / limit:.2f} times the limit). "
-        "The placed blocks split into "
-        + ", ".join(f"{value:.0f} um2 for {name}" for name, value in largest[:-1])
-        + f" and {largest[-1][1]:.0f} um2 for {largest[-1][0]}. "
-        + " ".join(f"At k = {count} the section needs {by_count[count][2]:.0f} um2 "
-                   f"({by_count[count][2] - whole:+.0f} um2)." for count in others),
+        "## Routing allowance",
         "",
-        f"## Blocks at k = {drawn}",
-        "",
-        "| block | variant | count | per row | devices (um2) | placed (um) | placed (um2) |",
-        "|---|---|---|---|---|---|---|",
+        f"We add {ROUTING:.0%} of the arrays for routing. The section routes every net on Metal4 trunks "
+        f"over the arrays and lets the rings abut, so wiring takes area of its own only in the {DROP_BAND} um "
+        f"band below the MIM array where the capacitor spines drop to Metal3. Across the widest block "
+        f"({widest:.1f} um) that band is {DROP_BAND * widest:.0f} um2, {DROP_BAND * widest / arrays:.1%} of "
+        "the arrays at the drawn k. The rest of the allowance covers packing blocks of unequal width into "
+        "one outline, and it assumes a floorplan whose row counts are chosen to match the block widths. "
+        "The drawn section shows what an unmatched floorplan costs, because its single column, as wide as "
+        "the PMOS sources, is 1.7 times the sum of its arrays (design note \"Log-domain low-pass section\", "
+        "section Layout).",
     ]
-    for row in rows:
-        row_count = "-" if row["kind"] == "mim" else min(row["per_row"], row["count"])
-        lines.append(f"| {row['name']} | {row['variant']} | {row['count']} | {row_count} | {row['devices']:.0f} | "
-                     f"{row['width']:.1f} x {row['height']:.1f} | {row['placed']:.0f} |")
-    lines += [f"| sum | | | | {devices:.0f} | | {placed:.0f} |",
-              f"| with routing | | | | | | {whole:.0f} |",
-              "",
-              "## Outlines",
-              "",
-              "| variant | PCell and parameters | width (um) | height (um) | area (um2) |",
-              "|---|---|---|---|---|"]
-    for name, pcell in sorted(pcells.items()):
-        width, height = outlines[name]
-        lines.append(f"| {name} | {pcell} | {width:.3f} | {height:.3f} | {width * height:.1f} |")
+
+    for units, blocks in results:
+        arrays, whole = budget(blocks)
+        lines += [
+            "",
+            f"## Blocks at k = {units}",
+            "",
+            "| block | form | devices | rows x columns | size (um) | area (um2) | units (um2) | dummies (um2) | "
+            "tracks and risers (um2) | ring (um2) |",
+            "|---|---|---|---|---|---|---|---|---|---|",
+        ]
+        for block in blocks:
+            part = share(block)
+            width, height = block["size"]
+            lines.append(f"| {block['name']} | {FORMS[block['kind']]} | {block['units']} + {block['dummies']} "
+                         f"{block['variant']} | {block['rows']} x {block['columns']} | {width:.2f} x {height:.2f} | "
+                         f"{part['area']:.0f} | {part['units']:.0f} | {part['dummies']:.0f} | {part['edge']:.0f} | "
+                         f"{part['ring']:.0f} |")
+        lines += [f"| sum | | | | | {arrays:.0f} | | | | |",
+                  f"| with routing | | | | | {whole:.0f} | | | | |"]
+
     lines += [
+        "",
+        "The devices column gives signal units plus dummies. Units and dummies split the box of the "
+        "devices by their count. Tracks and risers is what the plan adds beyond the devices (for the MIM "
+        "array its TopMetal1 spines), and ring is the guard ring with its margin.",
+        "",
+        f"At k = {drawn} the arrays hold exactly the devices of the drawn netlist ("
+        + ", ".join(f"{number} {key}" for key, number in sorted(devices.items()))
+        + "). At other k the shorted dummy group follows the quad, while the mismatch study keeps it at "
+        f"{drawn}.",
         "",
         "## Placement rules",
         "",
-        f"npn13G2 units are placed in rows as the layout library draws them. The column pitch is the outline "
-        f"width less {NPN_OVERHANG} um because neighbours share one substrate ring, which gives 5.80 um at Nx = 1 "
-        f"and 11.35 um at Nx = 4. The script stops if the outlines disagree with the library's pitch. "
-        f"Every block has rows of about {ROW_LENGTH:.0f} um (the nearest whole number of pitches) with one dummy "
-        f"at each end. A row is the outline height plus a {ROW_GAP} um gap, and every row "
-        f"has a routing channel of {TRACKS} Metal3 tracks ({CHANNEL:.1f} um with its gap), with one more channel "
-        f"per block. Risers for nets in more than one channel take {RISERS:.1f} um at the right of the block. "
-        f"The MOS arrays use the same channels and dummies, with the devices abutted at their "
-        f"outlines. Every HBT and MOS block has a guard ring of {RING:.1f} um per side (1.0 um margin and "
-        f"0.7 um ring). The MIM units sit on a {MIM_PITCH:.0f} um pitch in a near-square grid inside a ring of "
-        f"dummy units. Routing between blocks is taken as {ROUTING:.0%} of the placed blocks, and the blocks are "
-        "taken to pack without other gaps.",
+        "The sizes come from the library's plans, which follow these rules. npn13G2 units sit on a column "
+        "pitch of 5.8 um plus 1.85 um for every emitter beyond the first, the outline less 0.9 um because "
+        "neighbours share their substrate ring, and a block is its columns times the pitch plus 0.9 um wide. "
+        "Each row has a dummy at both ends. Rows face each other in pairs and share their substrate rings, "
+        "so row origins step 6.66 and 5.76 um in turn (6.21 um a row on average). A row pair parts only "
+        "where a channel's Metal3 tracks, on a 0.51 um pitch, do not fit between the emitter plates, which "
+        "happens above 9 tracks between rows that face with their collectors and above 7 between rows "
+        "that face with their bases. The channels below the first row and above the last lie next to "
+        "the row and stick out of it when they carry more than 4 or 5 tracks. Nets that reach more than one "
+        "channel get a Metal2 riser on both sides, 7 lanes between each end dummy and its neighbour, then "
+        "outside the end columns, where the fifth and later risers widen the block by 0.5 um each side. "
+        "The guard ring adds 1.2 um on every side. The MIM units sit on a pitch of 9.2 um in both directions "
+        "at 8 um, inside a ring of dummy units, with TopMetal1 spines outside the ring where a side serves "
+        "two capacitors. The MOS arrays are the library's channel form, two rows around a channel of tracks.",
         "",
-        "The same rules applied to the library's signed-off test cells (built by `make`) give the following, "
-        "against the bounding box of each cell's GDS. The quads carry 12 nets in their channels and come out "
-        "taller than the rule.",
+        "## Rule against the drawn cells",
         "",
-        "| cell | units | rule (um) | GDS (um) | rule over GDS |",
-        "|---|---|---|---|---|",
+        f"Every cell of the library (`layout/cells`), sized as above and against the bounding box of its GDS "
+        f"built by `make`. A rule more than {TOLERANCE:.0%} off the drawn box fails the run.",
+        "",
+        "| cell | rule (um) | GDS (um) | rule over GDS |",
+        "|---|---|---|---|",
     ]
-    for cell, variant_name, units, units_per_row in CALIBRATION:
-        width, height = place("hbt", units, units_per_row, *outlines[variant_name])
-        drawn_width, drawn_height = outlines[cell]
-        lines.append(f"| {cell} | {units} x {variant_name} | {width:.1f} x {height:.1f} | "
-                     f"{drawn_width:.1f} x {drawn_height:.1f} | {width * height / (drawn_width * drawn_height):.2f} |")
+    for cell, rule, drawn_size, ratio in comparison:
+        lines.append(f"| {cell} | {rule[0]:.2f} x {rule[1]:.2f} | {drawn_size[0]:.2f} x {drawn_size[1]:.2f} | {ratio:.3f} |")
+    lines += [
+        "",
+        "The GDS is 60 nm wider and taller than the plan where the cell has a guard ring, because Magic "
+        "writes the ring's p+ implant 30 nm beyond the box that the plan gives it.",
+    ]
     return "\n".join(lines) + "\n"
+
+
+def run():
+    limit = area_limit()
+    if not NETLIST.is_file():
+        raise StudyError(f"{NETLIST} is missing, run make first")
+    text = NETLIST.read_text()
+    drawn = mismatch.drawn_count(text)
+    netlist_blocks = section(text)
+    results = [(units, section_blocks(units)) for units in sorted({drawn, *COUNTS}, reverse=True)]
+    devices = check_devices(netlist_blocks, dict(results)[drawn])
+
+    npn = sorted({block["variant"] for _, blocks in results for block in blocks if block["kind"] == "hbt"})
+    check_pitch(klayout_sizes([f"{name} npn13G2 Nx={name.rsplit('nx', 1)[1]} le=0.9u we=0.07u" for name in npn]))
+    cells = library_cells()
+    rows, past = compare(cell_rules(cells), drawn_cells(cells))
+
+    TABLE.write_text(document(revision(), limit, drawn, results, rows, devices))
+    print(f"area: table in {TABLE.relative_to(ROOT)}")
+    print_comparison([], past)
 
 
 def main():
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="command")
-    commands.add_parser("run", help="make the outlines with KLayout and write study/area.md")
-    sum_parser = commands.add_parser("sum", help="area of a block file over an outline file")
+    commands.add_parser("run", help="size the section and the library's cells and write study/area.md")
+    sum_parser = commands.add_parser("sum", help="budget of a file of block sizes as study/blocks.tcl prints them")
     sum_parser.add_argument("blocks")
-    sum_parser.add_argument("outlines")
+    section_parser = commands.add_parser("section", help="budget of the section drawn dense at count units a junction")
+    section_parser.add_argument("count", type=int)
+    commands.add_parser("cells", help="the library's cells, rule against the GDS that make built")
+    check_parser = commands.add_parser("check", help="a file of rule sizes against one of drawn sizes")
+    check_parser.add_argument("rules")
+    check_parser.add_argument("drawn")
+    devices_parser = commands.add_parser("devices", help="a netlist's devices against a file of block sizes")
+    devices_parser.add_argument("netlist")
+    devices_parser.add_argument("blocks")
     blocks_parser = commands.add_parser("blocks", help="blocks of a netlist, with count instances per Q-setting junction")
     blocks_parser.add_argument("netlist")
     blocks_parser.add_argument("count", type=int, nargs="?")
     arguments = parser.parse_args()
 
     try:
-        limit = area_limit()
         if arguments.command == "sum":
-            rows, placed, whole = total(read_blocks(arguments.blocks), read_outlines(arguments.outlines))
-            for row in rows:
-                print(f"{row['name']} {row['width']:.3f} x {row['height']:.3f} = {row['placed']:.3f}")
-            print(f"placed_um2 = {placed:.3f}")
-            print(f"area_um2 = {whole:.3f} {verdict(whole, limit)} {limit:.0f}")
+            print_budget(parse_blocks(read_text(arguments.blocks), arguments.blocks), area_limit())
+        elif arguments.command == "section":
+            print_budget(section_blocks(arguments.count), area_limit())
+        elif arguments.command == "cells":
+            cells = library_cells()
+            print_comparison(*compare(cell_rules(cells), drawn_cells(cells)))
+        elif arguments.command == "check":
+            rules = read_sizes(read_text(arguments.rules), arguments.rules)
+            print_comparison(*compare(rules, read_sizes(read_text(arguments.drawn), arguments.drawn)))
+        elif arguments.command == "devices":
+            found = check_devices(section(read_text(arguments.netlist)),
+                                  parse_blocks(read_text(arguments.blocks), arguments.blocks))
+            print(" ".join(f"{key}={number}" for key, number in sorted(found.items())))
         elif arguments.command == "blocks":
-            try:
-                text = Path(arguments.netlist).read_text()
-            except OSError as error:
-                raise StudyError(f"{arguments.netlist}: {error.strerror}") from None
-            for name, kind, outline, number in section(text, arguments.count)[0]:
+            for name, kind, outline, number in section(read_text(arguments.netlist), arguments.count):
                 print(f"{name} {kind} {outline} {number}")
         elif arguments.command == "run":
-            if not NETLIST.is_file():
-                raise StudyError(f"{NETLIST} is missing, run make first")
-            text = NETLIST.read_text()
-            drawn = mismatch.drawn_count(text)
-            sections = {count: section(text, count if count != drawn else None)
-                        for count in sorted({drawn, *COUNTS})}
-            pcells = {}
-            for _, found in sections.values():
-                pcells.update(found)
-            for _, variant_name, _, _ in CALIBRATION:
-                nx = variant_name.rsplit("nx", 1)[1]
-                pcells.setdefault(variant_name, f"npn13G2 Nx={nx} le=0.9u we=0.07u")
-            outlines = make_outlines(pcells)
-            check_pitch(outlines)
-            results = [(count, total(placed_blocks(blocks, outlines), outlines))
-                       for count, (blocks, _) in sections.items()]
-            TABLE.write_text(document(outlines, pcells, limit, drawn, results))
-            print(f"area: table in {TABLE.relative_to(ROOT)}")
+            run()
         else:
-            parser.error("give run, sum or blocks")
+            parser.error("give run, sum, section, cells, check, devices or blocks")
     except (StudyError, mismatch.StudyError, section_bench.StudyError) as error:
         print(f"area: {error}", file=sys.stderr)
-        sys.exit(1)
+        sys.exit(1 if isinstance(error, Miss) else 2)
 
 
 if __name__ == "__main__":

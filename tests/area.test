@@ -1,10 +1,15 @@
-# Area sum of the study on fixed outlines, and the KLayout outline step
+# Area study: the section's arrays drawn dense, the budget, rule against GDS, the KLayout outline step
 
 set area_cases [file join $harness::root tests cases area]
+set area_script [file join $harness::root study area.py]
+set blocks_script [file join $harness::root study blocks.tcl]
 
-proc area_sum {blocks outlines} {
-    set script [file join $harness::root study area.py]
-    return [exec python3 $script sum [file join $::area_cases $blocks] [file join $::area_cases $outlines] 2>@1]
+proc area {args} {
+    return [exec python3 $::area_script {*}$args 2>@1]
+}
+
+proc area_case {name} {
+    return [file join $::area_cases $name.txt]
 }
 
 proc area_line {output name} {
@@ -16,38 +21,84 @@ proc area_line {output name} {
     return "no line $name"
 }
 
-# Hand calculation, in um: an Nx=1 row is 6 columns of 5.8 plus 0.9 overhang, 2.6 risers
-# and 3.4 ring (41.7) by 7.11 + 0.5 + 2 channels of 2.9 + 3.4 (16.81). Four MIM units are
-# a 2 x 2 grid in a dummy ring, 4 x 4 sites of 10 um. Two 20 um MOS with their dummies are
-# 4 x 20 + 3.4 by 20 + 2 x 2.9 + 3.4. Routing adds 10%.
-set output [area_sum blocks.txt outlines.txt]
-check area.hbt.row {area_line $output row} {row 41.700 x 16.810 = 700.977}
-check area.hbt.rows {area_line $output rows} {rows 41.700 x 27.320 = 1139.244}
-check area.mim {area_line $output caps} {caps 40.000 x 40.000 = 1600.000}
-check area.mos {area_line $output mirror} {mirror 83.400 x 29.200 = 2435.280}
-check area.placed {area_line $output placed_um2} {placed_um2 = 5875.501}
-check area.total {area_line $output area_um2} {area_um2 = 6463.051 within 40000}
+# Hand calculation of the section's blocks at 16 units a junction, in um. The input quad has 4 rows
+# of 16 units and 2 dummies on the Nx = 1 pitch of 5.8: 18 x 5.8 + 0.9 = 105.3 wide. Its rows face
+# on 6.66, 5.76 and 6.66 and reach 3.33 past the outer origins: 25.74 high. Its channels carry 7
+# and 3 tracks, its edge channels 3 and its 7 risers take the inner lanes, so nothing sticks out
+# of the devices. The ring adds 2.4 both ways: 107.7 x 28.14. Dummies are 8 of 72 devices. The pair
+# is 18 columns of 7.65 + 0.9 by 2 rows (6.66 + 2 x 3.33), with 2.4 of ring. The MIM array is 7 x 10
+# sites of 9.2 (8 um units and 0.6 of Metal5 each side): 64.4 x 92.0 with 30 dummies, and two
+# TopMetal1 spines of 1.9 on each side, 1.64 apart and 1.42 off the units, plus 0.6 of sheet:
+# 2 x 7.46 wider.
+set section16 [area section 16]
+check area.section.quad {area_line $section16 input} \
+    {input 107.700 x 28.140 = 3030.678 units 2409.264 dummies 301.158 edge 0.000 ring 320.256}
+check area.section.pair {area_line $section16 pair1} \
+    {pair1 141.000 x 15.720 = 2216.520 units 1641.024 dummies 205.128 edge 0.000 ring 370.368}
+check area.section.mim {area_line $section16 caps} \
+    {caps 78.120 x 92.000 = 7187.040 units 3385.600 dummies 2539.200 edge 1262.240 ring 0.000}
 
-# One MOS block sized to land just either side of the area row after routing
-check area.limit.over {area_line [area_sum one.txt over.txt] area_um2} {area_um2 = 40000.200 over 40000}
-check area.limit.under {area_line [area_sum one.txt under.txt] area_um2} {area_um2 = 39999.797 within 40000}
+# Fewer units a junction shrink the Nx = 1 quads only. At 12 a device they take 3 rows, and the last
+# row faces up with its collectors, so the top channel's 7 tracks end 0.77 + 0.21 + 7 x 0.51 - 0.21
+# above its origin, 0.56 past its 3.78 of implant.
+set section12 [area section 12]
+check area.section.rows {area_line $section12 input} \
+    {input 107.700 x 22.490 = 2422.173 units 1828.008 dummies 228.501 edge 58.968 ring 306.696}
+check area.section.fixed {area_line $section12 logs} [area_line $section16 logs]
+check_error area.section.odd {area section 7} "*units must be an even count of at least 2 for a common centroid, got '7'*"
 
-# Bad outlines and blocks
-check_error area.outline.missing {area_sum blocks.txt absent.txt} "*absent.txt: No such file or directory*"
-check_error area.outline.garbled {area_sum blocks.txt garbled.txt} "*garbled.txt:1: 'seven' is not a number*"
-check_error area.outline.short {area_sum blocks.txt short.txt} "*short.txt:1: expected 'variant width height'*"
-check_error area.outline.unknown {area_sum unknown.txt outlines.txt} "*block row: no outline for npn13G2_nx4*"
-check_error area.block.kind {area_sum kind.txt outlines.txt} "*kind.txt:1: expected 'name hbt|mos|mim*"
-check_error area.mim.pitch {area_sum caps.txt widecap.txt} "*10.5 x 10.5 um MIM unit does not fit*"
+# Budget of fixed sizes: quad_nx1_u2 is 61.3 x 10.58 with a row of 8.18 in its 58.9 x 7.11 devices,
+# 2 of its 10 devices dummies; cap_8a_8b is 55.2 square, 20 of 36 sites dummies. Routing adds 15%.
+set output [area sum [area_case blocks]]
+check area.sum.quad {area_line $output quad} \
+    {quad 61.300 x 10.580 = 648.554 units 335.023 dummies 83.756 edge 63.023 ring 166.752}
+check area.sum.caps {area_line $output caps} \
+    {caps 55.200 x 55.200 = 3047.040 units 1354.240 dummies 1692.800 edge 0.000 ring 0.000}
+check area.sum.arrays {area_line $output arrays_um2} {arrays_um2 = 3695.594}
+check area.sum.total {area_line $output area_um2} {area_um2 = 4249.933 within 40000}
+
+# One block sized to land just either side of the area row after routing
+check area.limit.over {area_line [area sum [area_case over]] area_um2} {area_um2 = 40000.105 over 40000}
+check area.limit.under {area_line [area sum [area_case under]] area_um2} {area_um2 = 39999.990 within 40000}
+
+# Bad block files
+check_error area.blocks.absent {area sum [area_case absent]} "*absent.txt: No such file or directory*"
+check_error area.blocks.garbled {area sum [area_case garbled]} "*garbled.txt:1: '8.18O' is not a number*"
+check_error area.blocks.short {area sum [area_case short]} "*short.txt:1: expected 'name kind variant*"
+check_error area.blocks.kind {area sum [area_case kind]} "*kind.txt:1: expected * with kind hbt|mos|mim*"
+check_error area.blocks.grid {area sum [area_case grid]} "*grid.txt:1: 2 rows of 10 do not hold 8 units and 2 dummies*"
+check_error area.blocks.nest {area sum [area_case nest]} "*nest.txt:1: the core, plan and ringed sizes must nest*"
+
+# Rule over drawn box: just inside and just past 10% either way, the worst named in either order
+check area.check.inside {area check [area_case inside] [area_case drawn]} \
+    "over 109.990 x 10.000 over 100.000 x 10.000 = 1.0999\nunder 90.010 x 10.000 over 100.000 x 10.000 = 0.9001"
+check_error area.check.over {area check [area_case past_over] [area_case drawn]} \
+    "*1 rule(s) past 10% of the drawn box, worst over at 1.1001\n*"
+check_error area.check.under {area check [area_case past_under] [area_case drawn]} \
+    "*1 rule(s) past 10% of the drawn box, worst under at 0.8999\n*"
+check_error area.check.worst {area check [area_case both] [area_case drawn]} \
+    "*2 rule(s) past 10% of the drawn box, worst under at 0.8900\n*"
+check_error area.check.swapped {area check [area_case both_swapped] [area_case drawn]} \
+    "*2 rule(s) past 10% of the drawn box, worst under at 0.8900\n*"
+check_error area.check.unmatched {area check [area_case unmatched] [area_case drawn]} "*no drawn size for other\n*"
+check_error area.check.garbled {area check [area_case garbled_size] [area_case drawn]} "*garbled_size.txt:1: '1l0.000' is not a number*"
+
+# Every library cell built by make against its plan
+set cells [area cells]
+check area.cells.quad {area_line $cells quad_nx1_u16} {quad_nx1_u16 107.700 x 28.140 over 107.760 x 28.200 = 0.9973}
+check area.cells.all {llength [split $cells \n]} [expr {[llength [glob -directory [file join $harness::root layout cells] *.tcl]] - 1}]
+
+# The helper's own errors
+check_error area.helper.count {exec tclsh $blocks_script section} "*wrong # args*"
+check_error area.helper.cell {exec tclsh $blocks_script cells nocell} "*nocell.tcl*no such file*"
 
 # Blocks read from the drawn netlist, and a netlist that lacks one. The level shifts hold 7 junctions
 # at the count given and the 16 units of the shorted dummy group.
-set area_script [file join $harness::root study area.py]
 set drawn_netlist [file join $harness::root build netlist log_lowpass.spice]
-set drawn_blocks [split [exec python3 $area_script blocks $drawn_netlist 2>@1] \n]
+set drawn_blocks [split [area blocks $drawn_netlist] \n]
 check area.blocks.names {lmap line $drawn_blocks {lindex $line 0}} \
     {log_input level_shift eplus_i1 eplus_i2 pair_i1 pair_i2 antilog capacitors sources sinks}
-check area.blocks.count {lrange [split [exec python3 $area_script blocks $drawn_netlist 8 2>@1] \n] 1 2} \
+check area.blocks.count {lrange [split [area blocks $drawn_netlist 8] \n] 1 2} \
     {{level_shift hbt npn13G2_nx1 72} {eplus_i1 hbt npn13G2_nx1 32}}
 
 set scratch_area [file join $harness::root build tests area]
@@ -58,8 +109,24 @@ close $handle
 set handle [open [file join $scratch_area no_output.spice] w]
 puts $handle [regsub -all -line {^xout[pn] .*$} $drawn_text {}]
 close $handle
-check_error area.blocks.missing {exec python3 $area_script blocks [file join $scratch_area no_output.spice]} \
+check_error area.blocks.missing {area blocks [file join $scratch_area no_output.spice]} \
     "*the netlist has no antilog devices*"
+
+# The arrays at 16 units hold the netlist's devices; one unit moved to the dummies is missed
+set section_file [file join $scratch_area section16.txt]
+set handle [open $section_file w]
+puts -nonewline $handle [exec tclsh $blocks_script section 16]
+close $handle
+check area.devices.drawn {area devices $drawn_netlist $section_file} \
+    {mim=40 mos=52 npn13G2_nx1=256 npn13G2_nx2=64 npn13G2_nx4=64}
+set handle [open $section_file]
+set moved [regsub {(?n)^input hbt npn13G2_nx1 64 8 } [read $handle] {input hbt npn13G2_nx1 63 9 }]
+close $handle
+set handle [open [file join $scratch_area moved.txt] w]
+puts -nonewline $handle $moved
+close $handle
+check_error area.devices.moved {area devices $drawn_netlist [file join $scratch_area moved.txt]} \
+    "*npn13G2_nx1 256 in the netlist, 255 in the arrays\n*"
 
 # KLayout outline step on the kit's PCell
 set env(KLAYOUT_PATH) [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]

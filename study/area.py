@@ -481,7 +481,8 @@ def document(commit, limit, drawn, results, comparison, devices):
         "that face with their bases. The channels below the first row and above the last lie next to "
         "the row and stick out of it when they carry more than 4 or 5 tracks. Nets that reach more than one "
         "channel get a Metal2 riser on both sides, 7 lanes between each end dummy and its neighbour, then "
-        "outside the end columns, where the fifth and later risers widen the block by 0.5 um each side. "
+        "outside the end columns. Four fit inside the end columns' outline, the fifth passes it by 0.1 um "
+        "and each one after that adds 0.5 um on both sides. "
         "The guard ring adds 1.2 um on every side. The MIM units sit on a pitch of 9.2 um in both directions "
         "at 8 um, inside a ring of dummy units, with TopMetal1 spines outside the ring where a side serves "
         "two capacitors. The MOS arrays are the library's channel form, two rows around a channel of tracks.",

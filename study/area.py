@@ -641,10 +641,10 @@ def document(commit, limit, drawn, results, channel, comparison, calibration, de
         "0.7 um (PMOS) or 0.5 um (NMOS), with a dummy at each row end. Rows are w/ng high and stack with a "
         "tap row between the two rows of a pair (2.9 um), 0.6 um between pairs and a tap 1.8 um outside "
         "a row left without a partner, in the lowest stack that reads the same from both ends. Risers run "
-        "on both sides on a 0.5 um pitch from 0.3 um outside the units, one for the gate, one for every "
-        "output in more than one row, one for the source and one for the taps, and the taps reach 0.6 um "
-        "past the outer units. A PMOS array sits in a well 0.9 um beyond its taps at the sides, and 0.3 um "
-        "beyond an outer tap or 0.62 um beyond an outer row. A row holds the Metal3 tracks of its source "
+        "on both sides on a 0.5 um pitch from 0.3 um outside the units: one for the gate, one for every "
+        "output in more than one row, one for the source where it spans rows or carries the bulk, and one "
+        "for the taps where it does not. The taps reach 0.6 um past the outer units. A PMOS array sits in "
+        "a well 0.3 um beyond its taps, and 0.62 um beyond an outer row with no tap outside it. A row holds the Metal3 tracks of its source "
         "and of every device in it, at least 0.7 um apart, so the rule refuses row counts that the library "
         "refuses.",
         "",

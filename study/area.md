@@ -4,7 +4,7 @@ The section holds four Nx = 1 quads (input, forward, feedback and shift, which c
 
 Here k is the instance count of every Q-setting junction (the level shifts, the replica and each E+ junction, all Nx = 1), which the mismatch study varies. The Nx = 1 quads hold k units a device, the shorted dummy group of the shift quad included. QD, QO and the connection pairs stay at 16 instances, as in the mismatch study, and k = 16 is the drawn design.
 
-Written by `python3 study/area.py run` at commit 3eae3aa.
+Written by `python3 study/area.py run` at commit 5d323eb.
 
 ## Budget
 
@@ -79,7 +79,7 @@ At k = 16 the arrays hold exactly the devices of the drawn netlist (40 mim, 52 m
 
 The npn13G2 and MIM sizes come from the library's plans, which follow these rules. npn13G2 units sit on a column pitch of 5.8 um plus 1.85 um for every emitter beyond the first, the outline less 0.9 um because neighbours share their substrate ring, and a block is its columns times the pitch plus 0.9 um wide. Each row has a dummy at both ends. Rows face each other in pairs and share their substrate rings, so row origins step 6.66 and 5.76 um in turn (6.21 um a row on average). A row pair parts only where a channel's Metal3 tracks, on a 0.51 um pitch, do not fit between the emitter plates, which happens above 9 tracks between rows that face with their collectors and above 7 between rows that face with their bases. The channels below the first row and above the last lie next to the row and stick out of it when they carry more than 4 or 5 tracks. Nets that reach more than one channel get a Metal2 riser on both sides, in 7 lanes between each end dummy and its neighbour, then outside the end columns. Four fit inside the end columns' outline, the fifth passes it by 0.1 um and each one after that adds 0.5 um on both sides. The guard ring adds 1.2 um on every side. The MIM units sit on the tightest pitch that their plates and the top-metal rules allow (9.2 um at 8 um) inside a ring of dummy units, with TopMetal1 spines outside the ring where a side serves two capacitors.
 
-The dense MOS rule places sg13_hv units on a pitch of their Activ, ng (l + 0.38) + 0.3 um, plus 0.7 um (PMOS) or 0.5 um (NMOS), with a dummy at each row end. Rows are w/ng high and stack with a tap row between the two rows of a pair (2.9 um), 0.6 um between pairs and a tap 1.8 um outside a row left without a partner, in the lowest stack that reads the same from both ends. Risers run on both sides on a 0.5 um pitch from 0.3 um outside the units, one for the gate, one for every output in more than one row, one for the source and one for the taps, and the taps reach 0.6 um past the outer units. A PMOS array sits in a well 0.9 um beyond its taps at the sides, and 0.3 um beyond an outer tap or 0.62 um beyond an outer row. A row holds the Metal3 tracks of its source and of every device in it, at least 0.7 um apart, so the rule refuses row counts that the library refuses.
+The dense MOS rule places sg13_hv units on a pitch of their Activ, ng (l + 0.38) + 0.3 um, plus 0.7 um (PMOS) or 0.5 um (NMOS), with a dummy at each row end. Rows are w/ng high and stack with a tap row between the two rows of a pair (2.9 um), 0.6 um between pairs and a tap 1.8 um outside a row left without a partner, in the lowest stack that reads the same from both ends. Risers run on both sides on a 0.5 um pitch from 0.3 um outside the units: one for the gate, one for every output in more than one row, one for the source where it spans rows or carries the bulk, and one for the taps where it does not. The taps reach 0.6 um past the outer units. A PMOS array sits in a well 0.3 um beyond its taps, and 0.62 um beyond an outer row with no tap outside it. A row holds the Metal3 tracks of its source and of every device in it, at least 0.7 um apart, so the rule refuses row counts that the library refuses.
 
 ## Rule against the drawn cells
 

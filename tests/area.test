@@ -69,12 +69,12 @@ check area.limit.over {area_line [area sum [area_case over]] area_um2} {area_um2
 check area.limit.under {area_line [area sum [area_case under]] area_um2} {area_um2 = 39999.990 within 40000}
 
 # Bad block files
-check_error area.blocks.absent {area sum [area_case absent]} "*absent.txt: No such file or directory*"
-check_error area.blocks.garbled {area sum [area_case garbled]} "*garbled.txt:1: '8.18O' is not a number*"
-check_error area.blocks.short {area sum [area_case short]} "*short.txt:1: expected 'name kind variant*"
-check_error area.blocks.kind {area sum [area_case kind]} "*kind.txt:1: expected * with kind hbt|mos|mim*"
-check_error area.blocks.grid {area sum [area_case grid]} "*grid.txt:1: 2 rows of 10 do not hold 8 units and 2 dummies*"
-check_error area.blocks.nest {area sum [area_case nest]} "*nest.txt:1: the core, plan and ringed sizes must nest*"
+check_error area.file.absent {area sum [area_case absent]} "*absent.txt: No such file or directory*"
+check_error area.file.garbled {area sum [area_case garbled]} "*garbled.txt:1: '8.18O' is not a number*"
+check_error area.file.short {area sum [area_case short]} "*short.txt:1: expected 'name kind variant*"
+check_error area.file.kind {area sum [area_case kind]} "*kind.txt:1: expected * with kind hbt|mos|mim*"
+check_error area.file.grid {area sum [area_case grid]} "*grid.txt:1: 2 rows of 10 do not hold 8 units and 2 dummies*"
+check_error area.file.nest {area sum [area_case nest]} "*nest.txt:1: the core, plan and ringed sizes must nest*"
 
 # Rule over drawn box: just inside and just past 10% either way, the worst named in either order
 check area.check.inside {area check [area_case inside] [area_case drawn]} \

@@ -173,6 +173,19 @@ sheet to Metal3 tracks that reach the trunks. The PMOS sources sit among the qua
 feed, which keeps the base nodes short. The build refuses a layout in which a trunk misses every
 track of its net or an array's net reaches no trunk.
 
+The arrays are drawn in the library's channel form (``-form channel``) with 1 um ring margins, as
+they were extracted and signed off. The dense form of the library (``doc/primitives.rst``, Wiring)
+comes to the section when it is re-sized and laid out again inside the area row, because the
+capacitors are set on the extracted section and every track moves. Until then the channel form
+stays in the library for the section alone. The library now ties a track on the ring's own net to
+the ring (the VSS emitters of the log quad and the pairs, the dummy group's VSS terminals, the sink
+sources) and a mirror's source track to its taps (the sinks on VSS, the sources on VDD), which the
+cell script did by hand before. ``signoff run signoff/log_lowpass.toml -j 4`` at commit cd4e562
+(SIGNOFF OPEN, only the area row open, faults 4 of 4 caught) gives fc 19.17 to 22.55 MHz, Q 1.057 to
+1.095 and THD -43.2 to -42.9 dBc over the corners, and THD -43.2 to -40.37 dBc over the 20 mismatch
+samples, the figures of Results to three digits. The settling residual is 0.010% at slow_cold,
+against 0.003% before, still a hundredth of its row.
+
 .. figure:: pictures/log_lowpass.png
 
    The section, drawn by ``make picture CELL=log_lowpass`` (``layout/picture.py``) on the

@@ -1,0 +1,2 @@
+.subckt empty C B E VSS
+.ends

@@ -9,17 +9,20 @@ release cascades such sections into its seventh-order equiripple filter.
 
 | procedure | draws | parameters |
 |---|---|---|
-| `tl::quad` | four npn13G2 devices A to D in a common-centroid grid, dummy units at the row ends | `-nx` (1 to 10), `-units` per device (even), `-rows` (by default the squarest array), `-nets` |
-| `tl::pair` | cross-coupled npn13G2 pair, each base on the other's collector, emitters joined, interdigitated with dummies | `-nx`, `-units {P N}` (the emitter-area ratio), `-nets {CP CN E}` |
-| `tl::mirror` | sg13_hv NMOS or PMOS mirror from unit transistors on a point-symmetric grid, gate on REF, dummies at the row ends, well or substrate taps, the sources tied to the taps when they share the bulk net | `-type`, `-w`, `-l`, `-ng` (the unit), `-ratios` (reference first), `-units`, `-form` (`dense` by default, or `channel`), `-rows` (dense: by default the squarest array), `-nets`, `-bulk` |
+| `tl::quad` | four npn13G2 devices A to D in a common-centroid grid, dummy units at the row ends | `-nx` (1 to 10), `-units` per device (even), `-rows` (by default the squarest array), `-nets`, `-dummies`, `-form` (`dense` by default, or `channel`) |
+| `tl::pair` | cross-coupled npn13G2 pair, each base on the other's collector, emitters joined, interdigitated with dummies | `-nx`, `-units {P N}` (the emitter-area ratio), `-rows`, `-nets {CP CN E}`, `-dummies`, `-form` |
+| `tl::mirror` | sg13_hv NMOS or PMOS mirror from unit transistors on a point-symmetric grid, gate on REF, dummies at the row ends, well or substrate taps, the sources tied to the taps when they share the bulk net | `-type`, `-w`, `-l`, `-ng` (the unit), `-ratios` (reference first), `-units`, `-form`, `-rows` (dense: by default the squarest array), `-nets`, `-bulk`, `-dummies` |
 | `tl::caparray` | MIM capacitors of kit cmim units on the tightest pitch from a map of letters, in a ring of dummies tied to the bottom plate; each capacitor's top plates on TopMetal2 tracks to its port `T<letter>`, bottom plates on one Metal5 sheet (`BOT`) | `-w`, `-l` (unit in nm), `-map` (rows such as `{ABBA BAAB}`), `-dummy_ring` |
-| `tl::guard` | closed p+ substrate ring (Activ, pSD, Cont, Metal1) around a plan, tied to its net, with the dummies strapped to it | `-net`, `-margin`, `-width`, `-box` |
+| `tl::guard` | closed p+ substrate ring (Activ, pSD, Cont, Metal1) around a plan, tied to its net, with the dummies and every track on its net strapped to it | `-net` (VSS), `-margin` (500 nm), `-width` (700 nm), `-box` |
 
 Every unit is a separate PCell instance, because the kit's mismatch model draws one 10% area spread
 for each npn13G2 instance whatever its Nx. The MOS units come from the kit's pmosHV and nmosHV
 PCells by the same KLayout step. A procedure returns a plan (devices, shapes, labels and
 unit centres, in nanometres) in plain Tcl, so the same code lists the devices in `tclsh` and draws
-them in Magic.
+them in Magic. In the dense form, the default, the Metal3 tracks run over the device rows and the
+rows share their substrate rings; the channel form routes in channels between the rows and is kept
+for the section until it is laid out again. `doc/primitives.rst` describes both, the `-nets` form
+of every primitive and how to add a cell.
 
 ## Build
 
@@ -36,6 +39,7 @@ them in Magic.
 
     make          # every layout and netlist, from source
     make checks   # the own layout checks on every library cell of signoff/primitives.toml
+    make checks LIBRARY="quad_nx1_u16 mirror_n_1_3_5"   # the same on the cells named
     make instances  # after signoff run signoff/primitives.toml: npn13G2 instances against its netlists
     make test     # the own tests and layout checks, then signoff run on signoff/primitives.toml and signoff/log_lowpass.toml
 
@@ -67,9 +71,11 @@ its sections, and `--compare FILE` holds them against a table such as thesis tab
 | `study/noise.py` | (prints) | output noise at tt by source, from the junction currents and the loop's transfers, against the noise bench, to 20% |
 | `study/mismatch.py run` | `study/mismatch.md` | Q and fc on 20 mismatch seeds against instances per translinear junction, and THD on the same seeds for the drawn and the earlier state level (`write` rewrites the file from the stored results) |
 | `study/area.py run` | `study/area.md` | area of the section drawn dense at 16, 12 and 8 instances per Q-setting junction against the area row, from the layout library's own plans (`study/blocks.tcl` in tclsh) and, for the MOS arrays, a rule for the dense `tl::mirror`; every library cell's plan against its GDS, to 10% |
+| `study/wiring.py NAME=NETLIST ...` | (prints) | wiring capacitance per net of extracted netlists side by side, with `--couplings` every coupling between two nets |
+| `study/pitch.py --report NAME=REPORT ... CELL ...` | (prints) | drawn area of library cells from signoff reports over the pitch area of their units, as the table in `doc/primitives.rst` |
 | `study/leads.py` | (prints) | series resistance of every emitter and base lead of the drawn arrays and the largest difference between the two sides of each matched group as a current error; with `--extracted NETLIST` also the ac and thd benches at tt with those resistors added |
 
-Each script runs ngspice on `build/netlist/log_lowpass.spice` (run folders under `build/study/`), or
+The section's scripts run ngspice on `build/netlist/log_lowpass.spice` (run folders under `build/study/`), or
 reads saved values with `--measured`. The device groups, arrays and blocks are read from the netlist,
 and a group that the drawn section must have stops the script with a message when it is missing. It
 exits 1 on a miss and 2 when it cannot run. Known misses of the drawn section are listed in
@@ -99,7 +105,7 @@ signed off. Items not met yet stand in `signoff/pending`, which CI prints.
 
 | configuration | cells | state |
 |---|---|---|
-| `signoff/primitives.toml` | `quad_nx1_u2`, `quad_nx2_u4`, `pair_1to1_nx2_u2`, `pair_2to1_nx1`, `pair_nx2_nx1_u2`, `mirror_p_1_1_1_1_1_1_1_1`, `mirror_n_1_1_1_1_1`, `mirror_p_1_1_2_4`, `mirror_n_1_3_5`, `cap_24a_24b_18c_18d`, `cap_8a_8b` | SIGNOFF PASS |
+| `signoff/primitives.toml` | `quad_nx1_u2`, `quad_nx2_u4`, `quad_nx1_u16`, `pair_1to1_nx2_u2`, `pair_2to1_nx1`, `pair_nx2_nx1_u2`, `pair_1to1_nx2_u16`, `mirror_p_1_1_1_1_1_1_1_1`, `mirror_n_1_1_1_1_1`, `mirror_p_1_1_2_4`, `mirror_n_1_3_5`, `cap_24a_24b_18c_18d`, `cap_8a_8b` | SIGNOFF PASS |
 | `signoff/log_lowpass.toml` | `log_lowpass` (layout `layout/cells/log_lowpass.tcl`; drc, lvs and pex pass, and every binding row is met after extraction except the area row) | SIGNOFF OPEN |
 
 `signoff/*.limits.toml` are copies of the locked specification and are never edited here. Each

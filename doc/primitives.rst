@@ -64,6 +64,13 @@ The risers use the lanes between the row-end dummy's emitter plate and the next 
 Nx = 1), then lanes outside the end columns, all 240 nm from the emitter plates, which are wider than
 0.39 um (M2.e).
 
+.. figure:: pictures/quad_nx2_u4.png
+
+   ``quad_nx2_u4`` in the dense form, two rows of eight units and two dummies in its guard ring,
+   from ``make picture CELL=quad_nx2_u4`` at commit ``4c8e6ef``. The collector and emitter tracks
+   lie between the rows, the base tracks above and below them, and the risers over the dummy
+   columns.
+
 The channel form (``-form channel``) keeps the tracks in a channel of its own between the rows, at a
 0.7 um pitch, with every riser at the right of the array. It is the form in which the section was
 laid out and extracted, and the section keeps it until it is laid out again in the dense form
@@ -179,8 +186,8 @@ hold their tracks. Each row adds two dummies, so the squarest array is not alway
 
 .. figure:: pictures/mirror_p_1_1_2_4.png
 
-   ``mirror_p_1_1_2_4`` in the dense form on four rows, in its guard ring, from
-   ``make picture CELL=mirror_p_1_1_2_4`` at commit ``0e56f60``.
+   ``mirror_p_1_1_2_4`` in the dense form on two rows, in its guard ring, from
+   ``make picture CELL=mirror_p_1_1_2_4`` at commit ``4c8e6ef``.
 
 Channel form
 ~~~~~~~~~~~~
@@ -312,9 +319,20 @@ Test cells
 ----------
 
 Each test cell is an array inside its guard ring, with an xschem schematic drawn apart from the
-layout. ``bench/CELL_dc.spice`` biases it at 0.68 V and measures the collector currents after
-extraction. The figures below come from ``signoff run signoff/primitives.toml`` at commit
-``c98ed1c`` (tt, slow_cold and fast_hot, and 20 mismatch samples at tt).
+layout, and every one is drawn in the dense form. ``quad_nx1_u16`` and ``pair_1to1_nx2_u16`` are the
+section's Nx = 1 quads and connection pairs at their size, with emitters on the ring's net (A and C
+of the quad, both sides of the pair), so they rely on the ring tie. ``bench/CELL_dc.spice`` biases an
+npn13G2 cell at 0.68 V and measures the collector currents after extraction. The mirror cells hold
+the devices of the section's bias arrays and two ratio mirrors, on two rows each.
+``mirror_p_1_1_1_1_1_1_1_1`` holds the ITUNE diode and its seven PMOS sources (160/2 um each, four
+units of 40/2 um with four fingers), and ``mirror_n_1_1_1_1_1`` the replica diode and the four Q_L
+sinks (120/4 um each, four units of 30/4 um with two fingers). ``mirror_p_1_1_2_4`` shows the
+ratios, with units of 10/2 um and two fingers, two units per step. ``mirror_n_1_3_5`` is a grounded
+1:3:5 NMOS mirror of the sinks' unit, two units per step, whose sources and substrate are both VSS,
+so it relies on the bulk tie. The mirror benches draw 10 uA from the reference, hold every output
+at the reference's voltage and print the largest departure of an output from its ratio times the
+reference current. The figures below come from ``signoff run signoff/primitives.toml -j 4`` at
+commit ``184d954`` (SIGNOFF PASS; tt, slow_cold and fast_hot, and 20 mismatch samples at tt).
 
 .. list-table::
    :header-rows: 1
@@ -325,167 +343,276 @@ extraction. The figures below come from ``signoff run signoff/primitives.toml`` 
      - figure at corners (worst)
      - range under mismatch (20 samples)
    * - ``quad_nx1_u2``
-     - 1195.4
-     - 43.9
-     - spread 4e-9 %
-     - spread 5.8 to 30.3 %
-   * - ``quad_nx2_u4``
-     - 2464.9
-     - 152.8
+     - 665.4
+     - 52.9
      - spread 2e-9 %
-     - spread 1.6 to 15.9 %
+     - spread 4.8 to 31.7 %
+   * - ``quad_nx2_u4``
+     - 1260.2
+     - 185.4
+     - spread 2e-9 %
+     - spread 3.7 to 20.3 %
+   * - ``quad_nx1_u16``
+     - 3038.8
+     - 467.0
+     - spread 2e-9 %
+     - spread 0.56 to 8.98 %
    * - ``pair_1to1_nx2_u2``
-     - 734.2
-     - 27.4
+     - 471.4
+     - 20.7
      - ratio 1.000
      - not run
    * - ``pair_2to1_nx1``
-     - 493.0
-     - 16.9
-     - ratio 1.9932
-     - ratio 1.61 to 2.69
-   * - ``pair_nx2_nx1_u2``
-     - 681.4
-     - 24.5
+     - 309.7
+     - 12.4
      - ratio 1.9932
      - ratio 1.57 to 2.37
+   * - ``pair_nx2_nx1_u2``
+     - 436.0
+     - 18.1
+     - ratio 1.9932
+     - ratio 1.57 to 2.37
+   * - ``pair_1to1_nx2_u16``
+     - 2225.9
+     - 105.0
+     - ratio 1.000
+     - ratio 0.945 to 1.079
+   * - ``mirror_p_1_1_1_1_1_1_1_1``
+     - 5354.6
+     - 876.4
+     - error 1e-8 %
+     - error 0.32 to 1.45 %
+   * - ``mirror_n_1_1_1_1_1``
+     - 4379.7
+     - 535.3
+     - error 3e-9 %
+     - error 0.41 to 1.29 %
+   * - ``mirror_p_1_1_2_4``
+     - 1088.0
+     - 160.6
+     - error 2e-9 %
+     - error 0.10 to 2.10 %
+   * - ``mirror_n_1_3_5``
+     - 3935.6
+     - 383.6
+     - error 4e-10 %
+     - error 0.29 to 1.70 %
 
 The spread is the largest minus the least collector current of A to D over their mean. The pair
 ratio falls short of 2 by about 1.5/beta, because each side's base current enters the other side's
-collector. The mismatch rows are stretch rows of the project's own and show why the section needs
-several instances per junction.
+collector. With every drain at the reference's voltage and no wiring resistance in the extraction,
+a mirror's error at the corners only shows that each output is wired to its own units. The
+mismatch rows are stretch rows of the project's own. They show why the section needs several
+instances per junction: the quads and pairs of two units a device miss their rows in 7 to 14 samples
+of 20, the cells at the section's size meet them, and ``mirror_p_1_1_2_4`` misses its 2% in one
+sample (2.10%).
 
-The mirror test cells hold the devices of the section's bias arrays and two ratio mirrors, all in
-the dense form with the default rows (the section itself keeps the channel form). ``mirror_p_1_1_1_1_1_1_1_1`` holds the ITUNE diode and its seven PMOS sources
-(160/2 um each, four units of 40/2 um with four fingers), and ``mirror_n_1_1_1_1_1`` the replica
-diode and the four Q_L sinks (120/4 um each, four units of 30/4 um with two fingers).
-``mirror_p_1_1_2_4`` shows the ratios, with units of 10/2 um and two fingers, two units per step.
-``mirror_n_1_3_5`` is a grounded 1:3:5 NMOS mirror of the sinks' unit, two units per step, whose
-sources and substrate are both VSS, so it relies on the bulk tie. ``bench/CELL_dc.spice`` draws
-10 uA from the reference, holds every output at the reference's voltage and prints the largest
-departure of an output from its ratio times the reference current. The figures come from
-``signoff run signoff/primitives.toml -j 3`` at commit ``0e56f60`` (SIGNOFF PASS).
+Channel and dense forms compared
+--------------------------------
+
+The table holds the drawn area of every test cell (its bounding box with the guard ring) over the
+pitch area of its units: npn13G2 units at 5.80 + 1.85 (Nx - 1) by 6.21 um, MOS units at their Activ
+width plus the gap to the next unit (0.7 um in the well, 0.5 um outside) by the finger width plus
+0.6 um, and cmim units at 9.2 um. Dummies count as area, not as units. The channel column comes from
+``signoff run signoff/primitives.toml --only drc,lvs,pex -j 2`` on a copy of commit ``cd4e562``
+whose cell scripts add ``-form channel`` to every array and ``-margin 1000`` to every ring, which
+is how the library drew them before; its ten earlier cells give the areas and wiring of the signoff
+run at commit ``faefe8c`` to the last digit. The dense column is the run at ``184d954`` above. The
+table is printed by ``python3 study/pitch.py --report "channel form"=REPORT --report "dense
+form"=REPORT CELL ...`` with the two runs' ``report.json``.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - rows
-     - area (um2)
-     - wiring (fF)
-     - error at corners (worst)
-     - error under mismatch (20 samples)
-   * - ``mirror_p_1_1_1_1_1_1_1_1``
+     - units
+     - pitch area (um2)
+     - channel form (um2)
+     - channel form over pitch
+     - dense form (um2)
+     - dense form over pitch
+   * - ``quad_nx1_u2``
      - 8
-     - 7461.5
-     - 1159.8
-     - 9e-9 %
-     - 0.44 to 1.31 %
-   * - ``mirror_n_1_1_1_1_1``
+     - 288
+     - 1195
+     - 4.15
+     - 665
+     - 2.31
+   * - ``quad_nx2_u4``
+     - 16
+     - 760
+     - 2465
+     - 3.24
+     - 1260
+     - 1.66
+   * - ``quad_nx1_u16``
+     - 64
+     - 2305
+     - 5963
+     - 2.59
+     - 3039
+     - 1.32
+   * - ``pair_1to1_nx2_u2``
      - 4
-     - 5383.4
-     - 701.0
-     - 4e-9 %
-     - 0.37 to 1.58 %
-   * - ``mirror_p_1_1_2_4``
-     - 4
-     - 1352.9
-     - 194.5
-     - 1e-9 %
-     - 0.17 to 1.78 %
-   * - ``mirror_n_1_3_5``
+     - 190
+     - 770
+     - 4.05
+     - 471
+     - 2.48
+   * - ``pair_2to1_nx1``
      - 3
-     - 4537.2
-     - 418.0
-     - 4e-10 %
-     - 0.16 to 1.35 %
+     - 108
+     - 517
+     - 4.79
+     - 310
+     - 2.87
+   * - ``pair_nx2_nx1_u2``
+     - 4
+     - 167
+     - 715
+     - 4.28
+     - 436
+     - 2.61
+   * - ``pair_1to1_nx2_u16``
+     - 32
+     - 1520
+     - 3550
+     - 2.34
+     - 2226
+     - 1.46
+   * - ``mirror_p_1_1_1_1_1_1_1_1``
+     - 32
+     - 3568
+     - 6866
+     - 1.92
+     - 5355
+     - 1.50
+   * - ``mirror_n_1_1_1_1_1``
+     - 20
+     - 2983
+     - 5179
+     - 1.74
+     - 4380
+     - 1.47
+   * - ``mirror_p_1_1_2_4``
+     - 16
+     - 516
+     - 1432
+     - 2.78
+     - 1088
+     - 2.11
+   * - ``mirror_n_1_3_5``
+     - 18
+     - 2684
+     - 4617
+     - 1.72
+     - 3936
+     - 1.47
+   * - ``cap_24a_24b_18c_18d``
+     - 84
+     - 7110
+     - 11801
+     - 1.66
+     - 11801
+     - 1.66
+   * - ``cap_8a_8b``
+     - 16
+     - 1354
+     - 3047
+     - 2.25
+     - 3047
+     - 2.25
 
-With every drain at the reference's voltage and no wiring resistance in the extraction, the error
-at the corners only shows that each output is wired to its own units.
+The section-size quad comes to 1.32 times its pitch area. The eight row-end dummies on 72 places
+add 0.13, the half rings and implant edges outside the outer units 0.05 and the guard ring with its
+0.5 um margin 0.14. The devices themselves, 64 units on four rows of sixteen, are drawn at their
+pitch. A smaller ratio needs longer rows (fewer dummies a unit) or arrays that share a ring; on
+eight rows, the squarest, the same quad comes to 1.41. The pair at the section's size comes to
+1.46, as its two rows of sixteen at Nx = 2 carry more ring per unit. The capacitor arrays are
+unchanged. The dense mirrors gain less, because their units are tall and the channel took a small
+part of their height, and each of their rows needs a tap or a gap.
 
-The same cells in the channel form, from the same command at commit ``faefe8c``, compare as
-follows. The area is the bounding box with the guard ring. The pitch area is the number of signal
-units times the unit pitch, which we take as the unit's Activ width plus its gap to the next unit
-in a row (5.76, 10.52 and 9.56 um), by the finger width plus 0.6 um, the closest two rows can stand
-(5.6, 10.6 and 15.6 um). Wiring is the extracted capacitance on each net, both ends of every
-capacitor counted.
+Wiring capacitance per net, from the extracted netlists of the same two runs
+(``python3 study/wiring.py channel=NETLIST dense=NETLIST``), every coupling counted on both of its
+nets:
 
-.. list-table::
+.. list-table:: ``quad_nx1_u16``
    :header-rows: 1
 
-   * - cell
-     - form
-     - box (um)
-     - area over pitch area
-     - REF (fF)
-     - each output (fF)
-     - S (fF)
-     - bulk (fF)
-   * - ``mirror_p_1_1_1_1_1_1_1_1``
-     - channel
-     - 196.4 x 35.0
-     - 1.92
-     - 505.1
-     - 42.4 to 50.7
-     - 257.8
-     - 392.9 (B)
-   * -
-     - dense
-     - 76.1 x 98.1
-     - 2.09
-     - 573.0
-     - 93.3 to 118.3
-     - 463.5
-     - 505.6 (B)
-   * - ``mirror_n_1_1_1_1_1``
-     - channel
-     - 122.6 x 42.3
-     - 1.74
-     - 363.9
-     - 23.2 to 26.4
-     - 150.9
-     - 339.7 (VSS)
-   * -
-     - dense
-     - 77.1 x 69.9
-     - 1.80
-     - 406.6
-     - 73.1 to 87.2
-     - 273.2
-     - 402.1 (VSS)
-   * - ``mirror_p_1_1_2_4``
-     - channel
-     - 64.6 x 22.2
-     - 2.78
-     - 83.1
-     - 3.7, 10.7, 16.4
-     - 49.6
-     - 74.6 (B)
-   * -
-     - dense
-     - 43.5 x 31.1
-     - 2.62
-     - 95.3
-     - 19.2, 37.8, 47.7
-     - 91.3
-     - 85.1 (B)
-   * - ``mirror_n_1_3_5``
-     - dense
-     - 83.6 x 54.3
-     - 1.69
-     - 355.1
-     - 61.8, 79.6
-     - 339.4 (S is VSS)
-     -
+   * - net
+     - channel (fF)
+     - dense (fF)
+   * - BA
+     - 64.57
+     - 70.27
+   * - BB
+     - 91.32
+     - 99.60
+   * - BC
+     - 93.15
+     - 99.00
+   * - BD
+     - 68.32
+     - 72.00
+   * - CA
+     - 65.05
+     - 61.74
+   * - CB
+     - 76.45
+     - 75.31
+   * - CC
+     - 76.84
+     - 70.45
+   * - CD
+     - 73.40
+     - 72.05
+   * - EB
+     - 78.65
+     - 84.61
+   * - ED
+     - 81.76
+     - 87.94
+   * - VSS
+     - 167.63
+     - 141.06
+   * - coupling
+     - channel (fF)
+     - dense (fF)
 
-The dense form brings every cell close to square, but the squarest row count is not the smallest.
-Each row adds two dummies, and the risers take 3.1 to 5.1 um on each side, so the eight-row PMOS
-array needs 9% more area than its two-row channel form. With ``-rows 2`` the plan of the same array in
-its ring is 202.2 by 27.5 um (5570 um2), and ``mirror_n_1_1_1_1_1`` on one row is 215.4 by 20.2 um
-(4351 um2), both below the channel form. These two come from the plans in ``tclsh`` at commit
-``0e56f60`` and were not run through signoff. The outputs carry two to five times their channel-form wiring, because each
-output has a track over every row that holds its units, and each track crosses the straps of every
-other net in that row.
+.. list-table:: ``pair_1to1_nx2_u16``
+   :header-rows: 1
+
+   * - net
+     - channel (fF)
+     - dense (fF)
+   * - CN
+     - 74.78
+     - 60.86
+   * - CP
+     - 76.20
+     - 62.41
+   * - VSS
+     - 118.64
+     - 86.82
+   * - coupling
+     - channel (fF)
+     - dense (fF)
+
+The quad carries 467.0 fF in all against 468.6 fF, and the pair 105.0 fF against 134.8 fF. The dense
+tracks are longer, because they run from riser to riser on both sides, but they are spread over the
+whole room between the emitter plates, where the channel form packs them on a 0.7 um pitch. Tracks
+over the rows couple to the collector and base strips of the units they cross, which is why the base
+and emitter nets of the quad gain 5 to 9% while the collectors lose up to 8% and VSS 16%. The largest coupling in the quad is
+between neighbouring base nets (BA to BB 43.4 fF, against 38.9 fF), mostly along their risers, which
+lie side by side on a 0.5 um pitch over the full height of the array. In the pair the two sides
+couple by 18.2 fF in the dense form (``--couplings``), against 16.2 fF.
+
+The dense mirrors carry more wiring on their outputs: 73.5 to 86.7 fF on each PMOS output of
+``mirror_p_1_1_1_1_1_1_1_1`` against 42.4 to 50.7 fF, and 38.0 to 51.9 fF on each NMOS output of
+``mirror_n_1_1_1_1_1`` against 23.2 to 26.4 fF. Each output has a track over both rows, where the
+channel form shares one track between them, and the outer risers lengthen the tracks of the later
+outputs, so the outputs also differ from each other by up to 13 fF. For the section's PMOS sources,
+whose outputs are E+ base nodes, that matters: it is taken up when the section is laid out dense.
 
 Capacitor arrays
 ----------------
@@ -729,10 +856,12 @@ device. The test cell ``quad_swapped`` of ``tests/checks.test`` (row ``A B C D D
 On a pass the script prints the units of every device, which shows that it did not pass on an
 empty set, and the device furthest off the centre.
 
-``make checks`` at commit ``f6b0cb1`` passes all five test cells. The guard check finds 10, 20, 6,
-5 and 6 npn13G2 devices (dummies included) inside the VSS ring of quad_nx1_u2, quad_nx2_u4,
-pair_1to1_nx2_u2, pair_2to1_nx1 and pair_nx2_nx1_u2. The centroid check finds every device of these
-cells 0.000 um off the array centre:
+``make checks`` at commit ``4c8e6ef`` (the layout of ``184d954``) passes all thirteen test cells.
+The guard check finds every npn13G2 and sg13_hv MOS device (dummies included) inside the VSS ring
+of the eleven transistor cells and of the section, and prints ``nothing to guard`` for the two
+capacitor arrays. The centroid check finds every device 0.000 um off its array centre. In the dense
+cells the smallest distance between unit centres is often the row pitch (5.76 or 6.66 um) rather
+than the column pitch:
 
 .. list-table::
    :header-rows: 1
@@ -747,8 +876,12 @@ cells 0.000 um off the array centre:
      - 2.900
    * - ``quad_nx2_u4``
      - A to D 4 each (4)
-     - 7.650
-     - 3.825
+     - 6.660
+     - 3.330
+   * - ``quad_nx1_u16``
+     - A to D 16 each (8)
+     - 5.760
+     - 2.880
    * - ``pair_1to1_nx2_u2``
      - P 2, N 2 (2)
      - 7.650
@@ -761,6 +894,34 @@ cells 0.000 um off the array centre:
      - P 2, N 2 (2)
      - 5.800
      - 2.900
+   * - ``pair_1to1_nx2_u16``
+     - P 16, N 16 (4)
+     - 6.660
+     - 3.330
+   * - ``mirror_p_1_1_1_1_1_1_1_1``
+     - REF and OUT1 to OUT7 4 each (4)
+     - 10.520
+     - 5.260
+   * - ``mirror_n_1_1_1_1_1``
+     - REF and OUT1 to OUT4 4 each (4)
+     - 9.560
+     - 4.780
+   * - ``mirror_p_1_1_2_4``
+     - REF 2, OUT1 2, OUT2 4, OUT3 8 (4)
+     - 5.760
+     - 2.880
+   * - ``mirror_n_1_3_5``
+     - REF 2, OUT1 6, OUT2 10 (4)
+     - 9.560
+     - 4.780
+   * - ``cap_24a_24b_18c_18d``
+     - A 24, B 24, C 18, D 18 (42)
+     - 9.200
+     - 4.600
+   * - ``cap_8a_8b``
+     - A 8, B 8 (20)
+     - 9.200
+     - 4.600
 
 The pitch of pair_nx2_nx1_u2 is that of its two Nx = 1 units in the middle, since unit centres are
 emitter centres.
@@ -818,9 +979,9 @@ schematic netlist holds an npn13G2, with the netlist that signoff left in
 ``build/signoff/primitives/netlists/``. ``signoff run signoff/primitives.toml`` must therefore come
 first, after ``make``, so the target is not part of ``make checks``.
 
-We ran ``make``, then ``signoff run signoff/primitives.toml -j 2`` on the sources of commit
-``b9143f2`` (SIGNOFF PASS), then ``make instances`` at commit ``b4dee5b``, which leaves the layout
-and schematic sources as they were. Four cells pass and ``pair_nx2_nx1_u2`` misses:
+After ``signoff run signoff/primitives.toml -j 4`` at commit ``184d954`` (SIGNOFF PASS),
+``make instances`` at commit ``4c8e6ef``, which leaves the layout and schematic sources as they
+were, passes six cells and misses ``pair_nx2_nx1_u2``:
 
 .. list-table::
    :header-rows: 1
@@ -853,6 +1014,14 @@ and schematic sources as they were. Four cells pass and ``pair_nx2_nx1_u2`` miss
      - 2
      - 4
      - 5
+   * - ``quad_nx1_u16``
+     - 1
+     - 72
+     - 72
+   * - ``pair_1to1_nx2_u16``
+     - 2
+     - 36
+     - 36
 
 The counts include the dummies, which stay in the extracted netlist with every terminal on VSS.
 Magic finds one emitter in each npn13G2, and signoff 1.6c rebuilds the devices from the emitter
@@ -862,7 +1031,7 @@ splits the group into devices of the largest Nx that divides the count. Side N o
 units, whose two emitters equal the schematic's Nx = 2 of side P, so they come out as one Nx = 2
 device. The simulated pair therefore has one mismatch draw on side N where the layout has two, and
 the mismatch range of ``pair_nx2_nx1_u2`` in the test cell table (ratio 1.57 to 2.37) comes from
-that netlist. In the other four cells every group of two or more units has more emitters than any
+that netlist. In the other six cells every group of two or more units has more emitters than any
 Nx of the schematic, so every instance stays a device.
 
 Pictures

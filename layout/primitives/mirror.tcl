@@ -86,6 +86,25 @@ proc tl::symmetric_fill {counts rows columns} {
     return $result
 }
 
+# A dummy's gate bar on its own, tied to its first source strip at strip (from x)
+proc tl::mos_dummy_gate {x strip activ edge sense} {
+    set sx [expr {$x + $strip}]
+    return [list [tl::rect m1 $x [expr {$edge + $sense * 275}] [expr {$x + $activ}] [expr {$edge + $sense * 600}]] \
+                [tl::rect m1 [expr {$sx - 145}] $edge [expr {$sx + 145}] [expr {$edge + $sense * 275}]]]
+}
+
+# Metal1 gate bar of a row across its active units, a Via1 on each; returns {low high shapes}
+proc tl::mos_gate_bar {active activ edge sense} {
+    set low [expr {min($edge + $sense * 275, $edge + $sense * 600)}]
+    set high [expr {max($edge + $sense * 275, $edge + $sense * 600)}]
+    set shapes [list [tl::rect m1 [lindex $active 0] $low [expr {[lindex $active end] + $activ}] $high]]
+    foreach x $active {
+        set cx [expr {$x + $activ / 2}]
+        lappend shapes [tl::rect via1 [expr {$cx - 145}] $low [expr {$cx + 145}] $high]
+    }
+    return [list $low $high $shapes]
+}
+
 proc tl::mirror {args} {
     variable mos
 
@@ -320,10 +339,7 @@ proc tl::mirror_channel {spec rows} {
             }
 
             if {$name eq "dummy"} {
-                # Dummy gate bar on its own, tied to the first source strip
-                set sx [expr {$x + [lindex $strips 0]}]
-                dict lappend plan shapes [tl::rect m1 $x [expr {$edge + $sense * 275}] [expr {$x + $activ}] [expr {$edge + $sense * 600}]]
-                dict lappend plan shapes [tl::rect m1 [expr {$sx - 145}] $edge [expr {$sx + 145}] [expr {$edge + $sense * 275}]]
+                dict lappend plan shapes {*}[tl::mos_dummy_gate $x [lindex $strips 0] $activ $edge $sense]
             } else {
                 dict lappend plan units [list $name [expr {$x + $activ / 2}] [expr {$y + $height / 2}]]
                 lappend active $x
@@ -332,16 +348,9 @@ proc tl::mirror_channel {spec rows} {
         }
 
         # Gate bar across the active units, with a Metal2 line above it that passes the dummies
-        set low [expr {min($edge + $sense * 275, $edge + $sense * 600)}]
-        set high [expr {max($edge + $sense * 275, $edge + $sense * 600)}]
-        set first [lindex $active 0]
-        set last [expr {[lindex $active end] + $activ}]
-        dict lappend plan shapes [tl::rect m1 $first $low $last $high]
-        foreach x $active {
-            set cx [expr {$x + $activ / 2}]
-            dict lappend plan shapes [tl::rect via1 [expr {$cx - 145}] $low [expr {$cx + 145}] $high]
-        }
-        lappend gate_lines [list $first $low $high]
+        lassign [tl::mos_gate_bar $active $activ $edge $sense] low high bar
+        dict lappend plan shapes {*}$bar
+        lappend gate_lines [list [lindex $active 0] $low $high]
 
         # Tap along the outer side
         set t1 [expr {$edge + $sense * $tap_low}]
@@ -559,10 +568,7 @@ proc tl::mirror_dense {spec rows} {
             }
 
             if {$name eq "dummy"} {
-                # Dummy gate bar on its own, tied to the first source strip
-                set sx [expr {$x + [lindex $strips 0]}]
-                dict lappend plan shapes [tl::rect m1 $x [expr {$edge + $sense * 275}] [expr {$x + $activ}] [expr {$edge + $sense * 600}]]
-                dict lappend plan shapes [tl::rect m1 [expr {$sx - 145}] $edge [expr {$sx + 145}] [expr {$edge + $sense * 275}]]
+                dict lappend plan shapes {*}[tl::mos_dummy_gate $x [lindex $strips 0] $activ $edge $sense]
             } else {
                 dict lappend plan units [list $name [expr {$x + $activ / 2}] [expr {$y + $height / 2}]]
                 lappend active $x
@@ -571,13 +577,8 @@ proc tl::mirror_dense {spec rows} {
         }
 
         # Metal1 gate bar across the active units, a Via1 on each
-        set low [expr {min($edge + $sense * 275, $edge + $sense * 600)}]
-        set high [expr {max($edge + $sense * 275, $edge + $sense * 600)}]
-        dict lappend plan shapes [tl::rect m1 [lindex $active 0] $low [expr {[lindex $active end] + $activ}] $high]
-        foreach x $active {
-            set cx [expr {$x + $activ / 2}]
-            dict lappend plan shapes [tl::rect via1 [expr {$cx - 145}] $low [expr {$cx + 145}] $high]
-        }
+        lassign [tl::mos_gate_bar $active $activ $edge $sense] low high bar
+        dict lappend plan shapes {*}$bar
         lappend gate_lines [list $low $high]
     }
 

@@ -19,7 +19,6 @@ NETLIST = ROOT / "build" / "netlist" / "log_lowpass.spice"
 BLOCKS = ROOT / "study" / "blocks.tcl"
 CELLS = ROOT / "layout" / "cells"
 GDS = ROOT / "build" / "gds"
-CALIBRATION = ROOT / "tests" / "fixtures" / "dense_mirrors.txt"
 SECTION = "log_lowpass"
 COUNTS = (16, 12, 8)
 
@@ -37,14 +36,6 @@ EXPECTED = ("log_input", "level_shift", "eplus_", "pair_", "antilog", "capacitor
 
 # npn13G2 column pitch of the layout library, in um: the outline less 0.9 of implant and shared ring
 NPN_OVERHANG = 0.9
-
-# Dense form of tl::mirror as the mirror branch draws it (mirror.tcl at commit 3fa5fc5), in nm.
-# Until that form is in this library, this rule stands in for its plans.
-MIRROR_GAP = {"pmos": 700, "nmos": 500}
-MIRROR_BETWEEN = {"tap": 2900, "none": 600}
-MIRROR_BEYOND = {"tap": 1800, "none": 0}
-MIRROR_ROWS = range(1, 9)
-MIRROR_FIELDS = "name pmos|nmos w l ng units ratios tied ring rows|- [width height]"
 
 KINDS = ("hbt", "mos", "mim")
 FIELDS = "name kind variant units dummies rows columns core_w core_h plan_w plan_h width height"
@@ -137,138 +128,9 @@ def tcl(*arguments):
     return result.stdout
 
 
-def section_blocks(units):
-    """The section's arrays at units a junction, the MOS arrays by the dense rule, and those in the channel form."""
-    blocks = parse_blocks(tcl("section", units), f"study/blocks.tcl section {units}")
-    dense = {block["name"]: block for block, _ in mirror_blocks(tcl("mirrors"), "study/blocks.tcl mirrors")}
-    channel = [block for block in blocks if block["kind"] == "mos"]
-    missing = [block["name"] for block in channel if block["name"] not in dense]
-    if missing:
-        raise StudyError(f"study/blocks.tcl mirrors gives no call for {', '.join(missing)}")
-    return [dense[block["name"]] if block["kind"] == "mos" else block for block in blocks], channel
-
-
-# Dense MOS arrays
-
-def mirror_stack(rows):
-    """Tap or none below, between and above the rows: the lowest stack that reads the same both ways
-    and puts a tap beside every row, the first found on a tie."""
-    best = None
-    for mask in range(1 << (rows - 1)):
-        between = ["tap" if mask >> k & 1 else "none" for k in range(rows - 1)]
-        if between != between[::-1]:
-            continue
-        for ends in (("none", "none"), ("none", "tap"), ("tap", "none"), ("tap", "tap")):
-            sides = [ends[0], *between, ends[1]]
-            if any("tap" not in sides[r:r + 2] for r in range(rows)):
-                continue
-            size = sum(MIRROR_BEYOND[end] for end in ends) + sum(MIRROR_BETWEEN[side] for side in between)
-            if best is None or size < best[0]:
-                best = (size, sides)
-    return best[1]
-
-
-def symmetric_fill(counts, rows, columns):
-    """Point-symmetric grid of device indices, as tl::symmetric_fill; None where two counts are odd."""
-    cells = rows * columns
-    odd = [index for index, number in enumerate(counts) if number % 2]
-    if len(odd) > 1:
-        return None
-    slots = sorted(((k + 0.5) / (number // 2), index) for index, number in enumerate(counts) for k in range(number // 2))
-    grid = [None] * cells
-    for i in range(cells // 2):
-        grid[i] = grid[cells - 1 - i] = slots[i][1]
-    if cells % 2:
-        grid[cells // 2] = odd[0]
-    return [grid[r * columns:(r + 1) * columns] for r in range(rows)]
-
-
-def dense_mirror(kind, w, l, ng, counts, tied, ring, rows):
-    """Core, plan and ringed size (nm) of a dense mirror in a row count, or None where the library refuses it.
-
-    counts are the unit counts, reference first; tied is true where the source is the bulk net.
-    """
-    height = w // ng
-    total = sum(counts)
-    if total % rows:
-        return None
-    grid = symmetric_fill(counts, rows, total // rows)
-    if grid is None:
-        return None
-
-    # Tracks over each row, the source's and one for every device in it, at least 700 apart
-    if any(height // (len(set(row)) + 1) // 10 * 10 < 700 for row in grid):
-        return None
-
-    activ = ng * (l + 380) + 300
-    columns = total // rows + 2
-    right = (columns - 1) * (activ + MIRROR_GAP[kind]) + activ
-    sides = mirror_stack(rows)
-    stack = rows * height + sum(MIRROR_BETWEEN[side] for side in sides[1:-1])
-
-    # Risers on both sides: the gate, every output in more than one row, the source unless it is in
-    # one row and free of the taps, and the taps unless the source carries them
-    spread = [sum(index in row for row in grid) for index in range(1, len(counts))]
-    risers = 1 + sum(number > 1 for number in spread) + (rows > 1 or tied) + (not tied)
-    outer = 300 + 500 * (risers - 1) + 290
-    if kind == "pmos":
-        side = max(900, outer)
-        ends = [2100 if end == "tap" else 620 for end in (sides[0], sides[-1])]
-    else:
-        side = max(600, outer)
-        ends = [MIRROR_BEYOND[end] for end in (sides[0], sides[-1])]
-    plan = (right + 2 * side, stack + sum(ends))
-    return {"rows": rows, "columns": columns, "core": (right, stack), "plan": plan,
-            "size": (plan[0] + 2 * ring, plan[1] + 2 * ring)}
-
-
-def parse_mirrors(text, source):
-    """Mirror lines: (name, kind, w, l, ng, counts, tied, ring, rows or None, drawn size in um or None)."""
-    mirrors = []
-    for where, words, line in records(text, source):
-        if len(words) not in (10, 12) or words[1] not in MIRROR_GAP:
-            raise StudyError(f"{where}: expected '{MIRROR_FIELDS}', got '{line}'")
-        name, kind = words[:2]
-        w, l, ng, units = (integer(word, where, 1) for word in words[2:6])
-        ratios = [integer(word, where, 1) for word in words[6].split(",")]
-        if len(ratios) < 2:
-            raise StudyError(f"{where}: ratios give the reference and at least one output, got '{words[6]}'")
-        if words[7] not in ("0", "1"):
-            raise StudyError(f"{where}: tied is 1 where the source is the bulk net, else 0, got '{words[7]}'")
-        ring = integer(words[8], where, 0)
-        rows = None if words[9] == "-" else integer(words[9], where, 1)
-        if rows and rows not in MIRROR_ROWS:
-            raise StudyError(f"{where}: the dense form takes 1 to {MIRROR_ROWS[-1]} rows, got {rows}")
-        drawn = tuple(integer(word, where, 1) / 1000 for word in words[10:]) or None
-        mirrors.append((name, kind, w, l, ng, [ratio * units for ratio in ratios], words[7] == "1", ring, rows, drawn))
-    if not mirrors:
-        raise StudyError(f"{source} holds no mirror")
-    return mirrors
-
-
-def micron_name(nm):
-    """A length as the library names it in a variant: 40000 -> 40p0, 2500 -> 2p5."""
-    text = f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
-    return (text if "." in text else text + ".0").replace(".", "p")
-
-
-def mirror_block(name, kind, w, l, ng, counts, tied, ring, rows):
-    """Block of a dense mirror in the given row count, else in the one with the smallest ringed box."""
-    candidates = [dense_mirror(kind, w, l, ng, counts, tied, ring, count) for count in ([rows] if rows else MIRROR_ROWS)]
-    candidates = [candidate for candidate in candidates if candidate]
-    if not candidates:
-        rows_text = f"{rows} rows" if rows else "any row count"
-        raise StudyError(f"mirror {name}: the dense form holds units {counts} in no grid of {rows_text}")
-    best = min(candidates, key=lambda candidate: candidate["size"][0] * candidate["size"][1])
-    sizes = {key: (best[key][0] / 1000, best[key][1] / 1000) for key in ("core", "plan", "size")}
-    variant = f"{kind}HV_w{micron_name(w)}_l{micron_name(l)}_ng{ng}"
-    return {"name": name, "kind": "mos", "variant": variant, "units": sum(counts),
-            "dummies": 2 * best["rows"], "rows": best["rows"], "columns": best["columns"], **sizes}
-
-
-def mirror_blocks(text, source):
-    """Blocks and drawn sizes of the mirrors of a file."""
-    return [(mirror_block(*mirror[:9]), mirror[9]) for mirror in parse_mirrors(text, source)]
+def section_blocks(units, form="dense"):
+    """The section's arrays at units a junction, the mirrors dense or as the section draws them."""
+    return parse_blocks(tcl("section", units, form), f"study/blocks.tcl section {units} {form}")
 
 
 # Budget
@@ -511,7 +373,7 @@ def revision():
     return result.stdout.strip()
 
 
-FORMS = {"hbt": "dense", "mos": "dense (rule)", "mim": "as in the section"}
+FORMS = {"hbt": "dense", "mos": "dense", "mim": "as in the section"}
 
 
 def fits(results, limit):
@@ -526,7 +388,7 @@ def fits(results, limit):
             f"and misses it at k = {' and '.join(over)}.")
 
 
-def document(commit, limit, drawn, results, channel, comparison, calibration, devices):
+def document(commit, limit, drawn, results, channel, comparison, devices):
     by_count = dict(results)
     arrays, total = budget(by_count[drawn])
     parts = {key: sum(share(block)[key] for block in by_count[drawn]) for key in ("units", "dummies", "edge", "ring")}
@@ -544,11 +406,9 @@ def document(commit, limit, drawn, results, channel, comparison, calibration, de
         "and the MIM array of C1 and C2. We size every array as the layout library draws it in the dense "
         "form. `study/blocks.tcl` runs the section's own array calls from its layout script in tclsh, so "
         "every array keeps the nets, and with them the tracks, of the drawn section. The npn13G2 arrays "
-        "are switched to the dense form, each in the row count that gives the smallest box, and the MIM "
-        "array is the section's own. This library has only the channel form of `tl::mirror` so far, so "
-        "the MOS arrays are sized by a rule that follows the dense form as the mirror branch draws it "
-        "(commit 3fa5fc5), also in the row count with the smallest box. Every array gets the library's "
-        "default guard ring (0.5 um margin, 0.7 um ring).",
+        "and the two mirrors are switched to the dense form, each in the row count that gives the smallest "
+        "box in its ring, and the MIM array is the section's own. Every array gets the library's default "
+        "guard ring (0.5 um margin, 0.7 um ring).",
         "",
         f"Here k is the instance count of every Q-setting junction (the level shifts, the replica and "
         f"each E+ junction, all Nx = 1), which the mismatch study varies. The Nx = 1 quads hold k units "
@@ -621,15 +481,19 @@ def document(commit, limit, drawn, results, channel, comparison, calibration, de
         "",
         "## Placement rules",
         "",
-        "The npn13G2 and MIM sizes come from the library's plans, which follow these rules. npn13G2 units "
+        "Every size comes from the library's plans, which follow these rules. npn13G2 units "
         "sit on a column pitch of 5.8 um plus 1.85 um for every emitter beyond the first, the outline less "
         "0.9 um because neighbours share their substrate ring, and a block is its columns times the pitch "
         "plus 0.9 um wide. Each row has a dummy at both ends. Rows face each other in pairs and share their "
-        "substrate rings, so row origins step 6.66 and 5.76 um in turn (6.21 um a row on average). A row "
-        "pair parts only where a channel's Metal3 tracks, on a 0.51 um pitch, do not fit between the emitter "
-        "plates, which happens above 9 tracks between rows that face with their collectors and above 7 "
-        "between rows that face with their bases. The channels below the first row and above the last lie "
-        "next to the row and stick out of it when they carry more than 4 or 5 tracks. Nets that reach more "
+        "substrate rings, so row origins step 6.66 and 5.76 um in turn (6.21 um a row on average). A channel's "
+        "Metal3 tracks keep 1.185 um from the origin of an Nx = 1 row on its collector side (1.295 um for "
+        "Nx > 1) and 1.2 um on its base side, which clears the emitter plate and leaves a 0.5 um strap from "
+        "every contact. They are spread evenly over the room between, at least 0.51 um apart. A row pair "
+        "parts only where they do not fit, which happens above 8 tracks between rows that face with their "
+        "collectors and above 7 between rows that face with their bases. The channels below the first row "
+        "and above the last start as far from the row and stick out of its implant when they carry more "
+        "than 4 tracks on the base side or 5 on the collector side. Where that happens, fewer and longer "
+        "rows can give the smaller box. Nets that reach more "
         "than one channel get a Metal2 riser on both sides, in 7 lanes between each end dummy and its "
         "neighbour, then outside the end columns. Four fit inside the end columns' outline, the fifth passes "
         "it by 0.1 um and each one after that adds 0.5 um on both sides. The guard ring adds 1.2 um on "
@@ -637,24 +501,23 @@ def document(commit, limit, drawn, results, channel, comparison, calibration, de
         "allow (9.2 um at 8 um) inside a ring of dummy units, with TopMetal1 spines outside the ring where a "
         "side serves two capacitors.",
         "",
-        "The dense MOS rule places sg13_hv units on a pitch of their Activ, ng (l + 0.38) + 0.3 um, plus "
+        "The dense `tl::mirror` places sg13_hv units on a pitch of their Activ, ng (l + 0.38) + 0.3 um, plus "
         "0.7 um (PMOS) or 0.5 um (NMOS), with a dummy at each row end. Rows are w/ng high and stack with a "
         "tap row between the two rows of a pair (2.9 um), 0.6 um between pairs and a tap 1.8 um outside "
         "a row left without a partner, in the lowest stack that reads the same from both ends. Risers run "
         "on both sides on a 0.5 um pitch from 0.3 um outside the units: one for the gate, one for every "
         "output in more than one row, one for the source where it spans rows or carries the bulk, and one "
         "for the taps where it does not. The taps reach 0.6 um past the outer units. A PMOS array sits in "
-        "a well 0.3 um beyond its taps, and 0.62 um beyond an outer row with no tap outside it. A row holds the Metal3 tracks of its source "
-        "and of every device in it, at least 0.7 um apart, so the rule refuses row counts that the library "
-        "refuses.",
+        "a well 0.3 um beyond its taps, and 0.62 um beyond an outer row with no tap outside it. A row holds "
+        "the Metal3 tracks of its source and of every device in it, at least 0.7 um apart, and the library "
+        "refuses a row count where they do not fit.",
         "",
-        "## Rule against the drawn cells",
+        "## Plans against the drawn cells",
         "",
-        f"Every cell of the library (`layout/cells`), sized as above, against the bounding box of its GDS "
-        f"built by `make`. A rule more than {TOLERANCE:.0%} off the drawn box fails the run. The mirror "
-        "cells of this library are in the channel form, sized by its plans.",
+        f"Every cell of the library (`layout/cells`), sized by its plan in tclsh, against the bounding box "
+        f"of its GDS built by `make`. A plan more than {TOLERANCE:.0%} off the drawn box fails the run.",
         "",
-        "| cell | rule (um) | GDS (um) | rule over GDS |",
+        "| cell | plan (um) | GDS (um) | plan over GDS |",
         "|---|---|---|---|",
     ]
     for cell, rule, drawn_size, ratio in comparison:
@@ -663,24 +526,8 @@ def document(commit, limit, drawn, results, channel, comparison, calibration, de
         "",
         "The GDS is 60 nm wider and taller than the plan where the cell has a guard ring, because Magic "
         "writes the ring's p+ implant 30 nm beyond the box that the plan gives it.",
-        "",
-        "The dense MOS rule against the mirror cells of the mirror branch, built there by `make` at commit "
-        f"0e56f60 with their rings at 1.0 um margin (`{CALIBRATION.relative_to(ROOT)}`), in the row counts "
-        "drawn there:",
-        "",
-        "| cell | rows | rule (um) | GDS (um) | rule over GDS |",
-        "|---|---|---|---|---|",
     ]
-    for cell, rows, rule, drawn_size, ratio in calibration:
-        lines.append(f"| {cell} | {rows} | {rule[0]:.2f} x {rule[1]:.2f} | "
-                     f"{drawn_size[0]:.2f} x {drawn_size[1]:.2f} | {ratio:.3f} |")
     return "\n".join(lines) + "\n"
-
-
-def against_drawn(found):
-    """Rule against drawn size for the mirrors that give one."""
-    drawn = {block["name"]: size for block, size in found if size}
-    return compare({block["name"]: block["size"] for block, _ in found if block["name"] in drawn}, drawn)
 
 
 def run():
@@ -690,25 +537,18 @@ def run():
     text = NETLIST.read_text()
     drawn = mismatch.drawn_count(text)
     netlist_blocks = section(text)
-    sized = {units: section_blocks(units) for units in sorted({drawn, *COUNTS}, reverse=True)}
-    results = [(units, blocks) for units, (blocks, _) in sized.items()]
-    devices = check_devices(netlist_blocks, sized[drawn][0])
+    results = [(units, section_blocks(units)) for units in sorted({drawn, *COUNTS}, reverse=True)]
+    devices = check_devices(netlist_blocks, dict(results)[drawn])
+    channel = [block for block in section_blocks(drawn, "channel") if block["kind"] == "mos"]
 
     npn = sorted({block["variant"] for _, blocks in results for block in blocks if block["kind"] == "hbt"})
     check_pitch(klayout_sizes([f"{name} npn13G2 Nx={name.rsplit('nx', 1)[1]} le=0.9u we=0.07u" for name in npn]))
     cells = library_cells()
     rows, past = compare(cell_rules(cells), drawn_cells(cells))
-    mirrors = mirror_blocks(read_text(CALIBRATION), str(CALIBRATION.relative_to(ROOT)))
-    undrawn = [block["name"] for block, size in mirrors if size is None]
-    if undrawn:
-        raise StudyError(f"{CALIBRATION.relative_to(ROOT)} gives no drawn size for {', '.join(undrawn)}")
-    calibration, mirror_past = against_drawn(mirrors)
-    mirror_rows = {block["name"]: block["rows"] for block, _ in mirrors}
 
-    TABLE.write_text(document(revision(), limit, drawn, results, sized[drawn][1], rows,
-                              [(cell, mirror_rows[cell], *rest) for cell, *rest in calibration], devices))
+    TABLE.write_text(document(revision(), limit, drawn, results, channel, rows, devices))
     print(f"area: table in {TABLE.relative_to(ROOT)}")
-    print_comparison([], past + mirror_past)
+    print_comparison([], past)
 
 
 def main():
@@ -723,8 +563,6 @@ def main():
     check_parser = commands.add_parser("check", help="a file of rule sizes against one of drawn sizes")
     check_parser.add_argument("rules")
     check_parser.add_argument("drawn")
-    mirrors_parser = commands.add_parser("mirrors", help="the dense MOS rule on a file of mirrors, against their drawn sizes")
-    mirrors_parser.add_argument("mirrors")
     devices_parser = commands.add_parser("devices", help="a netlist's devices against a file of block sizes")
     devices_parser.add_argument("netlist")
     devices_parser.add_argument("blocks")
@@ -737,13 +575,7 @@ def main():
         if arguments.command == "sum":
             print_budget(parse_blocks(read_text(arguments.blocks), arguments.blocks), area_limit())
         elif arguments.command == "section":
-            print_budget(section_blocks(arguments.count)[0], area_limit())
-        elif arguments.command == "mirrors":
-            found = mirror_blocks(read_text(arguments.mirrors), arguments.mirrors)
-            blocks = [block for block, _ in found]
-            for line, block in zip(block_lines(blocks), blocks):
-                print(f"{line} rows {block['rows']}")
-            print_comparison(*against_drawn(found))
+            print_budget(section_blocks(arguments.count), area_limit())
         elif arguments.command == "cells":
             cells = library_cells()
             print_comparison(*compare(cell_rules(cells), drawn_cells(cells)))
@@ -760,7 +592,7 @@ def main():
         elif arguments.command == "run":
             run()
         else:
-            parser.error("give run, sum, section, mirrors, cells, check, devices or blocks")
+            parser.error("give run, sum, section, cells, check, devices or blocks")
     except (StudyError, mismatch.StudyError, section_bench.StudyError) as error:
         print(f"area: {error}", file=sys.stderr)
         sys.exit(1 if isinstance(error, Miss) else 2)

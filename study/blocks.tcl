@@ -53,9 +53,12 @@ proc smallest {call counts} {
     return [lindex $best 1]
 }
 
-proc section {count} {
+proc section {count {form dense}} {
     global root
     tl::integer count $count 2 64
+    if {$form ni {dense channel}} {
+        tl::fail "mirrors are drawn dense or channel, got '$form'"
+    }
     source [file join $root layout cells log_lowpass.tcl]
 
     # The section's own calls give every array its nets. The npn13G2 arrays are drawn dense instead,
@@ -75,6 +78,16 @@ proc section {count} {
         dict unset options -rows
         return [smallest [list tl::section_pair {*}$options] {1 2 3 4 5 6 7 8}]
     }
+
+    # The mirrors as the section calls them, or dense
+    if {$form eq "dense"} {
+        rename tl::mirror tl::section_mirror
+        proc tl::mirror {args} {
+            set options [dict merge $args {-form dense}]
+            dict unset options -rows
+            return [smallest [list tl::section_mirror {*}$options] {1 2 3 4 5 6 7 8}]
+        }
+    }
     proc section::ring {plan} {
         return $plan
     }
@@ -84,39 +97,6 @@ proc section {count} {
         puts [line $name [expr {$pcell eq "npn13G2" ? "hbt" : "mos"}] $plan [tl::guard $plan]]
     }
     puts [line caps mim $section::caps $section::caps]
-}
-
-# The section's mirror calls: name type w l ng units ratios, 1 where the source is the bulk net, the
-# width of the library's default ring on each side, and - for rows
-proc mirrors {} {
-    global root
-    source [file join $root layout cells log_lowpass.tcl]
-    proc section::ring {plan} {
-        return $plan
-    }
-    rename tl::mirror tl::section_mirror
-    proc tl::mirror {args} {
-        foreach option {-type -w -l -ng -units -ratios -nets -bulk} {
-            if {![dict exists $args $option]} {
-                tl::fail "a mirror of the section gives no $option"
-            }
-        }
-        set values [lmap option {-type -w -l -ng -units} {dict get $args $option}]
-        set tied [expr {[lindex [dict get $args -nets] end] eq [dict get $args -bulk]}]
-        lappend ::calls [list {*}$values [join [dict get $args -ratios] ,] $tied]
-        return [tl::section_mirror {*}$args]
-    }
-    # The calls come in the order of the arrays
-    set ::calls {}
-    set index 0
-    foreach {name plan} [section::arrays] {
-        if {[dict get [lindex [dict get $plan devices] 0] pcell] ne "npn13G2"} {
-            lassign [tl::bbox $plan] x1
-            lassign [tl::bbox [tl::guard $plan]] ring_x1
-            puts [join [list $name {*}[lindex $::calls $index] [expr {$x1 - $ring_x1}] -]]
-            incr index
-        }
-    }
 }
 
 # Bounding box of each cell script's plan, ring included
@@ -134,14 +114,11 @@ if {[catch {
         section {
             section {*}[lrange $argv 1 end]
         }
-        mirrors {
-            mirrors
-        }
         cells {
             cells [lrange $argv 1 end]
         }
         default {
-            error "give section COUNT, mirrors or cells NAME ..., got '$argv'"
+            error "give section COUNT ?dense|channel? or cells NAME ..., got '$argv'"
         }
     }
 } message]} {

@@ -1,4 +1,4 @@
-# Area study: the section's arrays drawn dense, the budget, rule against GDS, the KLayout outline step
+# Area study: the section's arrays drawn dense, the budget, plans against GDS, the KLayout outline step
 
 set area_cases [file join $harness::root tests cases area]
 set area_script [file join $harness::root study area.py]
@@ -24,8 +24,8 @@ proc area_line {output name} {
 # Hand calculation of the section's blocks at 16 units a junction, in um. The input quad has 4 rows
 # of 16 units and 2 dummies on the Nx = 1 pitch of 5.8: 18 x 5.8 + 0.9 = 105.3 wide. Its rows face
 # on 6.66, 5.76 and 6.66 and reach 3.33 past the outer origins: 25.74 high. Its channels carry 7
-# and 3 tracks, its edge channels 3 and its 7 risers take the inner lanes, so nothing sticks out
-# of the devices. The ring adds 2.4 both ways: 107.7 x 28.14. Dummies are 8 of 72 devices. The pair
+# and 3 tracks (8 fit between collectors, 7 between bases), its edge channels 3 on the base side
+# (4 fit) and its 7 risers take the inner lanes, so nothing sticks out of the devices. The ring adds 2.4 both ways: 107.7 x 28.14. Dummies are 8 of 72 devices. The pair
 # is 18 columns of 7.65 + 0.9 by 2 rows (6.66 + 2 x 3.33), with 2.4 of ring. The MIM array is 7 x 10
 # sites of 9.2 (8 um units and 0.6 of Metal5 each side): 64.4 x 92.0 with 30 dummies, and two
 # TopMetal1 spines of 1.9 on each side, 1.64 apart and 1.42 off the units, plus 0.6 of sheet:
@@ -38,12 +38,22 @@ check area.section.pair {area_line $section16 pair1} \
 check area.section.mim {area_line $section16 caps} \
     {caps 78.120 x 92.000 = 7187.040 units 3385.600 dummies 2539.200 edge 1262.240 ring 0.000}
 
-# The sinks by the dense MOS rule, in um: 20 nmosHV units of 30/4 with 2 fingers have an Activ of
+# The sinks drawn dense, in um: 20 nmosHV units of 30/4 with 2 fingers have an Activ of
 # 2 x (4 + 0.38) + 0.3 = 9.06 on a pitch of 9.56; one row of 22 is 21 x 9.56 + 9.06 = 209.82 long
 # and 15 high with a tap row 1.8 above it. Gate and source risers reach 0.3 + 0.5 + 0.29 = 1.09
-# past the ends, so 212.0 x 16.8 and 214.4 x 19.2 with the ring. Dummies are 2 of 22.
+# past the ends, so 212.0 x 16.8 and 214.4 x 19.2 with the ring (4116 um2). Dummies are 2 of 22.
+# The first row count wins here: two rows of 12 are 122.8 x 35.3 ringed (4335 um2).
 check area.section.mos {area_line $section16 sinks} \
     {sinks 214.400 x 19.200 = 4116.480 units 2861.182 dummies 286.118 edge 414.300 ring 554.880}
+
+# The sources drawn dense, where the second row count wins. 32 pmosHV units of 40/2 with 4 fingers
+# have an Activ of 4 x 2.38 + 0.3 = 9.82 on a pitch of 10.52. Every device has units in both rows
+# of two, so gate, 7 outputs and the source (the bulk) take 9 risers, 0.3 + 8 x 0.5 + 0.29 = 4.59
+# past the ends. Two rows of 18 are 17 x 10.52 + 9.82 = 188.66 long, 2 x 10 + 2.9 high about their
+# tap, and the well reaches 0.62 past both rows: 197.84 x 24.14, 200.24 x 26.54 ringed (5314 um2).
+# One row of 34 with 2 risers and a tap above is 361.56 x 15.12 ringed (5467 um2).
+check area.section.sources {area_line $section16 sources} \
+    {sources 200.240 x 26.540 = 5314.370 units 3840.279 dummies 480.035 edge 455.544 ring 538.512}
 
 # Fewer units a junction shrink the Nx = 1 quads only. At 12 a device they take 3 rows, and the last
 # row faces up with its collectors, so the top channel's 7 tracks end 0.77 + 0.21 + 7 x 0.51 - 0.21
@@ -90,40 +100,19 @@ check_error area.check.swapped {area check [area_case both_swapped] [area_case d
 check_error area.check.unmatched {area check [area_case unmatched] [area_case drawn]} "*no drawn size for other\n*"
 check_error area.check.garbled {area check [area_case garbled_size] [area_case drawn]} "*garbled_size.txt:1: '1l0.000' is not a number*"
 
-# Dense MOS rule against the mirror branch's cells. By hand, mirror_p_1_1_2_4 in um: 2 + 2 + 4 + 8
-# pmosHV units of 10/2 with 2 fingers (Activ 2 x 2.38 + 0.3 = 5.06, pitch 5.76) fill 4 rows of
-# 6: 5 x 5.76 + 5.06 = 33.86 long. The rows stack in two pairs round a tap row, 4 x 5 + 2.9 + 0.6
-# + 2.9 = 26.4, and the well reaches 0.62 past the outer rows: 27.64. OUT1 to OUT3 each sit in
-# more than one row, so 6 risers reach 0.3 + 5 x 0.5 + 0.29 = 3.09 past the ends: 40.04. The
-# cell's ring at 1.0 um margin adds 3.4 both ways.
-set calibrated [area mirrors [file join $harness::root tests fixtures dense_mirrors.txt]]
-check area.mirror.hand {area_line $calibrated mirror_p_1_1_2_4} \
-    {mirror_p_1_1_2_4 43.440 x 31.040 = 1348.378 units 595.936 dummies 297.968 edge 212.802 ring 241.672 rows 4}
-check area.mirror.calibrated {lrange [split $calibrated \n] 4 end} [list \
-    "mirror_n_1_1_1_1_1 77.000 x 69.800 over 77.060 x 69.860 = 0.9984" \
-    "mirror_n_1_3_5 83.560 x 54.200 over 83.620 x 54.260 = 0.9982" \
-    "mirror_p_1_1_1_1_1_1_1_1 76.000 x 98.040 over 76.060 x 98.100 = 0.9986" \
-    "mirror_p_1_1_2_4 43.440 x 31.040 over 43.500 x 31.100 = 0.9967"]
-check area.mirror.inside {lindex [split [area mirrors [area_case mirror_inside]] \n] end} \
-    {mirror_p_1_1_2_4 43.440 x 31.040 over 43.440 x 28.220 = 1.0999}
-check_error area.mirror.past {area mirrors [area_case mirror_past]} \
-    "*1 rule(s) past 10% of the drawn box, worst mirror_p_1_1_2_4 at 1.1001\n*"
-check_error area.mirror.odd {area mirrors [area_case mirror_odd]} \
-    "*mirror odd: the dense form holds units \\\[1, 3, 5\\\] in no grid of any row count*"
-check_error area.mirror.fill {area mirrors [area_case mirror_fill]} \
-    "*mirror fill: the dense form holds units \\\[2, 6, 10\\\] in no grid of 4 rows*"
-check_error area.mirror.garbled {area mirrors [area_case mirror_garbled]} "*mirror_garbled.txt:1: 'x' is not a whole number*"
-check_error area.mirror.type {area mirrors [area_case mirror_type]} "*mirror_type.txt:1: expected 'name pmos|nmos*"
-
 # Every library cell built by make against its plan
 set cells [area cells]
 check area.cells.quad {area_line $cells quad_nx1_u16} {quad_nx1_u16 107.700 x 28.140 over 107.760 x 28.200 = 0.9973}
 check area.cells.all {llength [split $cells \n]} [expr {[llength [glob -directory [file join $harness::root layout cells] *.tcl]] - 1}]
 
-# The helper's own errors, and the section's mirror calls
+# The helper's own errors, and the mirrors as the section draws them: two rows in the channel form
 check_error area.helper.count {exec tclsh $blocks_script section} "*wrong # args*"
-check area.helper.mirrors {exec tclsh $blocks_script mirrors} \
-    "sources pmos 40000 2000 4 4 1,1,1,1,1,1,1,1 1 1200 -\nsinks nmos 30000 4000 2 4 1,1,1,1,1 1 1200 -"
+check_error area.helper.form {exec tclsh $blocks_script section 16 tight} \
+    "*mirrors are drawn dense or channel, got 'tight'*"
+check_error area.helper.command {exec tclsh $blocks_script mirrors} "*give section COUNT*"
+set channel16 [exec tclsh $blocks_script section 16 channel]
+check area.helper.channel {lmap name {sources sinks} {lrange [area_line $channel16 $name] 3 6}} \
+    {{32 4 2 18} {20 4 2 12}}
 check_error area.helper.cell {exec tclsh $blocks_script cells nocell} "*nocell.tcl*no such file*"
 
 # Blocks read from the drawn netlist, and a netlist that lacks one. The level shifts hold 7 junctions

@@ -66,7 +66,7 @@ its sections, and `--compare FILE` holds them against a table such as thesis tab
 | `study/handcalc.py` | (prints) | fc and Q at tt by formula against the ac simulation, to 10% |
 | `study/noise.py` | (prints) | output noise at tt by source, from the junction currents and the loop's transfers, against the noise bench, to 20% |
 | `study/mismatch.py run` | `study/mismatch.md` | Q and fc on 20 mismatch seeds against instances per translinear junction, and THD on the same seeds for the drawn and the earlier state level (`write` rewrites the file from the stored results) |
-| `study/area.py run` | `study/area.md` | area of the section drawn dense at 16, 12 and 8 instances per Q-setting junction against the area row, from the layout library's own plans (`study/blocks.tcl` in tclsh) and, for the MOS arrays, a rule for the dense `tl::mirror`; every library cell's plan against its GDS, to 10% |
+| `study/area.py run` | `study/area.md` | area of the section drawn dense at 16, 12 and 8 instances per Q-setting junction against the area row, from the layout library's own plans (`study/blocks.tcl` in tclsh), the mirrors dense too; every library cell's plan against its GDS, to 10% |
 | `study/leads.py` | (prints) | series resistance of every emitter and base lead of the drawn arrays and the largest difference between the two sides of each matched group as a current error; with `--extracted NETLIST` also the ac and thd benches at tt with those resistors added |
 
 Each script runs ngspice on `build/netlist/log_lowpass.spice` (run folders under `build/study/`), or

@@ -55,24 +55,33 @@ check area.section.mos {area_line $section16 sinks} \
 check area.section.sources {area_line $section16 sources} \
     {sources 200.240 x 26.540 = 5314.370 units 3840.279 dummies 480.035 edge 455.544 ring 538.512}
 
-# Fewer units a junction shrink the Nx = 1 quads only. At 12 a device they take 3 rows, and the last
-# row faces up with its collectors, so the top channel's 7 tracks end 0.77 + 0.21 + 7 x 0.51 - 0.21
-# above its origin, 0.56 past its 3.78 of implant.
+# Fewer units a junction shrink the Nx = 1 quads only. At 12 a device the input quad fills 1, 2, 3
+# or 6 rows. In 3 rows the last one faces up with its collectors, so the top channel's 7 tracks
+# start 1.185 above its origin and end 1.185 + 7 x 0.51 - 0.21 = 4.545 above it, 0.765 past its
+# 3.78 of implant: 105.3 x (6.66 + 5.76 + 4.545 + 3.33), 107.7 x 22.695 ringed (2444.25 um2). Two
+# rows of 24 units and 2 dummies are 26 x 5.8 + 0.9 = 151.7 long and 6.66 + 2 x 3.33 = 13.32 high.
+# Their channel has 6.66 - 2 x 1.185 = 4.29 of room between the collectors, which holds its 7
+# tracks (3.36), and the edge channels carry 2 base tracks each, so nothing sticks out: 154.1 x
+# 15.72 ringed (2422.45 um2), the smallest. One row is 293.3 x 10.275 and six 61.3 x 40.56. Dummies
+# are 4 of 52.
 set section12 [area section 12]
 check area.section.rows {area_line $section12 input} \
-    {input 107.700 x 22.490 = 2422.173 units 1828.008 dummies 228.501 edge 58.968 ring 306.696}
+    {input 154.100 x 15.720 = 2422.452 units 1865.210 dummies 155.434 edge 0.000 ring 401.808}
 check area.section.fixed {area_line $section12 logs} [area_line $section16 logs]
 check_error area.section.odd {area section 7} "*units must be an even count of at least 2 for a common centroid, got '7'*"
 
-# Budget of fixed sizes: quad_nx1_u2 is 61.3 x 10.58 with a row of 8.18 in its 58.9 x 7.11 devices,
-# 2 of its 10 devices dummies; cap_8a_8b is 55.2 square, 20 of 36 sites dummies. Routing adds 15%.
+# Budget of fixed sizes. quad_nx1_u2 is one row of 10 devices, 2 of them dummies, 58.9 x 7.11. Its
+# top channel holds the 8 collector and emitter tracks, from 1.185 above the origin to
+# 1.185 + 8 x 0.51 - 0.21 = 5.055, so the plan is 3.33 + 5.055 = 8.385 high and 61.3 x 10.785 with
+# the ring. The 4 base tracks below just fit the implant. cap_8a_8b is 55.2 square, 20 of 36 sites
+# dummies. Routing adds 15%: 1.15 x (661.12 + 3047.04) = 4264.38.
 set output [area sum [area_case blocks]]
 check area.sum.quad {area_line $output quad} \
-    {quad 61.300 x 10.580 = 648.554 units 335.023 dummies 83.756 edge 63.023 ring 166.752}
+    {quad 61.300 x 10.785 = 661.120 units 335.023 dummies 83.756 edge 75.097 ring 167.244}
 check area.sum.caps {area_line $output caps} \
     {caps 55.200 x 55.200 = 3047.040 units 1354.240 dummies 1692.800 edge 0.000 ring 0.000}
-check area.sum.arrays {area_line $output arrays_um2} {arrays_um2 = 3695.594}
-check area.sum.total {area_line $output area_um2} {area_um2 = 4249.933 within 40000}
+check area.sum.arrays {area_line $output arrays_um2} {arrays_um2 = 3708.161}
+check area.sum.total {area_line $output area_um2} {area_um2 = 4264.385 within 40000}
 
 # One block sized to land just either side of the area row after routing
 check area.limit.over {area_line [area sum [area_case over]] area_um2} {area_um2 = 40000.105 over 40000}

@@ -203,6 +203,20 @@ MIM, temperature and supply, from a 0 V supply ramp, and on 60 mismatch seeds).
      - None yet. Less wiring on X2 would allow more MIM there; a two-column floorplan would cut
        the area.
      - Rows ``thd_mismatch`` and ``area`` (pending).
+   * - R20
+     - The area budget for dense arrays left out the row-end dummies, the rings, the risers and most
+       of the MIM array. Priced at the drawn widths with 6.2 um rows, the arrays come to about
+       39,000 um2 at 16 units a junction and about 45,000 um2 with routing, over the 40,000 um2
+       row, against the 33,000 um2 first written.
+     - serious
+     - The library now draws its arrays dense (``doc/primitives.rst``), and ``study/area.py`` sizes
+       the section's arrays from the library's own dense plans, dummies, rings, risers, taps and
+       the MIM array as drawn, every library cell's plan held against its GDS to 10% (all within
+       0.8%). At 16, 12 and 8 units a Q-setting junction the arrays take 39,103, 36,609 and
+       33,752 um2, and 44,968, 42,101 and 38,815 um2 with 15% for routing, so dense arrays alone
+       do not close the row. The cuts are settled by mismatch runs before the section is routed.
+     - ``python3 study/area.py run`` at commit 961ea04 (``study/area.md``); the ``area`` row after
+       extraction, still pending.
 
 Checks that held: fc 17.72 to 22.53 MHz and Q 1.048 to 1.132 over the 90 crossings, tuning ratio at
 least 5.85, THD -50.9 to -55.8 dBc at six crossings, settling residual at most 0.0011% at four,

@@ -773,9 +773,10 @@ mismatch samples at tt); the run took 18 s on three cores.
      - C_A/C_B 0.99927 to 1.0008
 
 The ratio rows hold 1% about 1 and about 24/18. Wiring is the cell's sum of extracted capacitances,
-BOT to the substrate included (107 fF in ``cap_24a_24b_18c_18d``). The area study placed the section's
-MIM block at 13,200 um2 on a 10 um pitch; the drawn array needs 11,801 um2, 30% of it in the dummy
-ring and 10% in the TopMetal1 spines.
+BOT to the substrate included (107 fF in ``cap_24a_24b_18c_18d``). The array of 84 units needs
+11,801 um2, 30% of it in the dummy ring and 10% in the TopMetal1 spines. The area study now takes
+every block, the section's MIM array included, from the library's own plans
+(``study/area.md``).
 
 Layout checks
 -------------

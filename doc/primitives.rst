@@ -53,12 +53,14 @@ crosses its own unit's emitter plate, and every strap keeps to the side of the p
 
 In the dense form (``-form dense``, the default) the tracks lie over the facing halves of the two
 rows, between their emitter plates. Rows share their substrate rings, so row origins step by 6.66
-and 5.76 um in turn (6.21 um on average), and a pair of rows spreads apart only when a channel's
-tracks do not fit in the 4.70 um (collector and emitter) or 3.77 um (base) between the plates at the
-minimum Metal3 pitch of 0.51 um. Where they fit with room to spare, the tracks are spread evenly
+and 5.76 um in turn (6.21 um on average). A track keeps 1.185 um from the origin of a row whose
+collector faces it (1.295 um at Nx > 1) and 1.2 um from one whose base faces it, so that every
+strap stays 210 nm clear of the facing emitter plate and is at least 500 nm long from its contact
+(M2.d). That leaves 4.29 um for the collector and emitter tracks and 3.36 um for the base tracks,
+eight and seven tracks at the minimum Metal3 pitch of 0.51 um, and a pair of rows spreads apart
+only when its tracks do not fit. Where they fit with room to spare, the tracks are spread evenly
 over the room to keep their coupling low. The tracks below the first row and above the last lie
-between the row's plate and its implant edge. Straps end 210 nm short of the facing plate and are at
-least 500 nm long (M2.d). A net with tracks in more than one channel has a Metal2 riser on each side
+between the row and its implant edge, and run past it when there are many of them. A net with tracks in more than one channel has a Metal2 riser on each side
 of the array, mirrored about its centre, and each of its tracks runs from one riser to the other.
 The risers use the lanes between the row-end dummy's emitter plate and the next unit first (seven at
 Nx = 1), then lanes outside the end columns, all 240 nm from the emitter plates, which are wider than
@@ -108,8 +110,10 @@ moves a plan, so that a cell script can place arrays and route between them.
 Each device's units are split evenly between the two rows that face a channel, and a strap from
 the lower row and one from the upper row to the same track add up to the same length wherever the
 track lies. Every device of a quad or pair therefore has the same total strap length in the inner
-channels, whatever the track order. In the outer channels, which face one row only, the straps
-differ by the track pitch from one net to the next, as in the channel form.
+channels, whatever the track order. With an even number of rows the channels below the first row
+and above the last mirror each other, so the totals are equal there too, terminal by terminal
+(``tests/primitives.test``, ``dense.straps.equal``). With an odd number of rows the straps of those
+channels differ by the track pitch from one net to the next, as in the channel form.
 
 Mirror arrays
 -------------

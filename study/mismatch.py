@@ -2,6 +2,7 @@
 """Q and THD of the section under the kit's mismatch model, against instances per translinear junction."""
 import argparse
 import concurrent.futures
+import fnmatch
 import json
 import math
 import os
@@ -9,8 +10,10 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
+import headroom
 import limits
 import section_bench
 
@@ -30,7 +33,7 @@ SEEDS = range(1, 21)
 FIGURES = {
     "ac": ("fc_mhz", "q", "dc_gain_db"),
     "thd": ("thd_dbc",),
-    "op": ("iout_p_ua",),
+    "op": ("iout_p_ua", "iout_n_ua", "i_b_ua"),
 }
 TIMEOUT = {"ac": 120, "thd": 400, "op": 120}
 NAN_WARNING = "The temperature limiting function received NaN"
@@ -54,6 +57,42 @@ EXPECTED = (
     ("integrator", "QEAN"),
     ("integrator", "QEFN"),
 )
+
+# Junction groups for the one-group-at-a-time runs: label, then (instance in the section, array
+# pattern) pairs, where the instance "" is the section's own top level
+GROUPS = (
+    ("input level shift", (("xsinp", "QL"), ("xsinn", "QL"))),
+    ("X1 level shift", (("xsx1p", "QL"), ("xsx1n", "QL"))),
+    ("X2 level shift", (("xsx2p", "QL"), ("xsx2n", "QL"))),
+    ("replica QLR", (("xbias", "QLR"),)),
+    ("E+ input, integrator 1 (QEA)", (("xi1", "QEA?"),)),
+    ("E+ forward, integrator 2 (QEA)", (("xi2", "QEA?"),)),
+    ("E+ feedback, integrator 1 (QEF)", (("xi1", "QEF?"),)),
+    ("E+ damping, integrator 2 (QEF)", (("xi2", "QEF?"),)),
+    ("connection pair 1", (("xi1", "QP?"),)),
+    ("connection pair 2", (("xi2", "QP?"),)),
+    ("QD", (("xinp", "QD"), ("xinn", "QD"))),
+    ("QO", (("xoutp", "QO"), ("xoutn", "QO"))),
+    ("PMOS sources", (("xbias", "MP*"),)),
+    ("NMOS sinks", (("xbias", "MN*"), ("xbias", "MK*"))),
+    ("MIM capacitors", (("", "C*"),)),
+)
+DEVICES = ("npn13G2", "sg13_hv_pmos", "sg13_hv_nmos", "cap_cmim")
+
+THD_TARGET = -41.5
+LEVER_SEEDS = range(101, 161)
+
+# THD levers: label and seeds. The last two run on 20 samples to keep the run near 40 minutes.
+LEVERS = {
+    "drawn": ("drawn", LEVER_SEEDS),
+    "pairs_nx1": ("connection pairs at Nx=1", LEVER_SEEDS),
+    "pairs_nx1_retuned": ("pairs at Nx=1, C1 17 and C2 8 units", LEVER_SEEDS),
+    "c2x2": ("C2 doubled, C1 halved", range(101, 121)),
+    "qo_nx8": ("QO at Nx=8, pairs at Nx=2", range(101, 121)),
+}
+
+# Capacitor units that bring fc and Q of the Nx=1 pairs back to the drawn section's, from nominal ac runs
+RETUNED = {"C1P": 17, "C1N": 17, "C2P": 8, "C2N": 8}
 
 # State level before the outputs were widened: (cell, array, count, Nx)
 EARLIER_STATE = (
@@ -208,6 +247,154 @@ def earlier_state(text):
     return text
 
 
+def instances(text, cell="log_lowpass"):
+    """Subcircuit instances of a cell (not the device arrays) with the cell each one points at."""
+    lines = text.split("\n")
+    first, last = block(lines, cell)
+    found = []
+    for line in lines[first + 1:last]:
+        words = line.split()
+        if words and words[0][0] in "xX" and not ARRAY_LINE.match(line.strip()):
+            found.append((words[0], words[-1]))
+    return found
+
+
+def isolate(text, cell="log_lowpass"):
+    """Gives every subcircuit instance of the section a copy of its cell, named cell_instance."""
+    for instance, target in instances(text, cell):
+        text = copy_cell(text, target, f"{target}_{instance}")
+        text = retarget(text, cell, instance, f"{target}_{instance}")
+    return text
+
+
+def mismatch_only(text, members, cell="log_lowpass"):
+    """Adds mm_ok=0 to every device array of the section outside members, (instance, array pattern) pairs."""
+    text = isolate(text, cell)
+    lines = text.split("\n")
+    found = blocks(lines)
+    owners = {cell: ""}
+    owners.update((target, instance) for instance, target in instances(text, cell))
+    used = set()
+    for name, instance in owners.items():
+        first, last = found[name]
+        for index in range(first + 1, last):
+            match = ARRAY_LINE.match(lines[index].strip())
+            if not match:
+                continue
+            words = lines[index].split()
+            if not any(model in words for model in DEVICES):
+                raise StudyError(f"{name}/X{match.group(1)}: no mismatch switch known for {words[-1]}")
+            if any(word.startswith("mm_ok=") for word in words):
+                raise StudyError(f"{name}/X{match.group(1)} already sets mm_ok")
+            hits = {member for member in members
+                    if member[0] == instance and fnmatch.fnmatchcase(match.group(1), member[1])}
+            if hits:
+                used |= hits
+            else:
+                lines[index] = lines[index].rstrip() + " mm_ok=0"
+    unused = [f"{instance or cell}/X{pattern}" for instance, pattern in members if (instance, pattern) not in used]
+    if unused:
+        raise StudyError(f"the section has no device array {', '.join(unused)}")
+    return "\n".join(lines)
+
+
+def group(name):
+    for label, members in GROUPS:
+        if label == name:
+            return members
+    raise StudyError(f"no junction group {name!r} (groups: {', '.join(label for label, _ in GROUPS)})")
+
+
+def halve(text, cell, patterns):
+    """Every device array of a cell whose name matches one of patterns at half its count."""
+    names = [array for (owner, array) in arrays(text) if owner == cell
+             and any(fnmatch.fnmatchcase(array, pattern) for pattern in patterns)]
+    if not names:
+        raise StudyError(f"{cell} has no array {' or '.join(patterns)}")
+    for array in names:
+        count = len(arrays(text)[cell, array])
+        if count % 2:
+            raise StudyError(f"{cell}/X{array}: {count} units cannot be halved")
+        text = resize(text, cell, array, count // 2)
+    return text
+
+
+def capacitor(text, array, count, side_um, cell="log_lowpass"):
+    """A cap_cmim array at count units of side_um square."""
+    text = resize(text, cell, array, count)
+    lines = text.split("\n")
+    pattern = re.compile(rf"X{re.escape(array)}\[\d+\]\s")
+    for index, line in enumerate(lines):
+        if pattern.match(line.strip()):
+            line, changed = re.subn(r"\bw=\S+ l=\S+", f"w={side_um:.4g}e-6 l={side_um:.4g}e-6", line)
+            if not changed:
+                raise StudyError(f"{cell}/X{array}: no w and l to change")
+            lines[index] = line
+    return "\n".join(lines)
+
+
+def unit_count(text, cell, array):
+    try:
+        return len(arrays(text)[cell, array])
+    except KeyError:
+        raise StudyError(f"{cell} has no instance array X{array}") from None
+
+
+def candidate(text, name):
+    """Count candidates (b) to (d): Nx=1 Q-setting arrays at 12, QEF and its X2 level shift at 16, MOS at half."""
+    if name not in ("b", "c", "d"):
+        raise StudyError(f"no candidate {name!r} (b, c or d)")
+    text = uniform(text, 12)
+    if name in ("c", "d"):
+        text = damping(text, 16)
+    if name == "d":
+        text = halve(text, "log_lowpass_bias", ("MP*",))
+        text = halve(text, "log_lowpass_bias", ("MN*", "MK*"))
+    return text
+
+
+def lever(text, name):
+    """THD levers: pairs at Nx=1 (with the capacitors as drawn or set again), C2 doubled at the same C1 C2
+    product, QO at Nx=8."""
+    if name not in LEVERS:
+        raise StudyError(f"no lever {name!r} ({', '.join(LEVERS)})")
+    if name.startswith("pairs_nx1"):
+        for array in ("QPA", "QPB"):
+            text = resize(text, "integrator", array, unit_count(text, "integrator", array), nx=1)
+    if name == "pairs_nx1_retuned":
+        for array, count in RETUNED.items():
+            text = resize(text, "log_lowpass", array, count)
+    if name == "qo_nx8":
+        text = resize(text, "antilog", "QO", unit_count(text, "antilog", "QO"), nx=8)
+    if name == "c2x2":
+        text = doubled_c2(text)
+    return text
+
+
+def doubled_c2(text):
+    """C2 at twice its units and C1 at half its area on about half the units, so C1 C2 stays."""
+    c1, c2 = unit_count(text, "log_lowpass", "C1P"), unit_count(text, "log_lowpass", "C2P")
+    side = unit_side(text, "C1P")
+    count = (c1 + 1) // 2
+    for array in ("C2P", "C2N"):
+        text = resize(text, "log_lowpass", array, 2 * c2)
+    for array in ("C1P", "C1N"):
+        text = capacitor(text, array, count, side * math.sqrt(c1 / 2 / count))
+    return text
+
+
+def unit_side(text, array, cell="log_lowpass"):
+    words = arrays(text).get((cell, array), [[]])[0]
+    sides = {word.split("=", 1)[0]: word.split("=", 1)[1] for word in words if word.startswith(("w=", "l="))}
+    try:
+        width, length = float(sides["w"]), float(sides["l"])
+    except (KeyError, ValueError):
+        raise StudyError(f"{cell}/X{array}: no cap_cmim unit with w and l") from None
+    if width != length:
+        raise StudyError(f"{cell}/X{array}: the unit is not square")
+    return width * 1e6
+
+
 def sizes(text):
     """Count and Nx of every npn13G2 array, and the cap_cmim units on every capacitor node of the section."""
     npn = {}
@@ -276,7 +463,11 @@ def simulate(folder, name, text, kind="ac"):
     output.write_text(result.stdout + result.stderr)
     if result.returncode:
         raise StudyError(f"{path}: ngspice exited with {result.returncode}")
-    return parse(output.read_text(), output, kind)
+    text = output.read_text()
+    figures = parse(text, output, kind)
+    if kind == "thd":
+        figures.update(harmonics(text, output))
+    return figures
 
 
 # Output and statistics
@@ -294,6 +485,33 @@ def parse(text, source, kind="ac"):
         if not math.isfinite(value):
             raise StudyError(f"{source}: {name} = {found[0]} is not finite")
         figures[name] = value
+    return figures
+
+
+FOURIER_ROW = re.compile(r"^\s*(\d+)\s+\S+\s+\S+\s+\S+\s+(\S+)\s+\S+\s*$")
+
+
+def harmonics(text, source):
+    """Second and third harmonic from the thd bench's Fourier table, in dB against the fundamental."""
+    head = text.find("Fourier analysis for d:")
+    if head < 0:
+        raise StudyError(f"{source}: no Fourier table")
+    found = {}
+    for line in text[head:].splitlines()[1:]:
+        match = FOURIER_ROW.match(line)
+        if match:
+            found.setdefault(int(match.group(1)), match.group(2))
+    figures = {}
+    for order in (2, 3):
+        if order not in found:
+            raise StudyError(f"{source}: the Fourier table has no harmonic {order}")
+        try:
+            value = float(found[order])
+        except ValueError:
+            raise StudyError(f"{source}: harmonic {order} = {found[order]} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise StudyError(f"{source}: harmonic {order} = {found[order]} has no level in dB")
+        figures[f"h{order}_dbc"] = 20 * math.log10(value)
     return figures
 
 
@@ -404,23 +622,64 @@ def run_all(work, jobs):
     return results
 
 
-def study(jobs):
-    low, high = q_limits()
-    limit = thd_limit()
+def load_benches():
     for path in (NETLIST, BENCH, THD_BENCH, OP_BENCH):
         if not path.is_file():
             raise StudyError(f"{path} is missing, run make first")
-    benches = {kind: testbench(path.read_text(), path)
-               for kind, path in (("ac", BENCH), ("thd", THD_BENCH), ("op", OP_BENCH))}
-    text = NETLIST.read_text()
+    return {kind: testbench(path.read_text(), path)
+            for kind, path in (("ac", BENCH), ("thd", THD_BENCH), ("op", OP_BENCH))}
+
+
+def sample_work(key, folder, netlist, seeds, kinds, benches):
+    """ac and op runs of one netlist in its folder, and every THD run in a folder of its own."""
+    prepare(folder, netlist)
+    work = []
+    for seed in seeds:
+        for kind in kinds:
+            # The thd bench writes its waveform under a fixed name
+            place = folder / f"thd_s{seed}" if kind == "thd" else folder
+            if kind == "thd":
+                prepare(place, netlist)
+            work.append(((key, kind, seed), place, f"{kind}_s{seed}", deck(seed, EVERY_FAMILY, benches[kind]), kind))
+    return work
+
+
+def merged(results, key, kinds, seed):
+    figures = {}
+    for kind in kinds:
+        figures.update(results[key, kind, seed])
+    if "op" in kinds:
+        figures["offset_pct"] = offset(figures)
+    return figures
+
+
+def offset(figures):
+    """Signed output offset as a share of I_B, from the op bench's output currents."""
+    if figures["i_b_ua"] <= 0:
+        raise StudyError(f"i_b_ua = {figures['i_b_ua']} is not a positive current")
+    return 100 * (figures["iout_p_ua"] - figures["iout_n_ua"]) / figures["i_b_ua"]
+
+
+def warnings(folder):
+    return sum(1 for path in folder.glob("**/*.out") if NAN_WARNING in path.read_text())
+
+
+def fresh(folder):
+    if folder.exists():
+        shutil.rmtree(folder)
+    return folder
+
+
+def run_base(jobs, benches, text):
+    low, high = q_limits()
+    limit = thd_limit()
     rows = variants(text)
     thd_rows = thd_variants(text)
-    if RUNS.exists():
-        shutil.rmtree(RUNS)
+    runs = fresh(RUNS / "base")
 
     work = []
     for name, counts, mode, netlist in rows:
-        folder = RUNS / name
+        folder = runs / name
         prepare(folder, netlist)
         families = EVERY_FAMILY if mode == "every" else (mode,)
         for seed in (0, *SEEDS):
@@ -428,11 +687,11 @@ def study(jobs):
 
     # The thd bench writes its waveform under a fixed name, so every THD run gets a folder of its own
     for name, _, netlist in thd_rows:
-        folder = RUNS / f"thd_{name}" / "op"
+        folder = runs / f"thd_{name}" / "op"
         prepare(folder, netlist)
         work.append(((f"thd_{name}", 0), folder, "s0", deck(0, EVERY_FAMILY, benches["op"]), "op"))
         for seed in SEEDS:
-            folder = RUNS / f"thd_{name}" / f"s{seed}"
+            folder = runs / f"thd_{name}" / f"s{seed}"
             prepare(folder, netlist)
             work.append(((f"thd_{name}", seed), folder, f"s{seed}", deck(seed, EVERY_FAMILY, benches["thd"]), "thd"))
 
@@ -443,13 +702,125 @@ def study(jobs):
     thd_table = [dict(name=name, label=label, state_ua=results[f"thd_{name}", 0]["iout_p_ua"],
                       samples=[results[f"thd_{name}", seed]["thd_dbc"] for seed in SEEDS])
                  for name, label, _ in thd_rows]
-    warned = sum(1 for path in RUNS.glob("**/*.out") if NAN_WARNING in path.read_text())
     npn, units = sizes(text)
-    stored = dict(low=low, high=high, thd_limit=limit, q=table, thd=thd_table, runs=len(work), warned=warned,
-                  signoff=signoff_q(), drawn=drawn_count(text), npn=npn, units=units,
-                  earlier=[list(entry) for entry in EARLIER_STATE])
-    RESULTS.write_text(json.dumps(stored, indent=1) + "\n")
+    return dict(low=low, high=high, thd_limit=limit, q=table, thd=thd_table, runs=len(work),
+                warned=warnings(runs), signoff=signoff_q(), drawn=drawn_count(text), npn=npn, units=units,
+                earlier=[list(entry) for entry in EARLIER_STATE])
+
+
+def run_groups(jobs, benches, text):
+    runs = fresh(RUNS / "groups")
+    rows = [("all groups", text)] + [(label, mismatch_only(text, members)) for label, members in GROUPS]
+    work = []
+    for index, (label, netlist) in enumerate(rows):
+        work += sample_work(label, runs / f"g{index:02d}", netlist, SEEDS, ("ac", "thd", "op"), benches)
+    results = run_all(work, jobs)
+    table = [dict(label=label, samples=[merged(results, label, ("ac", "thd", "op"), seed) for seed in SEEDS])
+             for label, _ in rows]
+    return dict(groups=table, runs=len(work), warned=warnings(runs))
+
+
+COUNTS = {
+    "b": "every Nx=1 Q-setting array at 12",
+    "c": "as (b), QEF and the X2 level shift at 16",
+    "d": "as (c), MOS sources and sinks at half their units",
+}
+
+
+def run_counts(jobs, benches, text):
+    runs = fresh(RUNS / "counts")
+    work = []
+    netlists = {name: candidate(text, name) for name in COUNTS}
+    for name, netlist in netlists.items():
+        work += sample_work(name, runs / name, netlist, (0,), ("ac",), benches)
+        work += sample_work(name, runs / name, netlist, SEEDS, ("ac", "thd"), benches)
+    results = run_all(work, jobs)
+    table = [dict(name=name, label=label, nominal=results[name, "ac", 0], units=instance_counts(netlists[name]),
+                  samples=[merged(results, name, ("ac", "thd"), seed) for seed in SEEDS])
+             for name, label in COUNTS.items()]
+    return dict(counts=table, drawn_units=instance_counts(text), runs=len(work), warned=warnings(runs))
+
+
+def instance_counts(text):
+    """Instances per array of the Q-setting groups and the MOS units per source and sink."""
+    found = arrays(text)
+    pick = {f"{cell}/{array}": len(members) for (cell, array), members in found.items()
+            if array in ("QL", "QLR", "QEAP", "QEFP") or array in ("MPBX1P", "MKX1P")}
+    return dict(sorted(pick.items()))
+
+
+HEADROOM_LEVERS = ("drawn", "pairs_nx1")
+HEADROOM_SCALE = 1.5
+
+
+def run_levers(jobs, benches, text):
+    runs = fresh(RUNS / "levers")
+    work = []
+    netlists = {name: text if name == "drawn" else lever(text, name) for name in LEVERS}
+    for name, netlist in netlists.items():
+        work += sample_work(name, runs / name, netlist, (0,), ("ac", "thd", "op"), benches)
+        work += sample_work(name, runs / name, netlist, LEVERS[name][1], ("ac", "thd"), benches)
+    results = run_all(work, jobs)
+
+    table = []
+    for name, (label, seeds) in LEVERS.items():
+        npn, units = sizes(netlists[name])
+        table.append(dict(name=name, label=label, seeds=[seeds.start, seeds.stop - 1],
+                          nominal=merged(results, name, ("ac", "thd", "op"), 0),
+                          samples=[merged(results, name, ("ac", "thd"), seed) for seed in seeds],
+                          npn=npn, units=units, c1_side=unit_side(netlists[name], "C1P")))
+
+    # Source headroom at slow_cold, top of the tuning range, at rest and at both signal peaks
+    spare = {}
+    for name in HEADROOM_LEVERS:
+        cases = []
+        for sign in (0, 1, -1):
+            case = headroom.case_name("slow_cold", HEADROOM_SCALE, sign)
+            try:
+                output = section_bench.run(headroom.deck("slow_cold", HEADROOM_SCALE, sign, runs / name / "netlist.spice"),
+                                           runs / name / "headroom" / case, case)
+                cases.append(headroom.evaluate(case, section_bench.block(output, headroom.TAG)))
+            except section_bench.StudyError as error:
+                raise StudyError(f"headroom of {name}: {error}") from None
+        rows = [(row["headroom"], row["net"], result["case"], row["drain"], row["share"])
+                for result in cases for row in result["sources"] if row["net"].startswith("BX")]
+        least = min(rows)
+        share = min(row[4] for row in rows)
+        spare[name] = dict(headroom_mv=least[0], net=least[1], case=least[2], drain_v=least[3], least_share=share)
+    return dict(levers=table, headroom=spare, runs=len(work) + 3 * len(HEADROOM_LEVERS), warned=warnings(runs))
+
+
+PARTS = {"base": run_base, "groups": run_groups, "counts": run_counts, "levers": run_levers}
+
+
+def study(jobs, parts):
+    benches = load_benches()
+    text = NETLIST.read_text()
+    stored = {}
+    if RESULTS.is_file() and set(parts) != set(PARTS):
+        try:
+            stored = json.loads(RESULTS.read_text())
+        except ValueError as error:
+            raise StudyError(f"{RESULTS}: {error}") from None
+    RUNS.mkdir(parents=True, exist_ok=True)
+    for part in PARTS:
+        if part not in parts:
+            continue
+        begun = time.monotonic()
+        stored[part] = PARTS[part](jobs, benches, text)
+        stored[part]["minutes"] = (time.monotonic() - begun) / 60
+        stored[part]["commit"] = commit()
+        print(f"mismatch: {part}, {stored[part]['runs']} runs in {stored[part]['minutes']:.1f} min", flush=True)
+        RESULTS.write_text(json.dumps(stored, indent=1) + "\n")
     return stored
+
+
+def commit():
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        return "unknown"
+    return result.stdout.strip() or "unknown"
 
 
 FAMILY = {"every": "all", "hbt": "HBT only", "mos": "MOS only"}
@@ -582,6 +953,8 @@ def main():
     commands = parser.add_subparsers(dest="command")
     run = commands.add_parser("run", help="run every variant and write study/mismatch.md")
     run.add_argument("--jobs", type=int, default=3)
+    run.add_argument("--parts", nargs="+", choices=list(PARTS), default=list(PARTS),
+                     help="run only these parts and keep the stored results of the others")
     commands.add_parser("write", help="write study/mismatch.md again from the stored results of the last run")
     summary = commands.add_parser("summary", help="statistics of stored ngspice outputs")
     summary.add_argument("--bench", choices=("ac", "thd"), default="ac")
@@ -592,6 +965,13 @@ def main():
     variant.add_argument("--damping", action="store_true",
                          help="count only for the damping E+ transistors and the X2 level shift")
     variant.add_argument("--earlier", action="store_true", help="the earlier state level instead of a count")
+    variant.add_argument("--only", metavar="GROUP", help="mismatch on in one junction group, off elsewhere")
+    variant.add_argument("--candidate", choices=list(COUNTS), help="a count candidate instead of a count")
+    variant.add_argument("--lever", choices=list(LEVERS), help="a THD lever instead of a count")
+    harmonic = commands.add_parser("harmonics", help="second and third harmonic of stored thd bench outputs")
+    harmonic.add_argument("outputs", nargs="+")
+    op = commands.add_parser("offset", help="signed offset of stored op bench outputs and its sigma")
+    op.add_argument("outputs", nargs="+")
     arguments = parser.parse_args()
 
     try:
@@ -607,16 +987,40 @@ def main():
                 text = Path(arguments.netlist).read_text()
             except OSError as error:
                 raise StudyError(f"{arguments.netlist}: {error.strerror}") from None
-            if arguments.earlier:
+            if arguments.only:
+                print(mismatch_only(text, group(arguments.only)), end="")
+            elif arguments.candidate:
+                print(candidate(text, arguments.candidate), end="")
+            elif arguments.lever:
+                print(lever(text, arguments.lever), end="")
+            elif arguments.earlier:
                 print(earlier_state(text), end="")
             elif arguments.count is None:
                 raise StudyError("give a count, or --earlier")
             else:
                 print(damping(text, arguments.count) if arguments.damping else uniform(text, arguments.count), end="")
+        elif arguments.command == "harmonics":
+            for path in arguments.outputs:
+                try:
+                    text = Path(path).read_text()
+                except OSError as error:
+                    raise StudyError(f"{path}: {error.strerror}") from None
+                figures = harmonics(text, path)
+                print(f"h2_dbc={figures['h2_dbc']:.2f} h3_dbc={figures['h3_dbc']:.2f} {Path(path).name}")
+        elif arguments.command == "offset":
+            values = [offset(read_output(path, "op")) for path in arguments.outputs]
+            summary = summarize(values)
+            print(f"offset_pct min={summary['min']:.3f} max={summary['max']:.3f} sigma={summary['sigma']:.3f} "
+                  f"of {summary['count']}")
         elif arguments.command == "run":
-            stored = study(arguments.jobs)
-            TABLE.write_text(document(stored, "python3 study/mismatch.py run"))
-            print(f"mismatch: {stored['runs']} runs, table in {TABLE.relative_to(ROOT)}")
+            stored = study(arguments.jobs, arguments.parts)
+            missing = [part for part in PARTS if part not in stored]
+            if missing:
+                print(f"mismatch: table not written, no results yet for {', '.join(missing)}")
+            else:
+                TABLE.write_text(document(stored, "python3 study/mismatch.py run"))
+                runs = sum(stored[part]["runs"] for part in PARTS)
+                print(f"mismatch: {runs} runs, table in {TABLE.relative_to(ROOT)}")
         elif arguments.command == "write":
             try:
                 stored = json.loads(RESULTS.read_text())
@@ -625,7 +1029,7 @@ def main():
             TABLE.write_text(document(stored, "python3 study/mismatch.py run"))
             print(f"mismatch: table in {TABLE.relative_to(ROOT)}")
         else:
-            parser.error("give run, write, summary or variant")
+            parser.error("give run, write, summary, harmonics, offset or variant")
     except StudyError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         sys.exit(1)

@@ -283,7 +283,8 @@ def mismatch_only(text, members, cell="log_lowpass"):
                 continue
             words = lines[index].split()
             if not any(model in words for model in DEVICES):
-                raise StudyError(f"{name}/X{match.group(1)}: no mismatch switch known for {words[-1]}")
+                model = next(word for word in reversed(words) if "=" not in word)
+                raise StudyError(f"{name}/X{match.group(1)}: no mismatch switch known for {model}")
             if any(word.startswith("mm_ok=") for word in words):
                 raise StudyError(f"{name}/X{match.group(1)} already sets mm_ok")
             hits = {member for member in members
@@ -649,14 +650,14 @@ def merged(results, key, kinds, seed):
     for kind in kinds:
         figures.update(results[key, kind, seed])
     if "op" in kinds:
-        figures["offset_pct"] = offset(figures)
+        figures["offset_pct"] = offset(figures, f"{key}, seed {seed}")
     return figures
 
 
-def offset(figures):
+def offset(figures, source):
     """Signed output offset as a share of I_B, from the op bench's output currents."""
     if figures["i_b_ua"] <= 0:
-        raise StudyError(f"i_b_ua = {figures['i_b_ua']} is not a positive current")
+        raise StudyError(f"{source}: i_b_ua = {figures['i_b_ua']} is not a positive current")
     return 100 * (figures["iout_p_ua"] - figures["iout_n_ua"]) / figures["i_b_ua"]
 
 
@@ -830,7 +831,8 @@ def arrays_text(npn, names):
     return ", ".join(f"{name} {npn[name][0]} x Nx={npn[name][1]}" for name in names if name in npn)
 
 
-def document(stored, command):
+def document(results, command):
+    stored = results["base"]
     low, high, limit = stored["low"], stored["high"], stored["thd_limit"]
     table, drawn_k, npn, units = stored["q"], stored["drawn"], stored["npn"], stored["units"]
 
@@ -876,9 +878,15 @@ def document(stored, command):
         f"Sample N is `.option seed=N` for N = 1 to {max(SEEDS)} with the `_mismatch` libraries of every "
         "device family, as the sign-off tool runs them, and the HBT-only and MOS-only rows use the "
         "mismatch library of that family alone. Nominal is the same netlist without mismatch. "
-        f"The run made {stored['runs']} ngspice runs, three at a time with one thread each. "
-        f"Of these, {stored['warned']} printed the HBT model's warning that its temperature limiting "
-        "function received NaN during gmin stepping, and went on to print every figure.",
+        f"The run made {sum(results[part]['runs'] for part in PARTS)} ngspice runs, three at a time with "
+        f"one thread each. Of these, {sum(results[part]['warned'] for part in PARTS)} printed the HBT model's "
+        "warning that its temperature limiting function received NaN during gmin stepping, and went on to "
+        "print every figure.",
+        "",
+        "| part | tables | ngspice runs | minutes | commit |",
+        "|---|---|---|---|---|",
+        *(f"| {part} | {PART_TABLES[part]} | {results[part]['runs']} | {results[part]['minutes']:.1f} | "
+          f"{results[part]['commit']} |" for part in PARTS),
         "",
         "## Q",
         "",
@@ -937,6 +945,9 @@ def document(stored, command):
         + " Mismatch in the pair and the output transistors lets even-order products through, and a larger "
         "state current keeps them smaller against the signal.",
         "",
+        *groups_section(results),
+        *counts_section(results),
+        *levers_section(results),
         "## Samples",
         "",
         f"| seed | Q at k = {drawn_k} | " + " | ".join(f"THD, {row['label']} (dBc)" for row in stored["thd"]) + " |",
@@ -946,6 +957,194 @@ def document(stored, command):
         lines.append(f"| {seed} | {values[position]:.4f} | "
                      + " | ".join(f"{row['samples'][position]:.2f}" for row in stored["thd"]) + " |")
     return "\n".join(lines) + "\n"
+
+
+PART_TABLES = {"base": "Q, THD", "groups": "junction groups", "counts": "count candidates",
+               "levers": "THD levers, headroom"}
+
+
+def sigma(samples, figure):
+    return summarize(sample[figure] for sample in samples)["sigma"]
+
+
+def ranked(table, figure, count=3):
+    """Labels of the groups with the largest spread of a figure, largest first."""
+    return [row["label"] for row in sorted(table, key=lambda row: -sigma(row["samples"], figure))[:count]]
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def groups_section(results):
+    table = results["groups"]["groups"]
+    every = next(row for row in table if row["label"] == "all groups")
+    groups = [row for row in table if row is not every]
+    lines = [
+        "## Junction groups",
+        "",
+        "Each row below switches the kit's mismatch on in one junction group and off everywhere else, on the "
+        f"drawn netlist at tt with the same seeds 1 to {max(SEEDS)}. The `_mismatch` libraries are loaded as before, and "
+        "every npn13G2, sg13_hv MOS and cap_cmim instance outside the group gets the instance parameter "
+        "`mm_ok=0`, which sets the standard deviation of its mismatch draws to zero. The integrator, the "
+        "level shift and the other cells are shared by several instances in the netlist, so each instance of "
+        "the section first gets a copy of its cell of its own. The offset is the signed difference of the two "
+        "output currents of the op bench over I_B, so its sigma is not folded by the sign as the op bench's "
+        "offset_pct is. A trial with every device switched off and seed 1 gave the nominal figures of the ac "
+        "and op benches exactly, so the switch leaves nothing on.",
+        "",
+        "| group | Q sigma | fc sigma (MHz) | THD sigma (dB) | THD worst (dBc) | DC gain sigma (dB) | "
+        "offset sigma (% of I_B) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in groups + [every]:
+        samples = row["samples"]
+        worst = max(sample["thd_dbc"] for sample in samples)
+        lines.append(f"| {row['label']} | {sigma(samples, 'q'):.4f} | {sigma(samples, 'fc_mhz'):.3f} | "
+                     f"{sigma(samples, 'thd_dbc'):.2f} | {worst:.2f} | {sigma(samples, 'dc_gain_db'):.3f} | "
+                     f"{sigma(samples, 'offset_pct'):.2f} |")
+    summed = math.sqrt(sum(sigma(row["samples"], "q") ** 2 for row in groups))
+    quiet = [row["label"] for row in groups
+             if sigma(row["samples"], "q") < 0.2 * sigma(every["samples"], "q")
+             and sigma(row["samples"], "thd_dbc") < 0.2 * sigma(every["samples"], "thd_dbc")
+             and sigma(row["samples"], "offset_pct") > 0.2 * sigma(every["samples"], "offset_pct")]
+    lines += [
+        "",
+        f"Q is spread mostly by {listed(ranked(groups, 'q'))}, and the groups' Q sigmas added in squares come "
+        f"to {summed:.4f} against {sigma(every['samples'], 'q'):.4f} with every group on. THD spreads most "
+        f"with {listed(ranked(groups, 'thd_dbc'))}, and DC gain and offset with "
+        f"{listed(ranked(groups, 'offset_pct'))}. "
+        + (f"{listed(quiet)} move{'s' if len(quiet) == 1 else ''} the DC gain and offset but leave Q and THD "
+           "at less than a fifth of their all-groups spread." if quiet else ""),
+        "",
+    ]
+    return lines
+
+
+def counts_section(results):
+    base, counts = results["base"], results["counts"]
+    low, high, limit = base["low"], base["high"], base["thd_limit"]
+    drawn_q = next(row for row in base["q"] if row["name"] == f"k{base['drawn']}")
+    every = next(row for row in results["groups"]["groups"] if row["label"] == "all groups")
+    rows = [dict(label="(a) drawn", nominal=drawn_q["nominal"], units=counts["drawn_units"],
+                 samples=every["samples"])]
+    rows += [dict(row, label=f"({row['name']}) {row['label']}") for row in counts["counts"]]
+
+    def units_text(units):
+        shift = units.get("eplus_shift/QL")
+        feedback = units.get("integrator/QEFP")
+        return (f"{shift}/{units.get('eplus_shift_x2/QL', shift)}/{units.get('integrator/QEAP')}/{feedback}"
+                f" | {units.get('log_lowpass_bias/MPBX1P')}/{units.get('log_lowpass_bias/MKX1P')}")
+
+    lines = [
+        "## Count candidates",
+        "",
+        f"Every group's mismatch is on together here, seeds 1 to {max(SEEDS)}, Q and THD from the same samples. The "
+        "drawn row is the all-groups row of the table above. In (c) the X2 level shift is kept at 16 with the "
+        "QEF arrays, because it drives them and the ratio of the two sets their gain. In (d) every PMOS "
+        "source and the reference drawn as four units of W = 40 um, L = 2 um get two, and every NMOS sink "
+        "and the replica's NMOS four units of W = 30 um, L = 4 um get two.",
+        "",
+        "| variant | instances QL/QL X2/QEA/QEF | MOS units source/sink | Q nominal | Q min | Q max | Q sigma | "
+        f"Q outside | fc min (MHz) | fc max (MHz) | THD worst (dBc) | THD above {limit:g} dBc |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        q = summarize([sample["q"] for sample in row["samples"]], low, high)
+        fc = summarize(sample["fc_mhz"] for sample in row["samples"])
+        thd = thd_summary((sample["thd_dbc"] for sample in row["samples"]), limit)
+        lines.append(f"| {row['label']} | {units_text(row['units'])} | {row['nominal']['q']:.4f} | {q['min']:.4f} | "
+                     f"{q['max']:.4f} | {q['sigma']:.4f} | {q['outside']} of {q['count']} | {fc['min']:.2f} | "
+                     f"{fc['max']:.2f} | {thd['worst']:.2f} | {thd['above']} of {thd['count']} |")
+    sigmas = [summarize(sample["q"] for sample in row["samples"])["sigma"] for row in rows]
+    lines += [
+        "",
+        f"Q outside counts samples below {low} or above {high}. The Q sigma goes from {sigmas[0]:.4f} drawn to "
+        f"{sigmas[1]:.4f} at 12 instances, {sigmas[2]:.4f} with QEF at 16 and {sigmas[3]:.4f} with the MOS "
+        "arrays halved as well.",
+        "",
+    ]
+    return lines
+
+
+def levers_section(results):
+    levers = results["levers"]
+    table = levers["levers"]
+    drawn = next(row for row in table if row["name"] == "drawn")
+    lines = [
+        "## THD levers",
+        "",
+        f"THD under mismatch limits the section, and the re-sized section must reach a worst of {THD_TARGET:g} "
+        "dBc or better over 60 samples. These runs take fresh seeds, so no lever is chosen on the samples of "
+        "the tables above. The pairs at Nx=1 keep their 16 instances, so the QO over pair area ratio goes from "
+        "2 to 4 and the state current doubles. With the capacitors as drawn that also takes junction "
+        "capacitance off the X nodes, so a second row sets C1 and C2 again from nominal ac runs. Doubling C2 "
+        "and halving the C1 area keeps the product C1 C2 of the MIM capacitors, but not their ratio. QO at "
+        "Nx=8 doubles the state current too, and the output current with it.",
+        "",
+        f"| lever | seeds | C1/C2 units | fc (MHz) | Q | state current (uA) | THD nominal (dBc) | THD worst (dBc) | "
+        f"THD mean (dBc) | THD sigma (dB) | above {THD_TARGET:g} dBc |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in table:
+        thd = summarize(sample["thd_dbc"] for sample in row["samples"])
+        above = thd_summary((sample["thd_dbc"] for sample in row["samples"]), THD_TARGET)["above"]
+        nominal = row["nominal"]
+        side = "" if abs(row["c1_side"] - 8.0) < 1e-6 else f" ({row['c1_side']:.2f} um)"
+        lines.append(f"| {row['label']} | {row['seeds'][0]} to {row['seeds'][1]} | {row['units'].get('X1P')}{side}/"
+                     f"{row['units'].get('X2P')} | {nominal['fc_mhz']:.2f} | {nominal['q']:.4f} | "
+                     f"{nominal['iout_p_ua']:.1f} | {nominal['thd_dbc']:.2f} | {thd['max']:.2f} | {thd['mean']:.2f} | "
+                     f"{thd['sigma']:.2f} | {above} of {thd['count']} |")
+    lines += [
+        "",
+        "fc, Q, the state current and the nominal THD are from the netlist without mismatch. The second and "
+        "third harmonic below are read from the Fourier table that the thd bench prints with its THD, for "
+        "the nominal netlist and the two worst samples of each 60-sample row.",
+        "",
+        "| lever | sample | THD (dBc) | second harmonic (dBc) | third harmonic (dBc) |",
+        "|---|---|---|---|---|",
+    ]
+    for row in table:
+        if row["seeds"] != [LEVER_SEEDS.start, LEVER_SEEDS.stop - 1]:
+            continue
+        seeds = range(row["seeds"][0], row["seeds"][1] + 1)
+        order = sorted(zip(seeds, row["samples"]), key=lambda pair: -pair[1]["thd_dbc"])
+        for seed, sample in [("nominal", row["nominal"])] + order[:2]:
+            lines.append(f"| {row['label']} | {seed} | {sample['thd_dbc']:.2f} | {sample['h2_dbc']:.2f} | "
+                         f"{sample['h3_dbc']:.2f} |")
+    lines += [
+        "",
+        f"The source headroom is VDD less the drain voltage of the PMOS sources on the E+ base nodes (BX1P to "
+        f"BX2N), from `study/headroom.py`'s op bench at slow_cold (ss MOS, wcs HBT, resistors and MIM, 0 C, "
+        f"VDD = 1.5 V) with I_TUNE at {HEADROOM_SCALE:g} times nominal, at rest and at both signal peaks. The "
+        "share is the least current of those sources as a share of I_TUNE.",
+        "",
+        "| netlist | least headroom (mV) | node | case | drain (V) | least share of I_TUNE |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name, spare in levers["headroom"].items():
+        lines.append(f"| {LEVERS[name][0]} | {spare['headroom_mv']:.1f} | {spare['net']} | {spare['case']} | "
+                     f"{spare['drain_v']:.3f} | {spare['least_share']:.1f}% |")
+
+    full = [row for row in table if row["seeds"] == [LEVER_SEEDS.start, LEVER_SEEDS.stop - 1]]
+    best = min(full, key=lambda row: max(sample["thd_dbc"] for sample in row["samples"]))
+    best_worst = max(sample["thd_dbc"] for sample in best["samples"])
+    worst_sample = max(drawn["samples"], key=lambda sample: sample["thd_dbc"])
+    spare = levers["headroom"]
+    lines += [
+        "",
+        f"Of the 60-sample rows, {best['label']} has the best worst THD, {best_worst:.2f} dBc, "
+        f"{THD_TARGET - best_worst:.2f} dB inside the target. In the drawn section's worst sample the second "
+        f"harmonic is {worst_sample['h2_dbc']:.2f} dBc and the third {worst_sample['h3_dbc']:.2f} dBc, while "
+        f"without mismatch the second is {drawn['nominal']['h2_dbc']:.0f} dBc, "
+        + ("so the even products that mismatch lets through set the worst samples."
+           if worst_sample["h2_dbc"] > worst_sample["h3_dbc"] else
+           "so even with mismatch the odd products of the nominal circuit lead in the worst sample.")
+        + (f" The pairs at Nx=1 take {spare['drawn']['headroom_mv'] - spare['pairs_nx1']['headroom_mv']:.1f} mV "
+           "of the source headroom at slow_cold." if "drawn" in spare and "pairs_nx1" in spare else ""),
+        "",
+    ]
+    return lines
 
 
 def main():
@@ -1008,7 +1207,7 @@ def main():
                 figures = harmonics(text, path)
                 print(f"h2_dbc={figures['h2_dbc']:.2f} h3_dbc={figures['h3_dbc']:.2f} {Path(path).name}")
         elif arguments.command == "offset":
-            values = [offset(read_output(path, "op")) for path in arguments.outputs]
+            values = [offset(read_output(path, "op"), path) for path in arguments.outputs]
             summary = summarize(values)
             print(f"offset_pct min={summary['min']:.3f} max={summary['max']:.3f} sigma={summary['sigma']:.3f} "
                   f"of {summary['count']}")
@@ -1026,6 +1225,9 @@ def main():
                 stored = json.loads(RESULTS.read_text())
             except (OSError, ValueError) as error:
                 raise StudyError(f"{RESULTS}: {error}") from None
+            missing = [part for part in PARTS if part not in stored]
+            if missing:
+                raise StudyError(f"{RESULTS} holds no results for {', '.join(missing)}")
             TABLE.write_text(document(stored, "python3 study/mismatch.py run"))
             print(f"mismatch: table in {TABLE.relative_to(ROOT)}")
         else:

@@ -804,13 +804,14 @@ def study(jobs, parts):
         except ValueError as error:
             raise StudyError(f"{RESULTS}: {error}") from None
     RUNS.mkdir(parents=True, exist_ok=True)
+    source = commit()
     for part in PARTS:
         if part not in parts:
             continue
         begun = time.monotonic()
         stored[part] = PARTS[part](jobs, benches, text)
         stored[part]["minutes"] = (time.monotonic() - begun) / 60
-        stored[part]["commit"] = commit()
+        stored[part]["commit"] = source
         print(f"mismatch: {part}, {stored[part]['runs']} runs in {stored[part]['minutes']:.1f} min", flush=True)
         RESULTS.write_text(json.dumps(stored, indent=1) + "\n")
     return stored
@@ -903,15 +904,18 @@ def document(results, command):
         "",
         f"Outside counts samples below {low} or above {high} (the q_mismatch row). Sigma is the sample "
         f"standard deviation, and with {len(SEEDS)} samples it is itself uncertain by about "
-        f"{100 / math.sqrt(2 * (len(SEEDS) - 1)):.0f}%.",
+        f"{100 / math.sqrt(2 * (len(SEEDS) - 1)):.0f}%. The capacitors are set on the extracted section, "
+        "where the wiring adds capacitance to every node, so this schematic netlist runs near 31 MHz with a "
+        "nominal Q near 1.02, and its outside counts are not those of the extracted section.",
         "",
         f"Nominal Q rises with k, from {every[0]['nominal']['q']:.3f} at k = {every[0]['counts']} to "
         f"{every[-1]['nominal']['q']:.3f} at k = {every[-1]['counts']}, because every added instance puts "
         "its junction capacitance on the E+ base nodes and so adds excess phase. The capacitor ratio was "
         f"chosen for k = {drawn_k}, so at other counts the outside column mostly measures that shift. "
         f"At k = {drawn_k} the samples span {q_drawn['min']:.4f} (seed {lowest}) to {q_drawn['max']:.4f} "
-        f"(seed {highest}), {q_drawn['min'] - low:.4f} above the lower limit and {high - q_drawn['max']:.4f} "
-        f"below the upper one. HBT mismatch alone gives a sigma of {q_of(hbt['samples'])['sigma']:.4f} and "
+        f"(seed {highest}), {abs(q_drawn['min'] - low):.4f} {'above' if q_drawn['min'] >= low else 'below'} the "
+        f"lower limit and {abs(high - q_drawn['max']):.4f} {'below' if q_drawn['max'] <= high else 'above'} the "
+        f"upper one. HBT mismatch alone gives a sigma of {q_of(hbt['samples'])['sigma']:.4f} and "
         f"MOS mismatch alone {q_of(mos['samples'])['sigma']:.4f}, so the HBT areas set the spread. "
         f"The damping row moves nominal Q to {widened['nominal']['q']:.4f} through the added capacitance "
         "on the BX2 base nodes"
@@ -1007,15 +1011,15 @@ def groups_section(results):
     quiet = [row["label"] for row in groups
              if sigma(row["samples"], "q") < 0.2 * sigma(every["samples"], "q")
              and sigma(row["samples"], "thd_dbc") < 0.2 * sigma(every["samples"], "thd_dbc")
-             and sigma(row["samples"], "offset_pct") > 0.2 * sigma(every["samples"], "offset_pct")]
+             and sigma(row["samples"], "offset_pct") > 0.1 * sigma(every["samples"], "offset_pct")]
     lines += [
         "",
         f"Q is spread mostly by {listed(ranked(groups, 'q'))}, and the groups' Q sigmas added in squares come "
         f"to {summed:.4f} against {sigma(every['samples'], 'q'):.4f} with every group on. THD spreads most "
         f"with {listed(ranked(groups, 'thd_dbc'))}, and DC gain and offset with "
         f"{listed(ranked(groups, 'offset_pct'))}. "
-        + (f"{listed(quiet)} move{'s' if len(quiet) == 1 else ''} the DC gain and offset but leave Q and THD "
-           "at less than a fifth of their all-groups spread." if quiet else ""),
+        + (f"{listed(quiet)[0].upper()}{listed(quiet)[1:]} move{'s' if len(quiet) == 1 else ''} the DC gain and offset but leave Q and THD "
+           "at less than a fifth of their all-groups spread." if quiet else "").rstrip(),
         "",
     ]
     return lines

@@ -79,8 +79,8 @@ The section's scripts run ngspice on `build/netlist/log_lowpass.spice` (run fold
 reads saved values with `--measured`. The device groups, arrays and blocks are read from the netlist,
 and a group that the drawn section must have stops the script with a message when it is missing. It
 exits 1 on a miss and 2 when it cannot run. Known misses of the drawn section are listed in
-`tests/misses`. The mismatch run (189 ngspice runs) takes about 5 minutes on three cores and is not part of
-the tests.
+`tests/misses`. The mismatch run (1733 ngspice runs in four parts) took 51 minutes on three cores and is not part
+of the tests.
 
 ## Datasheet
 

@@ -53,7 +53,7 @@ T {connection pair} -20 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=QPA[15:0]
 model=npn13G2
 spiceprefix=X
-Nx=2
+Nx=1
 }
 C {lab_pin.sym} 20 70 0 1 {name=l17 sig_type=std_logic lab=XP}
 C {lab_pin.sym} -20 100 0 0 {name=l18 sig_type=std_logic lab=XN}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 200 100 0 0 {name=QPB[15:0]
 model=npn13G2
 spiceprefix=X
-Nx=2
+Nx=1
 }
 C {lab_pin.sym} 220 70 0 1 {name=l21 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 180 100 0 0 {name=l22 sig_type=std_logic lab=XP}

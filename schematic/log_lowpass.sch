@@ -31,11 +31,11 @@ C {lab_pin.sym} -310 -10 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {log_input.sym} -400 100 0 0 {name=xinn}
 C {lab_pin.sym} -490 90 0 0 {name=l16 sig_type=std_logic lab=INN}
 C {lab_pin.sym} -310 90 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {eplus_shift.sym} -100 250 0 0 {name=xsinp}
+C {eplus_input.sym} -100 250 0 0 {name=xsinp}
 C {lab_pin.sym} -190 240 0 0 {name=l18 sig_type=std_logic lab=BINP}
 C {lab_pin.sym} -190 260 0 0 {name=l19 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -10 240 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {eplus_shift.sym} 100 250 0 0 {name=xsinn}
+C {eplus_input.sym} 100 250 0 0 {name=xsinn}
 C {lab_pin.sym} 10 240 0 0 {name=l21 sig_type=std_logic lab=BINN}
 C {lab_pin.sym} 10 260 0 0 {name=l22 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 190 240 0 1 {name=l23 sig_type=std_logic lab=VSS}
@@ -55,7 +55,7 @@ C {eplus_shift.sym} 900 250 0 0 {name=xsx2n}
 C {lab_pin.sym} 810 240 0 0 {name=l33 sig_type=std_logic lab=BX2N}
 C {lab_pin.sym} 810 260 0 0 {name=l34 sig_type=std_logic lab=X2N}
 C {lab_pin.sym} 990 240 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {integrator.sym} 100 0 0 0 {name=xi1}
+C {integrator_input.sym} 100 0 0 0 {name=xi1}
 C {lab_pin.sym} 10 -30 0 0 {name=l36 sig_type=std_logic lab=BINP}
 C {lab_pin.sym} 10 -10 0 0 {name=l37 sig_type=std_logic lab=BINN}
 C {lab_pin.sym} 10 10 0 0 {name=l38 sig_type=std_logic lab=BX2P}
@@ -73,39 +73,39 @@ C {lab_pin.sym} 540 -30 0 1 {name=l48 sig_type=std_logic lab=X2P}
 C {lab_pin.sym} 540 -10 0 1 {name=l49 sig_type=std_logic lab=X2N}
 C {lab_pin.sym} 540 10 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 30 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {integrator capacitors, 8 x 8 um units} 700 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 750 450 0 0 {name=C1P[14:0]
+T {integrator capacitors, 8.2 x 8.2 um units} 700 380 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 750 450 0 0 {name=C1P[15:0]
 model=cap_cmim
 spiceprefix=X
-w=8.0e-6
-l=8.0e-6
+w=8.2e-6
+l=8.2e-6
 m=1
 }
 C {lab_pin.sym} 750 420 0 0 {name=l52 sig_type=std_logic lab=X1P}
 C {lab_pin.sym} 750 480 0 0 {name=l53 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 850 450 0 0 {name=C1N[14:0]
+C {sg13g2_pr/cap_cmim.sym} 850 450 0 0 {name=C1N[15:0]
 model=cap_cmim
 spiceprefix=X
-w=8.0e-6
-l=8.0e-6
+w=8.2e-6
+l=8.2e-6
 m=1
 }
 C {lab_pin.sym} 850 420 0 0 {name=l54 sig_type=std_logic lab=X1N}
 C {lab_pin.sym} 850 480 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 950 450 0 0 {name=C2P[4:0]
+C {sg13g2_pr/cap_cmim.sym} 950 450 0 0 {name=C2P[7:0]
 model=cap_cmim
 spiceprefix=X
-w=8.0e-6
-l=8.0e-6
+w=8.2e-6
+l=8.2e-6
 m=1
 }
 C {lab_pin.sym} 950 420 0 0 {name=l56 sig_type=std_logic lab=X2P}
 C {lab_pin.sym} 950 480 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1050 450 0 0 {name=C2N[4:0]
+C {sg13g2_pr/cap_cmim.sym} 1050 450 0 0 {name=C2N[7:0]
 model=cap_cmim
 spiceprefix=X
-w=8.0e-6
-l=8.0e-6
+w=8.2e-6
+l=8.2e-6
 m=1
 }
 C {lab_pin.sym} 1050 420 0 0 {name=l58 sig_type=std_logic lab=X2N}

@@ -21,7 +21,7 @@ T {PMOS mirror} -20 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
 w=40u
-l=2u
+l=1u
 ng=4
 m=1
 name=MPT[3:0]
@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 -100 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
 w=40u
-l=2u
+l=1u
 ng=4
 m=1
 name=MPBINP[3:0]
@@ -45,7 +45,7 @@ C {lab_pin.sym} 170 -100 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
 w=40u
-l=2u
+l=1u
 ng=4
 m=1
 name=MPBINN[3:0]
@@ -57,7 +57,7 @@ C {lab_pin.sym} 320 -100 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 450 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
 w=40u
-l=2u
+l=1u
 ng=4
 m=1
 name=MPBX1P[3:0]
@@ -69,7 +69,7 @@ C {lab_pin.sym} 470 -100 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
 w=40u
-l=2u
+l=1u
 ng=4
 m=1
 name=MPBX1N[3:0]
@@ -81,7 +81,7 @@ C {lab_pin.sym} 620 -100 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 750 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
 w=40u
-l=2u
+l=1u
 ng=4
 m=1
 name=MPBX2P[3:0]
@@ -93,7 +93,7 @@ C {lab_pin.sym} 770 -100 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
 w=40u
-l=2u
+l=1u
 ng=4
 m=1
 name=MPBX2N[3:0]
@@ -105,7 +105,7 @@ C {lab_pin.sym} 920 -100 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -100 0 0 {model=sg13_hv_pmos
 spiceprefix=X
 w=40u
-l=2u
+l=1u
 ng=4
 m=1
 name=MPBR[3:0]

@@ -83,8 +83,9 @@ check variant.damping.x1 {regexp -all -line {^xsx1[pn] BX1[PN] X1[PN] VSS eplus_
 
 check_error variant.missing.array {variant no_damping.spice 3} "*lacks the Q-setting arrays integrator/XQEFN*"
 
-# Earlier state level on the drawn netlist: outputs and pair back to Nx=4, the rest untouched
-set drawn_netlist [file join $harness::root build netlist log_lowpass.spice]
+# Earlier state level on the netlist of the first layout, which the study ran on: outputs and pair
+# back to Nx=4, the rest untouched
+set drawn_netlist [file join $mismatch_cases first_layout.spice]
 set earlier [exec python3 [file join $harness::root study mismatch.py] variant $drawn_netlist --earlier 2>@1]
 check variant.earlier.counts {lmap {cell array} {log_input QD antilog QO integrator QPA integrator QPB eplus_shift QL} {
     instances $earlier $cell $array

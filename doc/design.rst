@@ -119,46 +119,49 @@ to 1.33 with equal capacitors. At 10 uA the MIM
 is 2.3 pF (C1) and 1.75 pF (C2) against 0.58 and 0.80 pF of parasitics (``study/excess_phase.md``).
 
 Current density. Every Q-setting junction is 16 npn13G2 Nx=1 units, 0.63 uA per emitter at the
-nominal current. The base nodes then sit at 1.39 V at slow_cold, so the PMOS sources keep 97 mV at
-the top of the tuning range and the signal peak and still deliver 95.6% of I_TUNE
-(``study/headroom.md``). In the same exploratory probes, halving the density (Nx=2) took 36 mV off
-the stack but raised Q from 1.18 to 1.36, because the base nodes grew, and made the replica track
-worse. The
-PMOS sources are 160/2 (W/L = 80, weak inversion, drawn as four 40/2 units) for the same reason, and the top of the tuning
-range is 1.25 times nominal rather than 1.5 so that the sources stay out of triode at slow_cold.
-The range still spans 6.25:1 ideally and 5.86:1 at slow_cold.
+nominal current, and the connection pairs are 16 Nx=1 units a side, 1.25 uA per emitter. At
+slow_cold the base nodes of X1 and X2 sit at 1.399 V and 1.404 V (op bench at nominal current, the
+run of Results), and at the top of the tuning range their sources keep 84 to 91 mV and deliver 93.5%
+to 94.9% of I_TUNE (``study/headroom.md``), under the 95% that the study asks for. In exploratory probes that are not kept in the repository, halving the density (Nx=2)
+took 36 mV off the stack but raised Q from 1.18 to 1.36, because the base nodes grew, and made the
+replica track worse. The PMOS sources are 160/1 (W/L = 160, weak inversion, drawn as four 40/1
+units): at slow_cold they deliver the share of the 160/2 sources of the first layout in 64% of the
+area, where halving W/L instead lost 3 points of share (``study/headroom.py`` on copies of the
+netlist, not kept). The top of the tuning range is 1.25 times nominal rather than 1.5 so that the
+sources stay out of triode at slow_cold. The range still spans 6.25:1 ideally and 5.91:1 at
+slow_cold. The sinks keep 30/4 units, since shorter or narrower ones lost the 1% tracking or the
+replica's headroom at slow_cold in the same probes.
 
 Instances per junction. The kit gives every npn13G2 instance a 10% area spread, and
 Q^2 = g1b g2a / g2b^2 makes Q follow the area ratios of Q_E to Q_L with weights of about one half
-(one for the damping transistors). Sixteen units per junction put all 20 samples inside the Q row
-with 0.035 to spare below and 0.07 above; eight left one sample out (``study/mismatch.md``, written at
-commit 0cb4c8e on the schematic of that time, 24 and 18 capacitor units, and kept as the record of
-the sizing; the mismatch figures after extraction are in Results).
+(one for the damping transistors). Sixteen units per junction put all 20 samples inside the Q row,
+eight left one sample out (``study/mismatch.md``). The same study, run one junction group at a time,
+shows that the input level shift, the input E+ transistors of integrator 1, QD and the PMOS sources
+move only the DC gain and the offset, so the input quad holds 12 units a device and every other Q
+junction 16. After extraction the Nx=1 groups also carry most of the THD under mismatch (Layout,
+attempt 2), so they were not cut further.
 
 State level. Each half of a balanced log-domain integrator is strongly nonlinear: the connection
 pair holds the product of the two state currents, so their common mode carries a second harmonic
 of about (y/Y)^2/8. Symmetry cancels it in the difference, and mismatch lets a share of it through.
-With the states at I_B, 9 of 20 samples missed the THD row (worst -36.2 dBc). Doubling the input
-and output units and halving the connection pair lifts the states to about 3.6 I_B (the output
-pins carry 36 uA each), and the worst of 20 is -42.1 dBc (``study/mismatch.md``, THD table). The
-price is shot noise: the output transistors alone set a ceiling of about 47 dB, below the 50 dB
-stretch row, and the noise bench gives 32 dB for the whole section (see Dynamic range).
+With the states at I_B, 9 of 20 samples missed the THD row (worst -36.2 dBc). The output
+transistors QO have four times the emitter area of a connection-pair side (16 Nx=4 units against
+16 Nx=1), so the output pins carry about 7 I_B each (70 uA at tt). On the schematic of the first
+layout this lever gave a 60-sample worst of -43.0 dBc against -39.75 dBc with the pairs at Nx=2
+(``study/mismatch.md``, THD levers). It costs about 12 mV of source headroom at slow_cold, which
+shows as Q at the top of the tuning range (Results), and shot noise (Dynamic range).
 
-Capacitors. The E+ transistors that read X2 share one base node with two groups of bases, and it
-lags 4.3 degrees at fc (1.8 degrees for X1). The first-order formula
-1/Q = sqrt(C1/C2) - w0 (tau1 + tau2) then asks for C2/C1 = 0.96 with parasitics included, where the
-simulation needs 0.87 (24 and 18 units of 96 fF, 0.75 for the MIM alone). The capacitors were first
-set from the simulated schematic, to fc = 20.0 MHz and Q = 1.10 at tt. The layout then added about
-0.5 pF to every capacitor node, so they were set again on the extracted section to 15 and 5 units
-(see Layout). The schematic alone now gives fc = 31.4 MHz and Q = 1.02 at tt, and is no longer the
-reference for the pole.
+Capacitors. The E+ transistors that read X2 share one base node with two groups of bases, which
+lags at fc and raises Q above sqrt(C2/C1). The capacitors are set on the extracted section, so the
+schematic is not the reference for the pole (Layout).
 
-Replica. The sink gate comes from an NMOS diode (120/4, W/L = 30, four 30/4 units) whose V_GS is close to V_BE at
-10 uA. At slow_cold, where the headroom is short, the replica drain sits at 1.384 V against 1.385 V
-to 1.390 V on the base nodes (op bench). At tt it sits 25 mV lower, where the sources have 190 mV
-and the difference costs little. The replica carries no E+ base current, so the sinks of X2 run 0.5% to 0.7% high at tt
-and one X1 sink misses the 1% tracking by 0.03 points at slow_cold, top of range, at the signal peak
-(listed miss ``headroom.section``).
+Replica. The sink gate comes from an NMOS diode (120/4, W/L = 30, four 30/4 units) whose V_GS is
+close to V_BE at 10 uA. At slow_cold the replica drain sits at 1.383 V against 1.399 V and 1.404 V
+on the base nodes (op bench), so the replica keeps more headroom than the sources it copies, and at
+the top of the tuning range the sinks of X2 run 2.5% to 2.9% high and those of X1 1.0% to 1.7%
+(``study/headroom.md``). At tt they run 0.6% to 1.0% high. The replica carries no E+ base current.
+The Q rows hold at slow_cold with these errors (q_high 1.006, Results), and the study's own misses
+stand in the listed miss ``headroom.section`` and in ``signoff/pending``.
 
 Layout
 ------

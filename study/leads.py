@@ -24,13 +24,23 @@ DEVICES = {
     "forward": {"A": "ql_bx1p", "B": "qe_bx1p_x2p", "C": "ql_bx1n", "D": "qe_bx1n_x2n"},
     "feedback": {"A": "qe_bx2n_x1p", "B": "qe_bx2n_x2p", "C": "qe_bx2p_x1n", "D": "qe_bx2p_x2n"},
     "shift": {"A": "ql_bx2p", "B": "ql_bias_br", "C": "ql_bx2n", "D": None},
-    "pair1": {"P": "pair_x1p", "N": "pair_x1n"},
-    "pair2": {"P": "pair_x2p", "N": "pair_x2n"},
-    "logs": {"A": "qd_inp", "B": "qo_x2p", "C": "qd_inn", "D": "qo_x2n"},
+    "pairs": {"A": "pair_x1p", "B": "pair_x1n", "C": "pair_x2p", "D": "pair_x2n"},
+    "logs": {"A": "qd_inp", "B": "qd_inn", "C": "qd_inp", "D": "qd_inn"},
+    "antilogs": {"A": "qo_x2p", "B": "qo_x2n", "C": "qo_x2p", "D": "qo_x2n"},
 }
-# the two sides of each matched group
-SIDES = {"A": "C", "B": "D", "P": "N"}
-UNITS = 16
+# units of every device of an array
+UNITS = {"input": 12, "forward": 16, "feedback": 16, "shift": 16, "pairs": 16, "logs": 8, "antilogs": 8}
+
+# Matched groups, each with the side pairs it compares; a side is one or more array devices
+QUAD_SIDES = (("A", "C"), ("B", "D"))
+GROUPS = {
+    **{array: [(side, other, [(array, side)], [(array, other)]) for side, other in QUAD_SIDES]
+       for array in ("input", "forward", "feedback", "shift")},
+    "pair1": [("P", "N", [("pairs", "A")], [("pairs", "B")])],
+    "pair2": [("P", "N", [("pairs", "C")], [("pairs", "D")])],
+    "qd": [("P", "N", [("logs", "A"), ("logs", "C")], [("logs", "B"), ("logs", "D")])],
+    "qo": [("P", "N", [("antilogs", "A"), ("antilogs", "C")], [("antilogs", "B"), ("antilogs", "D")])],
+}
 CUT = 410          # Magic's via cut with its spacing (nm), for a cut count
 VIA_MARGIN = 100
 
@@ -169,6 +179,7 @@ def track_voltages(track, straps, taps, metals, vias):
 
 def estimate(leads, tracks, vias_placed, values, metals, vias):
     """{(array, device, terminal): (mean lead drop in V, unit current in A)}."""
+    units = instances()
     unit = {}
     for array, devices in DEVICES.items():
         for device, key in devices.items():
@@ -176,7 +187,10 @@ def estimate(leads, tracks, vias_placed, values, metals, vias):
                 continue
             if key not in values:
                 raise LeadError(f"no current for {key}")
-            emitter = values[key] / UNITS
+            # The connection pairs are probed at the collector
+            emitter = values[key] / units[key]
+            if key.startswith("pair_"):
+                emitter *= (values["beta"] + 1) / values["beta"]
             unit[array, device, "E"] = emitter
             unit[array, device, "B"] = -emitter / (values["beta"] + 1)
 
@@ -206,28 +220,52 @@ def estimate(leads, tracks, vias_placed, values, metals, vias):
             drops.setdefault((array, device, terminal), []).append(voltage[(x1 + x2) // 2] + current * strap)
     result = {}
     for key, current in unit.items():
+        count = UNITS[key[0]]
         if key not in drops:
             raise LeadError(f"no lead of {' '.join(key)} lands on a track")
-        if len(drops[key]) != UNITS:
-            raise LeadError(f"{' '.join(key)} has {len(drops[key])} leads, not {UNITS}")
-        result[key] = (sum(drops[key]) / UNITS, current)
+        if len(drops[key]) != count:
+            raise LeadError(f"{' '.join(key)} has {len(drops[key])} leads, not {count}")
+        result[key] = (sum(drops[key]) / count, current)
     return result
+
+
+def instances():
+    """Units of every probe group, over the array devices that belong to it."""
+    counts = {}
+    for array, devices in DEVICES.items():
+        for key in devices.values():
+            if key:
+                counts[key] = counts.get(key, 0) + UNITS[array]
+    return counts
+
+
+def side_drop(result, side, terminal):
+    """Mean lead drop over every unit of one side of a matched group (V), or None."""
+    total = count = 0
+    for array, device in side:
+        if (array, device, terminal) not in result:
+            return None
+        total += result[array, device, terminal][0] * UNITS[array]
+        count += UNITS[array]
+    return total / count
 
 
 def differences(result, thermal):
     """Worst difference between the two sides of each matched group, per terminal, in %."""
     rows = []
-    for array, devices in DEVICES.items():
+    for group, comparisons in GROUPS.items():
         for terminal in ("E", "B"):
             worst = None
-            for side, other in SIDES.items():
-                if (array, side, terminal) not in result or (array, other, terminal) not in result:
+            for side, other, side_devices, other_devices in comparisons:
+                first = side_drop(result, side_devices, terminal)
+                second = side_drop(result, other_devices, terminal)
+                if first is None or second is None:
                     continue
-                error = 100 * (result[array, side, terminal][0] - result[array, other, terminal][0]) / thermal
+                error = 100 * (first - second) / thermal
                 if worst is None or abs(error) > abs(worst[0]):
                     worst = (error, side, other)
             if worst is not None:
-                rows.append((array, terminal, *worst))
+                rows.append((group, terminal, *worst))
     return rows
 
 
@@ -241,13 +279,17 @@ def group_of(nodes):
 
 def with_leads(text, result):
     """The extracted netlist with every npn13G2 emitter and base behind its lead resistance."""
-    resistance = {}
+    # A probe group that spans two devices (the QD and QO sides) takes their mean
+    drops = {}
     for array, devices in DEVICES.items():
         for device, key in devices.items():
             for terminal in ("E", "B"):
                 if (array, device, terminal) in result:
                     drop, current = result[array, device, terminal]
-                    resistance[key, terminal] = drop / current
+                    total, count, _ = drops.get((key, terminal), (0.0, 0, current))
+                    drops[key, terminal] = (total + drop * UNITS[array], count + UNITS[array], current)
+    resistance = {name: total / count / current for name, (total, count, current) in drops.items()}
+    expected = sum(instances()[key] for key, terminal in resistance if terminal == "E")
     lines, count = [], 0
     for line in text.splitlines():
         words = line.split()
@@ -261,9 +303,8 @@ def with_leads(text, result):
                 count += 1
                 continue
         lines.append(line)
-    if count != UNITS * len(resistance) // 2:
-        raise LeadError(f"{count} npn13G2 units of the extracted netlist belong to a lead group, "
-                        f"not {UNITS * len(resistance) // 2}")
+    if count != expected:
+        raise LeadError(f"{count} npn13G2 units of the extracted netlist belong to a lead group, not {expected}")
     return "\n".join(lines) + "\n"
 
 

@@ -284,14 +284,56 @@ listed miss ``instances.section``.
 Lead resistance. Magic gives the wires to an npn13G2 no resistance, so ``study/leads.py`` estimates
 every emitter and base lead from the drawn straps and tracks (``layout/leads.tcl`` lists them) and the
 kit's typical sheet resistances (Metal2 and Metal3 88 mohm/sq, 9 ohm a Via1 to Via3 cut), with the
-op currents at tt. Each track is solved as a resistor ladder from its straps to its trunk vias. The
-largest lead drop is 163 uV (0.62% of n_F V_T, the emitters of the X2 connection pair), and the
-largest difference between the two sides of a matched group is 0.077% (pair2 emitters); in the quads
-it stays under 0.01%. With those resistances put in series with every emitter and base of the
-extracted netlist, the ac and thd benches at tt give fc 20.905 MHz, Q 1.0967 and THD -43.17 dBc,
-against 20.938 MHz, 1.1070 and -43.07 dBc without them (``python3 study/leads.py --extracted
-build/signoff/log_lowpass/netlists/log_lowpass.spice`` at commit ed2dca8, on the netlist that
-signoff extracted at commit de0f151, before wire resistance was switched on). ``tests/leads.test`` holds one lead against a hand calculation.
+op currents at tt. Each track is solved as a resistor ladder from its straps to its trunk vias, and
+a side of a matched group is the mean over its units. In the four quads of the level shifts and E+
+transistors the sides are devices A against C and B against D. The connection pairs are devices A
+against B (X1) and C against D (X2) of the ``pairs`` quad, and the QD and QO sides are devices A and
+C (P) against B and D (N) of the ``logs`` and ``antilogs`` quads. The largest lead drop is 296 uV
+(1.13% of n_F V_T, 67.7 ohm) on the emitters of antilog devices A and C, which carry 4.38 uA a unit.
+Every base lead stays under 0.5 uV, and no two base sides differ by more than 0.0001%.
+
+.. list-table:: Emitter difference between the sides of each group, as a share of n_F V_T
+   :header-rows: 1
+
+   * - group
+     - sides
+     - difference
+   * - input
+     - A against C
+     - +0.0052%
+   * - forward
+     - A against C
+     - +0.0028%
+   * - feedback
+     - A against C
+     - +0.0035%
+   * - shift
+     - A against C
+     - +0.0028%
+   * - pair1
+     - P against N
+     - -0.0254%
+   * - pair2
+     - P against N
+     - -0.0254%
+   * - qd
+     - P against N
+     - +0.0312%
+   * - qo
+     - P against N
+     - +0.2215%
+
+The QO difference (58 uV) is the one that stands out. Devices A and C of a quad are point images of
+each other, so they get the same lead drop, and in the antilog quad both sit at the outer ends of
+their rows, farther from the VSS trunk via than B and D. The P side therefore takes all of the longer
+leads. The same placement gives the smaller QD figure. Putting P on A and B and N on C and D would
+make the two sides point images of each other, but that has not been drawn or run. With the lead
+resistances in series with every emitter and base of the extracted netlist, the ac and thd benches
+at tt give fc 21.106 MHz, Q 1.0962 and THD -50.62 dBc, against 21.121 MHz, 1.1031 and -50.61 dBc
+without them (``python3 study/leads.py --extracted build/extracted/log_lowpass.spice`` at commit
+6591fca, on the netlist that ``signoff extract signoff/log_lowpass.toml log_lowpass`` wrote from
+the layout of commit e48ff10). ``tests/leads.test`` holds an antilog lead and a pair's emitter
+current against hand calculations, and a QD side against the mean of its two devices.
 
 Results
 -------

@@ -166,123 +166,156 @@ stand in the listed miss ``headroom.section`` and in ``signoff/pending``.
 Layout
 ------
 
-The arrays stand in one column about a vertical axis, each in its own guard ring, the rings
-abutting. Every net of the section runs on Metal4 trunks over the column, and a trunk drops a Via3
-onto each Metal3 track of its net that it crosses. The trunks of the P side lie left of the axis and
-those of the N side mirror them on the right, so both signal paths see the same wiring. VSS runs on a
-4 um trunk on the axis with a via stack to every ring, VDD on two 2 um trunks, and every other net on
-a 1 um trunk. The capacitor array sits on top, and its TopMetal1 spines come down past its Metal5
-sheet to Metal3 tracks that reach the trunks. The PMOS sources sit among the quads whose bases they
-feed, which keeps the base nodes short. The build refuses a layout in which a trunk misses every
-track of its net or an array's net reaches no trunk.
+The arrays stand in two columns, each in its own guard ring with the rings abutting, and every
+array is drawn in the library's dense form with its default ring. Each column has its own vertical
+axis, and every net runs on Metal4 trunks over its column that drop a Via3 onto each Metal3 track of
+the net they cross. The trunks of the P side lie left of the axis and those of the N side mirror
+them on the right, so both signal paths see the same wiring. VSS runs on a 4 um trunk on each axis
+with a via stack to every ring, VDD on two 2 um trunks, and every other net on a 1 um trunk. A net
+with trunks in both columns is joined by a Metal5 strap across the bottom of the section, with a
+Via4 on each of its trunks. The capacitor array sits on top of the second column, and its
+TopMetal1 spines come down past its Metal5 sheet to Metal3 tracks that reach the trunks. The build
+refuses a layout in which an array's net reaches no trunk.
 
-The arrays are drawn in the library's channel form (``-form channel``) with 1 um ring margins, as
-they were extracted and signed off. The dense form of the library (``doc/primitives.rst``, Wiring)
-comes to the section when it is re-sized and laid out again inside the area row, because the
-capacitors are set on the extracted section and every track moves. Until then the channel form
-stays in the library for the section alone. The library now ties a track on the ring's own net to
-the ring (the VSS emitters of the log quad and the pairs, the dummy group's VSS terminals, the sink
-sources) and a mirror's source track to its taps (the sinks on VSS, the sources on VDD), which the
-cell script did by hand before. ``signoff run signoff/log_lowpass.toml -j 4`` at commit cd4e562
-(SIGNOFF OPEN, only the area row open, faults 4 of 4 caught) gives fc 19.17 to 22.55 MHz, Q 1.057 to
-1.095 and THD -43.2 to -42.9 dBc over the corners, and THD -43.2 to -40.37 dBc over the 20 mismatch
-samples, the figures of Results to three digits. The settling residual is 0.010% at slow_cold,
-against 0.003% before, still a hundredth of its row.
+The left column holds the connection pairs, the antilog quad, the log quad, the input quad, the
+PMOS sources and the NMOS sinks, from the bottom up, so that INP, INN, BINP and BINN stay inside one
+column. The right column holds the level-shift, feedback and forward quads and the capacitors. Both
+connection pairs share one Nx=1 quad (A and B are the pair of integrator 1, C and D that of
+integrator 2). QD and QO have a quad each, with the two halves of a device on A and C (or B and D),
+because the first layout's common log quad put INP beside X2P and OUTP on every row. That wiring
+alone set the section's nominal THD: removing the parasitic capacitance on INP and INN from the
+extracted netlist of attempt 2 below took THD at tt from -43.6 to -49.7 dBc (a probe copy, not
+kept), and splitting the quad took the drawn section from -43.5 to -45.8 dBc.
 
 .. figure:: pictures/log_lowpass.png
 
-   The section, drawn by ``make picture CELL=log_lowpass`` (``layout/picture.py``) on the
-   sources of commit 27216cb. From the bottom: input quad, forward quad, PMOS sources, feedback quad, level-shift
-   quad, the two connection pairs, log quad, NMOS sinks, capacitors.
+   The section, drawn by ``make picture CELL=log_lowpass`` (``layout/picture.py``) at commit
+   e48ff10. Left column from the bottom: connection pairs, antilog quad, log quad, input quad, PMOS
+   sources, NMOS sinks. Right column: level-shift, feedback and forward quads, capacitors.
 
-.. list-table:: Arrays, from the bottom up (``tclsh layout/floorplan.tcl`` at commit c5c6caf)
+.. list-table:: Arrays (``tclsh layout/floorplan.tcl`` at commit e48ff10)
    :header-rows: 1
 
    * - array
      - devices
      - drawn (um)
      - drawn (um2)
-     - study estimate (um2)
-   * - input
-     - quad Nx=1, 4 rows: QL_BINP, QEA1P, QL_BINN, QEA1N
-     - 112.4 x 49.9
-     - 5,613
-     - 19,650 for the four Nx=1 quads
-   * - forward
-     - quad Nx=1: QL_BX1P, QEA2P, QL_BX1N, QEA2N
-     - 112.4 x 49.9
-     - 5,613
-     -
-   * - sources
-     - PMOS mirror, ITUNE diode and seven sources, four 40/2 units each
-     - 196.3 x 34.9
-     - 6,852
-     - 8,048
-   * - feedback
-     - quad Nx=1: QEF1P, QEF2P, QEF1N, QEF2N
-     - 112.4 x 47.1
-     - 5,298
-     -
-   * - shift
-     - quad Nx=1: QL_BX2P, QLR, QL_BX2N, the dummy group
-     - 112.4 x 52.0
-     - 5,849
-     -
-   * - pair1, pair2
-     - cross-coupled pairs Nx=2, 16 + 16 units, 2 rows
-     - 143.2 x 24.7 each
-     - 7,080
-     - 8,625
+   * - pairs
+     - quad Nx=1, 16 units a device, 4 rows: QPA1, QPB1, QPA2, QPB2
+     - 107.7 x 28.6
+     - 3,076
+   * - antilogs
+     - quad Nx=4, 8 units a device, 4 rows: QO_P, QO_N twice each
+     - 116.8 x 28.1
+     - 3,287
    * - logs
-     - quad Nx=4, 8 rows: QD_P, QO_P, QD_N, QO_N
-     - 121.5 x 96.2
-     - 11,685
-     - 11,640
+     - quad Nx=4, 8 units a device, 4 rows: QD_P, QD_N twice each
+     - 116.8 x 28.1
+     - 3,287
+   * - input
+     - quad Nx=1, 12 units a device, 3 rows: QL_BINP, QEA1P, QL_BINN, QEA1N
+     - 107.7 x 22.7
+     - 2,444
+   * - sources
+     - PMOS mirror, ITUNE diode and seven sources, four 40/1 units each, 2 rows
+     - 128.2 x 26.5
+     - 3,403
    * - sinks
-     - NMOS mirror, replica diode and four sinks, four 30/4 units each
-     - 122.5 x 42.2
-     - 5,170
-     - 4,959
+     - NMOS mirror, replica diode and four sinks, four 30/4 units each, 2 rows
+     - 122.8 x 35.3
+     - 4,335
+   * - shift, feedback, forward
+     - quads Nx=1, 16 units a device, 4 rows each
+     - 107.7 x 28.1 each
+     - 9,093
    * - caps
-     - cap array, 15 + 15 + 5 + 5 units in a ring of dummies
-     - 78.1 x 92.0
-     - 7,187
-     - 13,200 (84 units)
+     - cap array, 16 + 16 + 8 + 8 units of 8.2 um in a ring of dummies
+     - 105.7 x 79.8
+     - 8,436
    * - section
      - bounding box
-     - 196.3 x 521.3
-     - 102,348
-     - 72,735 with routing
+     - 235.9 x 169.4
+     - 39,962
 
-The arrays add up to 60,300 um2, close to the study's 66,100 um2 before routing, but the column
-is as wide as the PMOS sources (196 um) while most arrays are 112 to 143 um wide, so the bounding box
-is 1.7 times their sum and 2.6 times the area row. The row stays in ``signoff/pending``. A second
-column beside the sources would take most of the slack, at the cost of trunks that cross between
-the columns.
+The arrays add up to 37,361 um2, and the bounding box is 1.07 times their sum. The GDS measures
+39,987 um2 in the sign-off run, because the implant of the outer rings lies 30 nm beyond the plan's
+box.
 
-Wiring capacitance. The first layout (commit 43f53f2) put the tracks of each channel in name order,
-so the two sides of a node (X1P and X1N, BX2P and BX2N) ran side by side, and their coupling counts
-twice for the differential signal. The extraction gave 190 fF between X1P and X1N, 243 fF between
-X2P and X2N and 118 fF between BX2P and BX2N, and the section came out at fc 12.4 to 14.6 MHz with
-Q 1.24 to 1.31 (design review R18). The library now puts the P nets of a channel first, then the
-shared nets, then the N nets, with a free track between the sides when no shared net separates them.
-With the sources moved among their quads this brought the three couplings to 106, 119 and 47 fF
-(``signoff extract`` at the sources of commit de0f151, before the capacitors changed). About half of
-the remaining coupling on X1 and X2 is the capacitor array's own TopMetal2 tracks.
+Area attempts. The first layout met every binding row but the area. Each attempt below was drawn,
+extracted and run through the spec rows at the three corners and the 20 fixed samples; the commits
+of attempts 2 to 4 are kept on the branch ``area-attempts``. The Q-setting junctions are the level
+shifts, the replica and the E+ transistors.
 
-Capacitors on the extracted section. We scanned the unit counts on a copy of the extracted netlist
-(units taken out of it, ac bench at tt, a probe that is not kept) and chose C1 = 15 and C2 = 5
-units, which fit a common-centroid map of 5 by 8 with rows of one capacitor pair each. C2 is then
-mostly device and wiring capacitance (about 0.5 pF of MIM against about 1.3 pF on the node). The
-scan gave, at tt, fc 20.4 MHz and Q 1.12 for 15 and 5 units, 19.8 MHz and 1.11 for 16 and 6, and
-21.6 MHz and 1.35 for 10 and 8.
+.. list-table:: Area attempts (``signoff run signoff/log_lowpass.toml``; attempts 2 to 4 with
+   ``--only drc,lvs,pex,spec -j 5`` on the sources of the commit named)
+   :header-rows: 1
 
-Instances. Every signal junction keeps its 16 units as 16 devices in signoff's extracted netlist
-(23 groups: 240 Nx=1, 64 Nx=2 and 64 Nx=4 devices, counted by their nets in ``tests/section.test``), so mismatch is drawn per
-instance (R3). The 72 shorted dummies (48 at Nx=1, 8 at Nx=2 and 16 at Nx=4, every terminal on VSS)
-come out merged into 32 Nx=4 devices, so ``checks/instances.py`` on the section reports 288, 72 and
-80 instances in the GDS against 240, 64 and 96 devices in the netlist. That case stands as the
-listed miss ``instances.section``.
+   * - attempt
+     - floorplan and counts
+     - area (um2)
+     - fc (MHz)
+     - Q, q_low, q_high
+     - THD, thd_mismatch (dBc)
+     - missed
+   * - 1, cd4e562
+     - one column, channel form; Q junctions 16, pairs 16 Nx=2, QD and QO in one quad; C1 15, C2 5
+       units of 8 um
+     - 102,385
+     - 19.17 to 22.55
+     - 1.047 to 1.106
+     - -42.9; -40.37
+     - area
+   * - 2, 82517ba
+     - two columns, dense; Q junctions 8; pairs 16 Nx=2 in one quad; sources 40/1; C1 15, C2 10
+     - 38,144
+     - 17.96 to 21.68
+     - 1.050 to 1.130
+     - -43.5; -38.75
+     - thd_mismatch
+   * - 3, 8db7dba
+     - as 2 with Q junctions 16; C1 15, C2 6
+     - 43,471
+     - 17.82 to 20.91
+     - 1.072 to 1.129
+     - -43.4; -39.95
+     - area, thd_mismatch
+   * - 4, 6cd437e
+     - as 3 with pairs at Nx=1, QD and QO in quads of their own; C1 16, C2 8 units of 8.4 um
+     - 41,272
+     - 18.44 to 22.08
+     - 0.997 to 1.126
+     - -49.2; -43.99
+     - area, q_high
+   * - 5, e48ff10
+     - as 4 with the input junctions at 12; C1 16, C2 8 units of 8.2 um
+     - 39,987
+     - 19.10 to 22.90
+     - 1.006 to 1.138
+     - -50.5; -44.73
+     - none
+
+Attempt 2 showed that the Nx=1 groups carry most of the THD under mismatch after extraction: at
+its worst sample (seed 2, H2 0.97%), mismatch in the level shifts alone gave H2 0.58%, and in each
+E+ group alone 0.29% to 0.39%, against 0.31% for the pairs and 0.27% for QO (probe copies of the
+extracted netlist with ``mm_ok=0`` outside one group, not kept). So those groups stay at 16. Two
+variants of attempt 5 that were run and not kept bound the rest: with the input junctions at 8 the
+section was 39,211 um2 and q_mismatch reached 1.2224 (sample 19), and with 8.6 um capacitor units Q
+fell to 1.079 at tt and q_high to 0.985 at slow_cold. The capacitor unit of 8.2 um is the one that
+holds both q_high at slow_cold (1.006) and fc at fast_hot (22.90 MHz), so the section has little
+room left in either. What limits it is the headroom of the PMOS sources at slow_cold, which the
+pairs at Nx=1 take 12 mV of (Sizing).
+
+Capacitors on the extracted section. The unit counts came from the ac bench at tt on copies of the
+extracted netlist with cap_cmim units added on X1 or X2 (a probe that is not kept): four units on
+C1 moved fc by -6.3% and Q by -9.2%, four on C2 fc by -5.7% and Q by +9.1%. The parasitic
+capacitance is about 13 units on X1 and 20 on X2, so C2 is mostly device and wiring capacitance.
+The common-centroid map holds two capacitors a row, so C1 and C2 move in steps of four units, and
+the unit size sets fc and Q between the steps.
+
+Instances. Every signal junction keeps its units as devices of their own in signoff's extracted
+netlist (23 groups: 288 Nx=1 and 64 Nx=4 devices, counted by their nets in ``tests/section.test``),
+so mismatch is drawn per instance (R3). The shorted dummies come out merged, so ``checks/instances.py``
+on the section cannot match the GDS, and that case stands as the listed miss ``instances.section``.
 
 Lead resistance. Magic gives the wires to an npn13G2 no resistance, so ``study/leads.py`` estimates
 every emitter and base lead from the drawn straps and tracks (``layout/leads.tcl`` lists them) and the

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Area of the section drawn dense, from the layout library's own plans, against instances per Q-setting junction."""
+"""Area of the section as drawn and with other counts in its Q-setting quads, from the layout library's own plans and the GDS."""
 import argparse
 import math
 import os
@@ -25,14 +25,15 @@ COUNTS = (16, 12, 8)
 # Rule over drawn bounding box, either way
 TOLERANCE = 0.10
 
-# Routing between the blocks and the loss of packing them, as a share of the arrays
-ROUTING = 0.15
-
-# Height of the band below the MIM array where the section drops the capacitor spines to Metal3, in um
-DROP_BAND = 7.5
-
 # Blocks the drawn netlist must have, where eplus_ and pair_ stand for one block per integrator
 EXPECTED = ("log_input", "level_shift", "eplus_", "pair_", "antilog", "capacitors", "sources", "sinks")
+
+# Arrays of the input quad. They move only the DC gain and the offset, so they keep their drawn
+# count when the Q-setting arrays are resized.
+INPUT_ARRAYS = (("eplus_input", "QL"), ("integrator_input", "QEAP"), ("integrator_input", "QEAN"))
+
+# Quads of the section whose count k the variants change, as study/blocks.tcl names them
+QSETTING = ("forward", "shift", "feedback")
 
 # npn13G2 column pitch of the layout library, in um: the outline less 0.9 of implant and shared ring
 NPN_OVERHANG = 0.9
@@ -128,9 +129,47 @@ def tcl(*arguments):
     return result.stdout
 
 
-def section_blocks(units, form="dense"):
-    """The section's arrays at units a junction, the mirrors dense or as the section draws them."""
-    return parse_blocks(tcl("section", units, form), f"study/blocks.tcl section {units} {form}")
+def section_blocks(mode):
+    """The section's arrays as drawn, or at mode units a device in its Q-setting quads."""
+    return parse_blocks(tcl("section", mode), f"study/blocks.tcl section {mode}")
+
+
+def coordinate(text, source):
+    try:
+        value = float(text)
+    except ValueError:
+        raise StudyError(f"{source}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise StudyError(f"{source}: '{text}' is not a finite coordinate")
+    return value
+
+
+def parse_placed(text, source):
+    """Arrays as (column, name, box) and the section's box, from the lines of study/blocks.tcl placed."""
+    arrays = []
+    box = None
+    for where, words, line in records(text, source):
+        if len(words) != 6:
+            raise StudyError(f"{where}: expected 'column name x1 y1 x2 y2', got '{line}'")
+        column = integer(words[0], where, 0)
+        x1, y1, x2, y2 = (coordinate(word, where) for word in words[2:])
+        if x2 <= x1 or y2 <= y1:
+            raise StudyError(f"{where}: the box of {words[1]} is empty or inverted")
+        if column == 0:
+            if box is not None:
+                raise StudyError(f"{where}: a second section box")
+            box = (x1, y1, x2, y2)
+        else:
+            arrays.append((column, words[1], (x1, y1, x2, y2)))
+    if box is None:
+        raise StudyError(f"{source} holds no section box (column 0)")
+    if not arrays:
+        raise StudyError(f"{source} holds no array")
+    outside = [name for _, name, (x1, y1, x2, y2) in arrays
+               if x1 < box[0] - 0.0005 or y1 < box[1] - 0.0005 or x2 > box[2] + 0.0005 or y2 > box[3] + 0.0005]
+    if outside:
+        raise StudyError(f"{source}: {', '.join(outside)} outside the section box")
+    return arrays, box
 
 
 # Budget
@@ -144,9 +183,41 @@ def share(block):
     return {"area": area, "units": core - dummies, "dummies": dummies, "edge": plan - core, "ring": area - plan}
 
 
-def budget(blocks):
+def budget(blocks, packing=1.0):
     arrays = sum(share(block)["area"] for block in blocks)
-    return arrays, arrays * (1 + ROUTING)
+    return arrays, arrays * packing
+
+
+def packing_ratio(text):
+    value = number(text, "--packing")
+    if value < 1:
+        raise StudyError(f"--packing: '{text}' is below 1, a box cannot be smaller than its arrays")
+    return value
+
+
+def columns(arrays, box):
+    """Per column: names, width, height of its stack, and its area split into arrays, the room beside
+    narrower arrays, the room between arrays and the room above the stack, in um2."""
+    found = {}
+    for column, name, area_box in arrays:
+        found.setdefault(column, []).append((name, area_box))
+    height = box[3] - box[1]
+    rows = []
+    for column, members in sorted(found.items()):
+        left = min(area_box[0] for _, area_box in members)
+        right = max(area_box[2] for _, area_box in members)
+        top = max(area_box[3] for _, area_box in members)
+        width = right - left
+        arrays_area = sum((x2 - x1) * (y2 - y1) for _, (x1, y1, x2, y2) in members)
+        beside = sum((width - (x2 - x1)) * (y2 - y1) for _, (x1, y1, x2, y2) in members)
+        above = width * (box[3] - top)
+        between = width * height - arrays_area - beside - above
+        if abs(between) < 0.0005:
+            between = 0.0
+        rows.append({"column": column, "names": [name for name, _ in members], "width": width,
+                     "height": top - box[1], "arrays": arrays_area, "beside": beside, "between": between,
+                     "above": above})
+    return rows
 
 
 def verdict(value, limit):
@@ -163,12 +234,24 @@ def block_lines(blocks):
     return lines
 
 
-def print_budget(blocks, limit):
-    arrays, total = budget(blocks)
+def print_budget(blocks, limit, packing):
+    arrays, total = budget(blocks, packing)
     for line in block_lines(blocks):
         print(line)
     print(f"arrays_um2 = {arrays:.3f}")
     print(f"area_um2 = {total:.3f} {verdict(total, limit)} {limit:.0f}")
+
+
+def print_columns(arrays, box):
+    rows = columns(arrays, box)
+    for row in rows:
+        print(f"column {row['column']} {' '.join(row['names'])} {row['width']:.3f} x {row['height']:.3f} "
+              f"arrays {row['arrays']:.3f} beside {row['beside']:.3f} between {row['between']:.3f} "
+              f"above {row['above']:.3f}")
+    width = sum(row["width"] for row in rows)
+    area = (box[2] - box[0]) * (box[3] - box[1])
+    print(f"box_um2 = {area:.3f} arrays {sum(row['arrays'] for row in rows):.3f} "
+          f"outside the columns {area - width * (box[3] - box[1]):.3f}")
 
 
 # Rule against the drawn cells
@@ -311,10 +394,39 @@ def block_of(name, nodes, model):
     return f"pair_{instance}", "hbt"
 
 
+def q_setting(text):
+    """The netlist's Q-setting arrays outside the input quad, and those of the input quad."""
+    found = mismatch.q_arrays(text)
+    missing = [f"{cell}/X{array}" for cell, array in INPUT_ARRAYS if (cell, array) not in found]
+    if missing:
+        raise StudyError(f"the netlist lacks the input arrays {', '.join(missing)}")
+    return [key for key in found if key not in INPUT_ARRAYS], list(INPUT_ARRAYS)
+
+
+def drawn_counts(text):
+    """Instances a junction of the Q-setting arrays and of the input arrays, each the same throughout."""
+    present = mismatch.arrays(text)
+    counts = {}
+    for group, label, keys in zip(("qsetting", "input"), ("Q-setting", "input"), q_setting(text)):
+        found = {len(present[key]) for key in keys}
+        if len(found) != 1:
+            names = ", ".join(f"{cell}/X{array} {len(present[cell, array])}" for cell, array in keys)
+            raise StudyError(f"the {label} arrays differ in instance count ({names})")
+        counts[group] = found.pop()
+    return counts
+
+
+def resized(text, count):
+    for cell, array in q_setting(text)[0]:
+        text = mismatch.resize(text, cell, array, count)
+    return text
+
+
 def section(text, count=None):
-    """Blocks of the section as (name, kind, variant, count), with count instances per Q-setting junction if given."""
+    """Blocks of the section as (name, kind, variant, count), with count instances a Q-setting junction
+    outside the input quad if given."""
     if count is not None:
-        text = mismatch.uniform(text, count)
+        text = resized(text, count)
     devices = section_bench.flatten(section_bench.parse_netlist(text, NETLIST))
     found = {}
     for name, nodes, model, parameters in devices:
@@ -373,111 +485,146 @@ def revision():
     return result.stdout.strip()
 
 
-FORMS = {"hbt": "dense", "mos": "dense", "mim": "as in the section"}
+def size_text(size):
+    return f"{size[0]:.2f} x {size[1]:.2f}"
 
 
-def fits(results, limit):
-    """A sentence on the counts at which the section fits the area row with routing."""
-    within = [str(units) for units, blocks in results if budget(blocks)[1] <= limit]
-    over = [str(units) for units, blocks in results if budget(blocks)[1] > limit]
-    if not within:
-        return f"With routing the section misses the area row at every k here ({', '.join(over)})."
-    if not over:
-        return f"With routing the section fits the area row at every k here ({', '.join(within)})."
-    return (f"With routing the section fits the area row at k = {' and '.join(within)} "
-            f"and misses it at k = {' and '.join(over)}.")
+def split_parts(blocks):
+    return {key: sum(share(block)[key] for block in blocks) for key in ("units", "dummies", "edge", "ring")}
 
 
-def document(commit, limit, drawn, results, channel, comparison, devices):
-    by_count = dict(results)
-    arrays, total = budget(by_count[drawn])
-    parts = {key: sum(share(block)[key] for block in by_count[drawn]) for key in ("units", "dummies", "edge", "ring")}
-    mos = sum(share(block)["area"] for block in by_count[drawn] if block["kind"] == "mos")
-    mos_channel = sum(share(block)["area"] for block in channel)
-    mim = sum(share(block)["area"] for block in by_count[drawn] if block["kind"] == "mim")
-    widest = max(block["size"][0] for block in by_count[drawn])
+def block_row(block):
+    part = share(block)
+    return (f"| {block['name']} | {block['units']} + {block['dummies']} {block['variant']} | "
+            f"{block['rows']} x {block['columns']} | {size_text(block['size'])} | {part['area']:.0f} | "
+            f"{part['units']:.0f} | {part['dummies']:.0f} | {part['edge']:.0f} | {part['ring']:.0f} |")
+
+
+def variant_cell(block):
+    return f"{block['rows']} x {block['columns']}, {size_text(block['size'])}"
+
+
+def document(commit, limit, counts, drawn, boxes, placed, variants, qsetting, comparison, devices):
+    arrays = budget(drawn)[0]
+    parts = split_parts(drawn)
+    plan_area = boxes["plan"][0] * boxes["plan"][1]
+    gds_area = boxes["gds"][0] * boxes["gds"][1]
+    ratio = gds_area / arrays
+    mos = sum(share(block)["area"] for block in drawn if block["kind"] == "mos")
+    mim = sum(share(block)["area"] for block in drawn if block["kind"] == "mim")
+    column_names = [", ".join(row["names"]) for row in placed]
+    extra = {key: sum(row[key] for row in placed) for key in ("beside", "between", "above")}
+    banded = [row for row in placed if row["between"] > 0.0005]
 
     lines = [
-        "# Area of the section drawn dense",
+        "# Area of the section",
         "",
-        "The section holds four Nx = 1 quads (input, forward, feedback and shift, which carry the level "
-        "shifts, the replica and the E+ transistors of both integrators), the Nx = 4 quad of the log input "
-        "and antilog output (QD and QO), the two Nx = 2 connection pairs, the PMOS sources, the NMOS sinks "
-        "and the MIM array of C1 and C2. We size every array as the layout library draws it in the dense "
-        "form. `study/blocks.tcl` runs the section's own array calls from its layout script in tclsh, so "
-        "every array keeps the nets, and with them the tracks, of the drawn section. The npn13G2 arrays "
-        "and the two mirrors are switched to the dense form, each in the row count that gives the smallest "
-        "box in its ring, and the MIM array is the section's own. Every array gets the library's default "
-        "guard ring (0.5 um margin, 0.7 um ring).",
+        "The section is drawn in two columns of dense arrays. Every array sits in the library's default "
+        "guard ring (0.5 um margin, 0.7 um ring), and the rings of a column abut. From the bottom up the "
+        f"left column holds {column_names[0]}, and the right column {column_names[1]}. The input quad "
+        "carries the input level shifts and the input E+ transistors. The forward, shift and feedback "
+        "quads carry the junctions that set Q: the X1 and X2 level shifts, the replica QLR with the "
+        "shorted dummy group, and the E+ transistors of both integrators. The pairs quad holds both "
+        "connection pairs at Nx = 1, and the log devices QD and the antilog devices QO have Nx = 4 quads "
+        "of their own (logs and antilogs).",
         "",
-        f"Here k is the instance count of every Q-setting junction (the level shifts, the replica and "
-        f"each E+ junction, all Nx = 1), which the mismatch study varies. The Nx = 1 quads hold k units "
-        f"a device, the shorted dummy group of the shift quad included. QD, QO and the connection pairs "
-        f"stay at {drawn} instances, as in the mismatch study, and k = {drawn} is the drawn design.",
+        f"The counts are set per group. The input quad holds {counts['input']} instances a device and every "
+        f"other Nx = 1 quad {counts['qsetting']}, because the input junctions move only the DC gain and the offset. "
+        "The PMOS sources and the NMOS sinks are dense mirrors, and the MIM array of C1 and C2 is a 6 x 8 "
+        "map of 8.2 um units in a ring of dummies.",
+        "",
+        "Every size comes from the library's own plans. `study/blocks.tcl` runs the section's array calls "
+        "from its layout script in tclsh, so every array keeps the rows, nets and tracks of the drawn "
+        "section, and the section's plan (`section::plan`) gives the box and the place of every array. "
+        "The GDS box is read with KLayout from the cell that `make` builds.",
         "",
         f"Written by `python3 study/area.py run` at commit {commit}.",
         "",
-        "## Budget",
+        "## Budget of the drawn section",
         "",
-        "| k | arrays (um2) | with routing (um2) | limit (um2) | result |",
-        "|---|---|---|---|---|",
-    ]
-    for units, blocks in results:
-        sum_arrays, sum_total = budget(blocks)
-        lines.append(f"| {units}{' (drawn)' if units == drawn else ''} | {sum_arrays:.0f} | {sum_total:.0f} | "
-                     f"{limit:.0f} | {verdict(sum_total, limit)} |")
-    lines += [
-        "",
-        f"At k = {drawn} the arrays add up to {arrays:.0f} um2 and {total:.0f} um2 with routing, "
-        f"{total / limit:.2f} times the area row. Of the arrays, {parts['units']:.0f} um2 are signal units, "
-        f"{parts['dummies']:.0f} um2 row-end dummies and the MIM dummy ring, {parts['edge']:.0f} um2 tracks, "
-        f"risers, taps and spines beyond the devices, and {parts['ring']:.0f} um2 guard rings. The MOS arrays "
-        f"take {mos:.0f} um2 ({mos_channel:.0f} um2 in the channel form that the section draws today) and "
-        f"the MIM array {mim:.0f} um2. " + fits(results, limit),
-        "",
-        "## Routing allowance",
-        "",
-        f"We add {ROUTING:.0%} of the arrays for routing. The section routes every net on Metal4 trunks "
-        f"over the arrays and lets the rings abut, so wiring takes area of its own only in the {DROP_BAND} um "
-        f"band below the MIM array where the capacitor spines drop to Metal3. Across the widest block "
-        f"({widest:.1f} um) that band is {DROP_BAND * widest:.0f} um2, {DROP_BAND * widest / arrays:.1%} of "
-        "the arrays at the drawn k. The rest of the allowance covers packing blocks of unequal width into "
-        "one outline, and it assumes a floorplan whose row counts are chosen to match the block widths. "
-        "The drawn section shows what an unmatched floorplan costs, because its single column, as wide as "
-        "the PMOS sources, is 1.7 times the sum of its arrays (design note \"Log-domain low-pass section\", "
-        "section Layout).",
-    ]
-
-    for units, blocks in results:
-        sum_arrays, sum_total = budget(blocks)
-        lines += [
-            "",
-            f"## Blocks at k = {units}",
-            "",
-            "| block | form | devices | rows x columns | size (um) | area (um2) | units (um2) | dummies (um2) | "
-            "tracks and risers (um2) | ring (um2) |",
-            "|---|---|---|---|---|---|---|---|---|---|",
-        ]
-        for block in blocks:
-            part = share(block)
-            width, height = block["size"]
-            lines.append(f"| {block['name']} | {FORMS[block['kind']]} | {block['units']} + {block['dummies']} "
-                         f"{block['variant']} | {block['rows']} x {block['columns']} | {width:.2f} x {height:.2f} | "
-                         f"{part['area']:.0f} | {part['units']:.0f} | {part['dummies']:.0f} | {part['edge']:.0f} | "
-                         f"{part['ring']:.0f} |")
-        lines += [f"| sum | | | | | {sum_arrays:.0f} | | | | |",
-                  f"| with routing | | | | | {sum_total:.0f} | | | | |"]
-
-    lines += [
+        "| array | devices | rows x columns | size (um) | area (um2) | units (um2) | dummies (um2) | "
+        "tracks and risers (um2) | ring (um2) |",
+        "|---|---|---|---|---|---|---|---|---|",
+        *[block_row(block) for block in drawn],
+        f"| sum of arrays | | | | {arrays:.0f} | {parts['units']:.0f} | {parts['dummies']:.0f} | "
+        f"{parts['edge']:.0f} | {parts['ring']:.0f} |",
         "",
         "The devices column gives signal units plus dummies. Units and dummies split the box of the "
         "devices by their count. Tracks and risers is what the plan adds beyond the devices (taps and well "
         "for the MOS arrays, TopMetal1 spines for the MIM array), and ring is the guard ring with its margin.",
         "",
-        f"At k = {drawn} the arrays hold exactly the devices of the drawn netlist ("
-        + ", ".join(f"{number} {key}" for key, number in sorted(devices.items()))
-        + "). At other k the shorted dummy group follows the quad, while the mismatch study keeps it at "
-        f"{drawn}.",
+        "| outline | size (um) | area (um2) | over the sum of arrays |",
+        "|---|---|---|---|",
+        f"| sum of arrays | | {arrays:.0f} | 1.000 |",
+        f"| section plan | {size_text(boxes['plan'])} | {plan_area:.0f} | {plan_area / arrays:.3f} |",
+        f"| section GDS | {size_text(boxes['gds'])} | {gds_area:.0f} | {ratio:.3f} |",
+        f"| area row (max) | | {limit:.0f} | {limit / arrays:.3f} |",
+        "",
+        f"The GDS box of the section is {gds_area:.0f} um2, {verdict(gds_area, limit)} the area row by "
+        f"{abs(limit - gds_area):.0f} um2, and {ratio:.3f} times the sum of its arrays (the packing ratio). "
+        f"Of the arrays, {parts['units']:.0f} um2 are signal units, {parts['dummies']:.0f} um2 row-end "
+        f"dummies and the MIM dummy ring, {parts['edge']:.0f} um2 tracks, risers, taps and spines beyond "
+        f"the devices, and {parts['ring']:.0f} um2 guard rings. The MOS arrays take {mos:.0f} um2 and the "
+        f"MIM array {mim:.0f} um2.",
+        "",
+        "The arrays hold exactly the devices of the drawn netlist ("
+        + ", ".join(f"{number} {key}" for key, number in sorted(devices.items())) + ").",
+        "",
+        "## Packing",
+        "",
+        "Each column is as wide as its widest array. The box splits into the arrays, the room beside "
+        "the narrower arrays of a column, the room between the arrays of a column and the room above "
+        "the shorter column.",
+        "",
+        "| column | arrays, bottom up | width x height (um) | arrays (um2) | beside (um2) | between (um2) | "
+        "above (um2) |",
+        "|---|---|---|---|---|---|---|",
+        *[f"| {row['column']} | {', '.join(row['names'])} | {row['width']:.2f} x {row['height']:.2f} | "
+          f"{row['arrays']:.0f} | {row['beside']:.0f} | {row['between']:.0f} | {row['above']:.0f} |"
+          for row in placed],
+        "",
+        f"Of the {gds_area - arrays:.0f} um2 between the sum of the arrays and the GDS box, "
+        f"{extra['beside']:.0f} um2 lie beside narrower arrays, {extra['between']:.0f} um2 between arrays "
+        f"and {extra['above']:.0f} um2 above the shorter column",
+    ]
+    lines[-1] += (f". The room between arrays is the band below the MIM array, "
+                  f"{banded[0]['between'] / banded[0]['width']:.2f} um high, where the capacitor spines drop to "
+                  "Metal3 toward the trunks." if banded else ".")
+    rest = gds_area - arrays - sum(extra.values())
+    lines[-1] += (f" The remaining {rest:.0f} um2 is the p+ implant that Magic writes 30 nm beyond the "
+                  "outer rings (see the last section).")
+
+    by_count = dict(variants)
+    drawn_q = by_count.get(counts["qsetting"])
+    same = drawn_q is not None and abs(budget(drawn_q)[0] - arrays) < 0.0005
+    lines += [
+        "",
+        "## Other counts in the Q-setting quads",
+        "",
+        f"Here k is the instance count a device of the {', '.join(qsetting[:-1])} and {qsetting[-1]} quads, "
+        "which the mismatch study varies. Each of them is drawn in the row count that gives its smallest "
+        f"box in its ring, and every other array stays as drawn, the input quad at {counts['input']} and "
+        "the pairs quad at "
+        f"{counts['qsetting']} included. The shorted dummy group of the shift quad follows k. The estimated box "
+        "is the sum of the arrays times the drawn packing ratio, which assumes columns that match the new "
+        "widths as well as the drawn ones do.",
+        "",
+        f"| k | {' | '.join(qsetting)} | arrays (um2) | estimated box (um2) | limit (um2) | result |",
+        "|---|" + "---|" * len(qsetting) + "---|---|---|---|",
+    ]
+    for units, blocks in variants:
+        named = {block["name"]: block for block in blocks}
+        sum_arrays, estimate = budget(blocks, ratio)
+        lines.append(f"| {units}{' (drawn)' if units == counts['qsetting'] else ''} | "
+                     + " | ".join(variant_cell(named[name]) for name in qsetting)
+                     + f" | {sum_arrays:.0f} | {estimate:.0f} | {limit:.0f} | {verdict(estimate, limit)} |")
+    lines += [
+        "",
+        (f"At k = {counts['qsetting']} the smallest boxes are the drawn ones, so the arrays add up to the drawn "
+         "sum. " if same else
+         f"At k = {counts['qsetting']} the smallest boxes differ from the drawn ones. ")
+        + "Fewer units shrink only these three quads, and where the smallest box takes fewer and longer "
+        "rows it no longer fits the drawn column width.",
         "",
         "## Placement rules",
         "",
@@ -498,7 +645,7 @@ def document(commit, limit, drawn, results, channel, comparison, devices):
         "neighbour, then outside the end columns. Four fit inside the end columns' outline, the fifth passes "
         "it by 0.1 um and each one after that adds 0.5 um on both sides. The guard ring adds 1.2 um on "
         "every side. The MIM units sit on the tightest pitch that their plates and the top-metal rules "
-        "allow (9.2 um at 8 um) inside a ring of dummy units, with TopMetal1 spines outside the ring where a "
+        "allow (9.2 um for the section's 8.2 um units) inside a ring of dummy units, with TopMetal1 spines outside the ring where a "
         "side serves two capacitors.",
         "",
         "The dense `tl::mirror` places sg13_hv units on a pitch of their Activ, ng (l + 0.38) + 0.3 um, plus "
@@ -530,25 +677,52 @@ def document(commit, limit, drawn, results, channel, comparison, devices):
     return "\n".join(lines) + "\n"
 
 
+def section_box():
+    """Section box from its plan and from its GDS, in um, and the rows of study/blocks.tcl placed."""
+    plan = read_sizes(tcl("cells", SECTION), "study/blocks.tcl cells")
+    arrays, box = parse_placed(tcl("placed"), "study/blocks.tcl placed")
+    gds = drawn_cells([SECTION])
+    return plan, gds, arrays, box
+
+
+def check_placed(blocks, arrays):
+    """The placed arrays must be the budget's, box for box."""
+    sizes = {block["name"]: block["size"] for block in blocks}
+    placed = {name: (x2 - x1, y2 - y1) for _, name, (x1, y1, x2, y2) in arrays}
+    if sorted(sizes) != sorted(placed):
+        raise StudyError(f"the plan places {', '.join(sorted(placed))}, the budget holds {', '.join(sorted(sizes))}")
+    differ = [name for name in sizes if any(abs(a - b) > 0.0005 for a, b in zip(sizes[name], placed[name]))]
+    if differ:
+        raise StudyError(f"the plan places {', '.join(differ)} at another size than the budget")
+
+
 def run():
     limit = area_limit()
     if not NETLIST.is_file():
         raise StudyError(f"{NETLIST} is missing, run make first")
     text = NETLIST.read_text()
-    drawn = mismatch.drawn_count(text)
-    netlist_blocks = section(text)
-    results = [(units, section_blocks(units)) for units in sorted({drawn, *COUNTS}, reverse=True)]
-    devices = check_devices(netlist_blocks, dict(results)[drawn])
-    channel = [block for block in section_blocks(drawn, "channel") if block["kind"] == "mos"]
+    counts = drawn_counts(text)
+    drawn = section_blocks("drawn")
+    devices = check_devices(section(text), drawn)
+    variants = [(units, section_blocks(units)) for units in sorted({counts["qsetting"], *COUNTS}, reverse=True)]
+    missing = [name for name in QSETTING if name not in {block["name"] for block in drawn}]
+    if missing:
+        raise StudyError(f"the section has no {', '.join(missing)} quad")
 
-    npn = sorted({block["variant"] for _, blocks in results for block in blocks if block["kind"] == "hbt"})
+    plan, gds, arrays, box = section_box()
+    check_placed(drawn, arrays)
+    boxes = {"plan": plan[SECTION], "gds": gds[SECTION]}
+
+    npn = sorted({block["variant"] for _, blocks in variants for block in blocks if block["kind"] == "hbt"})
     check_pitch(klayout_sizes([f"{name} npn13G2 Nx={name.rsplit('nx', 1)[1]} le=0.9u we=0.07u" for name in npn]))
     cells = library_cells()
     rows, past = compare(cell_rules(cells), drawn_cells(cells))
+    _, section_past = compare(plan, gds)
 
-    TABLE.write_text(document(revision(), limit, drawn, results, channel, rows, devices))
+    TABLE.write_text(document(revision(), limit, counts, drawn, boxes, columns(arrays, box), variants,
+                              QSETTING, rows, devices))
     print(f"area: table in {TABLE.relative_to(ROOT)}")
-    print_comparison([], past)
+    print_comparison([], past + section_past)
 
 
 def main():
@@ -557,8 +731,14 @@ def main():
     commands.add_parser("run", help="size the section and the library's cells and write study/area.md")
     sum_parser = commands.add_parser("sum", help="budget of a file of block sizes as study/blocks.tcl prints them")
     sum_parser.add_argument("blocks")
-    section_parser = commands.add_parser("section", help="budget of the section drawn dense at count units a junction")
-    section_parser.add_argument("count", type=int)
+    sum_parser.add_argument("--packing", default="1", help="box over the sum of the arrays")
+    section_parser = commands.add_parser("section", help="budget of the section as drawn, or at count units a "
+                                         "device in its Q-setting quads")
+    section_parser.add_argument("mode", help="drawn or a count")
+    section_parser.add_argument("--packing", default="1", help="box over the sum of the arrays")
+    packing_parser = commands.add_parser("packing", help="columns of a file of placed arrays as study/blocks.tcl "
+                                         "placed prints them")
+    packing_parser.add_argument("placed")
     commands.add_parser("cells", help="the library's cells, rule against the GDS that make built")
     check_parser = commands.add_parser("check", help="a file of rule sizes against one of drawn sizes")
     check_parser.add_argument("rules")
@@ -566,6 +746,8 @@ def main():
     devices_parser = commands.add_parser("devices", help="a netlist's devices against a file of block sizes")
     devices_parser.add_argument("netlist")
     devices_parser.add_argument("blocks")
+    counts_parser = commands.add_parser("counts", help="instances a junction of a netlist's Q-setting and input arrays")
+    counts_parser.add_argument("netlist")
     blocks_parser = commands.add_parser("blocks", help="blocks of a netlist, with count instances per Q-setting junction")
     blocks_parser.add_argument("netlist")
     blocks_parser.add_argument("count", type=int, nargs="?")
@@ -573,9 +755,12 @@ def main():
 
     try:
         if arguments.command == "sum":
-            print_budget(parse_blocks(read_text(arguments.blocks), arguments.blocks), area_limit())
+            print_budget(parse_blocks(read_text(arguments.blocks), arguments.blocks), area_limit(),
+                         packing_ratio(arguments.packing))
         elif arguments.command == "section":
-            print_budget(section_blocks(arguments.count), area_limit())
+            print_budget(section_blocks(arguments.mode), area_limit(), packing_ratio(arguments.packing))
+        elif arguments.command == "packing":
+            print_columns(*parse_placed(read_text(arguments.placed), arguments.placed))
         elif arguments.command == "cells":
             cells = library_cells()
             print_comparison(*compare(cell_rules(cells), drawn_cells(cells)))
@@ -586,13 +771,15 @@ def main():
             found = check_devices(section(read_text(arguments.netlist)),
                                   parse_blocks(read_text(arguments.blocks), arguments.blocks))
             print(" ".join(f"{key}={number}" for key, number in sorted(found.items())))
+        elif arguments.command == "counts":
+            print(" ".join(f"{key}={number}" for key, number in drawn_counts(read_text(arguments.netlist)).items()))
         elif arguments.command == "blocks":
             for name, kind, outline, number in section(read_text(arguments.netlist), arguments.count):
                 print(f"{name} {kind} {outline} {number}")
         elif arguments.command == "run":
             run()
         else:
-            parser.error("give run, sum, section, cells, check, devices or blocks")
+            parser.error("give run, sum, section, packing, cells, check, devices, counts or blocks")
     except (StudyError, mismatch.StudyError, section_bench.StudyError) as error:
         print(f"area: {error}", file=sys.stderr)
         sys.exit(1 if isinstance(error, Miss) else 2)

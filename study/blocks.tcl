@@ -1,8 +1,11 @@
-# Sizes of the section's arrays drawn dense, and of the library's cells, from the library's own plans
+# Sizes of the section's arrays and of the library's cells, from the library's own plans
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout library.tcl]
 set tl::mode list
+
+# Quads of the section whose junctions set Q; the count variants draw them again
+set qsetting {forward shift feedback}
 
 proc microns {nm} {
     return [format %.3f [expr {$nm / 1000.0}]]
@@ -53,50 +56,69 @@ proc smallest {call counts} {
     return [lindex $best 1]
 }
 
-proc section {count {form dense}} {
-    global root
-    tl::integer count $count 2 64
-    if {$form ni {dense channel}} {
-        tl::fail "mirrors are drawn dense or channel, got '$form'"
+proc capacitor_array {} {
+    return [tl::caparray -w $section::unit -l $section::unit -map $section::capacitor_map]
+}
+
+# The section's arrays as drawn, or with count units a device in the Q-setting quads, each of
+# those in the row count of its smallest box. Every array gets the ring that the section gives it.
+proc section {mode} {
+    global root qsetting
+    if {$mode ne "drawn"} {
+        tl::integer count $mode 2 64
     }
     source [file join $root layout cells log_lowpass.tcl]
 
-    # The section's own calls give every array its nets. The npn13G2 arrays are drawn dense instead,
-    # the Nx = 1 quads with count units a device, and every array gets the library's default ring.
+    # Each quad carries its call, so that a Q-setting quad can be drawn again at the count
     rename tl::quad tl::section_quad
-    rename tl::pair tl::section_pair
-    proc tl::quad {args} [string map [list COUNT $count] {
-        set options [dict merge $args {-form dense}]
-        dict unset options -rows
-        if {[dict get $options -nx] == 1} {
-            dict set options -units COUNT
-        }
-        return [smallest [list tl::section_quad {*}$options] {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}]
-    }]
-    proc tl::pair {args} {
-        set options [dict merge $args {-form dense}]
-        dict unset options -rows
-        return [smallest [list tl::section_pair {*}$options] {1 2 3 4 5 6 7 8}]
+    proc tl::quad {args} {
+        set plan [tl::section_quad {*}$args]
+        dict set plan call $args
+        return $plan
     }
-
-    # The mirrors as the section calls them, or dense
-    if {$form eq "dense"} {
-        rename tl::mirror tl::section_mirror
-        proc tl::mirror {args} {
-            set options [dict merge $args {-form dense}]
-            dict unset options -rows
-            return [smallest [list tl::section_mirror {*}$options] {1 2 3 4 5 6 7 8}]
-        }
-    }
+    rename section::ring section::drawn_ring
     proc section::ring {plan} {
         return $plan
     }
 
-    foreach {name plan} [section::arrays] {
-        set pcell [dict get [lindex [dict get $plan devices] 0] pcell]
-        puts [line $name [expr {$pcell eq "npn13G2" ? "hbt" : "mos"}] $plan [tl::guard $plan]]
+    set arrays [section::arrays]
+    foreach name $qsetting {
+        if {![dict exists $arrays $name]} {
+            tl::fail "the section has no quad $name"
+        }
     }
-    puts [line caps mim $section::caps $section::caps]
+    foreach {name plan} $arrays {
+        if {$mode ne "drawn" && $name in $qsetting} {
+            set options [dict merge [dict get $plan call] [list -units $mode]]
+            dict unset options -rows
+            set plan [smallest [list tl::section_quad {*}$options] {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}]
+        }
+        set pcell [dict get [lindex [dict get $plan devices] 0] pcell]
+        puts [line $name [expr {$pcell eq "npn13G2" ? "hbt" : "mos"}] $plan [section::drawn_ring $plan]]
+    }
+    set caps [capacitor_array]
+    puts [line caps mim $caps $caps]
+}
+
+# Column, name and box in um of every array as section::plan places it, then the section's box
+proc placed {} {
+    global root
+    set plan [source [file join $root layout cells log_lowpass.tcl]]
+
+    # The placed capacitor block carries the drops of its spines after the array's own shapes
+    set own [llength [dict get [capacitor_array] shapes]]
+    set caps [dict create devices [dict get $section::caps devices] \
+                  shapes [lrange [dict get $section::caps shapes] 0 [expr {$own - 1}]]]
+
+    set column 0
+    foreach names $section::columns {
+        incr column
+        foreach name $names {
+            set array [expr {$name eq "caps" ? $caps : [dict get $section::placed $name]}]
+            puts [join [list $column $name {*}[lmap value [tl::bbox $array] {microns $value}]]]
+        }
+    }
+    puts [join [list 0 log_lowpass {*}[lmap value [tl::bbox $plan] {microns $value}]]]
 }
 
 # Bounding box of each cell script's plan, ring included
@@ -114,11 +136,14 @@ if {[catch {
         section {
             section {*}[lrange $argv 1 end]
         }
+        placed {
+            placed {*}[lrange $argv 1 end]
+        }
         cells {
             cells [lrange $argv 1 end]
         }
         default {
-            error "give section COUNT ?dense|channel? or cells NAME ..., got '$argv'"
+            error "give section drawn|COUNT, placed or cells NAME ..., got '$argv'"
         }
     }
 } message]} {

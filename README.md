@@ -70,7 +70,7 @@ its sections, and `--compare FILE` holds them against a table such as thesis tab
 | `study/handcalc.py` | (prints) | fc and Q at tt by formula against the ac simulation, to 10% |
 | `study/noise.py` | (prints) | output noise at tt by source, from the junction currents and the loop's transfers, against the noise bench, to 20% |
 | `study/mismatch.py run` | `study/mismatch.md` | Q and fc on 20 mismatch seeds against instances per translinear junction, and THD on the same seeds for the drawn and the earlier state level; the spread of Q, fc, THD, DC gain and offset with mismatch in one junction group at a time; Q and THD of the count candidates; THD levers on 60 fresh seeds with the source headroom at slow_cold (`write` rewrites the file from the stored results, `--parts` runs some parts again) |
-| `study/area.py run` | `study/area.md` | area of the section drawn dense at 16, 12 and 8 instances per Q-setting junction against the area row, from the layout library's own plans (`study/blocks.tcl` in tclsh), the mirrors dense too; every library cell's plan against its GDS, to 10% |
+| `study/area.py run` | `study/area.md` | area budget of the section as drawn, from the layout library's own plans (`study/blocks.tcl` in tclsh), against the box of its plan and of its GDS and the area row, with the packing ratio and the room left in each column; the forward, shift and feedback quads at 16, 12 and 8 instances a device; every library cell's plan against its GDS, to 10% |
 | `study/wiring.py NAME=NETLIST ...` | (prints) | wiring capacitance per net of extracted netlists side by side, with `--couplings` every coupling between two nets |
 | `study/pitch.py --report NAME=REPORT ... CELL ...` | (prints) | drawn area of library cells from signoff reports over the pitch area of their units, as the table in `doc/primitives.rst` |
 | `study/leads.py` | (prints) | series resistance of every emitter and base lead of the drawn arrays and the largest difference between the two sides of each matched group as a current error; with `--extracted NETLIST` also the ac and thd benches at tt with those resistors added |

@@ -286,7 +286,7 @@ benches behind every figure on this page.
 | VSS | supply | ground and substrate |
 | ITUNE | input | tuning reference drawn out of the pin, I_B equals it |
 | INP, INN | input | signal currents, each pin at one V_BE |
-| OUTP, OUTN | output | antilog collector currents, about 3.6 I_B each at rest, at least 0.9 V |
+| OUTP, OUTN | output | antilog collector currents, about 7 I_B each at rest, at least 0.9 V |
 
 ## Operating conditions
 

@@ -34,7 +34,7 @@ Ports
      - signal currents into the log input diodes, each pin at one V_BE (0.66 V at slow_cold)
    * - OUTP, OUTN
      - output
-     - collector currents of the antilog transistors, about 3.6 I_B each at rest; each needs at
+     - collector currents of the antilog transistors, about 7 I_B each at rest; each needs at
        least 0.9 V
 
 How it works
@@ -376,11 +376,10 @@ Results
 
 Every row of the specification runs on the netlist that signoff extracts from the layout, with wire
 capacitance and resistance, at the three corners, and the mismatch rows on 20 fixed-seed samples at
-tt. The extracted figures are from ``signoff run signoff/log_lowpass.toml -j 5`` inside ``make
-datasheet``, started at commit c5c6caf (the commits after it up to 464e0ed change documents and
-tests only), which ends in SIGNOFF OPEN: drc, lvs, pex and the faults pass, every
-binding row is met, and the area row stays in ``signoff/pending``. The schematic figures are from
-``signoff sim signoff/log_lowpass.toml BENCH --schematic`` at the same sources.
+tt. The extracted figures are from ``signoff run signoff/log_lowpass.toml -j 6`` at commit e48ff10,
+which ends in SIGNOFF PASS: drc, lvs, pex, the faults and every binding row pass, area included. The
+schematic figures are from ``signoff sim signoff/log_lowpass.toml BENCH --schematic`` at commit
+de7c665, whose schematics are those of e48ff10.
 
 .. list-table:: Extracted (schematic in brackets)
    :header-rows: 1
@@ -392,119 +391,126 @@ binding row is met, and the area row stays in ``signoff/pending``. The schematic
      - fast_hot
    * - fc (MHz)
      - 17 to 23
-     - 21.01 (31.38)
-     - 19.17 (27.72)
-     - 22.55 (34.89)
+     - 21.12 (30.60)
+     - 19.10 (26.87)
+     - 22.90 (34.30)
    * - tuning
      - at least 5
-     - 6.22 (6.18)
-     - 5.90 (5.83)
-     - 6.23 (6.20)
+     - 6.20 (6.15)
+     - 5.91 (5.84)
+     - 6.23 (6.18)
    * - q
      - 0.999 to 1.221
-     - 1.086 (1.023)
-     - 1.056 (1.005)
-     - 1.094 (1.023)
+     - 1.103 (1.039)
+     - 1.036 (0.989)
+     - 1.123 (1.049)
    * - q_low
      - 0.999 to 1.221
-     - 1.097 (1.016)
-     - 1.084 (1.009)
-     - 1.106 (1.018)
+     - 1.121 (1.035)
+     - 1.098 (1.021)
+     - 1.138 (1.043)
    * - q_high
      - 0.999 to 1.221
-     - 1.081 (1.024)
-     - 1.047 (1.006)
-     - 1.090 (1.025)
+     - 1.096 (1.039)
+     - 1.006 (0.971)
+     - 1.118 (1.050)
    * - thd (dBc)
      - at most -40
-     - -43.2 (-50.5)
-     - -43.2 (-49.4)
-     - -42.9 (-50.8)
+     - -50.6 (-54.1)
+     - -50.5 (-53.6)
+     - -50.6 (-54.3)
    * - supply (mA)
      - at most 1.0
-     - 0.182 (0.182)
-     - 0.162 (0.162)
-     - 0.219 (0.219)
+     - 0.177 (0.177)
+     - 0.156 (0.156)
+     - 0.215 (0.215)
    * - settling (%)
      - at most 1
-     - 0.008 (0.0002)
-     - 0.003 (0.0002)
-     - 0.003 (0.0001)
+     - 0.0036 (0.0007)
+     - 0.0032 (0.0006)
+     - 0.0057 (0.0004)
    * - dc_gain (dB)
      - -1 to +1
-     - 0.013 (0.003)
-     - 0.069 (0.055)
-     - 0.015 (0.006)
+     - -0.020 (-0.024)
+     - 0.013 (0.006)
+     - -0.010 (-0.014)
    * - offset (% of I_B)
      - at most 5
-     - 0.61 (3e-6)
-     - 0.58 (7e-7)
-     - 0.63 (5e-7)
+     - 0.29 (5e-5)
+     - 0.27 (3e-5)
+     - 0.31 (1e-5)
    * - area (um2)
      - at most 40,000
-     - 102,385
-     -
-     -
+     - 39,987
+     - -
+     - -
    * - dynamic_range (dB, stretch)
      - at least 50
-     - 31.4 (30.3)
-     - 31.7 (30.5)
-     - 31.8 (30.4)
+     - 26.2 (25.0)
+     - 26.8 (25.7)
+     - 26.4 (25.1)
    * - group_delay (%, stretch)
      - at most 5
-     - 28.0 (22.1)
-     - 25.5 (21.0)
-     - 29.0 (22.3)
+     - 16.2 (18.2)
+     - 13.7 (15.7)
+     - 17.0 (19.0)
 
-.. list-table:: Mismatch after extraction, 20 samples at tt
+.. list-table:: Mismatch after extraction at tt: the 20 fixed samples, and 60 samples drawn at seed 1414
    :header-rows: 1
 
    * - row
      - limit
-     - range
+     - 20 fixed samples
+     - 60 samples, seed 1414
    * - fc_mismatch (MHz)
      - 17 to 23
-     - 20.30 to 21.57
+     - 19.87 to 21.44
+     - 20.08 to 22.35
    * - q_mismatch
      - 0.999 to 1.221
-     - 1.053 to 1.153
+     - 1.007 to 1.157 (sd 0.042)
+     - 1.020 to 1.183
    * - thd_mismatch (dBc)
      - at most -40
-     - -43.2 to -40.4
+     - -51.3 to -44.7
+     - -50.7 to -44.0
    * - dc_gain_mismatch (dB, stretch)
      - -1 to +1
-     - -0.58 to +0.64
+     - -0.53 to +1.51, 1 of 20 outside
+     - -0.98 to +0.72
    * - offset_mismatch (% of I_B, stretch)
      - at most 5
-     - 0.31 to 59.5, 19 of 20 samples outside
+     - 2.8 to 100.9, 17 of 20 outside
+     - 1.4 to 109.9, 54 of 60 outside
 
-The schematic is no longer the reference for the pole, since the capacitors were set on the
-extracted section, so every shift beyond 5% follows from the wiring. fc falls by a third because
-the wiring adds about 0.5 pF to each capacitor node (Layout). Q rises by 6% because the base nodes
-carry 0.2 to 0.3 pF of wiring, which adds delay to the E+ cells. THD loses about 7 dB because C2
-is now mostly the nonlinear junction capacitance of the devices on X2, and under mismatch it keeps
-0.36 dB to the row (design review R19). The settling residual grows from 0.0002% to 0.008% and stays
-far below 1%. The offset of 0.6% comes from the wire resistance, which the extraction without it
-gave as 1e-5%. The group delay error grows with the input node's wiring (8.72 ns at DC against
-1/(Q w0) = 6.98 ns at tt).
+The 60-sample draw is ``signoff sim signoff/log_lowpass.toml ac thd op --corner tt --samples 60
+--seed 1414 -j 4`` at commit e48ff10. No sample lies outside a binding row, and the THD worst keeps
+2.5 dB to the -41.5 dBc that the design review asks for (R21). The crossings are in
+``doc/crossings.rst``.
+
+Against the schematic, fc falls by a third because the wiring adds about 0.5 pF to each capacitor
+node, and the capacitors are set on the extracted section. Q rises by 6% because the base nodes
+carry wiring, which adds delay to the E+ cells. THD loses about 3.5 dB to the wiring on the input
+nodes (Layout). The offset of 0.3% comes from the wire resistance and from the antilog quad, whose P
+devices (A and C) have the longer emitter leads (Lead resistance).
 
 The four planted faults are caught in the same run, each patched into the layout and the schematic
 alike. One Q_L sink removed (``removed_ql_sink``) latches the section and gives a kick residual of
-1.2e5% or more, QPA at half its emitter area in both pairs (``halved_connection_emitter``) gives an
-offset of 436 to 440% of I_B, C1 cut from 15 to 10 units (``cut_capacitor_units``) takes fc to 25.2
-MHz at fast_hot, and the input quad drawn without its ring (``removed_guard_ring``) makes
-``make guard`` report the missing ring.
+1.6e5% or more, QPA at half its units in both pairs (``halved_connection_emitter``) gives an offset
+of 759 to 787% of I_B, C1 cut from 16 to 12 units (``cut_capacitor_units``) takes fc to 24.9 MHz at
+fast_hot, and the input quad drawn without its ring (``removed_guard_ring``) makes ``make guard``
+report the missing ring. Each fault fails the row it failed in the first layout.
 
 Second calculations
 -------------------
 
 ``tests/handcalc.test`` compares the ac bench at tt with the formulas of the section, using the
 simulated node capacitance and base-node delays of ``study/excess_phase.md``, on the schematic.
-With the capacitors of the extracted section the schematic runs at 31.38 MHz, and Q comes out at
-0.941 by formula against 1.023 simulated (-8.0%, inside the 10% of the test). The formula fc is
-37.35 MHz (+19.0%), outside, because the lag of the input node (0.37 pF against V_T/I_B) moves the
--90 degree point, the formula leaves it out, and the lag grows with fc. The case stays in as a
-listed miss (``handcalc.tt.fc``; ``python3 study/handcalc.py`` at commit 464e0ed). Before the layout (24 and 18 units) the same comparison gave
+With the capacitors of the extracted section the schematic runs at 30.60 MHz, and Q comes out at
+1.000 by formula against 1.039 simulated (-3.8%, inside the 10% of the test). The formula fc is
+35.29 MHz (+15.3%), outside, because the lag of the input node moves the -90 degree point, the
+formula leaves it out, and the lag grows with fc. The case stays in as a listed miss
+(``handcalc.tt.fc``; ``python3 study/handcalc.py`` at commit de7c665). Before the layout (24 and 18 units) the same comparison gave
 22.17 MHz against 20.00 MHz (+10.8%) and Q 1.051 against 1.098. ``tests/benches.test`` compares the ``fourier`` THD of the thd bench with
 an FFT of the same transient (``bench/thd_fft.py``); they agree within 0.01 dB.
 
@@ -513,10 +519,13 @@ Dynamic range
 
 The noise bench integrates the differential output noise from 1 kHz to 2 fc and sets it against the
 full scale of the thd row, 1.0 I_B differential peak (7.07 uA rms at tt). After extraction it gives
-189.9 nA rms and 31.4 dB at tt, 31.7 dB at slow_cold and 31.8 dB at fast_hot (the run of Results),
-far below the 50 dB stretch row, which stays in ``signoff/pending``. The schematic before the layout
-(24 and 18 units) gave 170.1 nA and 32.4 dB at tt (``signoff run signoff/log_lowpass.toml -j 4`` on
-the sources of e65c563), and the analysis below is from that stage.
+26.2 dB at tt, 26.8 dB at slow_cold and 26.4 dB at fast_hot (the run of Results), 5 dB below the
+first layout, far below the 50 dB stretch row, which stays in ``signoff/pending``. The output
+transistors now carry twice the state current (State level), and their shot noise alone sets a
+ceiling of about 44 dB (47 dB at half the current). The noise of the capacitor nodes reaches the
+output scaled by the QO area over the pair's, now 4 against 2, which accounts for about 6 dB; the
+noise of this layout has not been split by source. The analysis below is from the schematic before the first layout (24 and 18
+units; ``signoff run signoff/log_lowpass.toml -j 4`` on the sources of e65c563).
 
 The noise is shot noise of the devices on the capacitor nodes, not of the output. A current into X1
 reaches the output like an input current scaled by I_O/I_EF1 (3.06), and a current into X2 through
@@ -556,7 +565,7 @@ as well as into the node below.
      - 170.1
      -
 
-The estimate is 1.9% below the bench. On the schematic as drawn now (15 and 5 units, fc 31.4 MHz)
+The estimate is 1.9% below the bench. On the schematic of the first layout (15 and 5 units, fc 31.4 MHz)
 the estimate is 199.8 nA against 216.6 nA from the bench (-7.8%, ``python3 study/noise.py`` at
 commit 464e0ed). ``tests/noise.test`` holds them within 20%, a window that a
 bench reading one half only (-29%) or a factor of 2 in noise power (+41%) falls outside, and holds
@@ -573,8 +582,9 @@ Group delay
 -----------
 
 The gd bench compares the group delay of the section with that of the ideal second-order low-pass
-of the same fc and Q. After extraction the largest difference up to fc is 25.5 to 29.0% over the
-corners (the run of Results), with 8.72 ns at DC against 1/(Q w0) = 6.98 ns at tt. On the schematic
+of the same fc and Q. After extraction the largest difference up to fc is 13.7 to 17.0% over the
+corners (the run of Results), against 25.5 to 29.0% in the first layout, whose input nodes carried
+more wiring. On the schematic
 before the layout the section had 8.41 ns at DC against 7.25 ns, and the largest difference was
 18.8% of 7.25 ns (17.8% at slow_cold, 19.2% at fast_hot, the run of e65c563), against the 5%
 stretch row. Most of it is a constant delay of the input node. Its 0.372 pF
@@ -591,7 +601,12 @@ where the DC delay grows by 1 ns within 0.5%.
 Open items
 ----------
 
-The area row is missed at 102,385 um2 (Layout, design review R11 and R19) and stands in
-``signoff/pending`` with the stretch rows dynamic_range, group_delay and offset_mismatch, which are
-missed after extraction. THD under mismatch keeps only 0.36 dB to its row. The design review of the
-drawn section (R11 to R19 in ``doc/design_review.rst``) lists the rest.
+Every binding row is met after extraction at the corners, under the 20 fixed samples and over a
+60-sample draw, and at the crossings (``doc/crossings.rst``). The stretch rows dynamic_range,
+group_delay and offset_mismatch stay missed in ``signoff/pending``. The margins left are small at
+two corners: q_high keeps 0.007 at slow_cold and fc 0.10 MHz at fast_hot. The capacitor unit trades
+one against the other, and the source headroom that the pairs at Nx=1 use leaves little room
+between them (Layout). The headroom study's own limits (95% of I_TUNE from
+every source, 1% sink tracking) are missed at slow_cold, top of range, and stand in
+``signoff/pending``. The antilog quad gives its P side the longer emitter leads (0.22% of n_F V_T,
+Lead resistance); placing the P half on A and B would balance it by symmetry and has not been drawn.

@@ -17,7 +17,7 @@ The characterisation below runs on the extracted netlist `build/extracted/log_lo
 | VSS | supply | ground and substrate |
 | ITUNE | input | tuning reference drawn out of the pin, I_B equals it |
 | INP, INN | input | signal currents, each pin at one V_BE |
-| OUTP, OUTN | output | antilog collector currents, about 3.6 I_B each at rest, at least 0.9 V |
+| OUTP, OUTN | output | antilog collector currents, about 7 I_B each at rest, at least 0.9 V |
 
 ## Operating conditions
 
@@ -33,29 +33,29 @@ The corners are those of the specification. The tuning current is PTAT in every 
 ## Sign-off figures
 
 The sign-off figures are signoff's table of the specification's rows below, from
-`signoff run signoff/log_lowpass.toml` (signoff 1.6c) at commit 464e0ed with local changes.
-The verdict of that run is OPEN.
+`signoff run signoff/log_lowpass.toml` (signoff 1.6c) at commit 6d90548.
+The verdict of that run is PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pole frequency at the nominal tuning current, where the differential output current lags the input by 90 degrees (20 MHz +-15%) | at least 17, at most 23 | 22.554 | MHz | fast_hot | 19.171 | 22.554 | met |
-| pole frequency at the top of the tuning range over the one at the bottom | at least 5 | 5.9032 |  | slow_cold | 5.9032 | 6.2342 | met |
-| \|H(fc)\|/\|H(0)\| at the nominal tuning current (1.11 +-10%) | at least 0.999, at most 1.221 | 1.0564 |  | slow_cold | 1.0564 | 1.0941 | met |
-| Q at the bottom of the tuning range | at least 0.999, at most 1.221 | 1.0842 |  | slow_cold | 1.0842 | 1.1061 | met |
-| Q at the top of the tuning range | at least 0.999, at most 1.221 | 1.0475 |  | slow_cold | 1.0475 | 1.0898 | met |
-| a sinusoid of 0.5 I_B peak on each input pin, in antiphase (1.0 I_B differential peak), at fc/3, nominal tuning current | at most -40 | -42.943 | dBc | fast_hot | -43.216 | -42.943 | met |
-| total current from VDD at the top of the tuning range, tuning reference branch included | at most 1 | 0.21909 | mA | fast_hot | 0.16165 | 0.21909 | met |
-| whole section with its guard rings and bias tree | at most 40000 | 1.0239e+05 | um2 | the bounding box of log_lowpass | 1.0239e+05 | 1.0239e+05 | missed |
-| differential output left 1 us after a 10 ns differential input pulse of 0.05 I_B, as a share of its peak; a latched or unstable section fails | at most 1 | 0.0082499 | % | tt | 0.002924 | 0.0082499 | met |
-| differential output current over differential input current at low frequency | at least -1, at most 1 | 0.069202 | dB | slow_cold | 0.012516 | 0.069202 | met |
-| magnitude of the differential output current with no input, as a share of I_B | at most 5 | 0.62962 | % | fast_hot | 0.58471 | 0.62962 | met |
-| fc_mismatch | at least 17, at most 23 | 21.57 | MHz | tt sample 3 | 20.295 | 21.57 | met |
-| q_mismatch | at least 0.999, at most 1.221 | 1.053 |  | tt sample 7 | 1.053 | 1.1531 | met |
-| thd_mismatch | at most -40 | -40.364 | dBc | tt sample 9 | -43.183 | -40.364 | met |
-| the kit's mismatch model gives every npn13G2 instance a 10% area spread whatever its Nx, so this needs many instances per junction or a trim | at least -1, at most 1 | 0.63695 | dB | tt sample 9 | -0.5818 | 0.63695 | met (stretch) |
-| as dc_gain_mismatch; an untrimmed section is expected far above this | at most 5 | 59.47 | % | tt sample 12 | 0.30948 | 59.47 | missed (stretch) |
-| full-scale output (the thd row's drive, 1.0 I_B differential peak, as rms) over the output noise current integrated to 2 fc | at least 50 | 31.421 | dB | tt | 31.421 | 31.784 | missed (stretch) |
-| largest group-delay deviation from the ideal section of the same fc and Q, up to fc, as a share of its DC group delay | at most 5 | 28.994 | % | fast_hot | 25.504 | 28.994 | missed (stretch) |
+| pole frequency at the nominal tuning current, where the differential output current lags the input by 90 degrees (20 MHz +-15%) | at least 17, at most 23 | 22.902 | MHz | fast_hot | 19.102 | 22.902 | met |
+| pole frequency at the top of the tuning range over the one at the bottom | at least 5 | 5.9111 |  | slow_cold | 5.9111 | 6.2289 | met |
+| \|H(fc)\|/\|H(0)\| at the nominal tuning current (1.11 +-10%) | at least 0.999, at most 1.221 | 1.0358 |  | slow_cold | 1.0358 | 1.1233 | met |
+| Q at the bottom of the tuning range | at least 0.999, at most 1.221 | 1.1383 |  | fast_hot | 1.0978 | 1.1383 | met |
+| Q at the top of the tuning range | at least 0.999, at most 1.221 | 1.0059 |  | slow_cold | 1.0059 | 1.1179 | met |
+| a sinusoid of 0.5 I_B peak on each input pin, in antiphase (1.0 I_B differential peak), at fc/3, nominal tuning current | at most -40 | -50.532 | dBc | slow_cold | -50.613 | -50.532 | met |
+| total current from VDD at the top of the tuning range, tuning reference branch included | at most 1 | 0.21526 | mA | fast_hot | 0.15587 | 0.21526 | met |
+| whole section with its guard rings and bias tree | at most 40000 | 39987 | um2 | the bounding box of log_lowpass | 39987 | 39987 | met |
+| differential output left 1 us after a 10 ns differential input pulse of 0.05 I_B, as a share of its peak; a latched or unstable section fails | at most 1 | 0.0081554 | % | fast_hot | 0.0028491 | 0.0081554 | met |
+| differential output current over differential input current at low frequency | at least -1, at most 1 | -0.019644 | dB | tt | -0.019644 | 0.013028 | met |
+| magnitude of the differential output current with no input, as a share of I_B | at most 5 | 0.3066 | % | fast_hot | 0.26817 | 0.3066 | met |
+| fc_mismatch | at least 17, at most 23 | 21.44 | MHz | tt sample 17 | 19.87 | 21.44 | met |
+| q_mismatch | at least 0.999, at most 1.221 | 1.0073 |  | tt sample 14 | 1.0073 | 1.1573 | met |
+| thd_mismatch | at most -40 | -44.725 | dBc | tt sample 10 | -51.306 | -44.725 | met |
+| the kit's mismatch model gives every npn13G2 instance a 10% area spread whatever its Nx, so this needs many instances per junction or a trim | at least -1, at most 1 | 1.5137 | dB | tt sample 10 | -0.53264 | 1.5137 | missed (stretch) |
+| as dc_gain_mismatch; an untrimmed section is expected far above this | at most 5 | 100.88 | % | tt sample 10 | 2.798 | 100.88 | missed (stretch) |
+| full-scale output (the thd row's drive, 1.0 I_B differential peak, as rms) over the output noise current integrated to 2 fc | at least 50 | 26.212 | dB | tt | 26.212 | 26.777 | missed (stretch) |
+| largest group-delay deviation from the ideal section of the same fc and Q, up to fc, as a share of its DC group delay | at most 5 | 16.978 | % | fast_hot | 13.689 | 16.978 | missed (stretch) |
 
 ## Characterisation
 
@@ -68,16 +68,16 @@ three corners, and `cace/datasheet.py` writes the tables and plots from its resu
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | I_TUNE at tune 0.2 to 1.25 (uA) | 2.00 to 12.50 | 1.82 to 11.38 | 2.39 to 14.92 |
-| fc at nominal I_TUNE (MHz) | 21.013 | 19.171 | 22.554 |
-| fc at tune 0.2 to 1.25 (MHz) | 4.220 to 26.232 | 3.943 to 23.278 | 4.523 to 28.194 |
-| tuning ratio | 6.216 | 5.904 | 6.233 |
-| Q at nominal I_TUNE | 1.086 | 1.056 | 1.094 |
-| Q over the range, least to greatest | 1.081 to 1.097 | 1.048 to 1.084 | 1.090 to 1.106 |
-| DC gain at nominal I_TUNE (dB) | 0.013 | 0.069 | 0.015 |
-| THD at 0.5 I_B per pin (dBc) | -43.20 | -43.22 | -42.94 |
-| worst THD, 0.1 to 0.9 I_B (dBc) | -29.28 at 0.9 I_B | -29.46 at 0.9 I_B | -29.08 at 0.9 I_B |
+| fc at nominal I_TUNE (MHz) | 21.120 | 19.102 | 22.902 |
+| fc at tune 0.2 to 1.25 (MHz) | 4.250 to 26.355 | 3.949 to 23.343 | 4.597 to 28.633 |
+| tuning ratio | 6.201 | 5.911 | 6.229 |
+| Q at nominal I_TUNE | 1.103 | 1.036 | 1.123 |
+| Q over the range, least to greatest | 1.096 to 1.121 | 1.006 to 1.098 | 1.118 to 1.138 |
+| DC gain at nominal I_TUNE (dB) | -0.020 | 0.013 | -0.010 |
+| THD at 0.5 I_B per pin (dBc) | -50.61 | -50.53 | -50.61 |
+| worst THD, 0.1 to 0.9 I_B (dBc) | -36.03 at 0.9 I_B | -36.03 at 0.9 I_B | -36.14 at 0.9 I_B |
 
-Made by CACE 2.13.0 run RUN_2026-12-23_04-48-20, `make datasheet` at commit 464e0ed with local changes, netlist `build/extracted/log_lowpass.spice`, parameters fc_q and thd.
+Made by CACE 2.13.0 run RUN_2026-12-23_17-44-56, `make datasheet` at commit 6d90548, netlist `build/extracted/log_lowpass.spice`, parameters fc_q and thd.
 
 ### fc and Q over the tuning range
 
@@ -89,19 +89,19 @@ specification's Q limits, which it applies at tune 0.2, 1 and 1.25.
 
 | tune | tt I_TUNE (uA) | tt fc (MHz) | tt Q | slow_cold I_TUNE (uA) | slow_cold fc (MHz) | slow_cold Q | fast_hot I_TUNE (uA) | fast_hot fc (MHz) | fast_hot Q |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.2 | 2.00 | 4.220 | 1.097 | 1.82 | 3.943 | 1.084 | 2.39 | 4.523 | 1.106 |
-| 0.3 | 3.00 | 6.324 | 1.096 | 2.73 | 5.907 | 1.083 | 3.58 | 6.778 | 1.105 |
-| 0.4 | 4.00 | 8.427 | 1.095 | 3.64 | 7.866 | 1.082 | 4.77 | 9.031 | 1.104 |
-| 0.5 | 5.00 | 10.528 | 1.094 | 4.55 | 9.815 | 1.079 | 5.97 | 11.285 | 1.102 |
-| 0.6 | 6.00 | 12.628 | 1.092 | 5.46 | 11.752 | 1.076 | 7.16 | 13.538 | 1.101 |
-| 0.7 | 7.00 | 14.727 | 1.091 | 6.37 | 13.666 | 1.072 | 8.35 | 15.791 | 1.099 |
-| 0.8 | 8.00 | 16.824 | 1.089 | 7.28 | 15.550 | 1.067 | 9.55 | 18.045 | 1.097 |
-| 0.9 | 9.00 | 18.920 | 1.087 | 8.19 | 17.390 | 1.062 | 10.74 | 20.299 | 1.096 |
-| 1 | 10.00 | 21.013 | 1.086 | 9.10 | 19.171 | 1.056 | 11.93 | 22.554 | 1.094 |
-| 1.1 | 11.00 | 23.104 | 1.084 | 10.01 | 20.880 | 1.052 | 13.13 | 24.809 | 1.092 |
-| 1.25 | 12.50 | 26.232 | 1.081 | 11.38 | 23.278 | 1.048 | 14.92 | 28.194 | 1.090 |
+| 0.2 | 2.00 | 4.250 | 1.121 | 1.82 | 3.949 | 1.098 | 2.39 | 4.597 | 1.138 |
+| 0.3 | 3.00 | 6.367 | 1.120 | 2.73 | 5.909 | 1.095 | 3.58 | 6.886 | 1.137 |
+| 0.4 | 4.00 | 8.481 | 1.118 | 3.64 | 7.858 | 1.090 | 4.77 | 9.174 | 1.135 |
+| 0.5 | 5.00 | 10.593 | 1.116 | 4.55 | 9.794 | 1.084 | 5.97 | 11.460 | 1.133 |
+| 0.6 | 6.00 | 12.703 | 1.114 | 5.46 | 11.713 | 1.076 | 7.16 | 13.748 | 1.131 |
+| 0.7 | 7.00 | 14.811 | 1.111 | 6.37 | 13.610 | 1.068 | 8.35 | 16.035 | 1.130 |
+| 0.8 | 8.00 | 16.917 | 1.109 | 7.28 | 15.478 | 1.058 | 9.55 | 18.323 | 1.127 |
+| 0.9 | 9.00 | 19.020 | 1.106 | 8.19 | 17.311 | 1.047 | 10.74 | 20.612 | 1.125 |
+| 1 | 10.00 | 21.120 | 1.103 | 9.10 | 19.102 | 1.036 | 11.93 | 22.902 | 1.123 |
+| 1.1 | 11.00 | 23.217 | 1.100 | 10.01 | 20.843 | 1.024 | 13.13 | 25.193 | 1.121 |
+| 1.25 | 12.50 | 26.355 | 1.096 | 11.38 | 23.343 | 1.006 | 14.92 | 28.633 | 1.118 |
 
-Plot and table made by CACE 2.13.0 run RUN_2026-12-23_04-48-20, `make datasheet` at commit 464e0ed with local changes, netlist `build/extracted/log_lowpass.spice`, parameter fc_q. The same figures are in `tuning.csv`.
+Plot and table made by CACE 2.13.0 run RUN_2026-12-23_17-44-56, `make datasheet` at commit 6d90548, netlist `build/extracted/log_lowpass.spice`, parameter fc_q. The same figures are in `tuning.csv`.
 
 ### THD over the input amplitude
 
@@ -113,17 +113,17 @@ of -40 dBc as the dotted line.
 
 | peak per pin (I_B) | tt THD (dBc) | slow_cold THD (dBc) | fast_hot THD (dBc) |
 |---|---|---|---|
-| 0.1 | -70.27 | -70.50 | -69.89 |
-| 0.2 | -59.91 | -59.91 | -59.63 |
-| 0.3 | -52.90 | -52.86 | -52.63 |
-| 0.4 | -47.59 | -47.58 | -47.33 |
-| 0.5 | -43.20 | -43.22 | -42.94 |
-| 0.6 | -39.34 | -39.40 | -39.09 |
-| 0.7 | -35.81 | -35.90 | -35.57 |
-| 0.8 | -32.47 | -32.61 | -32.25 |
-| 0.9 | -29.28 | -29.46 | -29.08 |
+| 0.1 | -77.02 | -77.62 | -76.48 |
+| 0.2 | -67.35 | -67.30 | -67.18 |
+| 0.3 | -60.29 | -60.22 | -60.25 |
+| 0.4 | -55.03 | -54.94 | -55.00 |
+| 0.5 | -50.61 | -50.53 | -50.61 |
+| 0.6 | -46.69 | -46.62 | -46.71 |
+| 0.7 | -43.02 | -42.98 | -43.07 |
+| 0.8 | -39.49 | -39.47 | -39.57 |
+| 0.9 | -36.03 | -36.03 | -36.14 |
 
-Plot and table made by CACE 2.13.0 run RUN_2026-12-23_04-48-20, `make datasheet` at commit 464e0ed with local changes, netlist `build/extracted/log_lowpass.spice`, parameter thd. The same figures are in `thd.csv`.
+Plot and table made by CACE 2.13.0 run RUN_2026-12-23_17-44-56, `make datasheet` at commit 6d90548, netlist `build/extracted/log_lowpass.spice`, parameter thd. The same figures are in `thd.csv`.
 
 ## How the figures are made
 

@@ -97,15 +97,16 @@ the mismatch samples::
 It prints every figure of every bench at each corner, then one line for each row with its worst
 value and corner, and ends with "Not a sign-off". ``build/signoff/crossings/spec/`` then holds
 ``table.md`` (each row's worst, least and greatest value) and ``values.csv`` (every value with its
-corner), with each run's deck and log beside them. The run took 4 min 3 s on three cores. The area
+corner), with each run's deck and log beside them. The area
 row does not change with the corner, and the noise and gd benches feed stretch rows only, so none of
 them is run here.
 
 Results
 -------
 
-The figures below come from that command at commit 6d706cb (the layout and schematic sources of
-166a020). A figure outside its row would carry an asterisk, and this run has none.
+The figures below come from that command at commit e48ff10, the re-sized section (design note,
+Layout), in 3 min 41 s on three cores. A figure outside its row would carry an asterisk, and this
+run has none.
 
 .. list-table:: Binding rows after extraction at the crossings
    :header-rows: 1
@@ -122,93 +123,93 @@ The figures below come from that command at commit 6d706cb (the layout and schem
      - dc_gain (dB)
      - offset (% of I_B)
    * - ``fast_hot_1v50``
-     - 22.46
+     - 22.77
      - 6.23
-     - 1.095
-     - 1.106
-     - 1.091
-     - -42.9
-     - 0.219
-     - 0.0015
-     - 0.016
-     - 0.63
+     - 1.123
+     - 1.138
+     - 1.118
+     - -50.5
+     - 0.214
+     - 0.0075
+     - -0.010
+     - 0.30
    * - ``slow_cold_1v65``
-     - 19.77
+     - 19.88
      - 6.24
-     - 1.076
-     - 1.085
-     - 1.073
-     - -43.5
-     - 0.166
-     - 0.0018
-     - 0.030
-     - 0.61
-   * - ``mim_bcs_slow_cold``
-     - 20.52
-     - 5.89
-     - 1.106
-     - 1.134
-     - 1.097
-     - -42.4
+     - 1.091
+     - 1.102
+     - 1.086
+     - -50.8
      - 0.162
+     - 0.0043
+     - 0.008
+     - 0.29
+   * - ``mim_bcs_slow_cold``
+     - 20.77
+     - 5.90
+     - 1.084
+     - 1.150
+     - 1.051
+     - -49.6
+     - 0.156
      - 0.0027
-     - 0.069
-     - 0.58
+     - 0.013
+     - 0.27
    * - ``mim_wcs_fast_hot_1v50``
-     - 20.90
-     - 6.24
-     - 1.046
-     - 1.059
-     - 1.042
-     - -43.8
-     - 0.219
-     - 0.0032
-     - 0.016
-     - 0.63
+     - 20.86
+     - 6.23
+     - 1.072
+     - 1.087
+     - 1.066
+     - -51.5
+     - 0.214
+     - 0.0101
+     - -0.010
+     - 0.30
    * - ``mim_wcs_fast_hot_1v65``
      - 20.98
      - 6.24
-     - 1.046
-     - 1.059
-     - 1.041
-     - -43.8
-     - 0.219
-     - 0.0037
-     - 0.015
-     - 0.63
-   * - ``slow_hot``
-     - 19.33
-     - 6.23
-     - 1.058
-     - 1.065
-     - 1.055
-     - -43.6
-     - 0.218
-     - 0.0039
-     - 0.070
-     - 0.61
-   * - ``sf_typical``
-     - 21.02
-     - 6.22
+     - 1.072
      - 1.088
-     - 1.099
-     - 1.085
-     - -43.2
-     - 0.182
-     - 0.0010
-     - 0.029
-     - 0.62
-   * - ``fs_typical``
-     - 21.00
+     - 1.066
+     - -51.6
+     - 0.215
+     - 0.0058
+     - -0.010
+     - 0.31
+   * - ``slow_hot``
+     - 19.52
      - 6.22
-     - 1.084
-     - 1.096
-     - 1.079
-     - -43.2
-     - 0.182
-     - 0.0007
-     - -0.003
-     - 0.61
+     - 1.062
+     - 1.070
+     - 1.058
+     - -50.9
+     - 0.213
+     - 0.0081
+     - 0.066
+     - 0.30
+   * - ``sf_typical``
+     - 21.13
+     - 6.20
+     - 1.107
+     - 1.123
+     - 1.101
+     - -50.6
+     - 0.178
+     - 0.0034
+     - 0.004
+     - 0.29
+   * - ``fs_typical``
+     - 21.11
+     - 6.20
+     - 1.100
+     - 1.119
+     - 1.092
+     - -50.6
+     - 0.177
+     - 0.0053
+     - -0.042
+     - 0.29
 
 .. list-table:: Tightest figure of each row
    :header-rows: 1
@@ -219,58 +220,47 @@ The figures below come from that command at commit 6d706cb (the layout and schem
      - corner
    * - fc (MHz)
      - 17 to 23
-     - 22.46
+     - 22.77
      - ``fast_hot_1v50``
    * - tuning
      - at least 5
-     - 5.893
+     - 5.905
      - ``mim_bcs_slow_cold``
    * - q
      - 0.999 to 1.221
-     - 1.0459
-     - ``mim_wcs_fast_hot_1v65``
+     - 1.0618
+     - ``slow_hot``
    * - q_low
      - 0.999 to 1.221
-     - 1.0591
-     - ``mim_wcs_fast_hot_1v50``
+     - 1.0702
+     - ``slow_hot``
    * - q_high
      - 0.999 to 1.221
-     - 1.0412
-     - ``mim_wcs_fast_hot_1v65``
+     - 1.0514
+     - ``mim_bcs_slow_cold``
    * - thd (dBc)
      - at most -40
-     - -42.38
+     - -49.61
      - ``mim_bcs_slow_cold``
    * - supply (mA)
      - at most 1.0
-     - 0.219
+     - 0.215
      - ``mim_wcs_fast_hot_1v65``
    * - settling (%)
      - at most 1
-     - 0.0039
-     - ``slow_hot``
+     - 0.0101
+     - ``mim_wcs_fast_hot_1v50``
    * - dc_gain (dB)
      - -1 to +1
-     - 0.070
+     - 0.066
      - ``slow_hot``
    * - offset (% of I_B)
      - at most 5
-     - 0.63
+     - 0.31
      - ``mim_wcs_fast_hot_1v65``
 
-Every binding row is met at every crossing. The closest figures to a limit are Q_high 1.041 at
-``mim_wcs_fast_hot_1v65``, 0.042 above the lower bound, and fc 22.46 MHz at ``fast_hot_1v50``, 0.54
-MHz below the upper one. Q moves with the MIM corner against the HBT corner as expected. MIM wcs
-against bcs HBT gives the lowest Q (q 1.046, q_high 1.041), and MIM bcs against wcs HBT gives the
-highest (q_low 1.134) and the worst THD (-42.4 dBc), because a larger share of the capacitance is
-then nonlinear junction capacitance.
-
-The supply matters only at 0 C with ss MOS. There the tuning ratio is 6.24 at 1.65 V
-(``slow_cold_1v65``) and 5.89 at 1.50 V (``mim_bcs_slow_cold``, and 5.90 at slow_cold in "Log-domain
-low-pass section", Results), because the PMOS sources run short of headroom at the top of the tuning
-range at 1.50 V. At 85 C with ff MOS, 1.50 V and 1.65 V give fc 20.90 and 20.98 MHz and the same Q
-within 0.001.
-
-The first layout of the section also held every row at these crossings, and its tightest figure
-was Q_high 1.041 with MIM wcs against ff MOS and bcs HBT at 85 C. That figure comes from a run of an
-earlier layout, not from the run above, although the two agree.
+The crossings are milder than the specification's own corners for the two rows with the least room:
+q_high is 1.051 at its lowest here against 1.006 at slow_cold, and fc 22.77 MHz against 22.90 MHz at
+fast_hot, because slow_cold and fast_hot already move every device the same way. The first layout's
+tightest crossing was Q_high 1.041 with MIM wcs against ff MOS and bcs HBT at 85 C (the run at
+commit 6d706cb on the sources of 166a020); the re-sized section gives 1.066 there.

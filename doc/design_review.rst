@@ -130,7 +130,7 @@ MIM, temperature and supply, from a 0 V supply ramp, and on 60 mismatch seeds).
      - None at schematic level. The layout must cut it: smaller MOS sources and sinks (6,400 um2
        of outline for 13 devices), fewer units on the junctions that set neither Q nor THD, or a
        lower I_B with less capacitance. If that fails the row goes out of reach with its analysis.
-     - Row ``area`` after layout: 102,385 um2 drawn (pending, see R19).
+     - Row ``area`` after layout: 102,385 um2 in the first layout, 39,987 um2 (met) after the re-sizing of R20 (signoff run at e48ff10).
    * - R12
      - ``.noise`` on the differential output gives 170 nA rms up to 2 fc against a full scale of
        7.07 uA rms, a dynamic range of 32.4 dB at tt, far below the 50 dB stretch row. The noise is
@@ -200,23 +200,39 @@ MIM, temperature and supply, from a 0 V supply ramp, and on 60 mismatch seeds).
        the larger part of C2. The area is 102,385 um2, 2.6 times the row, with the arrays in one
        column whose width the PMOS sources set.
      - major
-     - None yet. Less wiring on X2 would allow more MIM there; a two-column floorplan would cut
-       the area.
-     - Rows ``thd_mismatch`` and ``area`` (pending).
+     - The section was re-sized and drawn dense in two columns (R20, R21). Most of the nominal
+       THD came from the wiring on INP and INN, which ran beside X2P and OUTP in the common log
+       quad; QD and QO now have a quad each, and THD is -50.5 dBc at tt after extraction.
+     - Rows ``thd``, ``thd_mismatch`` and ``area`` after extraction (signoff run at e48ff10,
+       SIGNOFF PASS, area 39,987 um2).
    * - R20
      - The area budget for dense arrays left out the row-end dummies, the rings, the risers and most
        of the MIM array. Priced at the drawn widths with 6.2 um rows, the arrays come to about
        39,000 um2 at 16 units a junction and about 45,000 um2 with routing, over the 40,000 um2
        row, against the 33,000 um2 first written.
      - serious
-     - The library now draws its arrays dense (``doc/primitives.rst``), and ``study/area.py`` sizes
-       the section's arrays from the library's own dense plans, dummies, rings, risers, taps and
-       the MIM array as drawn, every library cell's plan held against its GDS to 10% (all within
-       0.8%). At 16, 12 and 8 units a Q-setting junction the arrays take 39,103, 36,609 and
-       33,752 um2, and 44,968, 42,101 and 38,815 um2 with 15% for routing, so dense arrays alone
-       do not close the row. The cuts are settled by mismatch runs before the section is routed.
-     - ``python3 study/area.py run`` at commit 961ea04 (``study/area.md``); the ``area`` row after
-       extraction, still pending.
+     - The library draws its arrays dense (``doc/primitives.rst``), and ``study/area.py`` sizes
+       the section's arrays from the library's own plans. The section was drawn in two columns,
+       with the pairs in one Nx=1 quad, the input junctions at 12 units and the PMOS sources at
+       160/1. Its arrays add up to 37,361 um2 and the box to 39,962 um2 by its plan (1.07 times),
+       39,987 um2 as measured on the GDS. Five attempts are recorded in the design note, Layout.
+     - ``python3 study/area.py run`` at commit c6c22ac (``study/area.md``); the ``area`` row after
+       extraction (signoff run at e48ff10).
+   * - R21
+     - The plan cut the groups that hold THD under mismatch. At QD and QO 8 x Nx=4 9 of 20 samples
+       missed -40 dBc, and the first layout's 60-sample THD worst was -40.26 dBc (sd 0.91), so a
+       fresh draw stayed inside only about half the time.
+     - serious
+     - QD, QO and both pairs keep 16 instances. The mismatch study run one group at a time
+       (``study/mismatch.md``) and probes of the extracted section showed that the Nx=1 level
+       shifts and E+ groups weigh on THD as much as the pairs, so they stay at 16 and only the
+       input junctions, which move only DC gain and offset, went to 12. The margin came from the
+       state level instead: QO at four times a pair side's area (pairs at Nx=1) and the log
+       devices apart from the output tracks. The 60-sample worst is -44.0 dBc.
+     - ``thd_mismatch`` with 20 fixed samples (-44.7 dBc worst, signoff run at e48ff10) and
+       ``signoff sim signoff/log_lowpass.toml ac thd op --samples 60 --seed 1414`` at e48ff10
+       (THD -50.7 to -44.0 dBc, Q 1.020 to 1.183, fc 20.08 to 22.35 MHz, no sample outside a
+       binding row).
 
 Checks that held: fc 17.72 to 22.53 MHz and Q 1.048 to 1.132 over the 90 crossings, tuning ratio at
 least 5.85, THD -50.9 to -55.8 dBc at six crossings, settling residual at most 0.0011% at four,

@@ -106,7 +106,7 @@ signed off. Items not met yet stand in `signoff/pending`, which CI prints.
 | configuration | cells | state |
 |---|---|---|
 | `signoff/primitives.toml` | `quad_nx1_u2`, `quad_nx2_u4`, `quad_nx1_u16`, `pair_1to1_nx2_u2`, `pair_2to1_nx1`, `pair_nx2_nx1_u2`, `pair_1to1_nx2_u16`, `mirror_p_1_1_1_1_1_1_1_1`, `mirror_n_1_1_1_1_1`, `mirror_p_1_1_2_4`, `mirror_n_1_3_5`, `cap_24a_24b_18c_18d`, `cap_8a_8b` | SIGNOFF PASS |
-| `signoff/log_lowpass.toml` | `log_lowpass` (layout `layout/cells/log_lowpass.tcl`; drc, lvs and pex pass, and every binding row is met after extraction except the area row) | SIGNOFF OPEN |
+| `signoff/log_lowpass.toml` | `log_lowpass` (layout `layout/cells/log_lowpass.tcl`; drc, lvs, pex and the four faults pass, and every binding row is met after extraction, area included; the missed stretch rows stand in `signoff/pending`) | SIGNOFF PASS |
 
 `signoff/crossings.toml` adds eight crossing corners to the section's configuration (supply against
 temperature, MIM and resistors against the active devices, sf and fs). They gate nothing and are run by

@@ -74,10 +74,9 @@ Nx = 1), then lanes outside the end columns, all 240 nm from the emitter plates,
    columns.
 
 The channel form (``-form channel``) keeps the tracks in a channel of its own between the rows, at a
-0.7 um pitch, with every riser at the right of the array. It is the form in which the section was
-laid out and extracted, and the section keeps it until it is laid out again in the dense form
-(``doc/design.rst``, Layout). No other cell uses it, and it will be removed then unless a user
-needs it.
+0.7 um pitch, with every riser at the right of the array. The first layout of the section was drawn
+in it. The section is now drawn dense (``doc/design.rst``, Layout), and only test cases of the
+library use the channel form.
 
 Within a channel the nets of side P (names ending in P) come first, then the shared nets, then the
 nets of side N, and a free track lies between the sides where no shared net does. The coupling
@@ -123,7 +122,7 @@ the kit's ``pmosHV`` or ``nmosHV`` PCell. ``-w``, ``-l`` and ``-ng`` give the un
 length and fingers), and ``-ratios`` the size of every device in units of ``-units`` with the
 reference first. For example, ``-ratios {1 1 2 4} -units 2`` gives the reference and the first
 output two units each, the second four and the third eight. ``-form`` picks the dense form (the
-default) or the channel form, which the section still uses.
+default) or the channel form.
 
 The units fill a grid that is point-symmetric about its centre, so each device's centroid falls on
 the reference's. Pairs of places are dealt to the devices in turn, which interleaves them. A device
@@ -230,8 +229,8 @@ Guard ring
 ``tl::guard`` draws a closed ring of p+ substrate diffusion with contacts and Metal1 around a plan,
 0.5 um clear of it by default (``-margin``, at least 500 nm also with ``-box``), 0.7 um wide
 (``-width``), and labels it with its net (``-net``, VSS by default). The PCell's own substrate rings
-have no contacts, so this ring is the substrate tie of the whole array. The section passes
-``-margin 1000``, the margin it was extracted with.
+have no contacts, so this ring is the substrate tie of the whole array. The section keeps the
+default margin.
 
 A track on the ring's own net, such as the emitters of a quad on VSS, is tied to the ring at both
 ends: the track runs on to a Via2 beside the ring's Metal1 band, and a Via1 joins it to the band.
@@ -255,8 +254,9 @@ same name are joined by the primitive, over its tracks and risers.
    * - ``tl::quad``
      - a dict of devices A to D, each a dict of terminals C, B and E; terminals left out keep their
        names (CA, BA, EA and so on)
-     - ``tl::quad -nx 4 -units 16 -nets {A {C INP B INP E VSS} B {C OUTP B X2P E VSS}
-       C {C INN B INN E VSS} D {C OUTN B X2N E VSS}}``, the section's log and antilog quad
+     - ``tl::quad -nx 4 -units 8 -nets {A {C INP B INP E VSS} B {C INN B INN E VSS}
+       C {C INP B INP E VSS} D {C INN B INN E VSS}}``, the section's log quad, each input diode
+       on two devices
    * - ``tl::pair``
      - the collector of side P, the collector of side N and the joined emitters; each base is on the
        other side's collector
@@ -615,14 +615,15 @@ The dense mirrors carry more wiring on their outputs: 73.5 to 86.7 fF on each PM
 ``mirror_p_1_1_1_1_1_1_1_1`` against 42.4 to 50.7 fF, and 38.0 to 51.9 fF on each NMOS output of
 ``mirror_n_1_1_1_1_1`` against 23.2 to 26.4 fF. Each output has a track over both rows, where the
 channel form shares one track between them, and the outer risers lengthen the tracks of the later
-outputs, so the outputs also differ from each other by up to 13 fF. For the section's PMOS sources,
-whose outputs are E+ base nodes, that matters: it is taken up when the section is laid out dense.
+outputs, so the outputs also differ from each other by up to 13 fF. The section's PMOS sources feed
+the E+ base nodes, and their wiring is part of the extracted section that its capacitors were set
+on (``doc/design.rst``, Layout).
 
 Capacitor arrays
 ----------------
 
 ``tl::caparray -w W -l L -map MAP -dummy_ring 1`` draws MIM capacitors from units of the kit's
-``cmim`` PCell, w by l in nm (8000 by 8000 in the section). Each unit is its own instance, made by
+``cmim`` PCell, w by l in nm (8200 by 8200 in the section). Each unit is its own instance, made by
 the device step like the npn13G2 (variant ``cmim_w8p0_l8p0``). The map is a list of rows of
 capacitor letters, the first row on top, such as ``{ABBA BAAB}``; capacitor X comes out on port
 ``TX`` and all bottom plates on ``BOT``. The procedure refuses a unit below the PCell's 1.14 um, below
@@ -746,7 +747,8 @@ and 9 B units were drawn and extracted the same way and simulated at tt with the
 
 The map just past the limit in ``tests/caparray.test``, ``BAAB BAAB BABB`` (estimate 0.52%), and the
 one just inside, ``ABABA ABBBA`` (0.4999%), measured +0.48% each in the same run. The estimate for
-the section's map is 0.06% and for the two test cells 0.001% and 0.
+the first layout's map of the section was 0.06%, for the section's map now 0.31% (at 8 um
+units, ``tests/caparray.test``), and for the two test cells 0.001% and 0.
 
 ``bench/CELL_ac.spice`` drives one top plate at a time with 1 V at 1 MHz, the other plates and BOT at
 ac ground, and takes each capacitance from the current. The figures below come from

@@ -81,19 +81,25 @@ current is the bias of the input diode below it, so the input cell needs no sour
    * - ``eplus_shift``
      - Q_L, 16 x npn13G2 Nx=1
      - level shift of one read node, shared by the E+ transistors that read it
+   * - ``eplus_input``
+     - Q_L, 12 x npn13G2 Nx=1
+     - level shift of an input node
    * - ``integrator``
-     - QEAP, QEFP, QEAN, QEFN, 16 x npn13G2 Nx=1 each; QPA, QPB, 16 x npn13G2 Nx=2 each
-     - E+ transistors and connection pair of one integrator
+     - QEAP, QEFP, QEAN, QEFN, 16 x npn13G2 Nx=1 each; QPA, QPB, 16 x npn13G2 Nx=1 each
+     - E+ transistors and connection pair of integrator 2
+   * - ``integrator_input``
+     - as ``integrator`` with QEAP and QEAN at 12 units
+     - integrator 1, whose QEA transistors read the input
    * - ``antilog``
      - QO, 16 x npn13G2 Nx=4
      - output transistor of one side
    * - ``log_lowpass_bias``
-     - MPT and seven PMOS sources, each four sg13_hv 40/2 ng=4 units; replica QLR (16 x Nx=1) and
+     - MPT and seven PMOS sources, each four sg13_hv 40/1 ng=4 units; replica QLR (16 x Nx=1) and
        MNR; four sinks MK, each four sg13_hv NMOS 30/4 ng=2 units; the shorted dummy group QDUM
        (16 x Nx=1) that fills the level-shift quad
      - ITUNE mirror, replica and Q_L sinks
    * - ``log_lowpass``
-     - C1, 15 units, and C2, 5 units, of cap_cmim 8 x 8 um per side
+     - C1, 16 units, and C2, 8 units, of cap_cmim 8.2 x 8.2 um per side
      - the section
 
 The prototype

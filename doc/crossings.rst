@@ -10,7 +10,7 @@ because C1 and C2 hold MIM and junction capacitance in different shares, so a MI
 against the HBT corner moves their ratio.
 
 The crossings gate nothing, since the locked specification names only tt, slow_cold and fast_hot.
-They are run by hand and kept out of CI, which already spends its time on the sign-off run of the
+They are run outside CI, which already spends its time on the sign-off run of the
 section. ``signoff/crossings.toml`` includes the section's configuration and adds the eight corners
 below. ``signoff run`` on it would judge every row at all eleven corners and plant the faults as
 well, so the crossings are run with ``signoff sim`` and a list of corners instead.

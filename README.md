@@ -109,8 +109,8 @@ signed off. Items not met yet stand in `signoff/pending`, which CI prints.
 | `signoff/log_lowpass.toml` | `log_lowpass` (layout `layout/cells/log_lowpass.tcl`; drc, lvs, pex and the four faults pass, and every binding row is met after extraction, area included; the missed stretch rows stand in `signoff/pending`) | SIGNOFF PASS |
 
 `signoff/crossings.toml` adds eight crossing corners to the section's configuration (supply against
-temperature, MIM and resistors against the active devices, sf and fs). They gate nothing and are run by
-hand with `signoff sim` outside CI. The command and the table are in "Crossing corners"
+temperature, MIM and resistors against the active devices, sf and fs). They gate nothing and are run with
+`signoff sim` outside CI. The command and the table are in "Crossing corners"
 (`doc/crossings.rst`).
 
 `signoff/*.limits.toml` are copies of the locked specification and are never edited here. Each

@@ -128,14 +128,11 @@ proc section::spine_drop {spine y inward} {
     return [list $shapes [expr {$wx - 150 * $inward}]]
 }
 
-# The capacitor array with its top plates brought down on Metal3 tracks below its sheet, toward the
-# trunks of a column whose axis is at x; bottom is the lowest y it may take. Returns the plan, the
-# tracks as {net x1 y1 x2 y2} and the top of its VSS via to the trunk.
-proc section::capacitor_block {axis bottom} {
-    variable unit
+# The capacitor array placed with its top plates brought down on Metal3 tracks below its sheet,
+# toward the trunks of a column whose axis is at x; bottom is the lowest y it may take. Returns the
+# plan, the tracks as {net x1 y1 x2 y2} and the top of its VSS via to the trunk.
+proc section::capacitor_block {caps axis bottom} {
     variable capacitors
-    variable capacitor_map
-    set caps [tl::caparray -w $unit -l $unit -map $capacitor_map]
     set box [tl::bbox $caps]
     set drop 7500
     set caps [tl::shift $caps [expr {$axis - (([lindex $box 0] + [lindex $box 2]) / 20) * 10}] \
@@ -182,6 +179,7 @@ proc section::plan {} {
     set placed {}
     set vias {}
     set arrays [section::arrays]
+    dict set arrays caps [tl::caparray -w $unit -l $unit -map $capacitor_map]
 
     # Column widths, then every array centred on its column's axis, rings abutting
     set left 0
@@ -189,11 +187,7 @@ proc section::plan {} {
     foreach column $columns {
         set width 0
         foreach name $column {
-            if {$name eq "caps"} {
-                set plan [tl::caparray -w $unit -l $unit -map $capacitor_map]
-            } else {
-                set plan [dict get $arrays $name]
-            }
+            set plan [dict get $arrays $name]
             lassign [tl::bbox $plan] x1 - x2
             set width [expr {max($width, $x2 - $x1)}]
         }
@@ -210,7 +204,7 @@ proc section::plan {} {
         set y 0
         foreach name $column {
             if {$name eq "caps"} {
-                lassign [section::capacitor_block $axis $y] caps cap_tracks top
+                lassign [section::capacitor_block [dict get $arrays caps] $axis $y] caps cap_tracks top
                 lappend plans $caps
                 foreach track $cap_tracks {
                     lappend tracks [list $axis caps {*}$track]

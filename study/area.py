@@ -57,12 +57,19 @@ def area_limit():
         raise StudyError(f"area row: {error}") from None
 
 
-def number(text, source):
+def finite(text, source, what):
     try:
         value = float(text)
     except ValueError:
         raise StudyError(f"{source}: '{text}' is not a number") from None
-    if not math.isfinite(value) or value <= 0:
+    if not math.isfinite(value):
+        raise StudyError(f"{source}: '{text}' is not a finite {what}")
+    return value
+
+
+def number(text, source):
+    value = finite(text, source, "size")
+    if value <= 0:
         raise StudyError(f"{source}: '{text}' must be a positive size")
     return value
 
@@ -135,13 +142,7 @@ def section_blocks(mode):
 
 
 def coordinate(text, source):
-    try:
-        value = float(text)
-    except ValueError:
-        raise StudyError(f"{source}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise StudyError(f"{source}: '{text}' is not a finite coordinate")
-    return value
+    return finite(text, source, "coordinate")
 
 
 def parse_placed(text, source):

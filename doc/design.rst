@@ -191,7 +191,9 @@ integrator 2). QD and QO have a quad each, with the two halves of a device on A 
 because the first layout's common log quad put INP beside X2P and OUTP on every row. That wiring
 alone set the section's nominal THD: removing the parasitic capacitance on INP and INN from the
 extracted netlist of attempt 2 below took THD at tt from -43.6 to -49.7 dBc (a probe copy, not
-kept), and splitting the quad took the drawn section from -43.5 to -45.8 dBc.
+kept), and splitting the quad took the drawn section from -43.5 to -45.8 dBc (``signoff sim
+signoff/log_lowpass.toml ac thd --corner tt --samples 0`` on attempt 3 with the quads apart, a
+working copy that is not kept).
 
 .. figure:: pictures/log_lowpass.png
 
@@ -528,7 +530,7 @@ full scale of the thd row, 1.0 I_B differential peak (7.07 uA rms at tt). After 
 26.2 dB at tt, 26.8 dB at slow_cold and 26.4 dB at fast_hot (the run of Results), 5 dB below the
 first layout, far below the 50 dB stretch row, which stays in ``signoff/pending``. The output
 transistors now carry twice the state current (State level), and their shot noise alone sets a
-ceiling of about 44 dB (47 dB at half the current). The noise of the capacitor nodes reaches the
+ceiling of about 44 dB, scaled by 3 dB from the 47 dB worked out for the first layout. The noise of the capacitor nodes reaches the
 output scaled by the QO area over the pair's, now 4 against 2, which accounts for about 6 dB; the
 noise of this layout has not been split by source. The analysis below is from the schematic before the first layout (24 and 18
 units; ``signoff run signoff/log_lowpass.toml -j 4`` on the sources of e65c563).

@@ -17,7 +17,7 @@ w=40u
 l=1u
 ng=4
 m=1
-name=MPT[3:0]
+name=MPT[7:0]
 }
 C {lab_pin.sym} 20 -70 0 1 {name=l1 sig_type=std_logic lab=ITUNE}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=ITUNE}
@@ -29,7 +29,7 @@ w=40u
 l=1u
 ng=4
 m=1
-name=MPBINP[3:0]
+name=MPBINP[7:0]
 }
 C {lab_pin.sym} 170 -70 0 1 {name=l5 sig_type=std_logic lab=BINP}
 C {lab_pin.sym} 130 -100 0 0 {name=l6 sig_type=std_logic lab=ITUNE}
@@ -41,7 +41,7 @@ w=40u
 l=1u
 ng=4
 m=1
-name=MPBINN[3:0]
+name=MPBINN[7:0]
 }
 C {lab_pin.sym} 320 -70 0 1 {name=l9 sig_type=std_logic lab=BINN}
 C {lab_pin.sym} 280 -100 0 0 {name=l10 sig_type=std_logic lab=ITUNE}

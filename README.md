@@ -74,6 +74,7 @@ its sections, and `--compare FILE` holds them against a table such as thesis tab
 | `study/wiring.py NAME=NETLIST ...` | (prints) | wiring capacitance per net of extracted netlists side by side, with `--couplings` every coupling between two nets |
 | `study/pitch.py --report NAME=REPORT ... CELL ...` | (prints) | drawn area of library cells from signoff reports over the pitch area of their units, as the table in `doc/primitives.rst` |
 | `study/leads.py` | (prints) | series resistance of every emitter and base lead of the drawn arrays and the largest difference between the two sides of each matched group as a current error; with `--extracted NETLIST` also the ac and thd benches at tt with those resistors added |
+| `study/budget.py area`, `supply --measured CSV` | `study/budget.md` (tables copied from its output) | area budget of the cascade by block from its schematics at the per-unit areas of the section's drawn arrays, with MIM arrays on the library's pitch and the section's packing ratio; VDD branches of the cascade's netlist at the top of the tuning range against the supply bench; both with the assumed boost and gain stage |
 
 The section's scripts run ngspice on `build/netlist/log_lowpass.spice` (run folders under `build/study/`), or
 reads saved values with `--measured`. The device groups, arrays and blocks are read from the netlist,

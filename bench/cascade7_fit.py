@@ -37,8 +37,11 @@ def model(order, params, s):
     return numpy.exp(-s * tau) / shape
 
 
+# The model is normalised at the lowest frequency like the measured transfer, phase included,
+# because otherwise the fit takes that phase (0.7 degree for the real pole at 100 kHz) for a delay.
 def residual(order, params, s, measured):
-    ratio = measured / model(order, params, s)
+    shape = model(order, params, s)
+    ratio = measured / (shape / shape[0])
     return numpy.concatenate((numpy.log(numpy.abs(ratio)), numpy.angle(ratio)))
 
 

@@ -129,3 +129,27 @@ figures follow from a hand calculation.
 The tests also run each bench with no cell and two benches with a truncated or garbled deck, and all
 of these must print no figure. The last test runs the thd deck on ``build/netlist/log_lowpass.spice``
 with the kit models at tt and requires the two THD estimates to agree within 3 dB.
+
+Cascade ac bench
+----------------
+
+``bench/cascade7_ac.sch`` places the ``cascade7`` symbol with the same supply, tuning reference and
+output ammeters as the section's benches, and drives 1 A differential from 100 kHz to 1 GHz at 400
+points a decade. It prints ``fc_mhz``, ``gd_error_pct`` (the largest deviation of the group delay
+from its 100 kHz value up to 2 fc), ``dc_gain_db`` and ``gd_dc_ns``, and writes the differential
+output and the four section states to ``cascade7_states.txt``. ``bench/cascade7_fit.py`` fits each
+section to that file and prints its f0, Q, delay and rms error, with ``fc_fit_mhz`` from the product
+of the fits.
+
+``tests/cascade7.test`` runs the deck on ``tests/cases/cascade7/prototype.spice``, an ideal linear
+cascade (resistors, capacitors and G sources) of the prototype of ``study/prototype.py`` at 10 MHz,
+and compares the figures with the closed form of ``tests/cascade7_closed.py``. A copy at 20 MHz
+must read twice the frequency. The same run can be made outside the tests, into a new temporary
+folder unless ``--out`` names one::
+
+    make benches
+    python3 tests/cascade7_bench.py tests/cases/cascade7/prototype.spice --out build/cascade7_standin
+    python3 bench/cascade7_fit.py build/cascade7_standin/cascade7_states.txt
+
+The fit's input cases in ``tests/cases/cascade7/states_*.txt`` are written by
+``tests/cases/cascade7/states.py`` from the prototype.

@@ -11,7 +11,7 @@ $(shell mkdir -p build/tmp)
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(basename $(notdir $(wildcard schematic/*.sch)))
 BENCHES := $(basename $(notdir $(wildcard bench/*.sch)))
-CONFIGS := primitives log_lowpass
+CONFIGS := primitives log_lowpass cascade7
 BLOCKS := log_lowpass
 CACE_VERSION := 2.13.0
 CACE_VENV := build/cace-venv

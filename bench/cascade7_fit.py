@@ -16,7 +16,11 @@ import math
 import os
 import sys
 
-import numpy
+# One thread, as for every simulation of a run
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy  # noqa: E402
 
 SECTIONS = (("pole", 1), ("low", 2), ("middle", 2), ("high", 2))
 COLUMNS = 3 * (1 + len(SECTIONS))

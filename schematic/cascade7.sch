@@ -106,8 +106,8 @@ T {capacitors, cap_cmim units of one size per section} -20 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CPP[31:0]
 model=cap_cmim
 spiceprefix=X
-w=7.985e-6
-l=7.985e-6
+w=7.99e-6
+l=7.99e-6
 m=1
 }
 C {lab_pin.sym} 0 370 0 0 {name=l75 sig_type=std_logic lab=PXP}
@@ -115,8 +115,8 @@ C {lab_pin.sym} 0 430 0 0 {name=l76 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=CPN[31:0]
 model=cap_cmim
 spiceprefix=X
-w=7.985e-6
-l=7.985e-6
+w=7.99e-6
+l=7.99e-6
 m=1
 }
 C {lab_pin.sym} 100 370 0 0 {name=l77 sig_type=std_logic lab=PXN}
@@ -124,8 +124,8 @@ C {lab_pin.sym} 100 430 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CL1P[34:0]
 model=cap_cmim
 spiceprefix=X
-w=8.345e-6
-l=8.345e-6
+w=8.34e-6
+l=8.34e-6
 m=1
 }
 C {lab_pin.sym} 200 370 0 0 {name=l79 sig_type=std_logic lab=LX1P}
@@ -133,8 +133,8 @@ C {lab_pin.sym} 200 430 0 0 {name=l80 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CL1N[34:0]
 model=cap_cmim
 spiceprefix=X
-w=8.345e-6
-l=8.345e-6
+w=8.34e-6
+l=8.34e-6
 m=1
 }
 C {lab_pin.sym} 300 370 0 0 {name=l81 sig_type=std_logic lab=LX1N}
@@ -142,8 +142,8 @@ C {lab_pin.sym} 300 430 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=CL2P[11:0]
 model=cap_cmim
 spiceprefix=X
-w=8.345e-6
-l=8.345e-6
+w=8.34e-6
+l=8.34e-6
 m=1
 }
 C {lab_pin.sym} 400 370 0 0 {name=l83 sig_type=std_logic lab=LX2P}
@@ -151,8 +151,8 @@ C {lab_pin.sym} 400 430 0 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 500 400 0 0 {name=CL2N[11:0]
 model=cap_cmim
 spiceprefix=X
-w=8.345e-6
-l=8.345e-6
+w=8.34e-6
+l=8.34e-6
 m=1
 }
 C {lab_pin.sym} 500 370 0 0 {name=l85 sig_type=std_logic lab=LX2N}
@@ -160,8 +160,8 @@ C {lab_pin.sym} 500 430 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CM1P[15:0]
 model=cap_cmim
 spiceprefix=X
-w=7.705e-6
-l=7.705e-6
+w=7.7e-6
+l=7.7e-6
 m=1
 }
 C {lab_pin.sym} 600 370 0 0 {name=l87 sig_type=std_logic lab=MX1P}
@@ -169,8 +169,8 @@ C {lab_pin.sym} 600 430 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 700 400 0 0 {name=CM1N[15:0]
 model=cap_cmim
 spiceprefix=X
-w=7.705e-6
-l=7.705e-6
+w=7.7e-6
+l=7.7e-6
 m=1
 }
 C {lab_pin.sym} 700 370 0 0 {name=l89 sig_type=std_logic lab=MX1N}
@@ -178,8 +178,8 @@ C {lab_pin.sym} 700 430 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CM2P[12:0]
 model=cap_cmim
 spiceprefix=X
-w=7.705e-6
-l=7.705e-6
+w=7.7e-6
+l=7.7e-6
 m=1
 }
 C {lab_pin.sym} 800 370 0 0 {name=l91 sig_type=std_logic lab=MX2P}
@@ -187,8 +187,8 @@ C {lab_pin.sym} 800 430 0 0 {name=l92 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=CM2N[12:0]
 model=cap_cmim
 spiceprefix=X
-w=7.705e-6
-l=7.705e-6
+w=7.7e-6
+l=7.7e-6
 m=1
 }
 C {lab_pin.sym} 900 370 0 0 {name=l93 sig_type=std_logic lab=MX2N}

@@ -21,7 +21,7 @@ TOP = "cascade7"
 # Top-level instances of each block, in the order of the table
 BLOCKS = (
     ("bias tree", ("xbias",)),
-    ("input", ("xinp", "xinn", "xsinp", "xsinn")),
+    ("input", ("xinp", "xinn", "xsinp0", "xsinp1", "xsinn0", "xsinn1")),
     ("pole", ("xpole",)),
     ("low", ("xlow",)),
     ("middle", ("xmiddle",)),
@@ -432,6 +432,17 @@ def branches(netlist):
         raise BudgetError(f"{source}: {len(diodes)} PMOS diodes on ITUNE, the budget needs exactly one")
     reference = diodes[0]["units"]
 
+    # An E+ transistor carries the current of the level shift on its base, scaled by its units over
+    # the units of the level-shift diodes there (the sections run at half of ITUNE)
+    fed, diode_units = {}, {}
+    for entry in groups.values():
+        share = entry["units"] / len(entry["nets"])
+        for nets in entry["nets"]:
+            if entry["model"] == "sg13_hv_pmos" and nets[2] == "VDD" and nets[0] != "ITUNE":
+                fed[nets[0]] = fed.get(nets[0], 0.0) + share / reference
+            elif entry["model"] == "npn13G2" and nets[0] == nets[1] != "VDD":
+                diode_units[nets[0]] = diode_units.get(nets[0], 0) + share
+
     drawn, outputs = [], []
     for (path, base), entry in sorted(groups.items()):
         block = next((name for name, instances in BLOCKS if path and path[0] in instances), "top")
@@ -439,7 +450,12 @@ def branches(netlist):
         if entry["model"] == "sg13_hv_pmos" and any(n[2] == "VDD" for n in nets):
             drawn.append((block, "/".join(path + (base,)), "source", entry["units"] / reference))
         elif entry["model"] == "npn13G2" and any(n[0] == "VDD" for n in nets):
-            drawn.append((block, "/".join(path + (base,)), "E+ collector", 1.0))
+            bases = {n[1] for n in nets}
+            if len(bases) != 1 or not all(fed.get(b) and diode_units.get(b) for b in bases):
+                raise BudgetError(f"{source}: E+ group {'/'.join(path + (base,))} reads no fed level shift")
+            (node,) = bases
+            drawn.append((block, "/".join(path + (base,)), "E+ collector",
+                          fed[node] * entry["units"] / diode_units[node]))
         elif entry["model"] == "npn13G2" and any(n[0] in ("OUTP", "OUTN") for n in nets):
             outputs.append("/".join(path + (base,)))
     if not drawn:

@@ -46,13 +46,13 @@ proc budget_variant {name pattern replacement args} {
 set hand_area [list --blocks [budget_case blocks.txt] --packing 1.1]
 
 # Hand sum. The Nx = 1 arrays of blocks.txt hold 10 units each in 50 and 70 um2, so a unit costs
-# 6; a PMOS unit 10, an NMOS unit 30. Every one of the eleven instances places unit.sch (4 Nx = 1,
-# 2 PMOS, 1 NMOS): 24 + 20 + 30 = 74 um2, 814 in all. The MIM arrays sit on the library's 9.2 um
+# 6; a PMOS unit 10, an NMOS unit 30. Every one of the thirteen instances places unit.sch (4 Nx = 1,
+# 2 PMOS, 1 NMOS): 24 + 20 + 30 = 74 um2, 962 in all. The MIM arrays sit on the library's 9.2 um
 # pitch with 9.4 um units. The pole's two capacitors of 2 units fill 2 x 2 in a ring of 4 x 4
 # sites, 3 x 9.2 + 9.4 = 37 square (1369). The low section's four capacitors of one unit take the
 # same grid and the section's 13.52 um of TopMetal1 spines: 50.52 x 37 (1869.24). The middle's 2
 # units are 1 x 2 (37 x 27.8 = 1028.6, the same as 2 x 1, and the fewer rows win), the high's one
-# unit 27.8 x 27.8 (772.84). The arrays sum to 5853.68, 6439.048 at a packing ratio of 1.1.
+# unit 27.8 x 27.8 (772.84). The arrays sum to 6001.68, 6601.848 at a packing ratio of 1.1.
 set hand [budget area --schematics [budget_case hand] {*}$hand_area]
 check budget.hand.pole {budget_line $hand "| pole |"} \
     {| pole | 4 | 24 | 2 | 20 | 1 | 30 | 4 | 2 x 2 + 12, 37.00 x 37.00 | 1369 | 1443 |}
@@ -60,21 +60,21 @@ check budget.hand.low {budget_line $hand "| low |"} \
     {| low | 4 | 24 | 2 | 20 | 1 | 30 | 4 | 2 x 2 + 12, 50.52 x 37.00 | 1869 | 1943 |}
 check budget.hand.tie {budget_line $hand "| middle |"} \
     {| middle | 4 | 24 | 2 | 20 | 1 | 30 | 2 | 1 x 2 + 10, 37.00 x 27.80 | 1029 | 1103 |}
-check budget.hand.input {budget_line $hand "| input |"} {| input | 16 | 96 | 8 | 80 | 4 | 120 | 0 |  | 0 | 296 |}
-check budget.hand.arrays {budget_line $hand arrays_um2} {arrays_um2 = 5853.680}
-check budget.hand.total {budget_line $hand area_um2} {area_um2 = 6439.048 within 160000}
+check budget.hand.input {budget_line $hand "| input |"} {| input | 24 | 144 | 12 | 120 | 6 | 180 | 0 |  | 0 | 444 |}
+check budget.hand.arrays {budget_line $hand arrays_um2} {arrays_um2 = 6001.680}
+check budget.hand.total {budget_line $hand area_um2} {area_um2 = 6601.848 within 160000}
 
 # Next blocks at the same rates: the boost 272 x 6 + 24 x 10 + 20 x 30 = 2472, the gain stage
 # 96 x 20 + 84 x 10 = 2760, 5755.2 packed
-check budget.hand.next {budget_line $hand next_um2} {next_um2 = 5755.2 against 153560.952 left, within}
+check budget.hand.next {budget_line $hand next_um2} {next_um2 = 5755.2 against 153398.152 left, within}
 
 # The section's own MIM array: 48 units of four capacitors in 6 x 8 with 32 dummies, as drawn
 check budget.mim.section {budget mim 48} {6 x 8 + 32 dummies 105.720 x 73.800 = 7802.136}
 check budget.mim.pair {budget mim 4 --capacitors 2} {2 x 2 + 12 dummies 37.000 x 37.000 = 1369.000}
 
-# Outputs of 12857 and 12858 Nx = 1 units a side, at 6 um2, with the rest at 5705.68 and no packing:
-# 159989.68 inside the row, 160001.68 one unit a side past it
-foreach {name count result} {inside 12856 "159989.680 within" past 12857 "160001.680 over"} {
+# Outputs of 12845 and 12846 Nx = 1 units a side, at 6 um2, with the rest at 5853.68 and no packing:
+# 159993.68 inside the row, 160005.68 one unit a side past it
+foreach {name count result} {inside 12844 "159993.680 within" past 12845 "160005.680 over"} {
     set folder [budget_variant $name {^(C \{)unit(\.sym\} \S+ \S+ 0 0 \{name=xout[pn]\})$} {\1big\2} \
                     big "C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q\[$count:0\]\nmodel=npn13G2\nNx=1\n}\n"]
     set run [list budget area --schematics $folder --blocks [budget_case blocks.txt] --packing 1]
@@ -91,7 +91,7 @@ check_error budget.schematic.missing \
     "*absent.sch is missing, placed in cascade7.sch*"
 check_error budget.schematic.garbled \
     [list budget area --schematics [budget_variant garbled {name=CPP\[1:0\]} {name=CPP[1:O]}] {*}$hand_area] \
-    {*cascade7.sch:30: instance name 'CPP\[1:O\]' is not NAME or NAME\[A:B\]*}
+    {*cascade7.sch:34: instance name 'CPP\[1:O\]' is not NAME or NAME\[A:B\]*}
 check_error budget.schematic.nx \
     [list budget area --schematics [budget_variant nx {xoutn} {xoutn} unit \
          "C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q\[3:0\]\nmodel=npn13G2\nNx=l\n}\n"] {*}$hand_area] \
@@ -114,7 +114,7 @@ set text [string trimright [read $handle]]
 close $handle
 budget_write [file join $unclosed cascade7.sch] [string range $text 0 end-1]
 check_error budget.schematic.unclosed [list budget area --schematics $unclosed {*}$hand_area] \
-    "*cascade7.sch: unclosed attribute block from line 79*"
+    "*cascade7.sch: unclosed attribute block from line 83*"
 check_error budget.blocks.packing [list budget area --schematics [budget_case hand] --blocks [budget_case blocks.txt]] \
     "*--blocks needs --packing*"
 
@@ -139,10 +139,14 @@ check_error budget.supply.corner [list {*}$supply_case --measured [budget_case s
     "*0 supply rows at fast_hot, expected one*"
 check_error budget.supply.absent [list {*}$supply_case --measured [budget_case absent.csv]] \
     "*absent.csv: No such file or directory*"
+check_error budget.supply.unfed [list budget supply --netlist [budget_case supply_unfed.spice]] \
+    "*E+ group xlow/QE reads no fed level shift*"
 check_error budget.supply.diode [list budget supply --netlist [budget_case supply_no_diode.spice]] \
     "*0 PMOS diodes on ITUNE, the budget needs exactly one*"
 check_error budget.supply.netlist [list budget supply --netlist [budget_case absent.spice]] \
     "*absent.spice is missing, run make netlist first*"
 
-# The drawn cascade: 4 bias branches, 2 sources and 4 E+ groups in the pole, 4 and 8 in each biquad
-check budget.drawn.supply {budget_line [budget supply] branches} {branches = 46 estimate_ma = 0.6861}
+# The drawn cascade in units of I_TUNE: the diode, two input sources of one and the replica's half in
+# the bias tree (3.5), then per section its sources at a half each and its E+ groups at a half each
+# (pole 1 + 2, each biquad 2 + 4): 24.5 x 14.915 uA
+check budget.drawn.supply {budget_line [budget supply] branches} {branches = 24.5 estimate_ma = 0.3654}

@@ -11,10 +11,14 @@ C {unit.sym} 0 200 0 0 {name=xinp}
 C {lab_pin.sym} -90 200 0 0 {name=l200 sig_type=std_logic lab=VSS}
 C {unit.sym} 0 300 0 0 {name=xinn}
 C {lab_pin.sym} -90 300 0 0 {name=l300 sig_type=std_logic lab=VSS}
-C {unit.sym} 0 400 0 0 {name=xsinp}
+C {unit.sym} 0 400 0 0 {name=xsinp0}
 C {lab_pin.sym} -90 400 0 0 {name=l400 sig_type=std_logic lab=VSS}
-C {unit.sym} 0 500 0 0 {name=xsinn}
+C {unit.sym} 0 500 0 0 {name=xsinn0}
 C {lab_pin.sym} -90 500 0 0 {name=l500 sig_type=std_logic lab=VSS}
+C {unit.sym} 200 400 0 0 {name=xsinp1}
+C {lab_pin.sym} 110 400 0 0 {name=l450 sig_type=std_logic lab=VSS}
+C {unit.sym} 200 500 0 0 {name=xsinn1}
+C {lab_pin.sym} 110 500 0 0 {name=l550 sig_type=std_logic lab=VSS}
 C {unit.sym} 0 600 0 0 {name=xpole}
 C {lab_pin.sym} -90 600 0 0 {name=l600 sig_type=std_logic lab=VSS}
 C {unit.sym} 0 700 0 0 {name=xlow}

@@ -95,10 +95,13 @@ check groups.fourier {groups_figures fourier.out} "-40.0 0.0 0.01 0.001 0.0"
 check_error groups.fourier.garbled {groups_figures fourier_garbled.out} "*garbled Fourier row*"
 check_error groups.fourier.short {groups_figures fourier_no_third.out} "*no Fourier table*"
 
-# Two parts in phase that add up to the full sample's second harmonic of -40 dBc
+# Two parts in phase that add up to the full sample's second harmonic of -40 dBc, with the
+# sample's log laid out as signoff writes it
+file mkdir [file join $groups_scratch source tt_sample_1]
+file copy -force [file join $groups_cases fourier.out] [file join $groups_scratch source tt_sample_1 run.log]
 proc groups_summary {results args} {
     exec python3 [file join $harness::root study cascade_groups.py] summary \
-        --source [file join $::groups_cases source] --results [file join $::groups_cases $results] {*}$args 2>@1
+        --source [file join $::groups_scratch source] --results [file join $::groups_cases $results] {*}$args 2>@1
 }
 check groups.summary.row {lindex [split [groups_summary results.jsonl a b] \n] 1} "1 -40.00 -44.44 -47.96 -40.00 -42.84 -40.00"
 check groups.summary.sums {lindex [split [groups_summary results.jsonl b a] \n] 3} \

@@ -129,3 +129,15 @@ check cascade7.bench.missing {cascade7_python tests/cascade7_bench.py [file join
     [list 1 "cascade7_bench: no stand-in [file join $cascade7_cases none.spice]"]
 check_error cascade7.bench.garbled {cascade7_bench garbled fc_mhz} "*cascade7_bench: ngspice: *"
 check cascade7.closed.garbled {lindex [cascade7_python tests/cascade7_closed.py --fc ten] 0} 2
+
+# The schematic at tt, states of the ac bench (every fourth point of signoff run signoff/cascade7.toml
+# at dcd3203, whose fc_mhz was 9.9985). The fitted sections leave out the load that the high
+# section puts on the middle one (middle fit_rms 0.0076), so their product falls 3 dB 2.8% below
+# the bench's figure; 5% still catches a factor of 2 or a section that is lost.
+set schematic_fit [cascade7_figures bench/cascade7_fit.py [file join $cascade7_cases states_tt_dcd3203.txt]]
+check cascade7.schematic.fc {cascade7_near [cascade7_figure $schematic_fit fc_fit_mhz] 9.9985 0.05} 1
+check cascade7.schematic.order {
+    set f0 {}
+    foreach name {pole low middle high} { lappend f0 [cascade7_figure $schematic_fit ${name}_f0_mhz] }
+    expr {$f0 eq [lsort -real $f0]}
+} 1

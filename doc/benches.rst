@@ -153,3 +153,14 @@ folder unless ``--out`` names one::
 
 The fit's input cases in ``tests/cases/cascade7/states_*.txt`` are written by
 ``tests/cases/cascade7/states.py`` from the prototype.
+
+Other cascade benches
+---------------------
+
+``bench/cascade7_op.sch``, ``cascade7_kick.sch``, ``cascade7_tune.sch`` and ``cascade7_supply.sch`` are
+the section's op, kick, tune and supply benches with the ``cascade7`` symbol. The kick bench reads
+the residual over 2.022 to 2.1 us, 2 us after the pulse as the cascade's settling row asks, and
+the tune bench takes the -3 dB frequency at both ends of the range, as the cascade's fc row is
+written, where the section's takes the -90 degree point. The op bench prints the base and
+capacitor nodes of every section for the headroom. ``bench/cascade7_thd.sch`` is the section's thd
+bench at 10 MHz/3 (``study/thd_budget.md``).

@@ -112,7 +112,9 @@ Each section was fitted in place, in the cascade netlist with its real driver an
 (design review R24). The ac bench writes the differential state of every section, and
 ``bench/cascade7_fit.py`` fits each section's transfer (its state over the state before it) with a
 pole or a pole pair and a delay, in log magnitude and phase up to three times the cascade's fc.
-The capacitors were first stepped until every fit sat on the prototype at tt. That left a
+The capacitors were first stepped until every fit sat on the prototype at tt, four steps of
+scaling C1 C2 and C2/C1 by the fitted f0 and Q (that script is not kept; its result is
+``study/cascade_trim_start.json``). That left a
 group-delay error of 2.6% at tt: the middle section's transfer carries a dip of up to 1.9 ns near
 19 MHz that no pole pair follows. We take it for the load of the high section's input E+
 transistors on the middle section's X2 base node, near the high section's own f0, but that was not
@@ -120,7 +122,12 @@ isolated. The capacitors were then trimmed on the cascade's own
 group delay, a Gauss-Newton fit of the seven node capacitances to the delay curve up to 2 fc at
 tt, slow_cold and fast_hot at once, with fc held at 10 MHz at tt. The trim moved the fitted high
 section to Q 1.876 and the middle to 17.88 MHz, where the prototype has 2.023 and 17.18 MHz, and
-took the delay error to 0.69, 1.60 and 1.07%.
+took the delay error to 0.69, 1.60 and 1.07%. The trim and the choice of units are
+``study/cascade_trim.py``:
+
+    signoff sim signoff/cascade7.toml ac --schematic --corner tt,slow_cold,fast_hot --samples 0 --out BASE
+    python3 study/cascade_trim.py trim BASE study/cascade_trim_start.json OUT --iterations 4
+    python3 study/cascade_trim.py units TRIMMED.json
 
 Every section has one unit size, on the 10 nm grid that ``tl::caparray`` takes, and C2/C1 is a
 ratio of unit counts.

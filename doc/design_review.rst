@@ -240,3 +240,50 @@ start-up at the balanced point from a 0 V supply at five corners, return to bala
 overdrive and after 0.55 V forced across the capacitor nodes, supply 0.16 to 0.22 mA.
 Not checked in this round: slow supply ramps, mismatch away from tt, group delay and a
 device-by-device noise breakdown.
+
+The cascade at schematic level
+------------------------------
+
+Review items R22 to R24 of the cascade's plan, as built in ``doc/cascade.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R22
+     - A boost built from one biquad's states cancels weights about ten times the output.
+     - serious
+     - The next issue's. Both delay rows already read up to 2 fc of the unboosted filter, and the
+       delay budget leaves the boost 0.9 points (``study/cascade.md``).
+     - Not covered yet: the boost bench is the next issue's.
+   * - R23
+     - The cascade's THD row gave seven integrators the budget that one section barely meets.
+     - serious
+     - Measured in place instead of scaled: the sections' second harmonics under mismatch add in
+       power, and at ITUNE per section the worst of 60 samples was -46.1 dBc with no count
+       changed (``study/thd_budget.md``). The sections now run at half of ITUNE for their source
+       headroom, and the worst of 20 samples fell to -38.3 dBc; the cause and its cost stand in
+       the THD note, and the thd rows are the next issue's.
+     - ``thd`` at three corners (-58.7 to -55.7 dBc) and ``thd_mismatch`` on the schematic (signoff
+       run signoff/cascade7.toml at dcd3203, sample 16 outside, in ``signoff/pending``).
+   * - R24
+     - The cascade capacitors were to be set through a fit that the sections do not follow in
+       place.
+     - serious
+     - Every section is fitted in the cascade netlist at the three corners
+       (``bench/cascade7_fit.py``, the ac bench's post), and the capacitors were trimmed on the
+       cascade's own delay at all three corners at once (``study/cascade_trim.py``). The MIM
+       shares are not similar (57% in the high section to 85% in the pole), so the MIM corners
+       alone still detune the sections.
+     - ``group_delay`` at three corners (0.69 to 1.60%) and ``group_delay_mismatch`` (0.65 to
+       7.02%, three samples outside, in ``signoff/pending``), signoff run at dcd3203; the MIM
+       crossings (``signoff/cascade7_crossings.toml`` at 77c164b, row ``cascade7-review:crossings``).
+
+Checks that held: the section order (``study/cascade.py order``), the closed-form delay and its
+sensitivities against the architecture's figures, and the group delay and fc of the ac bench on
+an ideal stand-in of the prototype (``tests/cascade7.test``).

@@ -2,8 +2,9 @@
 
 A compact library of matched layout parts for bipolar translinear circuits on IHP SG13G2, written as
 Magic Tcl procedures with parameters, and the blocks built from it. The first block is the balanced
-log-domain low-pass section of the thesis "Log-Domain Filter Design" (sections 5.1 and 5.2); the next
-release cascades such sections into its seventh-order equiripple filter.
+log-domain low-pass section of the thesis "Log-Domain Filter Design" (sections 5.1 and 5.2). Its
+seventh-order equiripple filter, a cascade of such sections, stands at schematic level
+(`doc/cascade.rst`); its boost, gain control and layout come next.
 
 ## Primitives
 
@@ -41,7 +42,7 @@ of every primitive and how to add a cell.
     make checks   # the own layout checks on every library cell of signoff/primitives.toml
     make checks LIBRARY="quad_nx1_u16 mirror_n_1_3_5"   # the same on the cells named
     make instances  # after signoff run signoff/primitives.toml: npn13G2 instances against its netlists
-    make test     # the own tests and layout checks, then signoff run on signoff/primitives.toml and signoff/log_lowpass.toml
+    make test     # the own tests and layout checks, then signoff run on signoff/primitives.toml, signoff/log_lowpass.toml and signoff/cascade7.toml
 
 Two layout checks of our own read the built GDS with KLayout: `checks/guard.py` (every npn13G2 and
 sg13_hv MOS inside a closed p+ ring tied to VSS) and `checks/centroid.py` (every device of an array
@@ -74,6 +75,9 @@ its sections, and `--compare FILE` holds them against a table such as thesis tab
 | `study/wiring.py NAME=NETLIST ...` | (prints) | wiring capacitance per net of extracted netlists side by side, with `--couplings` every coupling between two nets |
 | `study/pitch.py --report NAME=REPORT ... CELL ...` | (prints) | drawn area of library cells from signoff reports over the pitch area of their units, as the table in `doc/primitives.rst` |
 | `study/leads.py` | (prints) | series resistance of every emitter and base lead of the drawn arrays and the largest difference between the two sides of each matched group as a current error; with `--extracted NETLIST` also the ac and thd benches at tt with those resistors added |
+| `study/cascade.py order`, `delay`, `budget` | `study/cascade.md` | the cascade's section order from the peak of every state, its group delay in closed form with the sensitivities to each section's f0 and Q, and the split of the delay row |
+| `study/cascade_trim.py trim BASE SIZES OUT`, `units SIZES` | (prints) | the cascade's seven node capacitances trimmed on its group delay at the three corners, then one unit size and the unit counts a section |
+| `study/cascade_groups.py variant`, `run`, `summary` | `study/thd_budget.md` | THD of the cascade's mismatch samples with the deviation of one device group or section at a time, on copies of the kit cells that always draw (the kit's `mm_ok=0` skips a device's draws and shifts every later one) |
 | `study/budget.py area`, `supply --measured CSV` | `study/budget.md` (tables copied from its output) | area budget of the cascade by block from its schematics at the per-unit areas of the section's drawn arrays, with MIM arrays on the library's pitch and the section's packing ratio; VDD branches of the cascade's netlist at the top of the tuning range against the supply bench; both with the assumed boost and gain stage |
 
 The section's scripts run ngspice on `build/netlist/log_lowpass.spice` (run folders under `build/study/`), or
@@ -108,11 +112,13 @@ signed off. Items not met yet stand in `signoff/pending`, which CI prints.
 |---|---|---|
 | `signoff/primitives.toml` | `quad_nx1_u2`, `quad_nx2_u4`, `quad_nx1_u16`, `pair_1to1_nx2_u2`, `pair_2to1_nx1`, `pair_nx2_nx1_u2`, `pair_1to1_nx2_u16`, `mirror_p_1_1_1_1_1_1_1_1`, `mirror_n_1_1_1_1_1`, `mirror_p_1_1_2_4`, `mirror_n_1_3_5`, `cap_24a_24b_18c_18d`, `cap_8a_8b` | SIGNOFF PASS |
 | `signoff/log_lowpass.toml` | `log_lowpass` (layout `layout/cells/log_lowpass.tcl`; drc, lvs, pex and the four faults pass, and every binding row is met after extraction, area included; the missed stretch rows stand in `signoff/pending`) | SIGNOFF PASS |
+| `signoff/cascade7.toml` | `cascade7` at schematic level (no layout yet, so every row stands in `signoff/pending` with its schematic figure; the boost, gain and noise benches are the next issue's) | SIGNOFF OPEN |
 
 `signoff/crossings.toml` adds eight crossing corners to the section's configuration (supply against
 temperature, MIM and resistors against the active devices, sf and fs). They gate nothing and are run with
 `signoff sim` outside CI. The command and the table are in "Crossing corners"
-(`doc/crossings.rst`).
+(`doc/crossings.rst`). `signoff/cascade7_crossings.toml` does the same for the cascade, with the MIM
+corners alone (`doc/cascade.rst`).
 
 `signoff/*.limits.toml` are copies of the locked specification and are never edited here. Each
 configuration holds its planted faults as `[[fault]]` entries with patches in `tests/faults/`; in

@@ -53,7 +53,7 @@ w=40u
 l=1u
 ng=4
 m=1
-name=MPBR[15:0]
+name=MPBR[3:0]
 }
 C {lab_pin.sym} 470 -70 0 1 {name=l13 sig_type=std_logic lab=BR}
 C {lab_pin.sym} 430 -100 0 0 {name=l14 sig_type=std_logic lab=ITUNE}
@@ -63,7 +63,7 @@ T {replica of a level shift, and the sink diode whose gate line NG feeds every s
 C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=QLR[15:0]
 model=npn13G2
 spiceprefix=X
-Nx=4
+Nx=1
 }
 C {lab_pin.sym} 20 70 0 1 {name=l17 sig_type=std_logic lab=BR}
 C {lab_pin.sym} -20 100 0 0 {name=l18 sig_type=std_logic lab=BR}
@@ -75,7 +75,7 @@ w=30u
 l=4u
 ng=2
 m=1
-name=MNR[15:0]
+name=MNR[3:0]
 }
 C {lab_pin.sym} 20 270 0 1 {name=l21 sig_type=std_logic lab=NG}
 C {lab_pin.sym} -20 300 0 0 {name=l22 sig_type=std_logic lab=NG}

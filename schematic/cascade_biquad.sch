@@ -17,24 +17,24 @@ C {iopin.sym} -400 -120 0 0 {name=p10 lab=X1N sim_pinnumber=10}
 C {iopin.sym} -400 -100 0 0 {name=p11 lab=X2P sim_pinnumber=11}
 C {iopin.sym} -400 -80 0 0 {name=p12 lab=X2N sim_pinnumber=12}
 T {level shifts of the capacitor nodes} -20 -200 0 0 0.3 0.3 {}
-C {cascade_shift.sym} 0 -100 0 0 {name=xsx1p}
+C {eplus_shift.sym} 0 -100 0 0 {name=xsx1p}
 C {lab_pin.sym} -90 -110 0 0 {name=l1 sig_type=std_logic lab=BX1P}
 C {lab_pin.sym} -90 -90 0 0 {name=l2 sig_type=std_logic lab=X1P}
 C {lab_pin.sym} 90 -110 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {cascade_shift.sym} 250 -100 0 0 {name=xsx1n}
+C {eplus_shift.sym} 250 -100 0 0 {name=xsx1n}
 C {lab_pin.sym} 160 -110 0 0 {name=l4 sig_type=std_logic lab=BX1N}
 C {lab_pin.sym} 160 -90 0 0 {name=l5 sig_type=std_logic lab=X1N}
 C {lab_pin.sym} 340 -110 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {cascade_shift.sym} 500 -100 0 0 {name=xsx2p}
+C {eplus_shift.sym} 500 -100 0 0 {name=xsx2p}
 C {lab_pin.sym} 410 -110 0 0 {name=l7 sig_type=std_logic lab=BX2P}
 C {lab_pin.sym} 410 -90 0 0 {name=l8 sig_type=std_logic lab=X2P}
 C {lab_pin.sym} 590 -110 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {cascade_shift.sym} 750 -100 0 0 {name=xsx2n}
+C {eplus_shift.sym} 750 -100 0 0 {name=xsx2n}
 C {lab_pin.sym} 660 -110 0 0 {name=l10 sig_type=std_logic lab=BX2N}
 C {lab_pin.sym} 660 -90 0 0 {name=l11 sig_type=std_logic lab=X2N}
 C {lab_pin.sym} 840 -110 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {integrator 1 from the input and X2, integrator 2 from X1 and its own damping} -20 0 0 0 0.3 0.3 {}
-C {cascade_integrator.sym} 0 100 0 0 {name=xi1}
+C {integrator.sym} 0 100 0 0 {name=xi1}
 C {lab_pin.sym} -90 70 0 0 {name=l13 sig_type=std_logic lab=BAP}
 C {lab_pin.sym} -90 90 0 0 {name=l14 sig_type=std_logic lab=BAN}
 C {lab_pin.sym} -90 110 0 0 {name=l15 sig_type=std_logic lab=BX2P}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 90 70 0 1 {name=l17 sig_type=std_logic lab=X1P}
 C {lab_pin.sym} 90 90 0 1 {name=l18 sig_type=std_logic lab=X1N}
 C {lab_pin.sym} 90 110 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 90 130 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {cascade_integrator.sym} 300 100 0 0 {name=xi2}
+C {integrator.sym} 300 100 0 0 {name=xi2}
 C {lab_pin.sym} 210 70 0 0 {name=l21 sig_type=std_logic lab=BX1P}
 C {lab_pin.sym} 210 90 0 0 {name=l22 sig_type=std_logic lab=BX1N}
 C {lab_pin.sym} 210 110 0 0 {name=l23 sig_type=std_logic lab=BX2P}

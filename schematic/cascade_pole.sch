@@ -15,16 +15,16 @@ C {iopin.sym} -400 -160 0 0 {name=p8 lab=BXN sim_pinnumber=8}
 C {iopin.sym} -400 -140 0 0 {name=p9 lab=XP sim_pinnumber=9}
 C {iopin.sym} -400 -120 0 0 {name=p10 lab=XN sim_pinnumber=10}
 T {level shifts of XP and XN} -20 -200 0 0 0.3 0.3 {}
-C {cascade_shift.sym} 0 -100 0 0 {name=xsxp}
+C {eplus_shift.sym} 0 -100 0 0 {name=xsxp}
 C {lab_pin.sym} -90 -110 0 0 {name=l1 sig_type=std_logic lab=BXP}
 C {lab_pin.sym} -90 -90 0 0 {name=l2 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 90 -110 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {cascade_shift.sym} 250 -100 0 0 {name=xsxn}
+C {eplus_shift.sym} 250 -100 0 0 {name=xsxn}
 C {lab_pin.sym} 160 -110 0 0 {name=l4 sig_type=std_logic lab=BXN}
 C {lab_pin.sym} 160 -90 0 0 {name=l5 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 340 -110 0 1 {name=l6 sig_type=std_logic lab=VSS}
 T {lossy integrator: input, and damping from its own level shifts} -20 0 0 0 0.3 0.3 {}
-C {cascade_pole_integrator.sym} 0 100 0 0 {name=xi}
+C {integrator.sym} 0 100 0 0 {name=xi}
 C {lab_pin.sym} -90 70 0 0 {name=l7 sig_type=std_logic lab=BAP}
 C {lab_pin.sym} -90 90 0 0 {name=l8 sig_type=std_logic lab=BAN}
 C {lab_pin.sym} -90 110 0 0 {name=l9 sig_type=std_logic lab=BXP}

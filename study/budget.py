@@ -564,6 +564,8 @@ def main():
         else:
             parser.error("give area, mim or supply")
     except (BudgetError, area.StudyError) as error:
+        # the tables first, whatever the buffering of a pipe
+        sys.stdout.flush()
         print(f"budget: {error}", file=sys.stderr)
         sys.exit(1 if isinstance(error, Miss) else 2)
 

@@ -163,4 +163,4 @@ The budget study has the cascade at about 151,000 um2 of the specification's 160
 | sizing on the schematic | `make netlist`, then the signoff command above | 5c72c25 |
 | capacitors scaled | `python3 study/gd_mismatch.py sizing --runs SIZED_RUN --samples 1-20 --caps FACTOR --out OUT -j 3` | 5c72c25 |
 
-RUN is the folder of the first command at 45b6b5b, whose `spec/ac/tt_sample_N` folders the study reruns, and SIZED_RUN the folder of the same command at 5c72c25, where `cascade_pole`, `cascade_biquad` and `cascade7_bias` use the sized cells. The next commit puts those three schematics back as they were, so the copies stand unused until the capacitors are refitted. The group, split and scaled runs are all on those 20 samples. The corners and the other benches were not run on any variant. `tests/gd_mismatch.test` checks the group switch and the quiet and scaled copies on a small netlist, the array and capacitor edits, the sample lists, the figures of the bench and the fit, and the worst and least sample in either order.
+RUN is the folder of the first command at 45b6b5b, whose `spec/ac/tt_sample_N` folders the study reruns, and SIZED_RUN the folder of the same command at 5c72c25, where `cascade_pole`, `cascade_biquad` and `cascade7_bias` use the sized cells. The next commit puts those three schematics back as they were, and the sized copies were then removed from main; they stand at 5c72c25 for a refit. The group, split and scaled runs are all on those 20 samples. The corners and the other benches were not run on any variant. `tests/gd_mismatch.test` checks the group switch and the quiet and scaled copies on a small netlist, the array and capacitor edits, the sample lists, the figures of the bench and the fit, and the worst and least sample in either order.

@@ -61,11 +61,11 @@ check_error gd.samples.zero {gd_python {g.samples_arg("0,1")}} "*samples are num
 check_error gd.samples.garbled {gd_python {g.samples_arg("6,x")}} "*'x' is not a sample number or range*"
 
 # Figures printed by the ac bench and the fit
-check gd.figures {gd_python {print(g.figures(open(cases + '/run.log').read(), 'run.log')['gd_error_pct'])}} 2.011315
-check_error gd.figures.garbled {gd_python {g.figures(open(cases + '/garbled.log').read(), 'garbled.log')}} "*gd_error_pct = 2.O113150000e+00 is not a number*"
-check_error gd.figures.twice {gd_python {g.figures(open(cases + '/twice.log').read(), 'twice.log')}} "*gd_error_pct printed 2 times, expected once*"
-check_error gd.figures.nan {gd_python {g.figures(open(cases + '/nan.log').read(), 'nan.log')}} "*fc_mhz = nan is not finite*"
-check_error gd.figures.short {gd_python {g.figures(open(cases + '/short.log').read(), 'short.log')}} "*gd_dc_ns printed 0 times*"
+check gd.figures {gd_python {print(g.figures(open(cases + '/run_log.txt').read(), 'run.log')['gd_error_pct'])}} 2.011315
+check_error gd.figures.garbled {gd_python {g.figures(open(cases + '/garbled_log.txt').read(), 'garbled.log')}} "*gd_error_pct = 2.O113150000e+00 is not a number*"
+check_error gd.figures.twice {gd_python {g.figures(open(cases + '/twice_log.txt').read(), 'twice.log')}} "*gd_error_pct printed 2 times, expected once*"
+check_error gd.figures.nan {gd_python {g.figures(open(cases + '/nan_log.txt').read(), 'nan.log')}} "*fc_mhz = nan is not finite*"
+check_error gd.figures.short {gd_python {g.figures(open(cases + '/short_log.txt').read(), 'short.log')}} "*gd_dc_ns printed 0 times*"
 check_error gd.fit.short {gd_python {g.fitted(open(cases + '/fit_short.txt').read(), 'fit')}} "*the fit printed no high_q*"
 check_error gd.runs.missing {gd_python {g.sample_folder(cases + '/absent', 6)}} "*tt_sample_6/run.sp is missing*"
 

@@ -995,7 +995,10 @@ def groups_section(results):
         "the section first gets a copy of its cell of its own. The offset is the signed difference of the two "
         "output currents of the op bench over I_B, so its sigma is not folded by the sign as the op bench's "
         "offset_pct is. A trial with every device switched off and seed 1 gave the nominal figures of the ac "
-        "and op benches exactly, so the switch leaves nothing on.",
+        "and op benches exactly, so the switch leaves nothing on. A device with `mm_ok=0` skips its random "
+        "draws, though, so every later device takes other numbers than in the all-groups run of the same "
+        "seed (`study/thd_budget.md`, `study/gd_mismatch.md`). The sigmas below are each group's own spread "
+        "over 20 draws, not its share of a given seed's sample.",
         "",
         "| group | Q sigma | fc sigma (MHz) | THD sigma (dB) | THD worst (dBc) | DC gain sigma (dB) | "
         "offset sigma (% of I_B) |",

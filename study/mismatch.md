@@ -46,7 +46,7 @@ A sample counts against the thd_mismatch row when its THD lies above -40 dBc. At
 
 ## Junction groups
 
-Each row below switches the kit's mismatch on in one junction group and off everywhere else, on the drawn netlist at tt with the same seeds 1 to 20. The `_mismatch` libraries are loaded as before, and every npn13G2, sg13_hv MOS and cap_cmim instance outside the group gets the instance parameter `mm_ok=0`, which sets the standard deviation of its mismatch draws to zero. The integrator, the level shift and the other cells are shared by several instances in the netlist, so each instance of the section first gets a copy of its cell of its own. The offset is the signed difference of the two output currents of the op bench over I_B, so its sigma is not folded by the sign as the op bench's offset_pct is. A trial with every device switched off and seed 1 gave the nominal figures of the ac and op benches exactly, so the switch leaves nothing on.
+Each row below switches the kit's mismatch on in one junction group and off everywhere else, on the drawn netlist at tt with the same seeds 1 to 20. The `_mismatch` libraries are loaded as before, and every npn13G2, sg13_hv MOS and cap_cmim instance outside the group gets the instance parameter `mm_ok=0`, which sets the standard deviation of its mismatch draws to zero. The integrator, the level shift and the other cells are shared by several instances in the netlist, so each instance of the section first gets a copy of its cell of its own. The offset is the signed difference of the two output currents of the op bench over I_B, so its sigma is not folded by the sign as the op bench's offset_pct is. A trial with every device switched off and seed 1 gave the nominal figures of the ac and op benches exactly, so the switch leaves nothing on. A device with `mm_ok=0` skips its random draws, though, so every later device takes other numbers than in the all-groups run of the same seed (`study/thd_budget.md`, `study/gd_mismatch.md`). The sigmas below are each group's own spread over 20 draws, not its share of a given seed's sample.
 
 | group | Q sigma | fc sigma (MHz) | THD sigma (dB) | THD worst (dBc) | DC gain sigma (dB) | offset sigma (% of I_B) |
 |---|---|---|---|---|---|---|

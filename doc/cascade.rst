@@ -338,6 +338,17 @@ schematic figure, so the verdict is SIGNOFF OPEN.
      - +0.62
      - sample 8
 
+Group delay under mismatch is the row that instance counts do not reach
+(``study/gd_mismatch.md``). On the worst samples no group carries the error: the Q-setting
+junctions of every section (both level shifts, the feedback E+ of integrator 1, both E+ groups of
+integrator 2) add 0.5 to 3 points each, and the replica pair MPBR and MNR, which sets every sink
+against every source, up to 4.9 points on sample 19, most of it through the high section's Q.
+Scaling the spread of every device to 41 instances gives a worst of 4.24% on the same 20
+samples, and the Q junctions at 64 with MPBR and MNR at 16 units 4.14%. Drawn on the schematic
+that sizing lags so much more that the fit no longer holds (fc 17 MHz, high Q 3.8 at tt) before
+any mismatch, and it would add about 106,000 um2. The row needs a per-section Q trim or another
+bias point, and stays open in ``signoff/pending``.
+
 The supply and settling rows are measured without the boost and the gain stage, which the next
 issue adds, and the boost, group_delay_boost, gain_range and dynamic_range rows have no bench yet.
 

@@ -279,7 +279,9 @@ Review items R22 to R24 of the cascade's plan, as built in ``doc/cascade.rst``.
        (``bench/cascade7_fit.py``, the ac bench's post), and the capacitors were trimmed on the
        cascade's own delay at all three corners at once (``study/cascade_trim.py``). The MIM
        shares are not similar (57% in the high section to 85% in the pole), so the MIM corners
-       alone still detune the sections.
+       alone still detune the sections. Under mismatch the Q junctions of every section and the
+       sink replica share the error, and no instance count inside the area row closes the
+       mismatch row (``study/gd_mismatch.md``).
      - ``group_delay`` at three corners (0.69 to 1.60%) and ``group_delay_mismatch`` (0.65 to
        7.02%, three samples outside, in ``signoff/pending``), signoff run at dcd3203; the MIM
        crossings (``signoff/cascade7_crossings.toml`` at 77c164b, row ``cascade7-review:crossings``).

@@ -48,8 +48,8 @@ SAMPLES = 20
 SEEDS = (1, 2, 3, 4)
 
 
-class InputError(Exception):
-    pass
+# One error type with the prototype's table reader, whose positive-number parse is shared
+InputError = prototype.InputError
 
 
 # Sections
@@ -61,16 +61,6 @@ def prototype_sections():
     rows = prototype.sections(x, prototype.corner(x, edge))
     return [(PROTOTYPE_NAMES.get(name, name), float(normalised), None if quality is None else float(quality))
             for name, _, _, normalised, quality in rows]
-
-
-def positive(text, path, line, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise InputError(f"{path} line {line}: {what} '{text}' is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise InputError(f"{path} line {line}: {what} '{text}' must be a positive number")
-    return value
 
 
 def read_sections(path):
@@ -98,8 +88,8 @@ def read_sections(path):
             raise InputError(f"{path} line {line}: no section name")
         if name in [section[0] for section in sections]:
             raise InputError(f"{path} line {line}: section '{name}' given twice")
-        quality = positive(quality, path, line, "Q") if quality else None
-        sections.append((name, positive(f0, path, line, "f0"), quality))
+        quality = prototype.number(quality, path, line, "Q") if quality else None
+        sections.append((name, prototype.number(f0, path, line, "f0"), quality))
 
     if not header:
         raise InputError(f"{path}: no header line 'section,f0,q'")

@@ -56,13 +56,15 @@ NEXT_AREA = (
 )
 
 # VDD branches of the same blocks in units of I_TUNE at top boost and top gain. The boost block
-# draws as a biquad (4 sources, 8 E+ collectors) plus its diode and replica, with its current at
-# most I_TUNE. At K = 10 each side of the gain stage draws K I_B and sqrt(K) I_B through Q1, and
-# the gain reference diode one I_B.
+# draws as a biquad (4 sources, 8 E+ collectors at I_B) plus its diode and replica, with its
+# current at most I_TUNE. At K = 10 each side of the gain stage draws K I_B and sqrt(K) I_B through
+# Q1, and the gain reference diode one I_B. I_B is the sections' current, half of I_TUNE (four
+# source units against the eight of the ITUNE diode).
 GAIN_TOP = 10.0
+SECTION_SHARE = 0.5
 NEXT_SUPPLY = (
-    ("boost", 4 + 8 + 2),
-    ("gain stage", 2 * (GAIN_TOP + math.sqrt(GAIN_TOP)) + 1),
+    ("boost", (4 + 8) * SECTION_SHARE + 2),
+    ("gain stage", (2 * (GAIN_TOP + math.sqrt(GAIN_TOP)) + 1) * SECTION_SHARE),
 )
 
 

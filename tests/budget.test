@@ -131,6 +131,10 @@ check budget.supply.branches {budget_line [{*}$supply_case] branches} {branches 
 check budget.supply.outputs {budget_line [{*}$supply_case] outputs} {outputs from OUTP and OUTN, not VDD: xoutp/QO}
 check budget.supply.inside {budget_line [{*}$supply_case --measured [budget_case supply_inside.csv]] left_ma} \
     {left_ma = 0.0000 of 2}
+# Next blocks at the sections' I_B of half I_TUNE: the boost's 12 branches at a half plus its diode
+# and replica (8), the gain stage's 2 (10 + sqrt 10) + 1 at a half (13.66), 21.66 x 14.915 uA
+check budget.supply.next {budget_line [{*}$supply_case --measured [budget_case supply_inside.csv]] next_ma} \
+    {next_ma = 0.3231 against 0.0000 left, over}
 check_error budget.supply.past [list {*}$supply_case --measured [budget_case supply_past.csv]] \
     "*the cascade draws 2.0001 mA, over the supply row of 2 mA*"
 check_error budget.supply.garbled [list {*}$supply_case --measured [budget_case supply_garbled.csv]] \

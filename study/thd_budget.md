@@ -117,7 +117,7 @@ line up, and in sample 20 the low section carries two thirds.
 | log inputs QD | `xinp/*`, `xinn/*` | 32 | -88.53 (0%) | | |
 | MIM capacitors | `XC*` | 260 | -107.1 (0%) | -102.9 (0%) | -99.7 (0%) |
 
-Samples 20 and 1 were run for the six largest groups of sample 16 only. The connection pairs carry
+Samples 20 and 1 were run for the first four groups and the MIM only. The connection pairs carry
 about half of every worst sample, and the E+ transistors and the section level shifts most of the
 rest. The MOS arrays, the input cells, the bias tree and the capacitors stay at 6% or less.
 
@@ -151,7 +151,7 @@ every device at the per-unit current of 61b75c3.
 | MIM of 61b75c3, I_TUNE x2 | -60.19 | -38.17 | -40.40 | -42.25 |
 
 Figures are in dBc, the sample columns the second harmonic. Halving the junction share or restoring
-the capacitors of 61b75c3 moves the worst samples' second harmonic by less than 1 dB, and in either
+the capacitors of 61b75c3 moves the worst samples' second harmonic by at most 1.0 dB, and in either
 direction, while sample 16 lies 4.6 dB above -43 dBc. The junction capacitance is therefore not what
 sets the mismatch THD. It does set part of the nominal third harmonic, which falls by 3.2 dB when
 the junction share is halved.

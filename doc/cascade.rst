@@ -238,8 +238,15 @@ corners, 2.0 for mismatch and 0.9 for the next issue's boost. The corners use 1.
 slow_cold. Mismatch does not fit its share at 16 units a Q junction (Results).
 
 THD. Design review R23 asked for about -47 dBc per section. Under mismatch the sections' second
-harmonics add in power, not in amplitude, so four sections at -47 dBc give about -41 dBc. The
-budget, its group breakdown and its cost are in ``study/thd_budget.md``.
+harmonics add in power, not in amplitude, so four sections at -47 dBc give about -41 dBc. With the
+sections at ITUNE the worst of 60 samples was -46.1 dBc at the counts drawn. At half of ITUNE the
+thd bench still drives 0.5 ITUNE a pin, which is a whole I_B of the sections' own, so the states
+carry twice the modulation: the worst of 20 samples is -38.3 dBc, and the connection pairs carry
+about half of it. Halving the drive gives -44.1 to -47.3 dBc on the three worst samples, and
+halving the junction capacitance or doubling the MIM moves them by less than 1 dB
+(``study/thd_budget.md``). Whether the row's I_B is ITUNE or the sections' bias is for the next
+issue, which owns the thd rows; at the sections' bias the full scale, and with it the dynamic
+range, halves.
 
 Area and supply. ``study/budget.py`` prices the schematics at the per-unit areas of the section's
 drawn arrays, with the MIM arrays on the library's pitch and the section's packing ratio. It

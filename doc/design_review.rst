@@ -267,8 +267,10 @@ Review items R22 to R24 of the cascade's plan, as built in ``doc/cascade.rst``.
      - Measured in place instead of scaled: the sections' second harmonics under mismatch add in
        power, and at ITUNE per section the worst of 60 samples was -46.1 dBc with no count
        changed (``study/thd_budget.md``). The sections now run at half of ITUNE for their source
-       headroom, and the worst of 20 samples fell to -38.3 dBc; the cause and its cost stand in
-       the THD note, and the thd rows are the next issue's.
+       headroom while the bench still drives 0.5 ITUNE a pin, so they carry twice the modulation,
+       and the worst of 20 samples fell to -38.3 dBc (at a quarter of ITUNE the three worst
+       samples give -44.1 to -47.3 dBc). Which I_B the row means is left to the next issue, which
+       owns the thd rows.
      - ``thd`` at three corners (-58.7 to -55.7 dBc) and ``thd_mismatch`` on the schematic (signoff
        run signoff/cascade7.toml at dcd3203, sample 16 outside, in ``signoff/pending``).
    * - R24

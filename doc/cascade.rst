@@ -359,6 +359,40 @@ bias point, and stays open in ``signoff/pending``.
 The supply and settling rows are measured without the boost and the gain stage, which the next
 issue adds, and the boost, group_delay_boost, gain_range and dynamic_range rows have no bench yet.
 
+Run time
+--------
+
+One run of each bench at tt on the schematic, one ngspice thread, alone on the machine
+(``signoff sim signoff/cascade7.toml BENCH --schematic --corner tt --samples 0 -j 1``, at a3c55fe):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - one run (s)
+     - runs in the sign-off
+   * - op
+     - 2.3
+     - 3
+   * - kick
+     - 27.0
+     - 3
+   * - ac
+     - 5.6
+     - 23 (three corners and the 20 samples)
+   * - tune
+     - 6.9
+     - 3
+   * - supply
+     - 1.7
+     - 3
+   * - thd
+     - 23.8
+     - 23
+
+That is about 790 s of ngspice for ``signoff run signoff/cascade7.toml``, which took 131 s alone on
+the eight cores of this machine at a3c55fe.
+
 Crossings
 ---------
 

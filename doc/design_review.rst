@@ -291,3 +291,5 @@ Review items R22 to R24 of the cascade's plan, as built in ``doc/cascade.rst``.
 Checks that held: the section order (``study/cascade.py order``), the closed-form delay and its
 sensitivities against the architecture's figures, and the group delay and fc of the ac bench on
 an ideal stand-in of the prototype (``tests/cascade7.test``).
+
+The cascade's CI time is now measured per bench (``doc/cascade.rst``, Run time).

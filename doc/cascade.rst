@@ -363,7 +363,7 @@ Run time
 --------
 
 One run of each bench at tt on the schematic, one ngspice thread, alone on the machine
-(``signoff sim signoff/cascade7.toml BENCH --schematic --corner tt --samples 0 -j 1``, at a3c55fe):
+(``signoff sim signoff/cascade7.toml BENCH --schematic --corner tt --samples 0 -j 1``, at 9f0e81b):
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +391,7 @@ One run of each bench at tt on the schematic, one ngspice thread, alone on the m
      - 23
 
 That is about 790 s of ngspice for ``signoff run signoff/cascade7.toml``, which took 131 s alone on
-the eight cores of this machine at a3c55fe.
+the eight cores of this machine at 9f0e81b.
 
 Crossings
 ---------

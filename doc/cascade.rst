@@ -92,15 +92,17 @@ Bias
 The sections run at half of ITUNE: their PMOS sources are four 40/1 units against the eight-unit
 ITUNE diode. At ITUNE itself, as in the proof section, the level-shift sources at slow_cold sit
 on base nodes at 1.396 to 1.407 V with about 100 mV left, and their output conductance there
-loads every base node of the cascade. In that first fit slow_cold gave fc 8.08 MHz, a group-delay
-error of 8.1% and a DC gain of -1.55 dB, and the high section's Q fell from 2.02 to 1.72. With the
-PMOS sources alone on a 1.65 V supply the same corner came back to fc 10.24 MHz and 2.1%, so the
-sources' headroom was the cause. At half the current both junctions of the stack drop by
+loads every base node of the cascade. In probes of a working copy at ITUNE, with its capacitors
+fitted at tt (not kept), slow_cold gave fc 8.08 MHz, a group-delay error of 8.1% and a DC gain of
+-1.55 dB, and the high section's Q fell from 2.02 to 1.72. With the PMOS sources alone on a 1.65 V
+supply the cold corner came back to fc 10.24 MHz and 2.1%, so the sources' headroom was the
+cause. At half the current both junctions of the stack drop by
 V_T ln 2, and the base nodes sit at 1.366 to 1.375 V at slow_cold (op bench, the run of Results).
 The capacitors halve with the current, which also halves the MIM area.
 
-The input cells stay at ITUNE, so the drive of the thd row (0.5 I_B peak a pin, I_B being
-ITUNE) modulates the input diodes as it does in the section. The two input level shifts a side
+The input cells stay at ITUNE, so the thd bench's drive (0.5 ITUNE peak a pin) modulates the
+input diodes as it does in the section, while the sections, at half of ITUNE, carry it at twice
+the modulation (THD, under Budgets). The two input level shifts a side
 carry ITUNE over 32 units, the same density as a section's level shift, so the real pole's input
 E+ transistors deliver half of ITUNE into its nodes and its DC gain stays at one. The sink gate
 line NG comes from one replica (QLR at half of ITUNE into MNR) for all fourteen sinks.
@@ -172,11 +174,13 @@ ratio of unit counts.
      - 57%
 
 The MIM share is read from the section's fitted f0 at the MIM corner alone (tt with cap wcs, 10%
-more MIM) against tt: share = (f0_tt / f0_wcs - 1) / 0.1. R24 asks for similar shares, and they are
-not: every node carries about 0.33 to 0.41 pF of junction capacitance (0.62 pF on the high X2 with
-the antilog bases), and the high section's MIM is the smallest. The locked corners tie the MIM
+more MIM, ``signoff/cascade7_crossings.toml`` at 77c164b) against tt (the run of Results):
+share = (f0_tt / f0_wcs - 1) / 0.1. R24 asks for similar shares, and they are not. Every node
+carries about 0.33 to 0.41 pF of device capacitance (0.62 pF on the high X2 with the antilog
+bases), read as the imaginary part of the node admittance at 200 MHz in a probe deck at tt that is
+not kept, and the high section's MIM is the smallest. The locked corners tie the MIM
 corner to the process corner, and the trim balances the two, but the MIM corners alone detune the
-high section against the pole by about 2.4% (Crossings). Equal shares need the high section at a
+high section against the pole by 2.6% (mim_wcs) and 3.1% (mim_bcs) in f0 (Crossings). Equal shares need the high section at a
 higher current than the others, which its source headroom does not give at slow_cold, or the low
 sections at lower currents, which costs THD under mismatch (THD). That is left open.
 
@@ -225,7 +229,7 @@ below the bench's fc at every corner because the fits leave out the middle secti
 ``tests/cascade7.test`` holds that figure to 5% of the bench's on a recorded tt sweep, and holds
 every fit to the prototype's exact figures on an ideal stand-in of the prototype
 (``tests/cases/cascade7/prototype.spice``), where the bench's fc, DC delay and delay error agree
-with the closed form to 0.1% (0.5% for the delay error, which the bench samples at 400 points a
+with the closed form within 0.1% (within 1% for the delay error, which the bench samples at 400 points a
 decade).
 
 Budgets

@@ -11,6 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import cascade_groups
 import mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,7 +24,6 @@ QUIET = (
     ("sg13_hv_nmos", "sg13g2_moshv_mod_mismatch.lib"),
     ("cap_cmim", "capacitors_mod_mismatch.lib"),
 )
-DRAW = re.compile(r"agauss\(([^,()]+),([^()]*(?:\([^()]*\)[^()]*)*),\s*\(mm_ok != 1 \? 0 : 1\)\)")
 FIT = ROOT / "bench" / "cascade7_fit.py"
 TOP = "cascade7"
 FIGURES = ("fc_mhz", "gd_error_pct", "dc_gain_db", "gd_dc_ns")
@@ -123,26 +123,19 @@ def quiet_models(models=MODELS, factor=0.0, suffix="quiet"):
     for name, library in QUIET:
         path = models / library
         try:
-            lines = path.read_text(errors="replace").split("\n")
+            text = path.read_text(errors="replace")
         except OSError as error:
             raise StudyError(f"{path}: {error.strerror}") from None
-        starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
-        if len(starts) != 1:
-            raise StudyError(f"{path}: {len(starts)} subcircuits {name}, expected one")
-        end = next((index for index in range(starts[0], len(lines)) if lines[index].lower().startswith(".ends")), None)
-        if end is None:
-            raise StudyError(f"{path}: subcircuit {name} has no .ends")
-        block = lines[starts[0]:end + 1]
-        block[0] = block[0].replace(f".subckt {name}", f".subckt {name}_{suffix}", 1)
-        block[-1] = ".ends"
-        text = "\n".join(block)
-        text = re.sub(r"^(\s*\.include\s+)(\S+)", lambda match: match.group(1) + str(models / match.group(2)),
-                      text, flags=re.MULTILINE)
-        text, draws = DRAW.subn(lambda match: f"({match.group(1)} + {factor:.6g}*(agauss({match.group(1)},"
-                                f"{match.group(2)}, 1) - ({match.group(1)})))", text)
-        if not draws or "mm_ok != 1" in text:
-            raise StudyError(f"{path}: the draws of {name} are not in the expected form")
-        found.append(text)
+        try:
+            cell = cascade_groups.kit_cell(text, name, models)
+        except cascade_groups.GroupError as error:
+            raise StudyError(f"{path}: the draws of {name} are not in the expected form ({error})") from None
+
+        # the THD study's always-drawing copy, its mmon switch fixed at the factor
+        lines = [line for line in cell.split("\n") if line != ".param mmon=1"]
+        lines[0] = lines[0].replace(f".subckt {name}_g", f".subckt {name}_{suffix}", 1)
+        lines[-1] = ".ends"
+        found.append("\n".join(lines).replace("mmon*(agauss(", f"{factor:.6g}*(agauss("))
     return "\n\n".join(found)
 
 

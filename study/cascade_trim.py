@@ -24,6 +24,10 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy  # noqa: E402
 
+# the ac bench's reader and -3 dB frequency
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench"))
+import cascade7_fit  # noqa: E402
+
 NODES = (("pole", "C", "CP"), ("low", "C1", "CL1"), ("low", "C2", "CL2"), ("middle", "C1", "CM1"),
          ("middle", "C2", "CM2"), ("high", "C1", "CH1"), ("high", "C2", "CH2"))
 TARGET_HZ = 10e6
@@ -96,15 +100,11 @@ def run(base, out, tag, corner, sizes, counts):
     states = os.path.join(folder, "cascade7_states.txt")
     if done.returncode or not os.path.isfile(states):
         raise TrimError(f"ngspice failed in {folder}")
-    data = numpy.loadtxt(states)
-    frequency, response = data[:, 0], data[:, 1] + 1j * data[:, 2]
-    relative = 20 * numpy.log10(numpy.abs(response) / abs(response[0]))
-    below = numpy.nonzero(relative < -3.0103)[0]
-    if len(below) == 0:
-        raise TrimError(f"{folder}: the output does not fall 3 dB")
-    k = below[0]
-    share = (relative[k - 1] + 3.0103) / (relative[k - 1] - relative[k])
-    fc = frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share
+    try:
+        frequency, response, _ = cascade7_fit.read(states)
+        fc = cascade7_fit.minus_3db(frequency, numpy.abs(response))
+    except cascade7_fit.FitError as error:
+        raise TrimError(f"{folder}: {error}") from None
     delay = -numpy.gradient(numpy.unwrap(numpy.angle(response)), 2 * math.pi * frequency)
     grid = numpy.linspace(0.5e6, 2 * fc, GRID)
     return fc, 100 * (numpy.interp(grid, frequency, delay) - delay[0]) / delay[0]

@@ -479,5 +479,6 @@ The supply and temperature crossings and the skewed MOS corners hold every row. 
 do not: the MIM moves fc by about 12% either way, and the high section, with the smallest MIM
 share, lags the others, so the delay error reaches 6.5% with MIM alone and 9.2% with MIM against
 the active devices. A trim that took the MIM corners into its fit (tt, slow_cold, fast_hot,
-mim_wcs, mim_bcs at once) reached 4.9% at worst but gave up the locked corners to 1.9 to 3.3%,
-so it was not kept. The row ``cascade7-review:crossings`` in ``signoff/pending`` holds this open.
+mim_wcs, mim_bcs at once; the trim's algorithm in a scratch copy, three iterations from the
+capacitors of Results at 77c164b, not kept) reached 4.9% at worst but gave up the locked corners
+to 1.9 to 3.3%, so its capacitors were not taken. The row ``cascade7-review:crossings`` in ``signoff/pending`` holds this open.

@@ -264,3 +264,39 @@ q_high is 1.051 at its lowest here against 1.006 at slow_cold, and fc 22.77 MHz 
 fast_hot, because slow_cold and fast_hot already move every device the same way. The first layout's
 tightest crossing was Q_high 1.041 with MIM wcs against ff MOS and bcs HBT at 85 C (the run at
 commit 6d706cb on the sources of 166a020); the re-sized section gives 1.066 there.
+
+Mismatch at the extreme corners
+-------------------------------
+
+The specification draws its mismatch samples at tt. A chip that lands at slow_cold or fast_hot
+carries its own mismatch as well, so the section is also held to a draw at each extreme corner.
+``signoff/corner_draws.toml`` includes the section's configuration and adds two rows that hold
+q_low and q_high under mismatch at those corners, beside the specification's own fc_mismatch and
+q_mismatch. It gates nothing and runs outside CI::
+
+    make
+    signoff sim signoff/corner_draws.toml ac tune --corner slow_cold,fast_hot \
+        --samples 30 --seed 2613 --out build/signoff/corner_draws -j 6
+
+A sample outside a row becomes a review row ``log_lowpass-review:ROW:SEED`` in ``signoff/pending``,
+and it is removed only when the same draw at that seed holds.
+
+.. list-table:: Seed 2613, 30 samples at each corner, on the layout of e591f96
+   (``signoff sim signoff/log_lowpass.toml ac tune --corner slow_cold,fast_hot --samples 30 --seed 2613``)
+   :header-rows: 1
+
+   * - corner
+     - fc (MHz)
+     - q
+     - q_low
+     - q_high
+   * - slow_cold
+     - 18.38 to 19.87
+     - 0.9936 to 1.1256, 2 outside
+     - 1.0475 to 1.2073
+     - 0.9666 to 1.0878, 11 outside
+   * - fast_hot
+     - 22.01 to 23.78, 18 outside
+     - 1.0759 to 1.2352, 1 outside
+     - 1.0872 to 1.2559, 1 outside
+     - 1.0713 to 1.2285, 1 outside

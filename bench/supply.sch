@@ -19,7 +19,7 @@ C {devices/gnd.sym} -480 -190 0 0 {name=l2 lab=GND}
 C {devices/ammeter.sym} -340 -260 0 0 {name=VIT savecurrent=false}
 C {devices/lab_pin.sym} -340 -290 0 0 {name=p8 sig_type=std_logic lab=ITUNE}
 C {devices/lab_pin.sym} -340 -230 0 0 {name=p9 sig_type=std_logic lab=ITREF}
-C {devices/bsource.sym} -340 -150 0 0 {name=BIT VAR=I FUNC="10u*(temper+273.15)/300.15*\{tune\}" m=1}
+C {devices/bsource.sym} -340 -150 0 0 {name=BIT VAR=I FUNC="8.6u*(temper+273.15)/300.15*\{tune\}" m=1}
 C {devices/lab_pin.sym} -340 -180 0 0 {name=p10 sig_type=std_logic lab=ITREF}
 C {devices/gnd.sym} -340 -120 0 0 {name=l3 lab=GND}
 C {devices/vsource.sym} 440 -220 0 0 {name=VOUT value=1.0 savecurrent=false}

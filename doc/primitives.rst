@@ -25,6 +25,14 @@ The quad repeats ``A B C D D C B A`` along each row and ``C D A B B A D C`` alon
 palindromes holding every device equally often, so every device's centroid lies at the array centre
 in x and y. Units must be even for this, and the row count must divide units/2.
 
+``-keep {B 4 D}`` draws device B with 4 of its units and gives its other places to device D, so a
+device can have fewer units than its partners without leaving gaps in the rows. The kept units are
+mirrored pairs of places in a row, taken from the innermost places of the rows nearest the middle,
+in pairs of rows equally far above and below it, so the kept device stays centred in x and y. The
+count must be even and smaller than units, and it must share out evenly over those rows. The
+section's level-shift quad uses it for the sink replica (four units) and its dummy group (D), which
+takes the other twelve places.
+
 Without ``-rows`` the quad builds the plan for every row count that divides units/2 and keeps the
 one whose bounding box (``tl::bbox``, guard ring not included) is closest to square, judged by the
 ratio of its longer to its shorter side. When two candidates have exactly the same ratio, the one

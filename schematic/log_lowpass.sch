@@ -73,21 +73,21 @@ C {lab_pin.sym} 540 -30 0 1 {name=l48 sig_type=std_logic lab=X2P}
 C {lab_pin.sym} 540 -10 0 1 {name=l49 sig_type=std_logic lab=X2N}
 C {lab_pin.sym} 540 10 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 30 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {integrator capacitors, 8.2 x 8.2 um units} 700 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 750 450 0 0 {name=C1P[15:0]
+T {integrator capacitors, 6.75 x 6.75 um units} 700 380 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 750 450 0 0 {name=C1P[19:0]
 model=cap_cmim
 spiceprefix=X
-w=8.2e-6
-l=8.2e-6
+w=6.75e-6
+l=6.75e-6
 m=1
 }
 C {lab_pin.sym} 750 420 0 0 {name=l52 sig_type=std_logic lab=X1P}
 C {lab_pin.sym} 750 480 0 0 {name=l53 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 850 450 0 0 {name=C1N[15:0]
+C {sg13g2_pr/cap_cmim.sym} 850 450 0 0 {name=C1N[19:0]
 model=cap_cmim
 spiceprefix=X
-w=8.2e-6
-l=8.2e-6
+w=6.75e-6
+l=6.75e-6
 m=1
 }
 C {lab_pin.sym} 850 420 0 0 {name=l54 sig_type=std_logic lab=X1N}
@@ -95,8 +95,8 @@ C {lab_pin.sym} 850 480 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 950 450 0 0 {name=C2P[7:0]
 model=cap_cmim
 spiceprefix=X
-w=8.2e-6
-l=8.2e-6
+w=6.75e-6
+l=6.75e-6
 m=1
 }
 C {lab_pin.sym} 950 420 0 0 {name=l56 sig_type=std_logic lab=X2P}
@@ -104,8 +104,8 @@ C {lab_pin.sym} 950 480 0 0 {name=l57 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1050 450 0 0 {name=C2N[7:0]
 model=cap_cmim
 spiceprefix=X
-w=8.2e-6
-l=8.2e-6
+w=6.75e-6
+l=6.75e-6
 m=1
 }
 C {lab_pin.sym} 1050 420 0 0 {name=l58 sig_type=std_logic lab=X2N}

@@ -114,8 +114,8 @@ C {lab_pin.sym} 1070 -70 0 1 {name=l29 sig_type=std_logic lab=BR}
 C {lab_pin.sym} 1030 -100 0 0 {name=l30 sig_type=std_logic lab=ITUNE}
 C {lab_pin.sym} 1070 -130 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1070 -100 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {replica} -20 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=QLR[15:0]
+T {replica, four units} -20 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=QLR[3:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -124,7 +124,7 @@ C {lab_pin.sym} 20 70 0 1 {name=l33 sig_type=std_logic lab=BR}
 C {lab_pin.sym} -20 100 0 0 {name=l34 sig_type=std_logic lab=BR}
 C {lab_pin.sym} 20 130 0 1 {name=l35 sig_type=std_logic lab=UR}
 C {lab_pin.sym} 20 100 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 100 0 0 {name=QDUM[15:0]
+C {sg13g2_pr/npn13G2.sym} 200 100 0 0 {name=QDUM[27:0]
 model=npn13G2
 spiceprefix=X
 Nx=1

@@ -131,7 +131,8 @@ proc refused {bench standin names {edit {}}} {
 
 # Hand calculation for tests/cases/ideal_lowpass.spice at 27 C
 set pi [expr {acos(-1)}]
-set i_b 10e-6
+# Nominal tuning current of the benches at 27 C
+set i_b 8.6e-6
 set conductance [expr {40 * $i_b}]
 set c1 2.8e-12
 set c2 3.5e-12
@@ -147,10 +148,10 @@ set cubic [expr {355 * $swing * $swing}]
 set thd [expr {20 * log10(($cubic / 4) / (1 + 3 * $cubic / 4))}]
 
 # Operating point and supply
-check op.i_b {near [figure op ideal_lowpass i_b_ua] 10 1e-4} 1
-check op.offset {near [figure op ideal_lowpass offset_pct] 10 1e-3} 1
+check op.i_b {near [figure op ideal_lowpass i_b_ua] [expr {$i_b * 1e6}] 1e-4} 1
+check op.offset {near [figure op ideal_lowpass offset_pct] [expr {100 * 1e-6 / $i_b}] 1e-3} 1
 check supply.idd {near [figure supply ideal_lowpass idd_ma] [expr {21 * 1.25 * $i_b * 1e3}] 1e-3} 1
-check supply.i_b {near [figure supply ideal_lowpass i_b_ua] 12.5 1e-4} 1
+check supply.i_b {near [figure supply ideal_lowpass i_b_ua] [expr {1.25 * $i_b * 1e6}] 1e-4} 1
 
 # Frequency response
 check ac.fc {near [figure ac ideal_lowpass fc_mhz] [expr {$fc / 1e6}] 5e-3} 1

@@ -68,7 +68,7 @@ check caparray.wiring.8 {spread $map8} 0.0000
 set handle [open [file join $harness::root layout cells log_lowpass.tcl]]
 regexp {variable capacitor_map \{([A-Z\s]+)\}} [read $handle] - section_map
 close $handle
-check caparray.wiring.section {spread $section_map} 0.3145
+check caparray.wiring.section {spread $section_map} 0.3626
 
 # 2:3 maps whose ratio error was measured: refused above the 1% ratio row, accepted below
 set handle [open [file join $harness::root tests cases caparray_2to3.txt]]

@@ -52,6 +52,35 @@ check quad.rows.same.plan {expr {[tl::quad -nx 5 -units 8] eq [tl::quad -nx 5 -u
 check quad.rows.given.2 {row_count [tl::quad -nx 5 -units 8 -rows 2]} 2
 check quad.rows.given.1 {row_count [tl::quad -nx 5 -units 8 -rows 1]} 1
 
+# quad -keep: units kept, places handed over, centroids, limits
+proc unit_count {plan name} {
+    llength [lsearch -all -index 0 [dict get $plan units] $name]
+}
+proc unit_rows {plan name} {
+    lsort -unique -integer [lmap unit [dict get $plan units] {
+        if {[lindex $unit 0] ne $name} continue
+        lindex $unit 2
+    }]
+}
+set kept [tl::quad -nx 1 -units 16 -rows 4 -keep {B 4 D}]
+set full [tl::quad -nx 1 -units 16 -rows 4]
+check quad.keep.counts {lmap name {A B C D} {unit_count $kept $name}} {16 4 16 28}
+check quad.keep.centroid {tl::check_centroid $kept} ok
+check quad.keep.middle.rows {unit_rows $kept B} [lrange [unit_rows $full B] 1 2]
+check quad.keep.eight {tl::check_centroid [tl::quad -units 16 -rows 4 -keep {B 8 D}]} ok
+check quad.keep.twelve {lmap name {A B C D} {unit_count [tl::quad -units 16 -rows 4 -keep {B 12 D}] $name}} {16 12 16 20}
+check quad.keep.odd.rows {lmap name {A B} {unit_count [tl::quad -units 12 -rows 3 -keep {A 2 B}] $name}} {2 22}
+check quad.keep.odd.rows.centroid {tl::check_centroid [tl::quad -units 12 -rows 3 -keep {A 4 B}]} ok
+check_error quad.keep.all {tl::quad -units 4 -keep {B 4 D}} "keep must leave an even count of at least 2 and fewer than the 4 units, got '4'"
+check_error quad.keep.odd {tl::quad -units 8 -keep {B 3 D}} "keep must leave an even count*got '3'"
+check_error quad.keep.zero {tl::quad -units 8 -keep {B 0 D}} "keep must leave an even count*got '0'"
+check_error quad.keep.self {tl::quad -units 8 -keep {B 2 B}} "keep gives the places of B to itself"
+check_error quad.keep.device {tl::quad -units 8 -keep {E 2 D}} "quad devices are A B C D, got 'E'"
+check_error quad.keep.short {tl::quad -units 8 -keep {B 2}} "keep is a device, a unit count and the device that takes the other places, got 'B 2'"
+check_error quad.keep.uneven {tl::quad -units 16 -rows 4 -keep {B 2 D}} \
+    "device B cannot keep 2 units in places that share out evenly over the rows"
+check_error quad.keep.uneven.odd.rows {tl::quad -units 12 -rows 3 -keep {A 6 B}} "device A cannot keep 6 units*"
+
 # Squarest box: candidates in both orders, one nanometre either side of a tie, and a tie
 set one [tl::bbox [tl::quad -nx 2 -units 4 -rows 1]]
 set two [tl::bbox [tl::quad -nx 2 -units 4 -rows 2]]

@@ -33,12 +33,13 @@ proc signal_units {path} {
 }
 set groups [signal_units $section_netlist]
 check section.groups {dict size $groups} 23
-check section.units {lsort -unique [dict values $groups]} {12 16}
+check section.units {lsort -unique [dict values $groups]} {4 12 16}
 set by_nx {}
 dict for {key count} $groups {
     dict incr by_nx [lindex $key end] $count
 }
-check section.nx {lsort -stride 2 $by_nx} {nx=1 288 nx=4 64}
+check section.nx {lsort -stride 2 $by_nx} {nx=1 276 nx=4 64}
+check section.groups.replica {dict get $groups "xbias_br xbias_br xbias_ur nx=1"} 4
 
 # The instance check counts the shorted dummies too, which extraction merges
 set gds [file join $harness::root build gds log_lowpass.gds]

@@ -48,13 +48,14 @@ namespace eval section {
 
     # capacitor letter of the array map, and its net, set on the extracted section
     variable capacitors {A X1P B X1N C X2P D X2N}
-    variable unit 8200
+    variable unit 6750
     variable capacitor_map {
         ABABABAB
-        CDCDDCDC
         BABABABA
-        ABABABAB
         CDCDDCDC
+        ABBAABBA
+        DCDCCDCD
+        ABABABAB
         BABABABA
     }
 }
@@ -65,7 +66,9 @@ proc section::ring {plan} {
 
 # The arrays by name, each in its own guard ring. Every level shift and E+ junction that sets Q holds
 # 16 units. The input level shifts and the input E+ transistors hold 12, since they move only the
-# DC gain and the offset. Both connection pairs share one quad, and the log and antilog devices
+# DC gain and the offset. The sink replica keeps four units of its quad, so that its base node sits
+# as high as the base nodes of X2 and its source loses the same share at the cold top of the
+# tuning range; its other places join the dummy group. Both connection pairs share one quad, and the log and antilog devices
 # have a quad each, to keep the input nodes away from the output tracks.
 proc section::arrays {} {
     set npn1 {-nx 1 -units 16 -rows 4}
@@ -74,7 +77,7 @@ proc section::arrays {} {
             A {C BINP B BINP E INP} B {C VDD B BINP E X1P} C {C BINN B BINN E INN} D {C VDD B BINN E X1N}}]] \
         forward [section::ring [tl::quad {*}$npn1 -nets {
             A {C BX1P B BX1P E X1P} B {C VDD B BX1P E X2P} C {C BX1N B BX1N E X1N} D {C VDD B BX1N E X2N}}]] \
-        shift [section::ring [tl::quad {*}$npn1 -nets {
+        shift [section::ring [tl::quad {*}$npn1 -keep {B 4 D} -nets {
             A {C BX2P B BX2P E X2P} B {C BR B BR E UR} C {C BX2N B BX2N E X2N} D {C VSS B VSS E VSS}}]] \
         feedback [section::ring [tl::quad {*}$npn1 -nets {
             A {C VDD B BX2N E X1P} B {C VDD B BX2N E X2P} C {C VDD B BX2P E X1N} D {C VDD B BX2P E X2N}}]] \

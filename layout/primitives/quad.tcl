@@ -1,7 +1,7 @@
 # Common-centroid quad of npn13G2 devices A to D for translinear loops
 
 proc tl::quad {args} {
-    set options [tl::options {-nx 1 -units 2 -rows {} -nets {} -dummies 1 -form dense} $args]
+    set options [tl::options {-nx 1 -units 2 -rows {} -nets {} -dummies 1 -form dense -keep {}} $args]
     set nx [dict get $options -nx]
     tl::npn_variant $nx
     set units [dict get $options -units]
@@ -33,16 +33,17 @@ proc tl::quad {args} {
 
     set dummies [tl::integer dummies [dict get $options -dummies] 0 1]
     set form [tl::form [dict get $options -form]]
+    set keep [tl::quad_keep [dict get $options -keep] $units]
 
     if {$rows ne ""} {
-        return [tl::quad_rows $nx $units $rows $nets $dummies $form]
+        return [tl::quad_rows $nx $units $rows $nets $dummies $form $keep]
     }
 
     # Default rows: the candidate whose box is closest to square
     set candidates {}
     for {set count 1} {$count <= $units / 2} {incr count} {
         if {($units / 2) % $count == 0} {
-            set plan [tl::quad_rows $nx $units $count $nets $dummies $form]
+            set plan [tl::quad_rows $nx $units $count $nets $dummies $form $keep]
             dict set candidates $count [dict create box [tl::bbox $plan] plan $plan]
         }
     }
@@ -83,7 +84,30 @@ proc tl::squarest {boxes} {
     return [lindex $best 0]
 }
 
-proc tl::quad_rows {nx units rows nets dummies form} {
+# -keep {DEVICE COUNT OTHER}: DEVICE keeps COUNT of its units and its other places go to OTHER
+proc tl::quad_keep {keep units} {
+    if {$keep eq ""} {
+        return {}
+    }
+    if {[llength $keep] != 3} {
+        tl::fail "keep is a device, a unit count and the device that takes the other places, got '$keep'"
+    }
+    lassign $keep name count other
+    foreach device [list $name $other] {
+        if {$device ni {A B C D}} {
+            tl::fail "quad devices are A B C D, got '$device'"
+        }
+    }
+    if {$name eq $other} {
+        tl::fail "keep gives the places of $name to itself"
+    }
+    if {![string is integer -strict $count] || $count < 2 || $count % 2 || $count >= $units} {
+        tl::fail "keep must leave an even count of at least 2 and fewer than the $units units, got '$count'"
+    }
+    return $keep
+}
+
+proc tl::quad_rows {nx units rows nets dummies form {keep {}}} {
     # Each row is a palindrome, so every device is centred in x within it; odd rows are rotated by two
     set blocks [expr {$units / (2 * $rows)}]
     set layout {}
@@ -93,10 +117,92 @@ proc tl::quad_rows {nx units rows nets dummies form} {
         for {set k 0} {$k < $blocks} {incr k} {
             lappend row {*}$sequence
         }
+        lappend layout $row
+    }
+    if {$keep ne ""} {
+        set layout [tl::quad_kept $layout {*}$keep]
+    }
+    set rows_out {}
+    foreach row $layout {
         if {$dummies} {
             set row [list dummy {*}$row dummy]
         }
-        lappend layout $row
+        lappend rows_out $row
     }
-    return [tl::hbt_array $form $layout $nets [dict create A $nx B $nx C $nx D $nx]]
+    return [tl::hbt_array $form $rows_out $nets [dict create A $nx B $nx C $nx D $nx]]
+}
+
+# The kept units of a device are mirrored pairs of places in a row, taken from the rows nearest the
+# middle first (in pairs of rows equally far above and below it), and from the middle of each row
+# outwards, so that they stay common-centroid. Every other place of the device goes to other.
+proc tl::quad_kept {layout name count other} {
+    set rows [llength $layout]
+    set order {}
+    for {set step 0} {$step < $rows} {incr step} {
+        set low [expr {($rows - 1) / 2 - $step}]
+        set high [expr {$rows / 2 + $step}]
+        if {$low < 0} {
+            break
+        }
+        lappend order [list $low $high]
+    }
+
+    # Pairs of places a row can give, innermost first
+    set left $count
+    set kept {}
+    foreach pair $order {
+        lassign $pair low high
+        set rowset [lsort -unique -integer [list $low $high]]
+        set places {}
+        foreach r $rowset {
+            set row [lindex $layout $r]
+            set width [llength $row]
+            set inner {}
+            for {set c [expr {$width / 2 - 1}]} {$c >= 0} {incr c -1} {
+                if {[lindex $row $c] eq $name && [lindex $row [expr {$width - 1 - $c}]] eq $name} {
+                    lappend inner $c
+                }
+            }
+            dict set places $r $inner
+        }
+        # A pair from each row of the pair of rows at once, so both rows keep as many
+        set depth 0
+        set need [expr {2 * [llength $rowset]}]
+        while {$left >= $need} {
+            set deep [lmap r $rowset {expr {$depth < [llength [dict get $places $r]]}}]
+            if {0 in $deep} {
+                break
+            }
+            foreach r $rowset {
+                lappend kept [list $r [lindex [dict get $places $r] $depth]]
+            }
+            incr left -$need
+            incr depth
+        }
+        if {$left <= 0} {
+            break
+        }
+    }
+    if {$left} {
+        tl::fail "device $name cannot keep $count units in places that share out evenly over the rows"
+    }
+
+    set result {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set row [lindex $layout $r]
+        set width [llength $row]
+        set out {}
+        for {set c 0} {$c < $width} {incr c} {
+            set place [lindex $row $c]
+            if {$place eq $name} {
+                set mirror [expr {min($c, $width - 1 - $c)}]
+                if {[lsearch -exact $kept [list $r $mirror]] < 0} {
+                    set place $other
+                }
+            }
+            lappend out $place
+        }
+        lappend result $out
+    }
+    return $result
 }

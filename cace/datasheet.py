@@ -11,6 +11,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "study"))
+import section_bench  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "log_lowpass.limits.toml"
 SCHEMATIC = "build/netlist/log_lowpass.spice"
 
@@ -39,9 +42,16 @@ def read_limits(path=LIMITS):
         raise DatasheetError(f"{path}: no corners or no q and thd rows ({error})") from None
 
 
+def nominal_ua():
+    try:
+        return 1e6 * section_bench.nominal_itune()
+    except section_bench.StudyError as error:
+        raise DatasheetError(str(error)) from None
+
+
 def itune_ua(corner, tune):
     """The benches' PTAT tuning current."""
-    return 10.0 * (corner["temp"] + 273.15) / 300.15 * tune
+    return nominal_ua() * (corner["temp"] + 273.15) / 300.15 * tune
 
 
 def number(text, path, line, column):
@@ -272,7 +282,7 @@ def document(context):
 
 The balanced log-domain low-pass section on IHP SG13G2 is a second-order filter with current
 inputs and outputs. Its pole frequency follows the tuning current, fc = I_B / (2 pi V_T C), which
-gives 20 MHz at 10 uA, and the ratio of its two MIM capacitors sets Q to 1.11. The design note
+gives 20 MHz at {nominal_ua():g} uA, and the ratio of its two MIM capacitors sets Q to 1.11. The design note
 "Log-domain low-pass section" explains how it works, and "Section testbenches" describes the
 benches behind every figure on this page.
 
@@ -290,7 +300,7 @@ benches behind every figure on this page.
 
 ## Operating conditions
 
-The corners are those of the specification. The tuning current is PTAT in every bench, 10 uA x
+The corners are those of the specification. The tuning current is PTAT in every bench, {nominal_ua():g} uA x
 (T + 273.15)/300.15 times the setting `tune`, which runs from 0.2 to 1.25 with 1 as nominal.
 
 {markdown_table(["corner", "MOS", "HBT, MIM, resistors", "VDD", "temperature", "nominal I_TUNE"], corner_rows)}

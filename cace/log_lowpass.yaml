@@ -1,5 +1,5 @@
 name: log_lowpass
-description: Balanced log-domain low-pass section, fc = I_B/(2 pi V_T C), 20 MHz at I_B = 10 uA, Q = 1.11
+description: Balanced log-domain low-pass section, fc = I_B/(2 pi V_T C), 20 MHz at I_B = 8.6 uA, Q = 1.11
 PDK: ihp-sg13g2
 cace_format: 5.2
 
@@ -23,7 +23,7 @@ pins:
     type: ground
     direction: inout
   ITUNE:
-    description: tuning reference drawn out of the pin, 10 uA PTAT at 27 C nominal; I_B equals it
+    description: tuning reference drawn out of the pin, 8.6 uA PTAT at 27 C nominal; I_B equals it
     type: analog
     direction: input
   INP:

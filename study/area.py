@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -32,11 +33,18 @@ EXPECTED = ("log_input", "level_shift", "eplus_", "pair_", "antilog", "capacitor
 # count when the Q-setting arrays are resized.
 INPUT_ARRAYS = (("eplus_input", "QL"), ("integrator_input", "QEAP"), ("integrator_input", "QEAN"))
 
+# The sink replica of the shift quad. Its unit count sets the voltage of its base node BR, not Q, so
+# it keeps its drawn count when the Q-setting arrays are resized.
+REPLICA = (("log_lowpass_bias", "QLR"),)
+
 # Quads of the section whose count k the variants change, as study/blocks.tcl names them
 QSETTING = ("forward", "shift", "feedback")
 
 # npn13G2 column pitch of the layout library, in um: the outline less 0.9 of implant and shared ring
 NPN_OVERHANG = 0.9
+
+# Metal5 of a cmim unit beyond its MIM on every side, in um
+MIM_MARGIN = 0.6
 
 KINDS = ("hbt", "mos", "mim")
 FIELDS = "name kind variant units dummies rows columns core_w core_h plan_w plan_h width height"
@@ -396,19 +404,23 @@ def block_of(name, nodes, model):
 
 
 def q_setting(text):
-    """The netlist's Q-setting arrays outside the input quad, and those of the input quad."""
+    """The netlist's Q-setting arrays outside the input quad, those of the input quad and the replica."""
     found = mismatch.q_arrays(text)
-    missing = [f"{cell}/X{array}" for cell, array in INPUT_ARRAYS if (cell, array) not in found]
-    if missing:
-        raise StudyError(f"the netlist lacks the input arrays {', '.join(missing)}")
-    return [key for key in found if key not in INPUT_ARRAYS], list(INPUT_ARRAYS)
+    for label, own in (("input", INPUT_ARRAYS), ("replica", REPLICA)):
+        missing = [f"{cell}/X{array}" for cell, array in own if (cell, array) not in found]
+        if missing:
+            raise StudyError(f"the netlist lacks the {label} arrays {', '.join(missing)}")
+    rest = [key for key in found if key not in INPUT_ARRAYS + REPLICA]
+    return rest, list(INPUT_ARRAYS), list(REPLICA)
 
 
 def drawn_counts(text):
-    """Instances a junction of the Q-setting arrays and of the input arrays, each the same throughout."""
+    """Instances a junction of the Q-setting arrays, of the input arrays and of the replica, each the
+    same throughout its group."""
     present = mismatch.arrays(text)
     counts = {}
-    for group, label, keys in zip(("qsetting", "input"), ("Q-setting", "input"), q_setting(text)):
+    groups = zip(("qsetting", "input", "replica"), ("Q-setting", "input", "replica"), q_setting(text))
+    for group, label, keys in groups:
         found = {len(present[key]) for key in keys}
         if len(found) != 1:
             names = ", ".join(f"{cell}/X{array} {len(present[cell, array])}" for cell, array in keys)
@@ -505,6 +517,24 @@ def variant_cell(block):
     return f"{block['rows']} x {block['columns']}, {size_text(block['size'])}"
 
 
+def mim_array(blocks):
+    """Map rows and columns, unit side and pitch both ways of the MIM array in its ring of dummies, in um."""
+    found = [block for block in blocks if block["kind"] == "mim"]
+    if len(found) != 1:
+        raise StudyError(f"the section has {len(found)} MIM arrays, not one")
+    block = found[0]
+    match = re.fullmatch(r"cmim_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)", block["variant"])
+    if not match or block["rows"] < 4 or block["columns"] < 4:
+        raise StudyError(f"{block['name']}: no unit size or ring in {block['variant']}, "
+                         f"{block['rows']} x {block['columns']}")
+    width, length = (float(text.replace("p", ".")) for text in match.groups())
+    if width != length:
+        raise StudyError(f"{block['name']}: {width:g} x {length:g} um units are not square")
+    pitch = [(side - width - 2 * MIM_MARGIN) / (count - 1)
+             for side, count in zip(block["core"], (block["columns"], block["rows"]))]
+    return {"rows": block["rows"] - 2, "columns": block["columns"] - 2, "unit": width, "pitch": pitch}
+
+
 def document(commit, limit, counts, drawn, boxes, placed, variants, qsetting, comparison, devices):
     arrays = budget(drawn)[0]
     parts = split_parts(drawn)
@@ -516,6 +546,7 @@ def document(commit, limit, counts, drawn, boxes, placed, variants, qsetting, co
     column_names = [", ".join(row["names"]) for row in placed]
     extra = {key: sum(row[key] for row in placed) for key in ("beside", "between", "above")}
     banded = [row for row in placed if row["between"] > 0.0005]
+    capacitors = mim_array(drawn)
 
     lines = [
         "# Area of the section",
@@ -524,15 +555,18 @@ def document(commit, limit, counts, drawn, boxes, placed, variants, qsetting, co
         "guard ring (0.5 um margin, 0.7 um ring), and the rings of a column abut. From the bottom up the "
         f"left column holds {column_names[0]}, and the right column {column_names[1]}. The input quad "
         "carries the input level shifts and the input E+ transistors. The forward, shift and feedback "
-        "quads carry the junctions that set Q: the X1 and X2 level shifts, the replica QLR with the "
-        "shorted dummy group, and the E+ transistors of both integrators. The pairs quad holds both "
+        "quads carry the junctions that set Q, which are the X1 and X2 level shifts and the E+ transistors "
+        "of both integrators. The shift quad also holds the sink replica QLR and the shorted dummy group "
+        "that fills the replica's other places. The pairs quad holds both "
         "connection pairs at Nx = 1, and the log devices QD and the antilog devices QO have Nx = 4 quads "
         "of their own (logs and antilogs).",
         "",
         f"The counts are set per group. The input quad holds {counts['input']} instances a device and every "
         f"other Nx = 1 quad {counts['qsetting']}, because the input junctions move only the DC gain and the offset. "
-        "The PMOS sources and the NMOS sinks are dense mirrors, and the MIM array of C1 and C2 is a 6 x 8 "
-        "map of 8.2 um units in a ring of dummies.",
+        f"The replica keeps {counts['replica']} of its {counts['qsetting']} places, because its unit count "
+        "sets the voltage of its base node BR and not Q. The PMOS sources and the NMOS sinks are dense "
+        f"mirrors, and the MIM array of C1 and C2 is a {capacitors['rows']} x {capacitors['columns']} map of "
+        f"{capacitors['unit']:g} um units in a ring of dummies.",
         "",
         "Every size comes from the library's own plans. `study/blocks.tcl` runs the section's array calls "
         "from its layout script in tclsh, so every array keeps the rows, nets and tracks of the drawn "
@@ -606,7 +640,8 @@ def document(commit, limit, counts, drawn, boxes, placed, variants, qsetting, co
         "which the mismatch study varies. Each of them is drawn in the row count that gives its smallest "
         f"box in its ring, and every other array stays as drawn, the input quad at {counts['input']} and "
         "the pairs quad at "
-        f"{counts['qsetting']} included. The shorted dummy group of the shift quad follows k. The estimated box "
+        f"{counts['qsetting']} included. The replica keeps its {counts['replica']} units at every k, and the "
+        "shorted dummy group takes the other places of the shift quad. The estimated box "
         "is the sum of the arrays times the drawn packing ratio, which assumes columns that match the new "
         "widths as well as the drawn ones do.",
         "",
@@ -646,8 +681,10 @@ def document(commit, limit, counts, drawn, boxes, placed, variants, qsetting, co
         "neighbour, then outside the end columns. Four fit inside the end columns' outline, the fifth passes "
         "it by 0.1 um and each one after that adds 0.5 um on both sides. The guard ring adds 1.2 um on "
         "every side. The MIM units sit on the tightest pitch that their plates and the top-metal rules "
-        "allow (9.2 um for the section's 8.2 um units) inside a ring of dummy units, with TopMetal1 spines outside the ring where a "
-        "side serves two capacitors.",
+        f"allow inside a ring of dummy units, {capacitors['pitch'][0]:.2f} um between columns and "
+        f"{capacitors['pitch'][1]:.2f} um between rows for the section's {capacitors['unit']:g} um units. A row "
+        "carries two TopMetal2 tracks of 2 um at 2 um spacing, so the row pitch is at least 8 um. TopMetal1 "
+        "spines stand outside the ring where a side serves two capacitors.",
         "",
         "The dense `tl::mirror` places sg13_hv units on a pitch of their Activ, ng (l + 0.38) + 0.3 um, plus "
         "0.7 um (PMOS) or 0.5 um (NMOS), with a dummy at each row end. Rows are w/ng high and stack with a "

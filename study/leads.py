@@ -18,24 +18,27 @@ TAG = "leads"
 LISTING = bench.ROOT / "layout" / "leads.tcl"
 EXTRACT_TECH = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
 
-# array device -> probe group of the op point; None for the dummy group
+# array device -> probe group of the op point. None marks a device that is no side of a matched
+# group and has fewer units than its quad: the sink replica, which keeps 4 places of the shift quad,
+# and the dummy group in the rest.
 DEVICES = {
     "input": {"A": "ql_binp", "B": "qe_binp_x1p", "C": "ql_binn", "D": "qe_binn_x1n"},
     "forward": {"A": "ql_bx1p", "B": "qe_bx1p_x2p", "C": "ql_bx1n", "D": "qe_bx1n_x2n"},
     "feedback": {"A": "qe_bx2n_x1p", "B": "qe_bx2n_x2p", "C": "qe_bx2p_x1n", "D": "qe_bx2p_x2n"},
-    "shift": {"A": "ql_bx2p", "B": "ql_bias_br", "C": "ql_bx2n", "D": None},
+    "shift": {"A": "ql_bx2p", "B": None, "C": "ql_bx2n", "D": None},
     "pairs": {"A": "pair_x1p", "B": "pair_x1n", "C": "pair_x2p", "D": "pair_x2n"},
     "logs": {"A": "qd_inp", "B": "qd_inn", "C": "qd_inp", "D": "qd_inn"},
     "antilogs": {"A": "qo_x2p", "B": "qo_x2n", "C": "qo_x2p", "D": "qo_x2n"},
 }
-# units of every device of an array
+# units of every matched device of an array
 UNITS = {"input": 12, "forward": 16, "feedback": 16, "shift": 16, "pairs": 16, "logs": 8, "antilogs": 8}
 
 # Matched groups, each with the side pairs it compares; a side is one or more array devices
 QUAD_SIDES = (("A", "C"), ("B", "D"))
 GROUPS = {
     **{array: [(side, other, [(array, side)], [(array, other)]) for side, other in QUAD_SIDES]
-       for array in ("input", "forward", "feedback", "shift")},
+       for array in ("input", "forward", "feedback")},
+    "shift": [("A", "C", [("shift", "A")], [("shift", "C")])],
     "pair1": [("P", "N", [("pairs", "A")], [("pairs", "B")])],
     "pair2": [("P", "N", [("pairs", "C")], [("pairs", "D")])],
     "qd": [("P", "N", [("logs", "A"), ("logs", "C")], [("logs", "B"), ("logs", "D")])],
@@ -240,11 +243,11 @@ def instances():
 
 
 def side_drop(result, side, terminal):
-    """Mean lead drop over every unit of one side of a matched group (V), or None."""
+    """Mean lead drop over every unit of one side of a matched group (V)."""
     total = count = 0
     for array, device in side:
         if (array, device, terminal) not in result:
-            return None
+            raise LeadError(f"{array} {device} is a side of a matched group but has no lead estimate")
         total += result[array, device, terminal][0] * UNITS[array]
         count += UNITS[array]
     return total / count
@@ -259,13 +262,10 @@ def differences(result, thermal):
             for side, other, side_devices, other_devices in comparisons:
                 first = side_drop(result, side_devices, terminal)
                 second = side_drop(result, other_devices, terminal)
-                if first is None or second is None:
-                    continue
                 error = 100 * (first - second) / thermal
                 if worst is None or abs(error) > abs(worst[0]):
                     worst = (error, side, other)
-            if worst is not None:
-                rows.append((group, terminal, *worst))
+            rows.append((group, terminal, *worst))
     return rows
 
 

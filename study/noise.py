@@ -24,7 +24,7 @@ GROUPS = {
 }
 UNITS = {"pmos": "src_binp", "nmos": "snk_x1p"}
 
-NEEDED = ["noise_bench", "fc", "q", "temperature", "c1", "mos_source", "mos_sink", *GROUPS]
+NEEDED = ["noise_bench", "fc", "q", "temperature", "ib", "c1", "mos_source", "mos_sink", *GROUPS]
 
 
 # Simulation
@@ -75,6 +75,7 @@ def simulate(netlist, folder, deck):
     values.update(bench.block(bench.run(op_deck(netlist), folder, "op"), "op"))
 
     ib = bench.itune("tt")
+    values["ib"] = ib
     for name, key in UNITS.items():
         model, parameters = unit(netlist, key)
         text = bench.run(mos_deck(model, parameters, ib), folder, f"unit_{name}")
@@ -105,7 +106,7 @@ def sources(values):
     omega = 2 * math.pi * values["fc"]
     vt = bench.N_F * bench.BOLTZMANN * (values["temperature"] + 273.15) / q
     i = {name: values[name] for name in GROUPS}
-    ib = bench.itune("tt")
+    ib = values["ib"]
 
     def lowpass(f):
         s = 2j * math.pi * f

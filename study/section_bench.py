@@ -63,9 +63,21 @@ def kelvin(corner):
     return CORNERS[corner][3] + 273.15
 
 
+def nominal_itune(path=ROOT / "build" / "bench" / "ac.spice"):
+    """The benches' tuning current at 27 C, read off the ac bench's PTAT source."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no bench {path} (run make benches first)")
+    found = re.findall(r"^BIT \S+ \S+ I = (\d+(?:\.\d+)?)u\*\(temper\+273\.15\)/300\.15\*\{tune\}",
+                       path.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise StudyError(f"{path}: no single PTAT tuning source BIT")
+    return float(found[0]) * 1e-6
+
+
 def itune(corner, scale=1.0):
-    """PTAT tuning current, 10 uA at 27 C, times the tuning setting."""
-    return 10e-6 * kelvin(corner) / 300.15 * scale
+    """PTAT tuning current of the benches, times the tuning setting."""
+    return nominal_itune() * kelvin(corner) / 300.15 * scale
 
 
 def thermal_voltage(corner):

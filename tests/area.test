@@ -45,14 +45,15 @@ check area.section.input {area_line $drawn_section input} \
 check area.section.pairs {area_line $drawn_section pairs} \
     {pairs 107.700 x 28.560 = 3075.912 units 2409.264 dummies 301.158 edge 44.226 ring 321.264}
 
-# The MIM array is the 6 x 8 map of 8.2 um units in a ring of dummies, 10 x 8 sites. The PCell's
-# plate fits 6 Vmim a side, 7.56 wide, so the pitch is 7.56 + 1.64 of TopMetal1 space = 9.2 both
-# ways. The units with 0.6 of Metal5 each side take 9 x 9.2 + 9.4 = 92.2 by 7 x 9.2 + 9.4 = 73.8,
-# with 32 dummies of 80 sites. Two sides serve two capacitors each, so two TopMetal1 spines of 1.9
-# stand on each side, 1.32 off the units and 1.64 apart, with 0.6 of sheet beyond: 0.6 less than
-# 1.32 + 1.9 + 1.64 + 1.9 + 0.6 = 7.36 wider each side, 105.72 x 73.8 (7802.14) with no guard ring.
+# The MIM array is the 7 x 8 map of 6.75 um units in a ring of dummies, 10 x 9 sites. The PCell's
+# plate fits 5 Vmim a side, 6.3 wide, so the column pitch is 6.3 + 1.64 of TopMetal1 space = 7.94.
+# The row pitch is 8, set by the two TopMetal2 tracks of a row, 2 wide and 2 apart. The units with
+# 0.6 of Metal5 each side take 9 x 7.94 + 7.95 = 79.41 by 8 x 8 + 7.95 = 71.95, with 34 dummies of
+# 90 sites. Two sides serve two capacitors each, so two TopMetal1 spines of 1.9 stand on each side,
+# 1.415 off the units and 1.64 apart, with 0.6 of sheet beyond: 0.6 less than
+# 1.415 + 1.9 + 1.64 + 1.9 + 0.6 = 7.455 wider each side, 93.12 x 71.95 (6699.98) with no guard ring.
 check area.section.mim {area_line $drawn_section caps} \
-    {caps 105.720 x 73.800 = 7802.136 units 4082.616 dummies 2721.744 edge 997.776 ring 0.000}
+    {caps 93.120 x 71.950 = 6699.984 units 3555.097 dummies 2158.452 edge 986.435 ring 0.000}
 
 # The sinks, 20 nmosHV units of 30/4 with 2 fingers in 2 rows of 12. The Activ is 2 x (4 + 0.38)
 # + 0.3 = 9.06 on a pitch of 9.56: 11 x 9.56 + 9.06 = 114.22 long. The rows are 15 high about a
@@ -78,6 +79,12 @@ check area.section.sources {area_line $drawn_section sources} \
 set section12 [area section 12]
 check area.section.rows {area_line $section12 forward} \
     {forward 154.100 x 15.720 = 2422.452 units 1865.210 dummies 155.434 edge 0.000 ring 401.808}
+
+# The shift quad keeps its replica units in the middle row of 3, so at 12 its top channel carries 5
+# tracks instead of 7. They end 1.185 + 5 x 0.51 - 0.21 = 3.525 above the last origin, within its
+# 3.78 of implant: 105.3 x 19.53, 107.7 x 21.93 ringed (2361.86), smaller than in 2 rows.
+check area.section.replica {area_line $section12 shift} \
+    {shift 107.700 x 21.930 = 2361.861 units 1828.008 dummies 228.501 edge 0.000 ring 305.352}
 check area.section.fixed {lmap name {input pairs logs} {area_line $section12 $name}} \
     [lmap name {input pairs logs} {area_line $drawn_section $name}]
 check area.section.sixteen {area section 16} $drawn_section
@@ -152,14 +159,15 @@ check area.helper.columns {lmap line $placed {lrange $line 0 1}} \
 check_error area.helper.cell {exec tclsh $blocks_script cells nocell} "*nocell.tcl*no such file*"
 
 # Blocks read from the drawn netlist, and a netlist that lacks one. At 8 the level shifts hold the
-# two input junctions at 12, the X1 and X2 shifts and the replica at 8 and the 16 units of the
-# shorted dummy group (24 + 32 + 8 + 16); integrator 1 has its input E+ at 12 and its feedback E+ at 8.
+# two input junctions at 12, the X1 and X2 shifts at 8, the replica at its own 4 and the 28 units of
+# the shorted dummy group (24 + 32 + 4 + 28); integrator 1 has its input E+ at 12 and its feedback
+# E+ at 8.
 set drawn_netlist [file join $harness::root build netlist log_lowpass.spice]
 set drawn_blocks [split [area blocks $drawn_netlist] \n]
 check area.blocks.names {lmap line $drawn_blocks {lindex $line 0}} \
     {log_input level_shift eplus_i1 eplus_i2 pair_i1 pair_i2 antilog capacitors sources sinks}
 check area.blocks.count {lrange [split [area blocks $drawn_netlist 8] \n] 1 2} \
-    {{level_shift hbt npn13G2_nx1 80} {eplus_i1 hbt npn13G2_nx1 40}}
+    {{level_shift hbt npn13G2_nx1 88} {eplus_i1 hbt npn13G2_nx1 40}}
 
 set scratch_area [file join $harness::root build tests area]
 file mkdir $scratch_area
@@ -172,21 +180,30 @@ close $handle
 check_error area.blocks.missing {area blocks [file join $scratch_area no_output.spice]} \
     "*the netlist has no antilog devices*"
 
-# Instances a junction per group, and an input level shift one instance short
-check area.counts.drawn {area counts $drawn_netlist} {qsetting=16 input=12}
+# Instances a junction per group, the replica a group of its own. An input level shift one
+# instance short, and a Q-setting E+ array one short, must fail.
+check area.counts.drawn {area counts $drawn_netlist} {qsetting=16 input=12 replica=4}
 set handle [open [file join $scratch_area short_input.spice] w]
 puts $handle [regsub -line {^XQL\[11\] .*$} $drawn_text {}]
 close $handle
 check_error area.counts.uneven {area counts [file join $scratch_area short_input.spice]} \
     "*the input arrays differ in instance count (eplus_input/XQL 11, integrator_input/XQEAP 12, integrator_input/XQEAN 12)*"
+set handle [open [file join $scratch_area short_eplus.spice] w]
+puts $handle [regsub -line {^XQEAP\[15\] .*$} $drawn_text {}]
+close $handle
+check_error area.counts.qsetting {area counts [file join $scratch_area short_eplus.spice]} \
+    "*the Q-setting arrays differ in instance count (eplus_shift/XQL 16, integrator_input/XQEFP 16, integrator_input/XQEFN 16, integrator/XQEAP 15, integrator/XQEFP 16, integrator/XQEAN 16, integrator/XQEFN 16)*"
 
-# The drawn arrays hold the netlist's devices; one unit moved to the dummies is missed
+# The drawn arrays hold the netlist's devices, one unit moved to the dummies is missed. The netlist
+# has 2 x 20 + 2 x 8 MIM units, 32 PMOS and 20 NMOS units, 64 npn13G2 of Nx = 4 (QD and QO) and 304
+# of Nx = 1: 2 x 12 input and 4 x 16 X1 and X2 level shifts, 88 in integrator 1 and 96 in
+# integrator 2, and the 4 replica and 28 dummy units of the bias.
 set section_file [file join $scratch_area section16.txt]
 set handle [open $section_file w]
 puts -nonewline $handle [exec tclsh $blocks_script section drawn]
 close $handle
 check area.devices.drawn {area devices $drawn_netlist $section_file} \
-    {mim=48 mos=52 npn13G2_nx1=304 npn13G2_nx4=64}
+    {mim=56 mos=52 npn13G2_nx1=304 npn13G2_nx4=64}
 set handle [open $section_file]
 set moved [regsub {(?n)^input hbt npn13G2_nx1 48 6 } [read $handle] {input hbt npn13G2_nx1 47 7 }]
 close $handle

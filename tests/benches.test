@@ -285,7 +285,7 @@ check ac.unstable {refused ac ideal_unstable {fc_mhz q}} 1
 check kick.unstable {expr {[figure kick ideal_unstable residual_pct] > 50}} 1
 
 # An output beyond full scale before the pulse counts as a latched section
-check kick.latched {near [figure kick ideal_latched residual_pct] [expr {100 * 10.5e-6 / ([figure kick ideal_lowpass peak_pct] / 100 * $::i_b)}] 0.01} 1
+check kick.latched {near [figure kick ideal_latched residual_pct] [expr {100 * 1.05 * $::i_b / ([figure kick ideal_lowpass peak_pct] / 100 * $::i_b)}] 0.01} 1
 check kick.offset.inside {expr {[figure kick ideal_offset residual_pct] < 1e-6}} 1
 
 # Missing cell and garbled decks

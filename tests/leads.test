@@ -69,8 +69,14 @@ check leads.missing.values {lindex [leads leads_even --measured [file join $stud
 check leads.units.logs {leads leads_logs_past --measured $values} {2 {leads: logs A E has 9 leads, not 8}}
 check leads.units.input {leads leads_input_sixteen --measured $values} {2 {leads: input A E has 16 leads, not 12}}
 
-# The drawn section: one line for each connection pair, and for the QD and QO sides
+# The drawn section: one line for each connection pair, and for the QD and QO sides. Every matched
+# group gives both terminals. The sink replica keeps 4 of its 16 places in the shift quad and is no
+# side of a group, so the shift quad has leads of A and C only.
 lassign [study leads.py] code output
 check leads.section.runs {set code} 0
 check leads.section.pairs {regexp -all -line {^worst pair[12] E: P against N } $output} 2
 check leads.section.logs {regexp -all -line {^worst q[do] E: P against N } $output} 2
+check leads.section.groups {regexp -all -line {^worst \S+ [EB]: } $output} 16
+check leads.section.shift {list [regexp -all -line {^lead shift [AC] [EB]: } $output] \
+                               [regexp -all -line {^lead shift [BD] } $output] \
+                               [regexp -all -line {^worst shift [EB]: A against C } $output]} {4 0 2}

@@ -51,7 +51,7 @@ check noise.missing.file {study noise.py --measured [file join $study_cases none
 check_error noise.garbled {
     lassign [study noise.py --measured [study_case noise_garbled]] code output
     if {$code != 0} {error $output}
-} "*line 6: unparsed line 'c1 = 2.92 pF'"
+} "*line 7: unparsed line 'c1 = 2.92 pF'"
 check noise.no.value {study noise.py --measured [study_case noise_no_value]} {2 {noise: no value mos_sink}}
 check_error noise.missing.bench {
     lassign [study noise.py --bench [file join $study_runs none.spice]] code output

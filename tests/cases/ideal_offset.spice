@@ -15,7 +15,7 @@ B2 VSS X2 I = 40*v(VDD,ITUNE)/1k*(v(X1) - v(X2))
 C2 X2 VSS 3.5p
 
 * outputs, 1 mA/V with a cubic term and 1 uA of offset
-BOUTP OUTP VSS I = v(VDD,ITUNE)/1k + 0.5m*(v(X2) + 355*v(X2)*v(X2)*v(X2)) + 9.5u
+BOUTP OUTP VSS I = v(VDD,ITUNE)/1k + 0.5m*(v(X2) + 355*v(X2)*v(X2)*v(X2)) + 0.95*v(VDD,ITUNE)/1k
 BOUTN OUTN VSS I = v(VDD,ITUNE)/1k - 0.5m*(v(X2) + 355*v(X2)*v(X2)*v(X2))
 
 * supply current

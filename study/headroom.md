@@ -10,68 +10,63 @@ This file is written by `python3 study/headroom.py`. Every figure comes from ngs
 
 | case | least share | least headroom | largest sink error | misses |
 |---|---|---|---|---|
-| slow_cold_top_rest | BX2P 93.80% | BX2P 85.7 mV | X2P +2.47% | 8 |
-| slow_cold_top_plus | BX2P 93.49% | BX2P 83.9 mV | X2P +2.91% | 7 |
-| slow_cold_top_minus | BX2N 93.49% | BX2N 83.9 mV | X2N +2.91% | 7 |
-| tt_nominal_rest | BX2P 98.36% | BX2P 179.9 mV | X2P +0.90% | 0 |
-| tt_nominal_plus | BX2P 98.33% | BX2P 178.0 mV | X2P +0.98% | 0 |
-| tt_nominal_minus | BX2N 98.33% | BX2N 178.0 mV | X2N +0.98% | 0 |
-| fast_hot_nominal_rest | BX2P 99.93% | BX2P 501.4 mV | X2P +0.52% | 0 |
-| fast_hot_nominal_plus | BX2P 99.93% | BX2P 499.1 mV | X2P +0.57% | 0 |
-| fast_hot_nominal_minus | BX2N 99.93% | BX2N 499.1 mV | X2N +0.57% | 0 |
+| slow_cold_top_rest | BR 93.38% | BR 81.6 mV | X1P -1.97% | 7 |
+| slow_cold_top_plus | BR 93.38% | BR 81.6 mV | X1N -2.20% | 5 |
+| slow_cold_top_minus | BR 93.38% | BR 81.6 mV | X1P -2.20% | 5 |
+| tt_nominal_rest | BX2P 98.47% | BX2P 187.8 mV | X2P +0.66% | 0 |
+| tt_nominal_plus | BX2P 98.45% | BX2P 185.9 mV | X2P +0.74% | 0 |
+| tt_nominal_minus | BX2N 98.45% | BX2N 185.9 mV | X2N +0.74% | 0 |
+| fast_hot_nominal_rest | BX2P 99.98% | BX2P 511.0 mV | X2P +0.47% | 0 |
+| fast_hot_nominal_plus | BX2P 99.97% | BX2P 508.7 mV | X2P +0.51% | 0 |
+| fast_hot_nominal_minus | BX2N 99.97% | BX2N 508.7 mV | X2N +0.51% | 0 |
 
 Misses:
 
-- slow_cold_top_rest: source BX1P delivers 94.55% of ITUNE (limit 95%)
-- slow_cold_top_rest: source BX1N delivers 94.55% of ITUNE (limit 95%)
-- slow_cold_top_rest: source BX2P delivers 93.80% of ITUNE (limit 95%)
-- slow_cold_top_rest: source BX2N delivers 93.80% of ITUNE (limit 95%)
-- slow_cold_top_rest: sink at X1P is +1.32% off its Q_L current (limit 1%)
-- slow_cold_top_rest: sink at X1N is +1.32% off its Q_L current (limit 1%)
-- slow_cold_top_rest: sink at X2P is +2.47% off its Q_L current (limit 1%)
-- slow_cold_top_rest: sink at X2N is +2.47% off its Q_L current (limit 1%)
-- slow_cold_top_plus: source BX1P delivers 94.20% of ITUNE (limit 95%)
-- slow_cold_top_plus: source BX1N delivers 94.85% of ITUNE (limit 95%)
-- slow_cold_top_plus: source BX2P delivers 93.49% of ITUNE (limit 95%)
-- slow_cold_top_plus: source BX2N delivers 94.06% of ITUNE (limit 95%)
-- slow_cold_top_plus: sink at X1P is +1.71% off its Q_L current (limit 1%)
-- slow_cold_top_plus: sink at X2P is +2.91% off its Q_L current (limit 1%)
-- slow_cold_top_plus: sink at X2N is +2.10% off its Q_L current (limit 1%)
-- slow_cold_top_minus: source BX1P delivers 94.85% of ITUNE (limit 95%)
-- slow_cold_top_minus: source BX1N delivers 94.20% of ITUNE (limit 95%)
-- slow_cold_top_minus: source BX2P delivers 94.06% of ITUNE (limit 95%)
-- slow_cold_top_minus: source BX2N delivers 93.49% of ITUNE (limit 95%)
-- slow_cold_top_minus: sink at X1N is +1.71% off its Q_L current (limit 1%)
-- slow_cold_top_minus: sink at X2P is +2.10% off its Q_L current (limit 1%)
-- slow_cold_top_minus: sink at X2N is +2.91% off its Q_L current (limit 1%)
+- slow_cold_top_rest: source BX2P delivers 94.94% of ITUNE (limit 95%)
+- slow_cold_top_rest: source BX2N delivers 94.94% of ITUNE (limit 95%)
+- slow_cold_top_rest: source BR delivers 93.38% of ITUNE (limit 95%)
+- slow_cold_top_rest: sink at X1P is -1.97% off its Q_L current (limit 1%)
+- slow_cold_top_rest: sink at X1N is -1.97% off its Q_L current (limit 1%)
+- slow_cold_top_rest: sink at X2P is -1.07% off its Q_L current (limit 1%)
+- slow_cold_top_rest: sink at X2N is -1.07% off its Q_L current (limit 1%)
+- slow_cold_top_plus: source BX2P delivers 94.71% of ITUNE (limit 95%)
+- slow_cold_top_plus: source BR delivers 93.38% of ITUNE (limit 95%)
+- slow_cold_top_plus: sink at X1P is -1.70% off its Q_L current (limit 1%)
+- slow_cold_top_plus: sink at X1N is -2.20% off its Q_L current (limit 1%)
+- slow_cold_top_plus: sink at X2N is -1.35% off its Q_L current (limit 1%)
+- slow_cold_top_minus: source BX2N delivers 94.71% of ITUNE (limit 95%)
+- slow_cold_top_minus: source BR delivers 93.38% of ITUNE (limit 95%)
+- slow_cold_top_minus: sink at X1P is -2.20% off its Q_L current (limit 1%)
+- slow_cold_top_minus: sink at X1N is -1.70% off its Q_L current (limit 1%)
+- slow_cold_top_minus: sink at X2P is -1.35% off its Q_L current (limit 1%)
 
 ## Sources at slow_cold, top of the tuning range
 
-VDD 1.500 V, ITUNE 11.376 uA. Headroom is VDD minus the drain voltage.
+VDD 1.500 V, ITUNE 9.783 uA. Headroom is VDD minus the drain voltage.
 
 | source | feeds | headroom rest (mV) | headroom plus (mV) | headroom minus (mV) | share rest (%) | share plus (%) | share minus (%) |
 |---|---|---|---|---|---|---|---|
-| BINP | Q_L | 123.9 | 114.2 | 140.9 | 97.08 | 96.62 | 97.61 |
-| BINN | Q_L | 123.9 | 140.9 | 114.2 | 97.08 | 97.61 | 96.62 |
-| BX1P | Q_L | 90.7 | 88.3 | 93.1 | 94.55 | 94.20 | 94.85 |
-| BX1N | Q_L | 90.7 | 93.1 | 88.3 | 94.55 | 94.85 | 94.20 |
-| BX2P | Q_L | 85.7 | 83.9 | 87.4 | 93.80 | 93.49 | 94.06 |
-| BX2N | Q_L | 85.7 | 87.4 | 83.9 | 93.80 | 94.06 | 93.49 |
-| BR | Q_L in bias | 100.0 | 100.0 | 100.0 | 95.59 | 95.59 | 95.59 |
+| BINP | Q_L | 131.0 | 121.2 | 148.0 | 97.40 | 97.06 | 97.80 |
+| BINN | Q_L | 131.0 | 148.0 | 121.2 | 97.40 | 97.80 | 97.06 |
+| BX1P | Q_L | 97.0 | 94.6 | 99.3 | 95.49 | 95.25 | 95.71 |
+| BX1N | Q_L | 97.0 | 99.3 | 94.6 | 95.49 | 95.71 | 95.25 |
+| BX2P | Q_L | 91.9 | 90.1 | 93.6 | 94.94 | 94.71 | 95.14 |
+| BX2N | Q_L | 91.9 | 93.6 | 90.1 | 94.94 | 95.14 | 94.71 |
+| BR | Q_L in bias | 81.6 | 81.6 | 81.6 | 93.38 | 93.38 | 93.38 |
 
 ## Sink errors
 
 | case | X1P (%) | X1N (%) | X2P (%) | X2N (%) |
 |---|---|---|---|---|
-| slow_cold_top_rest | +1.32 | +1.32 | +2.47 | +2.47 |
-| slow_cold_top_plus | +1.71 | +0.99 | +2.91 | +2.10 |
-| slow_cold_top_minus | +0.99 | +1.71 | +2.10 | +2.91 |
-| tt_nominal_rest | +0.59 | +0.59 | +0.90 | +0.90 |
-| tt_nominal_plus | +0.63 | +0.55 | +0.98 | +0.82 |
-| tt_nominal_minus | +0.55 | +0.63 | +0.82 | +0.98 |
-| fast_hot_nominal_rest | +0.33 | +0.33 | +0.52 | +0.52 |
-| fast_hot_nominal_plus | +0.35 | +0.31 | +0.57 | +0.48 |
-| fast_hot_nominal_minus | +0.31 | +0.35 | +0.48 | +0.57 |
+| slow_cold_top_rest | -1.97 | -1.97 | -1.07 | -1.07 |
+| slow_cold_top_plus | -1.70 | -2.20 | -0.74 | -1.35 |
+| slow_cold_top_minus | -2.20 | -1.70 | -1.35 | -0.74 |
+| tt_nominal_rest | +0.36 | +0.36 | +0.66 | +0.66 |
+| tt_nominal_plus | +0.40 | +0.33 | +0.74 | +0.59 |
+| tt_nominal_minus | +0.33 | +0.40 | +0.59 | +0.74 |
+| fast_hot_nominal_rest | +0.28 | +0.28 | +0.47 | +0.47 |
+| fast_hot_nominal_plus | +0.29 | +0.26 | +0.51 | +0.42 |
+| fast_hot_nominal_minus | +0.26 | +0.29 | +0.42 | +0.51 |
 
 ## Junction currents
 
@@ -79,21 +74,21 @@ Current per emitter in uA. The plus case shows the spread at the signal peak.
 
 | junction | emitters | slow_cold_top_rest | slow_cold_top_plus | tt_nominal_rest | fast_hot_nominal_rest |
 |---|---|---|---|---|---|
-| QD at INP | 64 | 0.172 | 0.261 | 0.154 | 0.186 |
-| QD at INN | 64 | 0.172 | 0.085 | 0.154 | 0.186 |
-| Q_E, BINP to X1P | 12 | 0.168 | 0.227 | 0.145 | 0.175 |
-| Q_E, BX2N to X1P | 16 | 0.827 | 0.695 | 0.768 | 0.934 |
-| Q_E, BINN to X1N | 12 | 0.168 | 0.092 | 0.145 | 0.175 |
-| Q_E, BX2P to X1N | 16 | 0.827 | 0.986 | 0.768 | 0.934 |
-| Q_E, BX1P to X2P | 16 | 0.539 | 0.551 | 0.491 | 0.596 |
-| Q_E, BX2N to X2P | 16 | 0.664 | 0.572 | 0.613 | 0.745 |
-| Q_E, BX1N to X2N | 16 | 0.539 | 0.526 | 0.491 | 0.596 |
-| Q_E, BX2P to X2N | 16 | 0.664 | 0.770 | 0.613 | 0.745 |
-| pair, collector X1P | 16 | 0.942 | 0.852 | 0.872 | 1.062 |
-| pair, collector X1N | 16 | 0.942 | 1.046 | 0.872 | 1.062 |
-| pair, collector X2P | 16 | 1.174 | 1.091 | 1.091 | 1.330 |
-| pair, collector X2N | 16 | 1.174 | 1.270 | 1.091 | 1.330 |
-| QO at X2P | 64 | 1.178 | 1.275 | 1.095 | 1.335 |
-| QO at X2N | 64 | 1.178 | 1.095 | 1.095 | 1.335 |
-| QD at VSS | 16 | 0.000 | 0.000 | 0.000 | 0.000 |
+| QD at INP | 64 | 0.149 | 0.225 | 0.133 | 0.160 |
+| QD at INN | 64 | 0.149 | 0.073 | 0.133 | 0.160 |
+| Q_E, BINP to X1P | 12 | 0.141 | 0.192 | 0.125 | 0.150 |
+| Q_E, BX2N to X1P | 16 | 0.720 | 0.606 | 0.661 | 0.804 |
+| Q_E, BINN to X1N | 12 | 0.141 | 0.077 | 0.125 | 0.150 |
+| Q_E, BX2P to X1N | 16 | 0.720 | 0.856 | 0.661 | 0.804 |
+| Q_E, BX1P to X2P | 16 | 0.468 | 0.477 | 0.423 | 0.513 |
+| Q_E, BX2N to X2P | 16 | 0.578 | 0.498 | 0.528 | 0.641 |
+| Q_E, BX1N to X2N | 16 | 0.468 | 0.458 | 0.423 | 0.513 |
+| Q_E, BX2P to X2N | 16 | 0.578 | 0.671 | 0.528 | 0.641 |
+| pair, collector X1P | 16 | 0.836 | 0.758 | 0.751 | 0.914 |
+| pair, collector X1N | 16 | 0.836 | 0.925 | 0.751 | 0.914 |
+| pair, collector X2P | 16 | 1.041 | 0.967 | 0.941 | 1.145 |
+| pair, collector X2N | 16 | 1.041 | 1.126 | 0.941 | 1.145 |
+| QO at X2P | 64 | 1.045 | 1.131 | 0.944 | 1.149 |
+| QO at X2N | 64 | 1.045 | 0.971 | 0.944 | 1.149 |
+| QD at VSS | 28 | 0.000 | 0.000 | 0.000 | 0.000 |
 

@@ -15,7 +15,7 @@ the script refuses a deck whose cell came out empty because the schematic was mi
 Tuning current
 --------------
 
-The tuning reference is a B source that draws 10 uA x (T + 273.15)/300.15 out of ITUNE, with T read
+The tuning reference is a B source that draws 8.6 uA x (T + 273.15)/300.15 out of ITUNE, with T read
 from ``temper``, so it follows the corner temperature without any parameter from the corner. It
 gives 9.100 uA at 0 C, 10.000 uA at 27 C and 11.932 uA at 85 C. The parameter ``tune`` scales it
 (0.2 and 1.25 at the ends of the tuning range). The section's bias I_B equals this current, so the

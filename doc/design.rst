@@ -27,7 +27,7 @@ Ports
      - ground and substrate
    * - ITUNE
      - input
-     - tuning reference, drawn out of the pin (10 uA PTAT at 27 C nominal, 0.2 to 1.25 times that
+     - tuning reference, drawn out of the pin (8.6 uA PTAT at 27 C nominal, 0.2 to 1.25 times that
        over the tuning range); I_B equals it
    * - INP, INN
      - input
@@ -94,12 +94,12 @@ current is the bias of the input diode below it, so the input cell needs no sour
      - QO, 16 x npn13G2 Nx=4
      - output transistor of one side
    * - ``log_lowpass_bias``
-     - MPT and seven PMOS sources, each four sg13_hv 40/1 ng=4 units; replica QLR (16 x Nx=1) and
+     - MPT and seven PMOS sources, each four sg13_hv 40/1 ng=4 units; replica QLR (4 x Nx=1) and
        MNR; four sinks MK, each four sg13_hv NMOS 30/4 ng=2 units; the shorted dummy group QDUM
-       (16 x Nx=1) that fills the level-shift quad
+       (28 x Nx=1) that fills the level-shift quad
      - ITUNE mirror, replica and Q_L sinks
    * - ``log_lowpass``
-     - C1, 16 units, and C2, 8 units, of cap_cmim 8.2 x 8.2 um per side
+     - C1, 20 units, and C2, 8 units, of cap_cmim 6.75 x 6.75 um per side
      - the section
 
 The prototype
@@ -116,19 +116,22 @@ as a listed miss).
 Sizing
 ------
 
-Bias level. I_B equals I_TUNE, 10 uA at 27 C. The parasitic capacitance of a node and the delay of
-a base node both grow with the number of emitters, so at a fixed current density they are a fixed
+Bias level. I_B equals I_TUNE, 8.6 uA at 27 C. The parasitic capacitance of a node and the delay
+of a base node both grow with the number of emitters, so at a fixed current density they are a fixed
 share of the integrator capacitance whatever I_B is. What does not scale is the instance count that
 mismatch asks for. At 5 uA, in exploratory probes that are not kept in the repository, 16 Nx=1
 units per junction left only about 0.8 pF of MIM per node against 0.7 pF of parasitics, and Q rose
-to 1.33 with equal capacitors. At 10 uA the MIM
-is 2.3 pF (C1) and 1.75 pF (C2) against 0.58 and 0.80 pF of parasitics (``study/excess_phase.md``).
+to 1.33 with equal capacitors. The sections up to the layout of e591f96 ran at 10 uA. The current
+came down to 8.6 uA with the capacitor units of the present layout so that fc sits at 20 MHz between
+the corners (Corners and mismatch together). The MIM is 1.39 pF on C1 and 0.56 pF on C2, and
+``study/excess_phase.md`` gives the parasitic part of each node.
 
-Current density. Every Q-setting junction is 16 npn13G2 Nx=1 units, 0.63 uA per emitter at the
-nominal current, and the connection pairs are 16 Nx=1 units a side, 1.25 uA per emitter. At
-slow_cold the base nodes of X1 and X2 sit at 1.399 V and 1.404 V (op bench at nominal current, the
-run of Results), and at the top of the tuning range their sources keep 84 to 91 mV and deliver 93.5%
-to 94.9% of I_TUNE (``study/headroom.md``), under the 95% that the study asks for. In exploratory probes that are not kept in the repository, halving the density (Nx=2)
+Current density. Every Q-setting junction is 16 npn13G2 Nx=1 units, 0.54 uA per emitter at the
+nominal current, and the connection pairs are 16 Nx=1 units a side, 1.08 uA per emitter. At
+slow_cold the base nodes of X1 and X2 sit at 1.393 V and 1.398 V (op bench at nominal current, the
+run of Results), and at the top of the tuning range their sources keep 90 to 99 mV and
+deliver 94.7% to 95.7% of I_TUNE (``study/headroom.md``), just under the 95% that the study asks for
+on X2. In exploratory probes that are not kept in the repository, halving the density (Nx=2)
 took 36 mV off the stack but raised Q from 1.18 to 1.36, because the base nodes grew, and made the
 replica track worse. The PMOS sources are 160/1 (W/L = 160, weak inversion, drawn as four 40/1
 units): at slow_cold they deliver the share of the 160/2 sources of the first layout in 64% of the
@@ -162,12 +165,20 @@ lags at fc and raises Q above sqrt(C2/C1). The capacitors are set on the extract
 schematic is not the reference for the pole (Layout).
 
 Replica. The sink gate comes from an NMOS diode (120/4, W/L = 30, four 30/4 units) whose V_GS is
-close to V_BE at 10 uA. At slow_cold the replica drain sits at 1.383 V against 1.399 V and 1.404 V
-on the base nodes (op bench), so the replica keeps more headroom than the sources it copies, and at
-the top of the tuning range the sinks of X2 run 2.5% to 2.9% high and those of X1 1.0% to 1.7%
-(``study/headroom.md``). At tt they run 0.6% to 1.0% high. The replica carries no E+ base current.
-The Q rows hold at slow_cold with these errors (q_high 1.006, Results), and the study's own misses
-stand in the listed miss ``headroom.section`` and in ``signoff/pending``.
+close to V_BE at the nominal current. Above it the replica's Q_L (QLR) lifts the drain of the
+replica source (BR) to the height of the base nodes. QLR has four Nx=1 units, a quarter of a level
+shift, so it runs at four times the current density and BR sits one V_T ln 4 higher than with
+sixteen. At slow_cold BR now sits at 1.403 V against 1.393 V and 1.398 V on the base nodes (op bench,
+the run of Results), where the layout of e591f96 held it at 1.383 V, 21 mV below BX2. The replica
+source therefore loses a little more than the sources it copies when the headroom runs out, and at
+the top of the tuning range the sinks return 0.7% to 2.2% less than their Q_L currents
+(``study/headroom.md``). At tt they run 0.3% to 0.7% high, as before, because the replica carries no
+E+ base current. The choice of four units is not the one that tracks best at DC (eight come
+closer). It is the one that holds Q flat over the tuning range at slow_cold, because a sink that
+returns a little less than its Q_L current cancels the loss of gain that the sources' low headroom
+costs the E+ cells (Corners and mismatch together). The study's own 1% limit on sink tracking and
+95% on the sources' share are missed at slow_cold, top of range, and stand in the listed miss
+``headroom.section`` and in ``signoff/pending``.
 
 Layout
 ------
@@ -198,10 +209,10 @@ working copy that is not kept).
 .. figure:: pictures/log_lowpass.png
 
    The section, drawn by ``make picture CELL=log_lowpass`` (``layout/picture.py``) at commit
-   e48ff10. Left column from the bottom: connection pairs, antilog quad, log quad, input quad, PMOS
+   97962d0. Left column from the bottom: connection pairs, antilog quad, log quad, input quad, PMOS
    sources, NMOS sinks. Right column: level-shift, feedback and forward quads, capacitors.
 
-.. list-table:: Arrays (``tclsh layout/floorplan.tcl`` at commit e48ff10)
+.. list-table:: Arrays (``tclsh layout/floorplan.tcl`` at commit 97962d0)
    :header-rows: 1
 
    * - array
@@ -233,19 +244,21 @@ working copy that is not kept).
      - 122.8 x 35.3
      - 4,335
    * - shift, feedback, forward
-     - quads Nx=1, 16 units a device, 4 rows each
+     - quads Nx=1, 16 units a device, 4 rows each; in the shift quad the replica keeps 4 of its places
+       and the dummy group takes the other 12 (``-keep {B 4 D}``)
      - 107.7 x 28.1 each
      - 9,093
    * - caps
-     - cap array, 16 + 16 + 8 + 8 units of 8.2 um in a ring of dummies
-     - 105.7 x 79.8
-     - 8,436
+     - cap array, 20 + 20 + 8 + 8 units of 6.75 um on 7 rows in a ring of dummies
+     - 93.1 x 78.0
+     - 7,259
    * - section
      - bounding box
      - 235.9 x 169.4
      - 39,962
 
-The arrays add up to 37,361 um2, and the bounding box is 1.07 times their sum. The GDS measures
+The arrays add up to 36,184 um2, and the bounding box is 1.10 times their sum. The left column sets
+the height, and the smaller capacitor array leaves room at the top of the right one. The GDS measures
 39,987 um2 in the sign-off run, because the implant of the outer rings lies 30 nm beyond the plan's
 box.
 
@@ -311,30 +324,39 @@ section was 39,211 um2 and q_mismatch reached 1.2224 (sample 19), and with 8.6 u
 fell to 1.079 at tt and q_high to 0.985 at slow_cold. The capacitor unit of 8.2 um is the one that
 holds both q_high at slow_cold (1.006) and fc at fast_hot (22.90 MHz), so the section has little
 room left in either. What limits it is the headroom of the PMOS sources at slow_cold, which the
-pairs at Nx=1 take 12 mV of (Sizing).
+pairs at Nx=1 take 12 mV of (Sizing). The layout of e591f96 kept these sizes. The present one
+leaves that trade through the sink replica (Corners and mismatch together).
 
 Capacitors on the extracted section. The unit counts came from the ac bench at tt on copies of the
 extracted netlist with cap_cmim units added on X1 or X2 (a probe that is not kept): four units on
 C1 moved fc by -6.3% and Q by -9.2%, four on C2 fc by -5.7% and Q by +9.1%. The parasitic
 capacitance is about 13 units on X1 and 20 on X2, so C2 is mostly device and wiring capacitance.
 The common-centroid map holds two capacitors a row, so C1 and C2 move in steps of four units, and
-the unit size sets fc and Q between the steps.
+the unit size sets fc and Q between the steps. These figures are those of the layout of e48ff10
+(C1 16 and C2 8 units of 8.2 um). The present array (C1 20 and C2 8 units of 6.75 um on seven rows)
+was set on the same kind of copies of the extracted netlist of e591f96 (Corners and mismatch
+together).
 
-Instances. Every signal junction keeps its units as devices of their own in signoff's extracted
-netlist (23 groups: 288 Nx=1 and 64 Nx=4 devices, counted by their nets in ``tests/section.test``),
-so mismatch is drawn per instance (R3). The shorted dummies come out merged, so ``checks/instances.py``
-on the section cannot match the GDS, and that case stands as the listed miss ``instances.section``.
+Instances. Every signal junction but the sink replica keeps its units as devices of their own in
+signoff's extracted netlist (counted by their nets in ``tests/section.test``), so mismatch is drawn
+per instance (R3). The four units of the replica come out as one Nx=4 device, so the extracted
+section draws the replica's mismatch once, at the 10% of a single instance, where the chip has four
+(listed misses ``section.units``, ``section.nx`` and ``section.groups.replica``, and a tool row in
+``signoff/pending``). The shorted dummies come out merged too, so ``checks/instances.py`` on the
+section cannot match the GDS, and that case stands as the listed miss ``instances.section``.
 
 Lead resistance. Magic gives the wires to an npn13G2 no resistance, so ``study/leads.py`` estimates
 every emitter and base lead from the drawn straps and tracks (``layout/leads.tcl`` lists them) and the
 kit's typical sheet resistances (Metal2 and Metal3 88 mohm/sq, 9 ohm a Via1 to Via3 cut), with the
 op currents at tt. Each track is solved as a resistor ladder from its straps to its trunk vias, and
-a side of a matched group is the mean over its units. In the four quads of the level shifts and E+
-transistors the sides are devices A against C and B against D. The connection pairs are devices A
+a side of a matched group is the mean over its units. In the quads of the E+ transistors the sides
+are devices A against C and B against D, and in the level-shift quad A against C, since its B is the
+sink replica and its D the dummy group. The connection pairs are devices A
 against B (X1) and C against D (X2) of the ``pairs`` quad, and the QD and QO sides are devices A and
-C (P) against B and D (N) of the ``logs`` and ``antilogs`` quads. The largest lead drop is 296 uV
-(1.13% of n_F V_T, 67.7 ohm) on the emitters of antilog devices A and C, which carry 4.38 uA a unit.
-Every base lead stays under 0.5 uV, and no two base sides differ by more than 0.0001%.
+C (P) against B and D (N) of the ``logs`` and ``antilogs`` quads. With the op currents at 8.6 uA
+(``python3 study/leads.py`` on the sources of 97962d0) the largest lead drop is 255 uV (0.97% of
+n_F V_T, 67.7 ohm) on the emitters of antilog devices A and C, which carry 3.77 uA a unit. Every
+base lead stays under 0.41 uV, and no two base sides differ by more than 0.0001%.
 
 .. list-table:: Emitter difference between the sides of each group, as a share of n_F V_T
    :header-rows: 1
@@ -344,30 +366,30 @@ Every base lead stays under 0.5 uV, and no two base sides differ by more than 0.
      - difference
    * - input
      - A against C
-     - +0.0052%
+     - +0.0045%
    * - forward
      - A against C
-     - +0.0028%
+     - +0.0024%
    * - feedback
      - A against C
-     - +0.0035%
+     - +0.0030%
    * - shift
      - A against C
-     - +0.0028%
+     - +0.0024%
    * - pair1
      - P against N
-     - -0.0254%
+     - -0.0219%
    * - pair2
      - P against N
-     - -0.0254%
+     - -0.0219%
    * - qd
      - P against N
-     - +0.0312%
+     - +0.0268%
    * - qo
      - P against N
-     - +0.2215%
+     - +0.1909%
 
-The QO difference (58 uV) is the one that stands out. Devices A and C of a quad are point images of
+The QO difference (50 uV) is the one that stands out. Devices A and C of a quad are point images of
 each other, so they get the same lead drop, and in the antilog quad both sit at the outer ends of
 their rows, farther from the VSS trunk via than B and D. The P side therefore takes all of the longer
 leads. The same placement gives the smaller QD figure. Putting P on A and B and N on C and D would
@@ -379,15 +401,119 @@ without them (``python3 study/leads.py --extracted build/extracted/log_lowpass.s
 the layout of commit e48ff10). ``tests/leads.test`` holds an antilog lead and a pair's emitter
 current against hand calculations, and a QD side against the mean of its two devices.
 
+Corners and mismatch together
+-----------------------------
+
+The layout of e591f96 signed off with its corners at the edges of their bands: fc 22.90 MHz at
+fast_hot against 23, and q_high 1.006 at slow_cold against 0.999. The specification draws its
+mismatch samples at tt, but a chip sits at one corner with its own mismatch. A draw of 30 samples
+at each extreme corner at seed 2613 put 18 samples above 23 MHz at fast_hot and 11 below 0.999 in
+q_high at slow_cold (``doc/crossings.rst``). So the section is now held to such a draw as well, and
+fc and Q were centred and the corner spread of Q narrowed.
+
+Where the spread came from. ``study/corner_q.py`` sets one element of an extreme corner back to
+tt's at a time (MOS, MIM, HBT, temperature, or the supply up to 1.65 V) on the extracted section,
+and takes one mechanism out at a time on the schematic. On the layout of e591f96
+(``study/corner_q.md``, saved results of that layout) Q ran from 1.006 (q_high at slow_cold) to
+1.138 (q_low at fast_hot). Only slow_cold moved Q with the tuning current (q_low 1.098, q 1.036,
+q_high 1.006), and 1.65 V took that away (q +0.055, q_high +0.080), more than any other element
+did. On the schematic the PMOS mirror on a supply of its own at 1.65 V gave the same flat Q at
+slow_cold (1.024, 1.033, 1.034), and sinks that track their Q_L currents exactly recovered only
+half of it (q_high 0.971 to 0.997). The op bench's currents (``study/headroom.md`` at e591f96)
+showed why. At the top of the range the sources of BX2 delivered 93.8% of I_TUNE while the replica's
+delivered 95.6%, so the sinks of X2 returned 2.5% to 2.9% more than their Q_L currents. The rest
+is the sources' own low headroom, which lowers the gain of the E+ cells they feed. The MIM corner
+came second (+0.023 at slow_cold and -0.027 at fast_hot when set back to typical), because C1 holds
+a larger share of MIM than C2. The HBT corner moved Q by +0.030 at slow_cold and -0.003 at fast_hot,
+and the MOS corner by -0.018 and +0.006.
+
+The change. Three things changed, none of them in the area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - why
+   * - sink replica QLR at 4 units instead of 16
+     - its base node BR rises by V_T ln 4, so the replica source loses the same share as the
+       sources it copies, and a little more, when the headroom runs out. Q at slow_cold then stays
+       flat over the tuning range. On the schematic, 8 units left q_high at 0.992 and 2 units
+       overshot to 1.103 at slow_cold, while tt and fast_hot moved by 0.01 at most
+   * - C1 20 and C2 8 units of 6.75 um, on a seven-row map, instead of 16 and 8 of 8.2 um
+     - lowers C2/C1 and so centres Q between the corners. The seven-row map keeps every capacitor
+       on the array's centre and its wiring per unit within the library's balance limit
+   * - I_TUNE 8.6 uA instead of 10 uA
+     - brings fc back to 20 MHz between the corners after the smaller capacitors raised it. The
+       tuning range and the THD drive scale with it
+
+The counts and sizes were set on copies of the extracted netlist of e591f96, with replica units
+tied off and MIM units moved between X1 and X2 (probes, not kept), then drawn and extracted. The
+first drawing used 7.1 um units and 9.0 uA, and the draw at seed 2613 left one sample below the Q
+row at slow_cold. The mismatch spread at that seed is skewed, its low tail at slow_cold about as
+long as its high tail at fast_hot, so Q was raised by 0.03 with 6.75 um units and fc brought back
+with 8.6 uA.
+
+.. list-table:: Steps (extracted; the draw is ``signoff sim ... ac tune --corner slow_cold,fast_hot
+   --samples 30 --seed 2613``, with q_low and q_high from ``signoff/corner_draws.toml`` or, for the
+   first two, the tune bench of the same runs)
+   :header-rows: 1
+
+   * - step
+     - change
+     - area (um2)
+     - fc (MHz)
+     - q, q_low, q_high
+     - seed 2613 at slow_cold and fast_hot
+   * - e591f96
+     - as signed off
+     - 39,987
+     - 19.10 to 22.90
+     - 1.006 to 1.138
+     - fc up to 23.78 (18 outside), q 0.994 to 1.235 (3 outside), q_high 0.967 to 1.229 (12
+       outside), q_low up to 1.256 (1 outside)
+   * - 1, working copy
+     - replica 4 units; C1 20, C2 8 units of 7.1 um; I_TUNE 9.0 uA
+     - 39,987
+     - 18.30 to 21.86
+     - 1.047 to 1.105
+     - fc 17.86 to 22.74, q down to 0.980 (1 outside), q_high down to 0.982 (2 outside), q_low
+       down to 0.994 (1 outside)
+   * - 2, 97962d0
+     - units of 6.75 um; I_TUNE 8.6 uA
+     - 39,987
+     - 18.23 to 21.65
+     - 1.075 to 1.132
+     - fc 17.79 to 22.31, q 1.020 to 1.186, q_low 1.032 to 1.201, q_high 1.016 to 1.182, none
+       outside
+
+On the present layout Q runs from 1.075 (q at slow_cold) to 1.132 (q_low at fast_hot), a spread of
+0.057 against 0.132, centred on 1.103, and fc from 18.23 to 21.65 MHz, centred on 19.94 MHz. At
+slow_cold the replica now leaves the MOS corner as the largest element (setting it to tt's lowers
+q_high by 0.060), since the replica's height comes from an NMOS diode and the sources' from
+npn13G2 junctions. The crossing of ff MOS with the slow passives and HBT at 0 C is therefore the
+tightest in Q (``doc/crossings.rst``). The MIM corner moves Q by +0.026 at slow_cold and -0.029 at
+fast_hot, as before.
+
+The price is the sink tracking at slow_cold. At the top of the range the sinks return 0.7% to 2.2%
+less than their Q_L currents, which lifts the DC gain at slow_cold to +0.16 dB (+0.43 dB at the top
+of the range), and the study's 1% limit stays missed there (Sizing, Replica). At tt and fast_hot
+nothing changed.
+
+A fresh draw at seed 2701 (``doc/crossings.rst``) left samples outside the Q rows at both corners,
+which stand as review rows in ``signoff/pending``. The mismatch spread of Q there is 0.044 to 0.052
+(sd) against 0.035 to 0.041 at seed 2613, and with a corner spread of 0.057 the window of the row
+leaves about two standard deviations on each side. More margin needs fewer draws of spread, which
+means more units a junction, and the area row leaves no room for them.
+
 Results
 -------
 
 Every row of the specification runs on the netlist that signoff extracts from the layout, with wire
 capacitance and resistance, at the three corners, and the mismatch rows on 20 fixed-seed samples at
-tt. The extracted figures are from ``signoff run signoff/log_lowpass.toml -j 6`` at commit e48ff10,
-which ends in SIGNOFF PASS: drc, lvs, pex, the faults and every binding row pass, area included. The
-schematic figures are from ``signoff sim signoff/log_lowpass.toml BENCH --schematic`` at commit
-de7c665, whose schematics are those of e48ff10.
+tt. The extracted figures are from ``signoff run signoff/log_lowpass.toml -j 6`` on the sources of
+commit 97962d0, which ends in SIGNOFF PASS: drc, lvs, pex, the faults and every binding row pass, area
+included. The schematic figures are from ``signoff sim signoff/log_lowpass.toml op kick ac tune thd
+supply noise gd --schematic --corner tt,slow_cold,fast_hot --samples 0`` on the same sources.
 
 .. list-table:: Extracted (schematic in brackets)
    :header-rows: 1
@@ -399,54 +525,54 @@ de7c665, whose schematics are those of e48ff10.
      - fast_hot
    * - fc (MHz)
      - 17 to 23
-     - 21.12 (30.60)
-     - 19.10 (26.87)
-     - 22.90 (34.30)
+     - 20.03 (30.39)
+     - 18.23 (26.78)
+     - 21.65 (34.05)
    * - tuning
      - at least 5
-     - 6.20 (6.15)
-     - 5.91 (5.84)
-     - 6.23 (6.18)
+     - 6.20 (6.16)
+     - 5.93 (5.88)
+     - 6.22 (6.18)
    * - q
      - 0.999 to 1.221
-     - 1.103 (1.039)
-     - 1.036 (0.989)
-     - 1.123 (1.049)
+     - 1.108 (1.041)
+     - 1.075 (1.018)
+     - 1.123 (1.047)
    * - q_low
      - 0.999 to 1.221
-     - 1.121 (1.035)
-     - 1.098 (1.021)
-     - 1.138 (1.043)
+     - 1.117 (1.035)
+     - 1.096 (1.022)
+     - 1.132 (1.040)
    * - q_high
      - 0.999 to 1.221
-     - 1.096 (1.039)
-     - 1.006 (0.971)
-     - 1.118 (1.050)
+     - 1.104 (1.042)
+     - 1.075 (1.022)
+     - 1.119 (1.048)
    * - thd (dBc)
      - at most -40
-     - -50.6 (-54.1)
-     - -50.5 (-53.6)
-     - -50.6 (-54.3)
+     - -49.9 (-52.8)
+     - -49.8 (-52.4)
+     - -49.9 (-53.0)
    * - supply (mA)
      - at most 1.0
-     - 0.177 (0.177)
-     - 0.156 (0.156)
-     - 0.215 (0.215)
+     - 0.153 (0.153)
+     - 0.135 (0.135)
+     - 0.185 (0.185)
    * - settling (%)
      - at most 1
-     - 0.0036 (0.0007)
-     - 0.0032 (0.0006)
-     - 0.0057 (0.0004)
+     - 0.0109 (0.0004)
+     - 0.0014 (0.0012)
+     - 0.0116 (0.0005)
    * - dc_gain (dB)
      - -1 to +1
-     - -0.020 (-0.024)
-     - 0.013 (0.006)
-     - -0.010 (-0.014)
+     - 0.001 (-0.004)
+     - 0.159 (0.149)
+     - -0.004 (-0.008)
    * - offset (% of I_B)
      - at most 5
-     - 0.29 (5e-5)
-     - 0.27 (3e-5)
-     - 0.31 (1e-5)
+     - 0.26 (2e-05)
+     - 0.25 (6e-05)
+     - 0.27 (2e-06)
    * - area (um2)
      - at most 40,000
      - 39,987
@@ -454,14 +580,14 @@ de7c665, whose schematics are those of e48ff10.
      - -
    * - dynamic_range (dB, stretch)
      - at least 50
-     - 26.2 (25.0)
-     - 26.8 (25.7)
-     - 26.4 (25.1)
+     - 25.6 (24.2)
+     - 25.8 (24.5)
+     - 25.9 (24.3)
    * - group_delay (%, stretch)
      - at most 5
-     - 16.2 (18.2)
-     - 13.7 (15.7)
-     - 17.0 (19.0)
+     - 17.7 (20.0)
+     - 16.2 (18.3)
+     - 18.3 (20.8)
 
 .. list-table:: Mismatch after extraction at tt: the 20 fixed samples, and 60 samples drawn at seed 1414
    :header-rows: 1
@@ -472,40 +598,42 @@ de7c665, whose schematics are those of e48ff10.
      - 60 samples, seed 1414
    * - fc_mismatch (MHz)
      - 17 to 23
-     - 19.87 to 21.44
-     - 20.08 to 22.35
+     - 19.37 to 20.62
+     - 19.44 to 20.97
    * - q_mismatch
      - 0.999 to 1.221
-     - 1.007 to 1.157 (sd 0.042)
-     - 1.020 to 1.183
+     - 1.040 to 1.208 (sd 0.049)
+     - 1.026 to 1.218
    * - thd_mismatch (dBc)
      - at most -40
-     - -51.3 to -44.7
-     - -50.7 to -44.0
+     - -50.0 to -43.0
+     - -50.6 to -42.3
    * - dc_gain_mismatch (dB, stretch)
      - -1 to +1
-     - -0.53 to +1.51, 1 of 20 outside
-     - -0.98 to +0.72
+     - -1.06 to +1.17, 2 of 20 outside
+     - -0.93 to +1.03, 1 of 60 outside
    * - offset_mismatch (% of I_B, stretch)
      - at most 5
-     - 2.8 to 100.9, 17 of 20 outside
-     - 1.4 to 109.9, 54 of 60 outside
+     - 3.3 to 77.8, 19 of 20 outside
+     - 1.5 to 127.2, 55 of 60 outside
 
 The 60-sample draw is ``signoff sim signoff/log_lowpass.toml ac thd op --corner tt --samples 60
---seed 1414 -j 4`` at commit e48ff10. No sample lies outside a binding row, and the THD worst keeps
-2.5 dB to the -41.5 dBc that the design review asks for (R21). The crossings are in
-``doc/crossings.rst``.
+--seed 1414 -j 7`` on the sources of 97962d0. No sample lies outside a binding row. The THD worst
+keeps 0.8 dB to the -41.5 dBc that the design review asks for (R21), against 2.5 dB on the layout of
+e48ff10, and the highest Q (1.218, sample 14140014) keeps 0.003 to the row. The samples are not those
+of e48ff10, since the changed device counts move the kit's draws. The draws at the extreme corners
+and the crossings are in ``doc/crossings.rst``.
 
 Against the schematic, fc falls by a third because the wiring adds about 0.5 pF to each capacitor
 node, and the capacitors are set on the extracted section. Q rises by 6% because the base nodes
-carry wiring, which adds delay to the E+ cells. THD loses about 3.5 dB to the wiring on the input
+carry wiring, which adds delay to the E+ cells. THD loses about 3 dB to the wiring on the input
 nodes (Layout). The offset of 0.3% comes from the wire resistance and from the antilog quad, whose P
 devices (A and C) have the longer emitter leads (Lead resistance).
 
 The four planted faults are caught in the same run, each patched into the layout and the schematic
 alike. One Q_L sink removed (``removed_ql_sink``) latches the section and gives a kick residual of
-1.6e5% or more, QPA at half its units in both pairs (``halved_connection_emitter``) gives an offset
-of 759 to 787% of I_B, C1 cut from 16 to 12 units (``cut_capacitor_units``) takes fc to 24.9 MHz at
+1.5e5% or more, QPA at half its units in both pairs (``halved_connection_emitter``) gives an offset
+of 772 to 787% of I_B, C1 cut from 20 to 12 units (``cut_capacitor_units``) takes fc to 24.7 MHz at
 fast_hot, and the input quad drawn without its ring (``removed_guard_ring``) makes ``make guard``
 report the missing ring. Each fault fails the row it failed in the first layout.
 
@@ -514,11 +642,12 @@ Second calculations
 
 ``tests/handcalc.test`` compares the ac bench at tt with the formulas of the section, using the
 simulated node capacitance and base-node delays of ``study/excess_phase.md``, on the schematic.
-With the capacitors of the extracted section the schematic runs at 30.60 MHz, and Q comes out at
-1.000 by formula against 1.039 simulated (-3.8%, inside the 10% of the test). The formula fc is
-35.29 MHz (+15.3%), outside, because the lag of the input node moves the -90 degree point, the
+With the capacitors of the extracted section the schematic runs at 30.39 MHz, and Q comes out at
+0.989 by formula against 1.041 simulated (-5.0%, inside the 10% of the test). The formula fc is
+35.80 MHz (+17.8%), outside, because the lag of the input node moves the -90 degree point, the
 formula leaves it out, and the lag grows with fc. The case stays in as a listed miss
-(``handcalc.tt.fc``; ``python3 study/handcalc.py`` at commit de7c665). Before the layout (24 and 18 units) the same comparison gave
+(``handcalc.tt.fc``; ``python3 study/handcalc.py`` on the sources of 97962d0). The layout of
+e48ff10 gave 35.29 against 30.60 MHz (+15.3%). Before the layout (24 and 18 units) the same comparison gave
 22.17 MHz against 20.00 MHz (+10.8%) and Q 1.051 against 1.098. ``tests/benches.test`` compares the ``fourier`` THD of the thd bench with
 an FFT of the same transient (``bench/thd_fft.py``); they agree within 0.01 dB.
 
@@ -526,9 +655,11 @@ Dynamic range
 -------------
 
 The noise bench integrates the differential output noise from 1 kHz to 2 fc and sets it against the
-full scale of the thd row, 1.0 I_B differential peak (7.07 uA rms at tt). After extraction it gives
-26.2 dB at tt, 26.8 dB at slow_cold and 26.4 dB at fast_hot (the run of Results), 5 dB below the
-first layout, far below the 50 dB stretch row, which stays in ``signoff/pending``. The output
+full scale of the thd row, 1.0 I_B differential peak (6.08 uA rms at tt). After extraction it gives
+25.6 dB at tt, 25.8 dB at slow_cold and 25.9 dB at fast_hot (the run of Results), against 26.2 to
+26.8 dB at 10 uA on the layout of e48ff10 and 5 dB more on the first layout, far below the 50 dB
+stretch row, which stays in ``signoff/pending``. Shot noise grows with the square root of I_B and
+the full scale with I_B, so the lower tuning current costs about 0.7 dB. The output
 transistors now carry twice the state current (State level), and their shot noise alone sets a
 ceiling of about 44 dB, scaled by 3 dB from the 47 dB worked out for the first layout. The noise of the capacitor nodes reaches the
 output scaled by the QO area over the pair's, now 4 against 2, which accounts for about 6 dB; the
@@ -590,9 +721,10 @@ Group delay
 -----------
 
 The gd bench compares the group delay of the section with that of the ideal second-order low-pass
-of the same fc and Q. After extraction the largest difference up to fc is 13.7 to 17.0% over the
-corners (the run of Results), against 25.5 to 29.0% in the first layout, whose input nodes carried
-more wiring. On the schematic
+of the same fc and Q. After extraction the largest difference up to fc is 16.2 to 18.3% over the
+corners (the run of Results), against 13.7 to 17.0% on the layout of e48ff10 and 25.5 to 29.0% in
+the first layout, whose input nodes carried more wiring. The input node's delay is a larger share
+of the section's own at 8.6 uA with the smaller capacitors. On the schematic
 before the layout the section had 8.41 ns at DC against 7.25 ns, and the largest difference was
 18.8% of 7.25 ns (17.8% at slow_cold, 19.2% at fast_hot, the run of e65c563), against the 5%
 stretch row. Most of it is a constant delay of the input node. Its 0.372 pF
@@ -610,11 +742,16 @@ Open items
 ----------
 
 Every binding row is met after extraction at the corners, under the 20 fixed samples and over a
-60-sample draw, and at the crossings (``doc/crossings.rst``). The stretch rows dynamic_range,
-group_delay and offset_mismatch stay missed in ``signoff/pending``. The margins left are small at
-two corners: q_high keeps 0.007 at slow_cold and fc 0.10 MHz at fast_hot. The capacitor unit trades
-one against the other, and the source headroom that the pairs at Nx=1 use leaves little room
-between them (Layout). The headroom study's own limits (95% of I_TUNE from
-every source, 1% sink tracking) are missed at slow_cold, top of range, and stand in
-``signoff/pending``. The antilog quad gives its P side the longer emitter leads (0.22% of n_F V_T,
-Lead resistance); placing the P half on A and B would balance it by symmetry and has not been drawn.
+60-sample draw at tt, at the twelve crossings, and over the draw at seed 2613 at the extreme corners
+(``doc/crossings.rst``). The draw at seed 2701 at the extreme corners leaves one sample below the Q
+rows at slow_cold and three above q_low at fast_hot, which stand as review rows in
+``signoff/pending``. The corners now keep 1.23 MHz of fc at slow_cold and 1.35 MHz at fast_hot, and
+Q keeps 0.076 below and 0.089 above, but mismatch at a corner spends most of that (Corners and
+mismatch together). The tightest crossing is ff MOS against the slow passives and HBT at 0 C (q_high
+0.9995). The stretch rows dynamic_range, group_delay, dc_gain_mismatch and offset_mismatch stay
+missed in ``signoff/pending``. The headroom study's own limits (95% of I_TUNE from every source, 1%
+sink tracking) are missed at slow_cold, top of range, where the replica's sinks return less than
+their Q_L currents on purpose (Sizing, Replica), and stand in ``signoff/pending``. The sink replica's
+four units come out of the extraction as one device (Instances). The antilog quad gives its P side
+the longer emitter leads (0.19% of n_F V_T, Lead resistance); placing the P half on A and B would
+balance it by symmetry and has not been drawn.

@@ -293,3 +293,16 @@ sensitivities against the architecture's figures, and the group delay and fc of 
 an ideal stand-in of the prototype (``tests/cascade7.test``).
 
 The cascade's CI time is now measured per bench (``doc/cascade.rst``, Run time).
+
+The section over corners and mismatch together
+----------------------------------------------
+
+The third round left the section's corner spread of Q to the section's own study.
+``study/corner_q.md`` puts it down to the PMOS sources' headroom at the cold top of the tuning
+range, by way of the sink tracking of R2 and of the sources themselves, then to the MIM corner. The
+sink replica now has four units, so that its source loses the same share as the sources it copies.
+That departs from R2 on purpose at slow_cold, where the sinks return up to 2.2% less than their Q_L
+currents at the top of the range, because that error cancels the loss of E+ gain of the sources
+with low headroom and holds Q flat over the tuning range. The rows ``q``, ``q_low`` and ``q_high``
+cover it at the three corners and the crossings, and ``signoff/corner_draws.toml`` under mismatch
+at the extreme corners (``doc/design.rst``, Corners and mismatch together).

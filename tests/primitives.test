@@ -142,7 +142,7 @@ check_error guard.margin.below {tl::guard $quad -margin 499} "margin must be an 
 check_error guard.margin.above {tl::guard $quad -margin 100001} "margin must be an integer from 500 to 100000, got '100001'"
 check_error guard.box.garbled {tl::guard $quad -box {0 0 ten 10}} "ring box must be four integers in nm, got '0 0 ten 10'"
 check_error guard.option.unknown {tl::guard $quad -nets VSS} "unknown option -nets*"
-check_error quad.option.unknown {tl::quad -unit 2} "unknown option -unit; the options are -nx, -units, -rows, -nets, -dummies, -form"
+check_error quad.option.unknown {tl::quad -unit 2} "unknown option -unit; the options are -nx, -units, -rows, -nets, -dummies, -form, -keep"
 check_error pair.option.odd {tl::pair -nx} "options come in pairs, got '-nx'"
 check_error guard.empty {tl::guard [dict create devices {} shapes {} labels {} units {}]} "the plan holds nothing"
 

@@ -10,7 +10,7 @@ seventh-order equiripple filter, a cascade of such sections, stands at schematic
 
 | procedure | draws | parameters |
 |---|---|---|
-| `tl::quad` | four npn13G2 devices A to D in a common-centroid grid, dummy units at the row ends | `-nx` (1 to 10), `-units` per device (even), `-rows` (by default the squarest array), `-nets`, `-dummies`, `-form` (`dense` by default, or `channel`) |
+| `tl::quad` | four npn13G2 devices A to D in a common-centroid grid, dummy units at the row ends | `-nx` (1 to 10), `-units` per device (even), `-rows` (by default the squarest array), `-nets`, `-dummies`, `-form` (`dense` by default, or `channel`), `-keep` (one device with fewer units, its other places given to another device) |
 | `tl::pair` | cross-coupled npn13G2 pair, each base on the other's collector, emitters joined, interdigitated with dummies | `-nx`, `-units {P N}` (the emitter-area ratio), `-rows`, `-nets {CP CN E}`, `-dummies`, `-form` |
 | `tl::mirror` | sg13_hv NMOS or PMOS mirror from unit transistors on a point-symmetric grid, gate on REF, dummies at the row ends, well or substrate taps, the sources tied to the taps when they share the bulk net | `-type`, `-w`, `-l`, `-ng` (the unit), `-ratios` (reference first), `-units`, `-form`, `-rows` (dense: by default the squarest array), `-nets`, `-bulk`, `-dummies` |
 | `tl::caparray` | MIM capacitors of kit cmim units on the tightest pitch from a map of letters, in a ring of dummies tied to the bottom plate; each capacitor's top plates on TopMetal2 tracks to its port `T<letter>`, bottom plates on one Metal5 sheet (`BOT`) | `-w`, `-l` (unit in nm), `-map` (rows such as `{ABBA BAAB}`), `-dummy_ring` |
@@ -21,9 +21,9 @@ for each npn13G2 instance whatever its Nx. The MOS units come from the kit's pmo
 PCells by the same KLayout step. A procedure returns a plan (devices, shapes, labels and
 unit centres, in nanometres) in plain Tcl, so the same code lists the devices in `tclsh` and draws
 them in Magic. In the dense form, the default, the Metal3 tracks run over the device rows and the
-rows share their substrate rings; the channel form routes in channels between the rows and is kept
-for the section until it is laid out again. `doc/primitives.rst` describes both, the `-nets` form
-of every primitive and how to add a cell.
+rows share their substrate rings; the channel form routes in channels between the rows. The section
+is drawn in the dense form. `doc/primitives.rst` describes both, the `-nets` form of every
+primitive and how to add a cell.
 
 ## Build
 
@@ -66,6 +66,7 @@ its sections, and `--compare FILE` holds them against a table such as thesis tab
 
 | script | writes | content |
 |---|---|---|
+| `study/corner_q.py` | `study/corner_q.md` | Q and fc of the extracted section at each corner with one corner element at a time set back to tt's, and on the schematic with ideal sinks, the PMOS sources on a supply of their own and the sink replica at 2 to 16 units; `--before LABEL FILE` puts saved results of an earlier layout ahead |
 | `study/headroom.py` | `study/headroom.md` | headroom and share of ITUNE of every PMOS source, Q_L sink errors and junction currents, at slow_cold (top of the tuning range, signal peaks) and at tt and fast_hot |
 | `study/excess_phase.py` | `study/excess_phase.md` | excess phase and delay of the E+ cells, X1 and X2 node capacitance, the C2/C1 that the first-order Q formula asks for |
 | `study/handcalc.py` | (prints) | fc and Q at tt by formula against the ac simulation, to 10% |
@@ -114,7 +115,9 @@ signed off. Items not met yet stand in `signoff/pending`, which CI prints.
 | `signoff/log_lowpass.toml` | `log_lowpass` (layout `layout/cells/log_lowpass.tcl`; drc, lvs, pex and the four faults pass, and every binding row is met after extraction, area included; the missed stretch rows stand in `signoff/pending`) | SIGNOFF PASS |
 | `signoff/cascade7.toml` | `cascade7` at schematic level (no layout yet, so every row stands in `signoff/pending` with its schematic figure; the boost, gain and noise benches are the next issue's) | SIGNOFF OPEN |
 
-`signoff/crossings.toml` adds eight crossing corners to the section's configuration (supply against
+`signoff/corner_draws.toml` holds the section to a mismatch draw of 30 samples at each extreme corner,
+with q_low and q_high under mismatch beside the specification's fc and q rows; it gates nothing and is
+run with `signoff sim` outside CI (`doc/crossings.rst`). `signoff/crossings.toml` adds eight crossing corners to the section's configuration (supply against
 temperature, MIM and resistors against the active devices, sf and fs). They gate nothing and are run with
 `signoff sim` outside CI. The command and the table are in "Crossing corners"
 (`doc/crossings.rst`). `signoff/cascade7_crossings.toml` does the same for the cascade, with the MIM
@@ -134,5 +137,6 @@ for example) can fail with `FileNotFoundError`. The Makefile sets `TMPDIR` to `b
 copy of the project, which keeps concurrent runs apart. Nothing fails with that in place, so the
 item is no longer in `signoff/pending`.
 
-`signoff/cascade7.limits.toml` is the locked specification of the next release; no configuration
-includes it yet, and `cascade7:*` in `signoff/pending` stands for every row of it.
+`signoff/cascade7.limits.toml` is the locked specification of the next release. `signoff/cascade7.toml`
+includes it and runs the cascade's schematic; each row that the cascade has not met after layout
+stands in `signoff/pending` under `cascade7:`.

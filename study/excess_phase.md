@@ -12,44 +12,44 @@ This file is written by `python3 study/excess_phase.py` from ngspice runs of `bu
 
 | corner | fc (MHz) | cell | I_E (uA) | gain | lag at fc (deg) | tau (ns) |
 |---|---|---|---|---|---|---|
-| tt | 31.38 | reads X1 (base BX1P, one E+ group), writes X2P | 8.287 | 0.9913 | 2.83 | 0.250 |
-| tt | 31.38 | reads X2 (base BX2P, two E+ groups), writes X1N | 11.857 | 0.9874 | 6.80 | 0.602 |
-| tt | 31.38 | reads X2P driven alone (base BX2P), damping, writes X2N | 9.901 | 0.9891 | 5.23 | 0.463 |
-| tt | 31.38 | reads INP (base BINP, one E+ group), writes X1P | 3.270 | 0.9930 | 0.42 | 0.037 |
-| slow_cold | 27.72 | reads X1 (base BX1P, one E+ group), writes X2P | 7.448 | 0.9823 | 2.95 | 0.295 |
-| slow_cold | 27.72 | reads X2 (base BX2P, two E+ groups), writes X1N | 10.561 | 0.9740 | 7.06 | 0.708 |
-| slow_cold | 27.72 | reads X2P driven alone (base BX2P), damping, writes X2N | 8.844 | 0.9763 | 5.42 | 0.543 |
-| slow_cold | 27.72 | reads INP (base BINP, one E+ group), writes X1P | 2.984 | 0.9937 | 0.26 | 0.026 |
-| fast_hot | 34.89 | reads X1 (base BX1P, one E+ group), writes X2P | 9.966 | 0.9830 | 2.93 | 0.233 |
-| fast_hot | 34.89 | reads X2 (base BX2P, two E+ groups), writes X1N | 14.297 | 0.9804 | 6.66 | 0.531 |
-| fast_hot | 34.89 | reads X2P driven alone (base BX2P), damping, writes X2N | 11.928 | 0.9815 | 5.21 | 0.415 |
-| fast_hot | 34.89 | reads INP (base BINP, one E+ group), writes X1P | 3.919 | 0.9841 | 0.71 | 0.057 |
+| tt | 30.39 | reads X1 (base BX1P, one E+ group), writes X2P | 6.767 | 0.9903 | 3.09 | 0.283 |
+| tt | 30.39 | reads X2 (base BX2P, two E+ groups), writes X1N | 10.573 | 0.9861 | 7.71 | 0.705 |
+| tt | 30.39 | reads X2P driven alone (base BX2P), damping, writes X2N | 8.447 | 0.9878 | 5.93 | 0.542 |
+| tt | 30.39 | reads INP (base BINP, one E+ group), writes X1P | 1.499 | 0.9926 | -2.05 | -0.187 |
+| slow_cold | 26.78 | reads X1 (base BX1P, one E+ group), writes X2P | 6.045 | 0.9817 | 2.92 | 0.303 |
+| slow_cold | 26.78 | reads X2 (base BX2P, two E+ groups), writes X1N | 9.349 | 0.9731 | 7.67 | 0.795 |
+| slow_cold | 26.78 | reads X2P driven alone (base BX2P), damping, writes X2N | 7.492 | 0.9754 | 5.80 | 0.602 |
+| slow_cold | 26.78 | reads INP (base BINP, one E+ group), writes X1P | 1.361 | 0.9935 | -2.37 | -0.246 |
+| fast_hot | 34.05 | reads X1 (base BX1P, one E+ group), writes X2P | 8.202 | 0.9828 | 3.24 | 0.264 |
+| fast_hot | 34.05 | reads X2 (base BX2P, two E+ groups), writes X1N | 12.858 | 0.9800 | 7.58 | 0.619 |
+| fast_hot | 34.05 | reads X2P driven alone (base BX2P), damping, writes X2N | 10.261 | 0.9812 | 5.93 | 0.483 |
+| fast_hot | 34.05 | reads INP (base BINP, one E+ group), writes X1P | 1.806 | 0.9841 | -1.57 | -0.128 |
 
 ## Node capacitance
 
 | corner | C1 MIM (pF) | C1 parasitic (pF) | C1 total (pF) | C2 MIM (pF) | C2 parasitic (pF) | C2 total (pF) | C at INP (pF) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.459 | 0.584 | 2.043 | 0.486 | 0.796 | 1.282 | 0.371 |
-| slow_cold | 1.603 | 0.648 | 2.251 | 0.534 | 0.887 | 1.422 | 0.420 |
-| fast_hot | 1.315 | 0.531 | 1.847 | 0.438 | 0.707 | 1.146 | 0.324 |
+| tt | 1.388 | 0.402 | 1.790 | 0.555 | 0.622 | 1.178 | 0.348 |
+| slow_cold | 1.525 | 0.438 | 1.963 | 0.610 | 0.696 | 1.306 | 0.391 |
+| fast_hot | 1.252 | 0.367 | 1.619 | 0.501 | 0.550 | 1.051 | 0.304 |
 
 ## Capacitor ratio
 
-With tau_1 the delay of the cell that reads X1 and tau_2 that of the cells that read X2, 1/Q = sqrt(C1/C2) - omega_0 (tau_1 + tau_2) asks for C2/C1 = 1/(1/Q + omega_0 (tau_1 + tau_2))^2 for Q = 1.11. We take omega_0 from fc = I_B/(2 pi n_F V_T sqrt(C1 C2)) with the total capacitances, which keeps sqrt(C1 C2) as drawn. The drawn ratio is 5/15 units of MIM plus the parasitic capacitance. A corner whose formula Q with the drawn capacitors falls outside the q row (0.999 to 1.221) is a miss.
+With tau_1 the delay of the cell that reads X1 and tau_2 that of the cells that read X2, 1/Q = sqrt(C1/C2) - omega_0 (tau_1 + tau_2) asks for C2/C1 = 1/(1/Q + omega_0 (tau_1 + tau_2))^2 for Q = 1.11. We take omega_0 from fc = I_B/(2 pi n_F V_T sqrt(C1 C2)) with the total capacitances, which keeps sqrt(C1 C2) as drawn. The drawn ratio is 8/20 units of MIM plus the parasitic capacitance. A corner whose formula Q with the drawn capacitors falls outside the q row (0.999 to 1.221) is a miss.
 
 | corner | fc simulated (MHz) | fc formula (MHz) | Q simulated | Q formula | omega_0 (tau_1 + tau_2) | C2/C1 asked | C2/C1 drawn, total | C2/C1 drawn, MIM | check |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 31.38 | 37.35 | 1.023 | 0.941 | 0.1999 | 0.825 | 0.627 | 0.333 | miss |
-| slow_cold | 27.72 | 33.79 | 1.005 | 0.957 | 0.2130 | 0.806 | 0.632 | 0.333 | miss |
-| fast_hot | 34.89 | 41.56 | 1.023 | 0.934 | 0.1995 | 0.826 | 0.620 | 0.333 | miss |
+| tt | 30.39 | 35.80 | 1.041 | 0.989 | 0.2222 | 0.793 | 0.658 | 0.400 | miss |
+| slow_cold | 26.78 | 32.46 | 1.018 | 0.998 | 0.2239 | 0.790 | 0.666 | 0.400 | miss |
+| fast_hot | 34.05 | 39.85 | 1.047 | 0.980 | 0.2211 | 0.794 | 0.649 | 0.400 | miss |
 
 ## Input-side lag
 
-The formula's fc is +19.0 to +21.9% off the simulated one. Most of the gap is on the input side, which the formula leaves out. The input node (C at INP against n_F V_T/I_B of the input diode) and the input E+ cell lag by the input lag below at fc, and the -90 degree point of the ac bench moves down by that angle over 2 Q (in radians), which gives the shifted column.
+The formula's fc is +17.1 to +21.2% off the simulated one. Most of the gap is on the input side, which the formula leaves out. The input node (C at INP against n_F V_T/I_B of the input diode) and the input E+ cell lag by the input lag below at fc, and the -90 degree point of the ac bench moves down by that angle over 2 Q (in radians), which gives the shifted column.
 
 | corner | input lag (deg) | fc formula, shifted (MHz) |
 |---|---|---|
-| tt | 11.32 | 33.74 |
-| slow_cold | 11.16 | 30.51 |
-| fast_hot | 11.31 | 37.55 |
+| tt | 9.45 | 32.96 |
+| slow_cold | 9.03 | 29.95 |
+| fast_hot | 9.70 | 36.63 |
 

@@ -3,7 +3,7 @@
 
 The balanced log-domain low-pass section on IHP SG13G2 is a second-order filter with current
 inputs and outputs. Its pole frequency follows the tuning current, fc = I_B / (2 pi V_T C), which
-gives 20 MHz at 10 uA, and the ratio of its two MIM capacitors sets Q to 1.11. The design note
+gives 20 MHz at 8.6 uA, and the ratio of its two MIM capacitors sets Q to 1.11. The design note
 "Log-domain low-pass section" explains how it works, and "Section testbenches" describes the
 benches behind every figure on this page.
 
@@ -21,41 +21,41 @@ The characterisation below runs on the extracted netlist `build/extracted/log_lo
 
 ## Operating conditions
 
-The corners are those of the specification. The tuning current is PTAT in every bench, 10 uA x
+The corners are those of the specification. The tuning current is PTAT in every bench, 8.6 uA x
 (T + 273.15)/300.15 times the setting `tune`, which runs from 0.2 to 1.25 with 1 as nominal.
 
 | corner | MOS | HBT, MIM, resistors | VDD | temperature | nominal I_TUNE |
 |---|---|---|---|---|---|
-| tt | tt | typ | 1.50 V | 27 C | 10.000 uA |
-| slow_cold | ss | wcs | 1.50 V | 0 C | 9.100 uA |
-| fast_hot | ff | bcs | 1.65 V | 85 C | 11.932 uA |
+| tt | tt | typ | 1.50 V | 27 C | 8.600 uA |
+| slow_cold | ss | wcs | 1.50 V | 0 C | 7.826 uA |
+| fast_hot | ff | bcs | 1.65 V | 85 C | 10.262 uA |
 
 ## Sign-off figures
 
 The sign-off figures are signoff's table of the specification's rows below, from
-`signoff run signoff/log_lowpass.toml` (signoff 1.6c) at commit 6d90548.
+`signoff run signoff/log_lowpass.toml` (signoff 1.6c) at commit 7522bef with local changes.
 The verdict of that run is PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pole frequency at the nominal tuning current, where the differential output current lags the input by 90 degrees (20 MHz +-15%) | at least 17, at most 23 | 22.902 | MHz | fast_hot | 19.102 | 22.902 | met |
-| pole frequency at the top of the tuning range over the one at the bottom | at least 5 | 5.9111 |  | slow_cold | 5.9111 | 6.2289 | met |
-| \|H(fc)\|/\|H(0)\| at the nominal tuning current (1.11 +-10%) | at least 0.999, at most 1.221 | 1.0358 |  | slow_cold | 1.0358 | 1.1233 | met |
-| Q at the bottom of the tuning range | at least 0.999, at most 1.221 | 1.1383 |  | fast_hot | 1.0978 | 1.1383 | met |
-| Q at the top of the tuning range | at least 0.999, at most 1.221 | 1.0059 |  | slow_cold | 1.0059 | 1.1179 | met |
-| a sinusoid of 0.5 I_B peak on each input pin, in antiphase (1.0 I_B differential peak), at fc/3, nominal tuning current | at most -40 | -50.532 | dBc | slow_cold | -50.613 | -50.532 | met |
-| total current from VDD at the top of the tuning range, tuning reference branch included | at most 1 | 0.21526 | mA | fast_hot | 0.15587 | 0.21526 | met |
+| pole frequency at the nominal tuning current, where the differential output current lags the input by 90 degrees (20 MHz +-15%) | at least 17, at most 23 | 18.233 | MHz | slow_cold | 18.233 | 21.652 | met |
+| pole frequency at the top of the tuning range over the one at the bottom | at least 5 | 5.9336 |  | slow_cold | 5.9336 | 6.2188 | met |
+| \|H(fc)\|/\|H(0)\| at the nominal tuning current (1.11 +-10%) | at least 0.999, at most 1.221 | 1.0748 |  | slow_cold | 1.0748 | 1.1228 | met |
+| Q at the bottom of the tuning range | at least 0.999, at most 1.221 | 1.1316 |  | fast_hot | 1.0956 | 1.1316 | met |
+| Q at the top of the tuning range | at least 0.999, at most 1.221 | 1.0749 |  | slow_cold | 1.0749 | 1.1194 | met |
+| a sinusoid of 0.5 I_B peak on each input pin, in antiphase (1.0 I_B differential peak), at fc/3, nominal tuning current | at most -40 | -49.792 | dBc | slow_cold | -49.94 | -49.792 | met |
+| total current from VDD at the top of the tuning range, tuning reference branch included | at most 1 | 0.18519 | mA | fast_hot | 0.13489 | 0.18519 | met |
 | whole section with its guard rings and bias tree | at most 40000 | 39987 | um2 | the bounding box of log_lowpass | 39987 | 39987 | met |
-| differential output left 1 us after a 10 ns differential input pulse of 0.05 I_B, as a share of its peak; a latched or unstable section fails | at most 1 | 0.0081554 | % | fast_hot | 0.0028491 | 0.0081554 | met |
-| differential output current over differential input current at low frequency | at least -1, at most 1 | -0.019644 | dB | tt | -0.019644 | 0.013028 | met |
-| magnitude of the differential output current with no input, as a share of I_B | at most 5 | 0.3066 | % | fast_hot | 0.26817 | 0.3066 | met |
-| fc_mismatch | at least 17, at most 23 | 21.44 | MHz | tt sample 17 | 19.87 | 21.44 | met |
-| q_mismatch | at least 0.999, at most 1.221 | 1.0073 |  | tt sample 14 | 1.0073 | 1.1573 | met |
-| thd_mismatch | at most -40 | -44.725 | dBc | tt sample 10 | -51.306 | -44.725 | met |
-| the kit's mismatch model gives every npn13G2 instance a 10% area spread whatever its Nx, so this needs many instances per junction or a trim | at least -1, at most 1 | 1.5137 | dB | tt sample 10 | -0.53264 | 1.5137 | missed (stretch) |
-| as dc_gain_mismatch; an untrimmed section is expected far above this | at most 5 | 100.88 | % | tt sample 10 | 2.798 | 100.88 | missed (stretch) |
-| full-scale output (the thd row's drive, 1.0 I_B differential peak, as rms) over the output noise current integrated to 2 fc | at least 50 | 26.212 | dB | tt | 26.212 | 26.777 | missed (stretch) |
-| largest group-delay deviation from the ideal section of the same fc and Q, up to fc, as a share of its DC group delay | at most 5 | 16.978 | % | fast_hot | 13.689 | 16.978 | missed (stretch) |
+| differential output left 1 us after a 10 ns differential input pulse of 0.05 I_B, as a share of its peak; a latched or unstable section fails | at most 1 | 0.0063026 | % | tt | 0.0025587 | 0.0063026 | met |
+| differential output current over differential input current at low frequency | at least -1, at most 1 | 0.15914 | dB | slow_cold | -0.0041555 | 0.15914 | met |
+| magnitude of the differential output current with no input, as a share of I_B | at most 5 | 0.2728 | % | fast_hot | 0.24683 | 0.2728 | met |
+| fc_mismatch | at least 17, at most 23 | 19.373 | MHz | tt sample 18 | 19.373 | 20.622 | met |
+| q_mismatch | at least 0.999, at most 1.221 | 1.2077 |  | tt sample 6 | 1.0401 | 1.2077 | met |
+| thd_mismatch | at most -40 | -43.048 | dBc | tt sample 15 | -49.995 | -43.048 | met |
+| the kit's mismatch model gives every npn13G2 instance a 10% area spread whatever its Nx, so this needs many instances per junction or a trim | at least -1, at most 1 | 1.173 | dB | tt sample 19 | -1.0616 | 1.173 | missed (stretch) |
+| as dc_gain_mismatch; an untrimmed section is expected far above this | at most 5 | 77.814 | % | tt sample 10 | 3.2596 | 77.814 | missed (stretch) |
+| full-scale output (the thd row's drive, 1.0 I_B differential peak, as rms) over the output noise current integrated to 2 fc | at least 50 | 25.574 | dB | tt | 25.574 | 25.853 | missed (stretch) |
+| largest group-delay deviation from the ideal section of the same fc and Q, up to fc, as a share of its DC group delay | at most 5 | 18.316 | % | fast_hot | 16.158 | 18.316 | missed (stretch) |
 
 ## Characterisation
 
@@ -67,17 +67,17 @@ three corners, and `cace/datasheet.py` writes the tables and plots from its resu
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| I_TUNE at tune 0.2 to 1.25 (uA) | 2.00 to 12.50 | 1.82 to 11.38 | 2.39 to 14.92 |
-| fc at nominal I_TUNE (MHz) | 21.120 | 19.102 | 22.902 |
-| fc at tune 0.2 to 1.25 (MHz) | 4.250 to 26.355 | 3.949 to 23.343 | 4.597 to 28.633 |
-| tuning ratio | 6.201 | 5.911 | 6.229 |
-| Q at nominal I_TUNE | 1.103 | 1.036 | 1.123 |
-| Q over the range, least to greatest | 1.096 to 1.121 | 1.006 to 1.098 | 1.118 to 1.138 |
-| DC gain at nominal I_TUNE (dB) | -0.020 | 0.013 | -0.010 |
-| THD at 0.5 I_B per pin (dBc) | -50.61 | -50.53 | -50.61 |
-| worst THD, 0.1 to 0.9 I_B (dBc) | -36.03 at 0.9 I_B | -36.03 at 0.9 I_B | -36.14 at 0.9 I_B |
+| I_TUNE at tune 0.2 to 1.25 (uA) | 1.72 to 10.75 | 1.57 to 9.78 | 2.05 to 12.83 |
+| fc at nominal I_TUNE (MHz) | 20.035 | 18.233 | 21.652 |
+| fc at tune 0.2 to 1.25 (MHz) | 4.035 to 24.998 | 3.759 to 22.303 | 4.351 to 27.059 |
+| tuning ratio | 6.195 | 5.933 | 6.219 |
+| Q at nominal I_TUNE | 1.108 | 1.075 | 1.123 |
+| Q over the range, least to greatest | 1.104 to 1.117 | 1.074 to 1.096 | 1.119 to 1.132 |
+| DC gain at nominal I_TUNE (dB) | 0.001 | 0.159 | -0.004 |
+| THD at 0.5 I_B per pin (dBc) | -49.90 | -49.79 | -49.94 |
+| worst THD, 0.1 to 0.9 I_B (dBc) | -35.54 at 0.9 I_B | -35.48 at 0.9 I_B | -35.67 at 0.9 I_B |
 
-Made by CACE 2.13.0 run RUN_2026-12-23_17-44-56, `make datasheet` at commit 6d90548, netlist `build/extracted/log_lowpass.spice`, parameters fc_q and thd.
+Made by CACE 2.13.0 run RUN_2026-12-24_04-13-12, `make datasheet` at commit 7522bef with local changes, netlist `build/extracted/log_lowpass.spice`, parameters fc_q and thd.
 
 ### fc and Q over the tuning range
 
@@ -89,19 +89,19 @@ specification's Q limits, which it applies at tune 0.2, 1 and 1.25.
 
 | tune | tt I_TUNE (uA) | tt fc (MHz) | tt Q | slow_cold I_TUNE (uA) | slow_cold fc (MHz) | slow_cold Q | fast_hot I_TUNE (uA) | fast_hot fc (MHz) | fast_hot Q |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.2 | 2.00 | 4.250 | 1.121 | 1.82 | 3.949 | 1.098 | 2.39 | 4.597 | 1.138 |
-| 0.3 | 3.00 | 6.367 | 1.120 | 2.73 | 5.909 | 1.095 | 3.58 | 6.886 | 1.137 |
-| 0.4 | 4.00 | 8.481 | 1.118 | 3.64 | 7.858 | 1.090 | 4.77 | 9.174 | 1.135 |
-| 0.5 | 5.00 | 10.593 | 1.116 | 4.55 | 9.794 | 1.084 | 5.97 | 11.460 | 1.133 |
-| 0.6 | 6.00 | 12.703 | 1.114 | 5.46 | 11.713 | 1.076 | 7.16 | 13.748 | 1.131 |
-| 0.7 | 7.00 | 14.811 | 1.111 | 6.37 | 13.610 | 1.068 | 8.35 | 16.035 | 1.130 |
-| 0.8 | 8.00 | 16.917 | 1.109 | 7.28 | 15.478 | 1.058 | 9.55 | 18.323 | 1.127 |
-| 0.9 | 9.00 | 19.020 | 1.106 | 8.19 | 17.311 | 1.047 | 10.74 | 20.612 | 1.125 |
-| 1 | 10.00 | 21.120 | 1.103 | 9.10 | 19.102 | 1.036 | 11.93 | 22.902 | 1.123 |
-| 1.1 | 11.00 | 23.217 | 1.100 | 10.01 | 20.843 | 1.024 | 13.13 | 25.193 | 1.121 |
-| 1.25 | 12.50 | 26.355 | 1.096 | 11.38 | 23.343 | 1.006 | 14.92 | 28.633 | 1.118 |
+| 0.2 | 1.72 | 4.035 | 1.117 | 1.57 | 3.759 | 1.096 | 2.05 | 4.351 | 1.132 |
+| 0.3 | 2.58 | 6.043 | 1.116 | 2.35 | 5.624 | 1.095 | 3.08 | 6.517 | 1.131 |
+| 0.4 | 3.44 | 8.049 | 1.115 | 3.13 | 7.481 | 1.092 | 4.10 | 8.681 | 1.130 |
+| 0.5 | 4.30 | 10.052 | 1.114 | 3.91 | 9.326 | 1.090 | 5.13 | 10.843 | 1.129 |
+| 0.6 | 5.16 | 12.053 | 1.113 | 4.70 | 11.158 | 1.086 | 6.16 | 13.005 | 1.128 |
+| 0.7 | 6.02 | 14.053 | 1.112 | 5.48 | 12.970 | 1.083 | 7.18 | 15.167 | 1.127 |
+| 0.8 | 6.88 | 16.049 | 1.111 | 6.26 | 14.758 | 1.080 | 8.21 | 17.328 | 1.125 |
+| 0.9 | 7.74 | 18.044 | 1.109 | 7.04 | 16.515 | 1.077 | 9.24 | 19.490 | 1.124 |
+| 1 | 8.60 | 20.035 | 1.108 | 7.83 | 18.233 | 1.075 | 10.26 | 21.652 | 1.123 |
+| 1.1 | 9.46 | 22.023 | 1.106 | 8.61 | 19.904 | 1.074 | 11.29 | 23.814 | 1.121 |
+| 1.25 | 10.75 | 24.998 | 1.104 | 9.78 | 22.303 | 1.075 | 12.83 | 27.059 | 1.119 |
 
-Plot and table made by CACE 2.13.0 run RUN_2026-12-23_17-44-56, `make datasheet` at commit 6d90548, netlist `build/extracted/log_lowpass.spice`, parameter fc_q. The same figures are in `tuning.csv`.
+Plot and table made by CACE 2.13.0 run RUN_2026-12-24_04-13-12, `make datasheet` at commit 7522bef with local changes, netlist `build/extracted/log_lowpass.spice`, parameter fc_q. The same figures are in `tuning.csv`.
 
 ### THD over the input amplitude
 
@@ -113,17 +113,17 @@ of -40 dBc as the dotted line.
 
 | peak per pin (I_B) | tt THD (dBc) | slow_cold THD (dBc) | fast_hot THD (dBc) |
 |---|---|---|---|
-| 0.1 | -77.02 | -77.62 | -76.48 |
-| 0.2 | -67.35 | -67.30 | -67.18 |
-| 0.3 | -60.29 | -60.22 | -60.25 |
-| 0.4 | -55.03 | -54.94 | -55.00 |
-| 0.5 | -50.61 | -50.53 | -50.61 |
-| 0.6 | -46.69 | -46.62 | -46.71 |
-| 0.7 | -43.02 | -42.98 | -43.07 |
-| 0.8 | -39.49 | -39.47 | -39.57 |
-| 0.9 | -36.03 | -36.03 | -36.14 |
+| 0.1 | -77.10 | -77.37 | -76.53 |
+| 0.2 | -66.87 | -66.73 | -66.75 |
+| 0.3 | -59.67 | -59.56 | -59.68 |
+| 0.4 | -54.33 | -54.22 | -54.35 |
+| 0.5 | -49.90 | -49.79 | -49.94 |
+| 0.6 | -45.98 | -45.89 | -46.05 |
+| 0.7 | -42.36 | -42.28 | -42.44 |
+| 0.8 | -38.90 | -38.83 | -39.01 |
+| 0.9 | -35.54 | -35.48 | -35.67 |
 
-Plot and table made by CACE 2.13.0 run RUN_2026-12-23_17-44-56, `make datasheet` at commit 6d90548, netlist `build/extracted/log_lowpass.spice`, parameter thd. The same figures are in `thd.csv`.
+Plot and table made by CACE 2.13.0 run RUN_2026-12-24_04-13-12, `make datasheet` at commit 7522bef with local changes, netlist `build/extracted/log_lowpass.spice`, parameter thd. The same figures are in `thd.csv`.
 
 ## How the figures are made
 

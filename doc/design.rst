@@ -162,7 +162,10 @@ shows as Q at the top of the tuning range (Results), and shot noise (Dynamic ran
 
 Capacitors. The E+ transistors that read X2 share one base node with two groups of bases, which
 lags at fc and raises Q above sqrt(C2/C1). The capacitors are set on the extracted section, so the
-schematic is not the reference for the pole (Layout).
+schematic is not the reference for the pole (Layout) On the schematic, the first-order formula with the
+simulated lags gives Q 0.980 to 0.998 over the corners with the drawn capacitors, and the ac bench
+1.018 to 1.047, so ``study/excess_phase.md`` lists the formula's figure below the row as a miss of
+its own. After extraction the wiring of the base nodes lifts Q to 1.075 to 1.123 (Results).
 
 Replica. The sink gate comes from an NMOS diode (120/4, W/L = 30, four 30/4 units) whose V_GS is
 close to V_BE at the nominal current. Above it the replica's Q_L (QLR) lifts the drain of the

@@ -1,6 +1,6 @@
 # Excess phase of the E+ cells
 
-An E+ cell copies the voltage of its read node U, one V_BE up, onto the base of its E+ transistor through the level-shift diode Q_L. The base node is loaded by the drain of the 160/2 PMOS source, the collector-substrate junctions of Q_L and the base-collector junctions of every E+ transistor on it, and Q_L drives it with 1/g_m (about 2.6 kOhm at 10 uA). That pole delays the emitter current behind the ideal exponential. BX2P and BX2N carry two E+ groups each (the loop cell into integrator 1 and the damping cell of integrator 2), and the other base nodes carry one.
+An E+ cell copies the voltage of its read node U, one V_BE up, onto the base of its E+ transistor through the level-shift diode Q_L. The base node is loaded by the drain of the 160/2 PMOS source, the collector-substrate junctions of Q_L and the base-collector junctions of every E+ transistor on it, and Q_L drives it with 1/g_m (about 3.1 kOhm at 8.6 uA). That pole delays the emitter current behind the ideal exponential. BX2P and BX2N carry two E+ groups each (the loop cell into integrator 1 and the damping cell of integrator 2), and the other base nodes carry one.
 
 The E+ transistors do not all carry I_B. The areas of QD and the connection pair set the DC levels of U and X, so at rest the input E+ groups carry about a third of I_B and the loop groups from X2 more than I_B (I_E column below). We attribute most of the lag to the diffusion capacitance of the E+ transistors on the base node, which follows their current, so the input cell lags least and the cell on BX2P most.
 

@@ -6,7 +6,7 @@ The counts are set per group. The input quad holds 12 instances a device and eve
 
 Every size comes from the library's own plans. `study/blocks.tcl` runs the section's array calls from its layout script in tclsh, so every array keeps the rows, nets and tracks of the drawn section, and the section's plan (`section::plan`) gives the box and the place of every array. The GDS box is read with KLayout from the cell that `make` builds.
 
-Written by `python3 study/area.py run` at commit 97962d0-dirty.
+Written by `python3 study/area.py run` at commit 416d3bb.
 
 ## Budget of the drawn section
 

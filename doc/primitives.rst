@@ -29,7 +29,8 @@ in x and y. Units must be even for this, and the row count must divide units/2.
 device can have fewer units than its partners without leaving gaps in the rows. The kept units are
 mirrored pairs of places in a row, taken from the innermost places of the rows nearest the middle,
 in pairs of rows equally far above and below it, so the kept device stays centred in x and y. The
-count must be even and smaller than units, and it must share out evenly over those rows. The
+count must be even and smaller than units, and it must share out evenly over those rows. Without
+``-rows`` a row count whose rows cannot share it is no candidate. The
 section's level-shift quad uses it for the sink replica (four units) and its dummy group (D), which
 takes the other twelve places.
 

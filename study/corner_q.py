@@ -46,10 +46,6 @@ REPLICAS = (16, 8, 4, 2)
 NETLISTS = ("extracted", "schematic")
 
 
-class Results(dict):
-    """(netlist, corner, change, setting) -> {"fc_mhz", "q"}"""
-
-
 # Decks
 
 def header(setting):
@@ -207,7 +203,7 @@ def simulate(paths, corners, jobs, folder):
     for name, path in paths.items():
         if not Path(path).is_file():
             raise bench.StudyError(f"no {name} netlist {path}")
-    results = Results()
+    results = {}
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         futures = {pool.submit(run_case, case, paths, folder): case for case in cases(corners)}
         for future in concurrent.futures.as_completed(futures):
@@ -242,7 +238,7 @@ def load(path):
     lines = path.read_text().splitlines()
     if not lines or lines[0].strip() != TITLE:
         raise bench.StudyError(f"{path}: the first line is not '{TITLE}'")
-    results = Results()
+    results = {}
     for number_, line in enumerate(lines[1:], 2):
         words = line.split()
         if not words or words[0].startswith("#"):

@@ -79,6 +79,7 @@ check_error quad.keep.device {tl::quad -units 8 -keep {E 2 D}} "quad devices are
 check_error quad.keep.short {tl::quad -units 8 -keep {B 2}} "keep is a device, a unit count and the device that takes the other places, got 'B 2'"
 check_error quad.keep.uneven {tl::quad -units 16 -rows 4 -keep {B 2 D}} \
     "device B cannot keep 2 units in places that share out evenly over the rows"
+check quad.keep.default.rows {row_count [tl::quad -units 16 -keep {B 2 D}]} 1
 check_error quad.keep.uneven.odd.rows {tl::quad -units 12 -rows 3 -keep {A 6 B}} "device A cannot keep 6 units*"
 
 # Squarest box: candidates in both orders, one nanometre either side of a tie, and a tie

@@ -39,11 +39,17 @@ proc tl::quad {args} {
         return [tl::quad_rows $nx $units $rows $nets $dummies $form $keep]
     }
 
-    # Default rows: the candidate whose box is closest to square
+    # Default rows: the candidate whose box is closest to square. A row count whose rows cannot
+    # share the kept units evenly is skipped; a single row always can.
     set candidates {}
     for {set count 1} {$count <= $units / 2} {incr count} {
         if {($units / 2) % $count == 0} {
-            set plan [tl::quad_rows $nx $units $count $nets $dummies $form $keep]
+            if {[catch {tl::quad_rows $nx $units $count $nets $dummies $form $keep} plan]} {
+                if {$keep eq "" || ![string match "*cannot keep*" $plan]} {
+                    return -code error $plan
+                }
+                continue
+            }
             dict set candidates $count [dict create box [tl::bbox $plan] plan $plan]
         }
     }

@@ -155,7 +155,7 @@ pair holds the product of the two state currents, so their common mode carries a
 of about (y/Y)^2/8. Symmetry cancels it in the difference, and mismatch lets a share of it through.
 With the states at I_B, 9 of 20 samples missed the THD row (worst -36.2 dBc). The output
 transistors QO have four times the emitter area of a connection-pair side (16 Nx=4 units against
-16 Nx=1), so the output pins carry about 7 I_B each (70 uA at tt). On the schematic of the first
+16 Nx=1), so the output pins carry about 7 I_B each (60 uA at tt). On the schematic of the first
 layout this lever gave a 60-sample worst of -43.0 dBc against -39.75 dBc with the pairs at Nx=2
 (``study/mismatch.md``, THD levers). It costs about 12 mV of source headroom at slow_cold, which
 shows as Q at the top of the tuning range (Results), and shot noise (Dynamic range).

@@ -52,14 +52,17 @@ ac dec 200 100k 1g
 let phase = 180/pi*cph(i(vop) - i(von))
 meas ac fc when phase=-90
 
-* 400 ns of settling, then exactly eight periods at fc/3
+* 400 ns of settling, then exactly eight periods at fc/3. The sources take the frequency as
+* printed, so the window is timed from that rounded value, and the saved wave starts two steps
+* early, since the transient writes nothing at its start time.
 let frequency = fc/3
+set frequency = $&frequency
+let frequency = $frequency
 let period = 1/frequency
 let step = period/128
 let settle = 400n
 let stop = settle + 8*period
-let start = settle - step
-set frequency = $&frequency
+let start = settle - 2*step
 alter @iinp[sin] = [ 0 $amplitude $frequency ]
 alter @iinn[sin] = [ 0 $negative $frequency ]
 tran $&step $&stop $&start $&step

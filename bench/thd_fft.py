@@ -22,7 +22,7 @@ def main():
     if not numpy.all(numpy.isfinite(data)) or frequency <= 0 or numpy.any(numpy.diff(time) <= 0):
         sys.exit(f"thd_fft: {path} has a bad time axis or fundamental")
 
-    # The transient saves one step before the window, so the start is inside the data
+    # The bench saves two steps before the window, so the start is inside the data
     start = time[-1] - PERIODS / frequency
     if start < time[0]:
         sys.exit(f"thd_fft: {path} holds less than {PERIODS} periods")

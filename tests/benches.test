@@ -177,6 +177,17 @@ proc fft_thd {bench standin} {
 }
 check thd.fft {expr {abs([fft_thd thd ideal_lowpass] - $thd) < 0.3}} 1
 
+# The saved wave reaches at least one step (a 128th of a period) ahead of its eight periods, so a
+# window that the rounding of the frequency shortens is still inside the data
+proc window_margin {} {
+    set run [run_bench thd ideal_lowpass]
+    set lines [split [string trim [read_text [file join [dict get $run folder] thd_wave.txt]]] \n]
+    set first [lindex [lindex $lines 0] 0]
+    lassign [lindex $lines end] last - - frequency
+    expr {(($last - 8 / $frequency) - $first) * 128 * $frequency}
+}
+check thd.window.margin {expr {[window_margin] >= 0.99}} 1
+
 # Differential input of the kick bench in volts across the stand-in's 1 kOhm
 proc kick_drive {time} {
     set top [expr {1e3 * 0.05 * $::i_b}]

@@ -624,8 +624,16 @@ The 60-sample draw is ``signoff sim signoff/log_lowpass.toml ac thd op --corner 
 --seed 1414 -j 7`` on the sources of 97962d0. No sample lies outside a binding row. The THD worst
 keeps 0.8 dB to the -41.5 dBc that the design review asks for (R21), against 2.5 dB on the layout of
 e48ff10, and the highest Q (1.218, sample 14140014) keeps 0.003 to the row. The samples are not those
-of e48ff10, since the changed device counts move the kit's draws. The draws at the extreme corners
-and the crossings are in ``doc/crossings.rst``.
+of e48ff10, since the changed device counts move the kit's draws. A second draw at tt, ``signoff sim
+signoff/log_lowpass.toml ac tune thd op --corner tt --samples 60 --seed 2612`` on the sources of
+97962d0, gives fc 19.05 to 21.20 MHz, q 1.048 to 1.182, q_low 1.051 to 1.211, q_high 1.046 to 1.175
+and THD -50.2 to -43.1 dBc (sd 1.7, the thd bench rerun at commit 5a94e4c), with no sample outside a
+binding row. That draw found a fault of the thd bench. The sources took the frequency as printed
+(seven digits) while the window was timed from the full value, so in one sample (26120027) the saved
+wave fell a fraction of a picosecond short of eight periods and the FFT estimate refused it. The
+bench now times the window from the printed frequency and saves two steps ahead of it
+(``tests/benches.test``, ``thd.window.margin``). The draws at the extreme corners and the crossings
+are in ``doc/crossings.rst``.
 
 Against the schematic, fc falls by a third because the wiring adds about 0.5 pF to each capacitor
 node, and the capacitors are set on the extracted section. Q rises by 6% because the base nodes

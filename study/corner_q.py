@@ -19,12 +19,7 @@ RESULTS = RUNS / "results.txt"
 NOTE = Path(__file__).resolve().parent / "corner_q.md"
 TITLE = "corner_q results"
 
-# MOS, resistors, MIM, HBT, VDD and temperature of each corner, as the sign-off tool sets them
-CORNERS = {
-    "tt": {"mos": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "vdd": 1.5, "temp": 27.0},
-    "slow_cold": {"mos": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs", "vdd": 1.5, "temp": 0.0},
-    "fast_hot": {"mos": "ff", "res": "bcs", "cap": "bcs", "hbt": "bcs", "vdd": 1.65, "temp": 85.0},
-}
+CORNERS = tuple(bench.CORNERS)
 
 # Tuning settings of the tune bench's ends and of the ac bench, by the row they feed
 SETTINGS = {"low": 0.2, "nominal": 1.0, "high": 1.25}
@@ -48,22 +43,7 @@ NETLISTS = ("extracted", "schematic")
 
 # Decks
 
-def header(setting):
-    path = bench.models()
-    return "\n".join([
-        f".lib {path}/cornerMOSlv.lib mos_{setting['mos']}",
-        f".lib {path}/cornerMOShv.lib mos_{setting['mos']}",
-        f".lib {path}/cornerRES.lib res_{setting['res']}",
-        f".lib {path}/cornerCAP.lib cap_{setting['cap']}",
-        f".lib {path}/cornerHBT.lib hbt_{setting['hbt']}",
-        f".lib {path}/cornerDIO.lib dio_{setting['mos']}",
-        f".temp {setting['temp']:g}",
-        f".param vdd={setting['vdd']:g}",
-        "",
-    ])
-
-
-def deck(netlist_text, setting, tune, control=None):
+def deck(netlist_text, corner, change, tune, control=None):
     """The ac bench at one tuning setting, with the corner header and the netlist in place of
     xschem's cells, or with its control block replaced."""
     if not BENCH.is_file():
@@ -79,13 +59,8 @@ def deck(netlist_text, setting, tune, control=None):
     if control is not None:
         lines[first:last + 1] = control
     body = [line for line in lines[1:lines.index("**.ends")] if not line.startswith("**.subckt")]
-    return "\n".join([lines[0], header(setting), netlist_text, *body, ".end", ""])
-
-
-def setting_of(corner, change):
-    setting = dict(CORNERS[corner])
-    setting.update(SWAPS.get(change, {}))
-    return setting
+    header = bench.header(corner, **SWAPS.get(change, {}))
+    return "\n".join([lines[0], header, netlist_text, *body, ".end", ""])
 
 
 # Schematic copies, flat and probed
@@ -149,7 +124,7 @@ def sources_on(netlist, supply=SOURCE_SUPPLY):
     return subckt(result)
 
 
-def shift_currents(netlist, setting, tune, folder):
+def shift_currents(netlist, corner, change, tune, folder):
     """Operating-point emitter current of every level shift that enters a sink node."""
     _, groups = flat(netlist)
     shifts = sorted(set(sinks_of(groups, netlist).values()))
@@ -157,7 +132,7 @@ def shift_currents(netlist, setting, tune, folder):
     for shift in shifts:
         control += [f"let {shift} = v.xdut.v{shift}#branch", f"print {shift}"]
     control += ['echo "shifts end"', ".endc"]
-    output = bench.run(deck(subckt(flat(netlist)[0]), setting, tune, control), folder, "op")
+    output = bench.run(deck(subckt(flat(netlist)[0]), corner, change, tune, control), folder, "op")
     return bench.block(output, "shifts")
 
 
@@ -167,7 +142,9 @@ def cases(corners):
     """(netlist, corner, change, setting) of every run."""
     found = []
     for corner in corners:
-        changes = ["as drawn"] + [swap for swap in SWAPS if setting_of(corner, swap) != CORNERS[corner]]
+        base = bench.setting(corner)
+        changes = ["as drawn"] + [swap for swap, change in SWAPS.items()
+                                  if any(base[key] != value for key, value in change.items())]
         found += [("extracted", corner, change, tune) for change in changes for tune in SETTINGS]
         changes = ["as drawn", *MECHANISMS, *(f"replica {count}" for count in REPLICAS)]
         found += [("schematic", corner, change, tune) for change in changes for tune in SETTINGS]
@@ -177,19 +154,18 @@ def cases(corners):
 def run_case(case, paths, folder):
     name, corner, change, tune = case
     netlist = paths[name]
-    setting = setting_of(corner, change)
     run_folder = Path(folder) / re.sub(r"\W+", "_", f"{name}_{corner}_{change}_{tune}")
     if name == "extracted":
         text = Path(netlist).read_text()
     elif change == "sinks":
-        text = ideal_sinks(netlist, shift_currents(netlist, setting, SETTINGS[tune], run_folder))
+        text = ideal_sinks(netlist, shift_currents(netlist, corner, change, SETTINGS[tune], run_folder))
     elif change == "sources":
         text = sources_on(netlist)
     elif change.startswith("replica "):
         text = subckt(flat(netlist, int(change.split()[1]))[0])
     else:
         text = subckt(flat(netlist)[0])
-    output = bench.run(deck(text, setting, SETTINGS[tune]), run_folder, "ac")
+    output = bench.run(deck(text, corner, change, SETTINGS[tune]), run_folder, "ac")
     figures = {}
     for figure in ("fc_mhz", "q"):
         found = re.findall(rf"^{figure} = (\S+)\s*$", output, re.MULTILINE)

@@ -43,18 +43,29 @@ def models():
     return pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 
-def header(corner):
+def setting(corner):
+    """Model corner of every device family, supply and temperature of a corner."""
     mos, other, vdd, temperature = CORNERS[corner]
+    return {"mos": mos, "res": other, "cap": other, "hbt": other, "vdd": vdd, "temp": temperature}
+
+
+def header(corner, **changes):
+    """Kit header of a corner, with any family, the supply or the temperature changed."""
+    chosen = setting(corner)
+    unknown = set(changes) - set(chosen)
+    if unknown:
+        raise StudyError(f"no corner setting {', '.join(sorted(unknown))}")
+    chosen.update(changes)
     path = models()
     return "\n".join([
-        f".lib {path}/cornerMOSlv.lib mos_{mos}",
-        f".lib {path}/cornerMOShv.lib mos_{mos}",
-        f".lib {path}/cornerRES.lib res_{other}",
-        f".lib {path}/cornerCAP.lib cap_{other}",
-        f".lib {path}/cornerHBT.lib hbt_{other}",
-        f".lib {path}/cornerDIO.lib dio_{mos}",
-        f".temp {temperature:g}",
-        f".param vdd={vdd:g}",
+        f".lib {path}/cornerMOSlv.lib mos_{chosen['mos']}",
+        f".lib {path}/cornerMOShv.lib mos_{chosen['mos']}",
+        f".lib {path}/cornerRES.lib res_{chosen['res']}",
+        f".lib {path}/cornerCAP.lib cap_{chosen['cap']}",
+        f".lib {path}/cornerHBT.lib hbt_{chosen['hbt']}",
+        f".lib {path}/cornerDIO.lib dio_{chosen['mos']}",
+        f".temp {chosen['temp']:g}",
+        f".param vdd={chosen['vdd']:g}",
         "",
     ])
 

@@ -50,3 +50,29 @@ check corner_q.unmatched {corner_q unmatched} {2 {corner_q: no extracted result 
 check corner_q.schematic.only {corner_q schematic_only} {2 {corner_q: no extracted results for 'as drawn'}}
 check corner_q.empty {corner_q empty} [list 2 "corner_q: [file join $cases empty.txt]: no results"]
 check corner_q.missing.netlist {lindex [study corner_q.py --extracted [file join $study_runs none.spice] --corners tt] 0} 2
+
+# The benches' tuning current read off the ac bench, and the kit header with one setting changed
+proc nominal {name} {
+    set path [file join $::study_cases corner_q $name.spice]
+    set script "import sys; sys.path.insert(0, '[file join $harness::root study]'); import section_bench as b
+try:
+    print(b.nominal_itune('$path'))
+except b.StudyError as e:
+    print('error:', e)"
+    exec python3 -c $script
+}
+check corner_q.itune.one {expr {abs([nominal bench_one] - 8.6e-6) < 1e-12}} 1
+check corner_q.itune.two {string match "error:*no single PTAT tuning source BIT" [nominal bench_two]} 1
+check corner_q.itune.garbled {string match "error:*no single PTAT tuning source BIT" [nominal bench_garbled]} 1
+check corner_q.itune.none {string match "error:*no single PTAT tuning source BIT" [nominal bench_none]} 1
+check corner_q.itune.missing {string match "error: no bench *" [nominal bench_absent]} 1
+proc kit_header {call} {
+    set script "import sys; sys.path.insert(0, '[file join $harness::root study]'); import section_bench as b
+try:
+    print(b.header($call))
+except b.StudyError as e:
+    print('error:', e)"
+    exec python3 -c $script
+}
+check corner_q.header.cap {regexp -all -line {cap_typ$|hbt_wcs$|res_wcs$|mos_ss$} [kit_header "'slow_cold', cap='typ'"]} 5
+check corner_q.header.unknown {kit_header "'slow_cold', beta='typ'"} {error: no corner setting beta}

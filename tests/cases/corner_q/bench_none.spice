@@ -1,0 +1,2 @@
+** bench
+VIT ITUNE ITREF 0

@@ -295,8 +295,10 @@ benches behind every figure on this page.
 | VDD | supply | 1.50 V to 1.65 V |
 | VSS | supply | ground and substrate |
 | ITUNE | input | tuning reference drawn out of the pin, I_B equals it |
-| INP, INN | input | signal currents, each pin at one V_BE |
-| OUTP, OUTN | output | antilog collector currents, about 7 I_B each at rest, at least 0.9 V |
+| INP, INN | input | signal currents, each pin at one V_BE. Each must be driven by a high-impedance current source with little capacitance (an on-chip source, not a pad). The figures on this page are made with an ideal source, and 2 pF on each pin fails the fc, Q and THD rows |
+| OUTP, OUTN | output | antilog collector currents, about 7 I_B each at rest, 0.9 V to 1.5 V |
+
+With the outputs at 1.65 V (fast_hot, bottom of the tuning range) Q fails the specification's upper limit.
 
 ## Operating conditions
 

@@ -17,7 +17,7 @@ Tuning current
 
 The tuning reference is a B source that draws 8.6 uA x (T + 273.15)/300.15 out of ITUNE, with T read
 from ``temper``, so it follows the corner temperature without any parameter from the corner. It
-gives 9.100 uA at 0 C, 10.000 uA at 27 C and 11.932 uA at 85 C. The parameter ``tune`` scales it
+gives 7.826 uA at 0 C, 8.600 uA at 27 C and 10.262 uA at 85 C. The parameter ``tune`` scales it
 (0.2 and 1.25 at the ends of the tuning range). The section's bias I_B equals this current, so the
 decks read I_B from the current in ``VIT`` and size every stimulus from it.
 

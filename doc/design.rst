@@ -31,11 +31,13 @@ Ports
        over the tuning range); I_B equals it
    * - INP, INN
      - input
-     - signal currents into the log input diodes, each pin at one V_BE (0.66 V at slow_cold)
+     - signal currents into the log input diodes, each pin at one V_BE (0.66 V at slow_cold).
+       Each must be driven by a high-impedance current source with little capacitance (an on-chip
+       source, not a pad). Every bench drives them from an ideal source, and 2 pF on each pin
+       fails the fc, Q and THD rows.
    * - OUTP, OUTN
      - output
-     - collector currents of the antilog transistors, about 7 I_B each at rest; each needs at
-       least 0.9 V
+     - collector currents of the antilog transistors, about 7 I_B each at rest, 0.9 V to 1.5 V
 
 How it works
 ------------

@@ -306,3 +306,22 @@ currents at the top of the range, because that error cancels the loss of E+ gain
 with low headroom and holds Q flat over the tuning range. The rows ``q``, ``q_low`` and ``q_high``
 cover it at the three corners and the crossings, and ``signoff/corner_draws.toml`` under mismatch
 at the extreme corners (``doc/design.rst``, Corners and mismatch together).
+
+The section documents
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R25
+     - Outputs at 1.65 V failed q_low at fast_hot, 2 pF per input failed fc, Q and THD, and the
+       benches' page gave 10 uA figures.
+     - minor
+     - Pin tables state both, and the page gives 8.6 uA figures.
+     - No bench.

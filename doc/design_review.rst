@@ -320,8 +320,8 @@ The section documents
      - fix
      - covered by
    * - R25
-     - Outputs at 1.65 V failed q_low at fast_hot, 2 pF per input failed fc, Q and THD, and the
-       benches' page gave 10 uA figures.
+     - Outputs at 1.65 V failed q_low at fast_hot, 2 pF inputs failed fc, Q and THD, and the
+       benches' page used 10 uA.
      - minor
-     - Pin tables state both, and the page gives 8.6 uA figures.
-     - No bench.
+     - Pin tables state both. The page gives 8.6 uA.
+     - Runs in 48ba2f9's message, no bench.
